@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------
+# characterise.py   probe and main phases to Liberty and Verilog
+# ------------------------------------------------------------------
+
+import json
+import os
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from pesad import __version__, liberty, plan, spice, tables
+from pesad.logic import analyse
+from pesad.netlist import read_netlist
+
+
+def load_cells(config):
+    """Netlist and logic of every configured cell; bad input stops the run."""
+    cells = {}
+    for name in config.cells:
+        cell = read_netlist(config.netlist(name), cell=name, supplies=config.supplies)
+        cells[name] = (cell, analyse(cell))
+    return cells
+
+
+def states_by_output(logic):
+    return {output: plan.all_states(logic, output) for output in logic.outputs}
+
+
+def extrapolation_note(corner):
+    if corner.temp < -40:
+        return ("\n   The device models are characterised down to -40 C, so this corner "
+                "extrapolates them.")
+    return ""
+
+
+def run(config, workers, use_cache=True, stream=sys.stderr):
+    started = time.monotonic()
+    cells = load_cells(config)
+    cache = config.build / "cache" if use_cache else None
+    probes = {}
+    failures = []
+
+    def probe_for(corner, name, scale=1.0):
+        cell, logic = cells[name]
+        job = plan.probe_job(config, corner, cell, logic, stop_scale=scale)
+        if scale == 1.0:
+            job.rerun = lambda: probe_for(corner, name, 2.0).deck
+        return job
+
+    def main_for(corner, name, probe, scale=1.0):
+        cell, logic = cells[name]
+        job = plan.main_job(config, corner, cell, logic, probe, stop_scale=scale)
+        if scale == 1.0:
+            job.rerun = lambda: main_for(corner, name, probe, 2.0).deck
+        return job
+
+    def follow(result):
+        job = result.job
+        if not result.ok:
+            failures.append((job.label, result.error, str(result.log)))
+            return []
+        if job.phase != "probe":
+            return []
+        try:
+            probe = tables.read_probe(job, result.values, config.grid)
+        except (tables.TableError, KeyError) as error:
+            failures.append((job.label, str(error), str(result.log)))
+            return []
+        probes[(job.corner.name, job.cell)] = probe
+        return [main_for(job.corner, job.cell, probe)]
+
+    jobs = [probe_for(corner, name) for corner in config.corners for name in config.cells]
+    results = spice.run_pool(jobs, workers, cache=cache, follow=follow)
+
+    # tables and Liberty per corner
+    mains = {(r.job.corner.name, r.job.cell): r for r in results if r.job.phase == "main" and r.ok}
+    areas = liberty.lef_areas(config.lef)
+    written = {}
+    for corner in config.corners:
+        entries = []
+        for name in config.cells:
+            result = mains.get((corner.name, name))
+            if result is None:
+                continue
+            cell, logic = cells[name]
+            probe = probes[(corner.name, name)]
+            try:
+                entry = cell_entry(config, corner, name, cell, logic, probe, result, areas)
+            except (tables.TableError, KeyError) as error:
+                failures.append((result.job.label, str(error), str(result.log)))
+                continue
+            entries.append(entry)
+        if entries:
+            path = config.build / "lib" / corner.name / f"pesad_{corner.name}.lib"
+            text = liberty.library_text(corner, entries, config.grid.points,
+                                        config.grid.max_transition, __version__,
+                                        extrapolation_note(corner))
+            liberty.write_atomic(path, text)
+            written[corner.name] = [entry["name"] for entry in entries]
+
+    for name in config.cells:
+        cell, logic = cells[name]
+        if any(name in names for names in written.values()):
+            liberty.write_atomic(config.build / "verilog" / f"{name}.v",
+                                 liberty.verilog_text(name, logic.inputs, logic.functions,
+                                                      __version__))
+
+    record_cost(config, results, time.monotonic() - started, workers)
+    report_failures(config, failures, stream)
+    return written, failures
+
+
+def cell_entry(config, corner, name, cell, logic, probe, result, areas):
+    if name not in areas:
+        raise tables.TableError(f"{name}: no MACRO in {config.lef}")
+    states = states_by_output(logic)
+    per_state = tables.read_main(result.job, result.values, states, probe)
+    save_states(config, corner, name, per_state, probe)
+
+    outputs = []
+    for output in logic.outputs:
+        groups = []
+        for group in (g for g in logic.groups if g.output == output):
+            members = [table for table in per_state
+                       if table.output == output and table.pin == group.pin
+                       and table.sense == group.sense]
+            groups.append(tables.reduce_states(members))
+        energy = {}
+        for pin in logic.inputs:
+            members = [table for table in per_state if table.output == output and table.pin == pin]
+            if members:
+                energy[pin] = tables.mean_energy(members)
+        outputs.append(dict(name=output, function=logic.functions[output],
+                            limit=probe.limits[output], loads=result.job.layout["loads"][output],
+                            slews=result.job.layout["slews"], groups=groups, energy=energy))
+
+    inputs = [dict(name=pin, rise=probe.capacitance[pin]["rise"],
+                   fall=probe.capacitance[pin]["fall"]) for pin in logic.inputs]
+    return dict(name=name, area=areas[name], leakage=probe.leakage, inputs=inputs,
+                outputs=outputs, max_transition=config.grid.max_transition)
+
+
+def save_states(config, corner, name, per_state, probe):
+    folder = config.build / "tables" / corner.name
+    data = dict(cell=name, corner=corner.name, limits=probe.limits, confirm=probe.confirm,
+                capacitance=probe.capacitance, leakage=probe.leakage,
+                states=[asdict(table) for table in per_state])
+    liberty.write_atomic(folder / f"{name}.json", json.dumps(data, indent=1))
+
+
+def record_cost(config, results, wall, workers):
+    rows = [dict(job=r.job.label, seconds=r.seconds, runs=r.runs, cached=r.cached, ok=r.ok,
+                 transients=r.job.deck.count("\ntran "), points=len(r.job.expected))
+            for r in results]
+    data = dict(wall_seconds=wall, workers=workers, jobs=rows)
+    liberty.write_atomic(config.build / "runs" / "cost.json", json.dumps(data, indent=1))
+
+
+def report_failures(config, failures, stream):
+    path = config.build / "runs" / "failed.txt"
+    if not failures:
+        if path.exists():
+            path.unlink()
+        return
+    lines = [f"{label}: {error} (log {log})" for label, error, log in failures]
+    liberty.write_atomic(path, "\n".join(lines) + "\n")
+    for line in lines:
+        stream.write(f"pesad: failed {line}\n")

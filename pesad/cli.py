@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# cli.py   the pesad command
+# ------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+from pesad import __version__
+
+
+def characterise(arguments):
+    from pesad import characterise as flow
+    from pesad.netlist import NetlistError
+    from pesad.plan import ConfigError, load_config
+    from pesad.stacks import AnalysisError
+
+    try:
+        config = load_config(arguments.config, arguments.cell or None, arguments.corner or None)
+        written, failures = flow.run(config, arguments.jobs, use_cache=not arguments.no_cache)
+    except (ConfigError, NetlistError, AnalysisError) as error:
+        print(f"pesad: {error}", file=sys.stderr)
+        return 2
+    for corner, names in written.items():
+        print(f"pesad: {corner}: wrote {len(names)} cells ({', '.join(names)})")
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="pesad", description="netlist-only characterisation "
+                                     "of sky130_fd_sc_hd combinational cells")
+    parser.add_argument("--version", action="version", version=f"pesad {__version__}")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    arcs = commands.add_parser("arcs", help="function, arcs, states, senses and stacks",
+                               add_help=False)
+    arcs.add_argument("rest", nargs=argparse.REMAINDER)
+
+    run = commands.add_parser("characterise", help="run the decks, write Liberty and Verilog")
+    run.add_argument("--config", default="pesad.toml")
+    run.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    run.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    run.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    run.add_argument("--no-cache", action="store_true", help="run every job afresh")
+
+    if argv[:1] == ["arcs"]:
+        from pesad.arcs import main_arcs
+        return main_arcs(argv[1:])
+
+    arguments = parser.parse_args(argv)
+    if arguments.command == "characterise":
+        return characterise(arguments)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,407 @@
+# ------------------------------------------------------------------
+# plan.py   run configuration, corners, grids and job list
+# ------------------------------------------------------------------
+
+import math
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pesad import __version__
+
+
+class ConfigError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+MODEL_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "ll", "hl", "lh", "hh")
+
+
+def read_corners(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: corner file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from error
+
+    corners = {}
+    for number, table in enumerate(data.get("corner", []), 1):
+        try:
+            corner = Corner(str(table["name"]), str(table["process"]),
+                            float(table["vdd"]), float(table["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ConfigError(f"{path}: corner {number} lacks or garbles {error}") from error
+        corners[corner.name] = corner
+    if not corners:
+        raise ConfigError(f"{path}: no [[corner]] table")
+    return corners
+
+
+def check_process(corner, models_file):
+    """The combined models must hold a .lib section for the corner's process."""
+    sections = set()
+    for line in Path(models_file).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            sections.add(words[1].lower())
+    if corner.process.lower() not in sections:
+        raise ConfigError(f"corner {corner.name}: process '{corner.process}' "
+                          f"is not a section of {models_file}")
+
+
+# ------------------------------------------------------------------
+# Run configuration
+# ------------------------------------------------------------------
+
+@dataclass
+class Grid:
+    slew_min: float = 0.01e-9
+    slew_max: float = 1.5e-9
+    load_min: float = 0.5e-15
+    points: int = 8
+    max_transition: float = 1.5e-9
+    step_fraction: float = 1 / 20
+    step_ceiling: float = 2e-12
+
+    def slews(self):
+        return geometric(self.slew_min, self.slew_max, self.points)
+
+    def loads(self, limit):
+        return geometric(self.load_min, limit, self.points)
+
+    def max_step(self, slew):
+        return min(slew * self.step_fraction, self.step_ceiling)
+
+
+@dataclass
+class Config:
+    path: Path
+    root: Path
+    cells: list
+    corners: list
+    netlists: str
+    build: Path
+    models: Path
+    grid: Grid = field(default_factory=Grid)
+    supplies: dict = field(default_factory=lambda: dict(power="VPWR", ground="VGND",
+                                                        nwell="VPB", pwell="VNB"))
+    lef: Path = None
+
+    def netlist(self, cell):
+        return self.root / self.netlists.format(cell=cell)
+
+
+def geometric(low, high, count):
+    if count < 2 or low <= 0 or high <= low:
+        raise ConfigError(f"bad axis {low}..{high} in {count} points")
+    ratio = (high / low) ** (1 / (count - 1))
+    values = [low * ratio ** index for index in range(count)]
+    values[-1] = high
+    return values
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ConfigError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def load_config(path, only_cells=None, only_corners=None):
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise ConfigError(f"{path}: run configuration not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from error
+
+    root = path.parent
+    run = data.get("run", {})
+    unknown = set(run) - {"cells", "corners", "corner_file", "netlists", "build", "kit"}
+    if unknown:
+        raise ConfigError(f"{path}: unknown [run] keys {sorted(unknown)}")
+
+    kit = run.get("kit", "sky130A")
+    if kit != "sky130A":
+        raise ConfigError(f"{path}: kit '{kit}' is not installed (only sky130A is supported)")
+    kit_root = pdk_root() / kit
+    models = kit_root / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise ConfigError(f"{models}: device models not found")
+
+    corners_all = read_corners(root / run.get("corner_file", "signoff/pesad.limits.toml"))
+    wanted = only_corners or run.get("corners") or list(corners_all)
+    corners = []
+    for name in wanted:
+        if name not in corners_all:
+            raise ConfigError(f"{path}: corner '{name}' is not in the corner file")
+        check_process(corners_all[name], models)
+        corners.append(corners_all[name])
+
+    cells = list(only_cells or run.get("cells", []))
+    if not cells:
+        raise ConfigError(f"{path}: no cells")
+
+    grid = Grid()
+    table = data.get("grid", {})
+    keys = {"slew_min_ns": ("slew_min", 1e-9), "slew_max_ns": ("slew_max", 1e-9),
+            "load_min_pf": ("load_min", 1e-12), "max_transition_ns": ("max_transition", 1e-9),
+            "step_ceiling_ps": ("step_ceiling", 1e-12), "step_fraction": ("step_fraction", 1),
+            "points": ("points", None)}
+    for key, value in table.items():
+        if key not in keys:
+            raise ConfigError(f"{path}: unknown [grid] key '{key}'")
+        name, scale = keys[key]
+        setattr(grid, name, int(value) if scale is None else float(value) * scale)
+
+    return Config(path=path, root=root, cells=cells, corners=corners,
+                  netlists=run.get("netlists", "build/extracted/{cell}.spice"),
+                  build=root / run.get("build", "build"), models=models, grid=grid,
+                  lef=kit_root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
+
+
+# ------------------------------------------------------------------
+# Jobs
+# ------------------------------------------------------------------
+
+@dataclass
+class Job:
+    cell: str
+    corner: Corner
+    phase: str
+    deck: str
+    expected: list
+    folder: Path
+    models: Path
+    key: str = ""
+    layout: dict = field(default_factory=dict)
+    rerun: object = None
+
+    @property
+    def label(self):
+        return f"{self.corner.name}/{self.cell}/{self.phase}"
+
+
+def run_folder(config, corner, cell, phase):
+    return config.build / "runs" / corner.name / cell / phase
+
+
+VERSION = __version__
+
+
+# ------------------------------------------------------------------
+# Deck points
+# ------------------------------------------------------------------
+
+START = 20e-12
+PROBE_LOADS = (5e-15, 20e-15)
+PROBE_WINDOW = 5e-9
+PINCAP_WINDOW = 4e-9
+SIDE_LOAD = 5e-15
+
+
+def fmt(value):
+    return f"{value:.6e}"
+
+
+def edges(sense):
+    """Output edges for the related pin rising, then falling."""
+    return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+
+
+def state_levels(logic, state):
+    levels = dict(state.side)
+    levels[state.pin] = None
+    return levels
+
+
+def point_params(logic, corner, levels, related, slew, window, loads):
+    """Parameters of one transient: related pin ramps up then down."""
+    ramp = slew / 0.6
+    t1 = START
+    t2 = t1 + ramp + window
+    params = {}
+    for pin in logic.inputs:
+        if pin == related:
+            low, high = 0.0, corner.vdd
+        else:
+            low = high = corner.vdd * levels[pin]
+        params[f"{pin}_lo"] = fmt(low)
+        params[f"{pin}_hi"] = fmt(high)
+        params[f"{pin}_t1"] = fmt(t1)
+        params[f"{pin}_t2"] = fmt(t2)
+        params[f"{pin}_tr"] = fmt(ramp)
+    for output in logic.outputs:
+        params[f"cl_{output}"] = loads.get(output, fmt(SIDE_LOAD))
+    return params, t1, t2, t2 + ramp + window
+
+
+def transient(logic, corner, grid, key, state, slew, window, loads, note=""):
+    params, t1, t2, stop = point_params(logic, corner, state_levels(logic, state),
+                                        state.pin, slew, window, loads)
+    step = grid.max_step(slew)
+    first, second = edges(state.sense)
+    return dict(key=key, params=params, t1=fmt(t1), t2=fmt(t2), tstop=fmt(stop),
+                tstep=fmt(step), tmax=fmt(step), pin=state.pin, out=state.output,
+                e1=first, e2=second, note=note)
+
+
+def all_states(logic, output=None):
+    states = []
+    for group in logic.groups:
+        if output is None or group.output == output:
+            states.extend(group.states)
+    return states
+
+
+def deck_context(config, corner, cell, logic, phase):
+    nodes = []
+    supplies = config.supplies
+    for port in cell.ports:
+        if port in (supplies["power"], supplies["nwell"]):
+            nodes.append("vpwr")
+        elif port in (supplies["ground"], supplies["pwell"]):
+            nodes.append("vgnd")
+        else:
+            nodes.append(port)
+    saves = ([f"v({pin})" for pin in logic.inputs] + [f"v({out})" for out in logic.outputs]
+             + ["i(v_vpwr)"] + [f"i(v_{pin})" for pin in logic.inputs])
+    return dict(phase=phase, cell=cell, corner=corner, models=str(config.models),
+                inputs=logic.inputs, outputs=logic.outputs, nodes=nodes, saves=saves,
+                half=fmt(corner.vdd * 0.5), low=fmt(corner.vdd * 0.2), high=fmt(corner.vdd * 0.8),
+                vdd=fmt(corner.vdd), leakage=[], pincap=[], maxcap=[], arcs=[])
+
+
+# ------------------------------------------------------------------
+# Probe phase
+# ------------------------------------------------------------------
+
+def probe_job(config, corner, cell, logic, stop_scale=1.0):
+    from pesad import spice
+
+    grid = config.grid
+    context = deck_context(config, corner, cell, logic, "probe")
+    expected = []
+    layout = dict(leakage={}, pincap={}, maxcap={})
+
+    # leakage per input vector
+    count = len(logic.inputs)
+    for vector in range(2 ** count):
+        bits = {pin: (vector >> (count - 1 - index)) & 1 for index, pin in enumerate(logic.inputs)}
+        params = {}
+        for pin in logic.inputs:
+            params[f"{pin}_lo"] = params[f"{pin}_hi"] = fmt(corner.vdd * bits[pin])
+        key = f"lk_{vector}"
+        context["leakage"].append(dict(key=key, params=params))
+        expected.append(key)
+        layout["leakage"][key] = bits
+
+    # pin capacitance per pin and sensitising state
+    middle = (grid.slew_min * grid.slew_max) ** 0.5
+    for pin in logic.inputs:
+        sides = []
+        for state in all_states(logic):
+            if state.pin == pin and state.side not in [side for side, _ in sides]:
+                sides.append((state.side, state))
+        for index, (_, state) in enumerate(sides):
+            key = f"pc_{pin.lower()}_{index}"
+            point = transient(logic, corner, grid, key, state, middle,
+                              PINCAP_WINDOW * stop_scale, {},
+                              note=f"{pin} with {state.side}")
+            context["pincap"].append(point)
+            expected += [f"{key}_qr", f"{key}_qf"]
+            layout["pincap"][key] = dict(pin=pin, side=state.side, output=state.output)
+
+    # load limit and window probes per output
+    for output in logic.outputs:
+        tag = output.lower()
+        states = all_states(logic, output)
+        rounds = dict(a=[], b=[], c=[], w=[])
+        big = 4 * 2 * grid.max_transition * stop_scale
+        for index, state in enumerate(states):
+            for store, load in (("ta", PROBE_LOADS[0]), ("tb", PROBE_LOADS[1])):
+                key = f"{tag}_{store}{index}"
+                point = transient(logic, corner, grid, key, state, grid.slew_min,
+                                  PROBE_WINDOW * stop_scale, {output: fmt(load)})
+                rounds["a" if store == "ta" else "b"].append(dict(point, store=store, index=index))
+            key = f"{tag}_tc{index}"
+            point = transient(logic, corner, grid, key, state, grid.slew_min, big,
+                              {output: f"$&{tag}_lim0"})
+            rounds["c"].append(dict(point, index=index))
+            for name, slew, load, window in (
+                    ("ws", grid.slew_min, f"$&{tag}_lim1", big),
+                    ("wl", grid.slew_max, f"$&{tag}_lim1", big),
+                    ("vs", grid.slew_min, fmt(grid.load_min), PROBE_WINDOW * stop_scale),
+                    ("vl", grid.slew_max, fmt(grid.load_min), PROBE_WINDOW * stop_scale)):
+                key = f"{tag}_{name}{index}"
+                rounds["w"].append(transient(logic, corner, grid, key, state, slew, window,
+                                             {output: load}))
+        context["maxcap"].append(dict(tag=tag, output=output, states=len(states), rounds=rounds,
+                                      load_a=fmt(PROBE_LOADS[0]), load_b=fmt(PROBE_LOADS[1]),
+                                      target=fmt(grid.max_transition)))
+        for group in rounds.values():
+            for point in group:
+                expected += [f"{point['key']}_{what}" for what in ("d1", "t1", "d2", "t2")]
+        expected += [f"{tag}_lim0", f"{tag}_lim1"]
+        layout["maxcap"][output] = dict(tag=tag, states=[(s.pin, s.side, s.sense) for s in states])
+
+    context["parts"] = ["leakage.sp", "pincap.sp", "maxcap.sp"]
+    deck = spice.render(**context)
+    job = Job(cell=cell.name, corner=corner, phase="probe", deck=deck, expected=expected,
+              folder=run_folder(config, corner, cell.name, "probe"), models=config.models,
+              layout=layout)
+    return job
+
+
+# ------------------------------------------------------------------
+# Main phase
+# ------------------------------------------------------------------
+
+def main_job(config, corner, cell, logic, probe, stop_scale=1.0):
+    """Timing grid of every arc state; windows come from the probe."""
+    from pesad import spice
+
+    grid = config.grid
+    context = deck_context(config, corner, cell, logic, "main")
+    expected = []
+    layout = dict(points={}, loads={}, slews=grid.slews(), inputs=list(logic.inputs))
+
+    for output in logic.outputs:
+        limit = probe.limits[output]
+        loads = grid.loads(limit)
+        layout["loads"][output] = loads
+        for index, state in enumerate(all_states(logic, output)):
+            for i, slew in enumerate(layout["slews"]):
+                for j, load in enumerate(loads):
+                    key = f"{output.lower()}_s{index}_{i}{j}"
+                    window = 4 * probe.predict(output, slew, load) * stop_scale
+                    point = transient(logic, corner, grid, key, state, slew, window,
+                                      {output: fmt(load)},
+                                      note=f"{state.pin} to {output} {state.sense} {state.side}")
+                    context["arcs"].append(point)
+                    expected += [f"{key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
+                    layout["points"][key] = dict(output=output, state=index, slew=i, load=j,
+                                                 t1=float(point["t1"]), t2=float(point["t2"]),
+                                                 stop=float(point["tstop"]))
+
+    context["parts"] = ["arcs.sp"]
+    deck = spice.render(**context)
+    return Job(cell=cell.name, corner=corner, phase="main", deck=deck, expected=expected,
+               folder=run_folder(config, corner, cell.name, "main"), models=config.models,
+               layout=layout)

@@ -1,0 +1,294 @@
+# ------------------------------------------------------------------
+# spice.py   deck rendering, ngspice runs, parsing and cache
+# ------------------------------------------------------------------
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from pesad.plan import VERSION
+
+DECKS = Path(__file__).parent / "decks"
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Rendering
+# ------------------------------------------------------------------
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)),
+                                  undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True)
+
+
+def render(**context):
+    return _environment.get_template("phase.sp").render(**context)
+
+
+def number(value):
+    return f"{value:.6e}"
+
+
+# ------------------------------------------------------------------
+# Output parsing
+# ------------------------------------------------------------------
+
+def parse_values(text, expected, source="ngspice output"):
+    """Values of the expected names; a missing, repeated or garbled one fails."""
+    wanted = set(expected)
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise MeasureError(f"{source}: '{name}' is printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{source}: '{name}' has the unreadable value '{word}'") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise MeasureError(f"{source}: '{name}' is {word}")
+        found[name] = value
+    missing = [name for name in expected if name not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise MeasureError(f"{source}: {len(missing)} expected values missing ({shown})")
+    return found
+
+
+def ngspice_errors(text):
+    lines = []
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "failed!" in lowered:
+            lines.append(line.strip())
+    return lines
+
+
+# ------------------------------------------------------------------
+# Cache key
+# ------------------------------------------------------------------
+
+_model_digests = {}
+_version_text = None
+_lock = threading.Lock()
+
+
+def model_files(models, section):
+    """The models file and every file its section includes, in load order."""
+    files = [Path(models)]
+    seen = set()
+
+    def walk(path, wanted):
+        path = path.resolve()
+        if (path, wanted) in seen:
+            return
+        seen.add((path, wanted))
+        inside = wanted is None
+        for line in path.read_text(errors="replace").splitlines():
+            words = line.split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if wanted is not None and head == ".lib" and len(words) == 2:
+                inside = words[1].lower() == wanted
+                continue
+            if wanted is not None and head == ".endl":
+                inside = False
+                continue
+            if not inside:
+                continue
+            if head == ".include" and len(words) >= 2:
+                child = path.parent / words[1].strip("\"'")
+                files.append(child)
+                walk(child, None)
+            elif head == ".lib" and len(words) >= 3:
+                child = path.parent / words[1].strip("\"'")
+                files.append(child)
+                walk(child, words[2].lower())
+
+    walk(Path(models), section)
+    return files
+
+
+def model_digest(models, section):
+    key = (str(models), section)
+    with _lock:
+        if key not in _model_digests:
+            digest = hashlib.sha256()
+            for path in model_files(models, section):
+                digest.update(path.name.encode())
+                digest.update(path.read_bytes())
+            _model_digests[key] = digest.hexdigest()
+        return _model_digests[key]
+
+
+def ngspice_version():
+    global _version_text
+    with _lock:
+        if _version_text is None:
+            result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL)
+            _version_text = (result.stdout + result.stderr).strip()
+            if result.returncode != 0 or "ngspice" not in _version_text:
+                raise RuntimeError("ngspice is not installed or does not run")
+        return _version_text
+
+
+def cache_key(deck, models, section):
+    digest = hashlib.sha256()
+    for part in (deck, model_digest(models, section), ngspice_version(), VERSION):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+# ------------------------------------------------------------------
+# One job
+# ------------------------------------------------------------------
+
+@dataclass
+class Result:
+    job: object
+    values: dict = field(default_factory=dict)
+    ok: bool = False
+    cached: bool = False
+    error: str = ""
+    log: Path = None
+    seconds: float = 0.0
+    runs: int = 0
+
+
+def run_ngspice(folder, deck_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck_text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                 env=environment)
+    seconds = time.monotonic() - started
+    return process.returncode, (folder / "ngspice.log").read_text(errors="replace"), seconds
+
+
+def run_job(job, cache=None):
+    """Runs a job, reruns it once with doubled stop times, never fills in a value."""
+    result = Result(job=job, log=job.folder / "ngspice.log")
+    if cache is not None:
+        job.key = cache_key(job.deck, job.models, job.corner.process)
+        stored = cache / f"{job.key}.json"
+        if stored.is_file():
+            result.values = json.loads(stored.read_text())["values"]
+            result.ok = result.cached = True
+            return result
+
+    deck = job.deck
+    for attempt in range(2):
+        code, text, seconds = run_ngspice(job.folder, deck)
+        result.seconds += seconds
+        result.runs += 1
+        try:
+            if code != 0:
+                raise MeasureError(f"ngspice exited with {code}")
+            result.values = parse_values(text, job.expected, str(result.log))
+            result.ok = True
+            break
+        except MeasureError as error:
+            errors = ngspice_errors(text)
+            result.error = str(error) + (f"; first ngspice error: {errors[0]}" if errors else "")
+            if attempt == 0 and job.rerun is not None:
+                deck = job.rerun()
+            else:
+                break
+
+    if result.ok:
+        result.error = ""
+        (job.folder / "values.json").write_text(json.dumps(result.values, indent=0))
+        if cache is not None:
+            cache.mkdir(parents=True, exist_ok=True)
+            temporary = cache / f".{job.key}.tmp"
+            temporary.write_text(json.dumps({"job": job.label, "values": result.values}))
+            os.replace(temporary, cache / f"{job.key}.json")
+    return result
+
+
+# ------------------------------------------------------------------
+# Pool
+# ------------------------------------------------------------------
+
+class Progress:
+    def __init__(self, total, stream=sys.stderr):
+        self.total = total
+        self.done = 0
+        self.failed = 0
+        self.stream = stream
+        self.tty = stream.isatty()
+
+    def grow(self, count):
+        self.total += count
+        self.show()
+
+    def finish(self, result):
+        if result.ok:
+            self.done += 1
+        else:
+            self.failed += 1
+        self.show(result)
+
+    def show(self, result=None):
+        left = self.total - self.done - self.failed
+        width = 30
+        filled = int(width * (self.done + self.failed) / max(self.total, 1))
+        bar = "#" * filled + "." * (width - filled)
+        line = f"[{bar}] {self.done} done, {self.failed} failed, {left} left"
+        if self.tty:
+            self.stream.write("\r" + line)
+            if left == 0:
+                self.stream.write("\n")
+        elif result is not None:
+            state = "cached" if result.cached else ("ok" if result.ok else "FAILED")
+            self.stream.write(f"{line}   {result.job.label} {state}\n")
+        self.stream.flush()
+
+
+def run_pool(jobs, workers, cache=None, follow=None):
+    """Runs jobs on a thread pool; follow(result) may return more jobs to run."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    results = []
+    progress = Progress(len(jobs))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        pending = {pool.submit(run_job, job, cache) for job in jobs}
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in finished:
+                result = future.result()
+                results.append(result)
+                progress.finish(result)
+                if follow is not None:
+                    more = follow(result) or []
+                    progress.grow(len(more))
+                    pending |= {pool.submit(run_job, job, cache) for job in more}
+    return results

@@ -1,0 +1,202 @@
+# ------------------------------------------------------------------
+# tables.py   probe figures, NLDM tables and state reduction
+# ------------------------------------------------------------------
+
+from bisect import bisect_right
+from dataclasses import dataclass, field
+
+CONFIRM_TOLERANCE = 0.05
+
+
+class TableError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------
+
+def interval(axis, value):
+    """Index of the interval of a sorted axis that holds value; ends extrapolate."""
+    if len(axis) < 2:
+        raise TableError("an axis needs two points")
+    index = bisect_right(axis, value) - 1
+    return min(max(index, 0), len(axis) - 2)
+
+
+def bilinear(rows, columns, table, row, column):
+    i = interval(rows, row)
+    j = interval(columns, column)
+    u = (row - rows[i]) / (rows[i + 1] - rows[i])
+    v = (column - columns[j]) / (columns[j + 1] - columns[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+# ------------------------------------------------------------------
+# Probe phase
+# ------------------------------------------------------------------
+
+@dataclass
+class Probe:
+    cell: str
+    corner: object
+    leakage: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    limits: dict = field(default_factory=dict)
+    confirm: dict = field(default_factory=dict)
+    windows: dict = field(default_factory=dict)
+
+    def predict(self, output, slew, load):
+        """Delay plus transition of the slowest state, from the window probes."""
+        slews, loads, table = self.windows[output]
+        value = bilinear(slews, loads, table, slew, load)
+        if value <= 0:
+            raise TableError(f"{self.cell}: window prediction {value:.3e} s at "
+                             f"{slew:.3e} s, {load:.3e} F is not positive")
+        return value
+
+
+def leakage_state(bits):
+    return "&".join(pin if bit else f"!{pin}" for pin, bit in bits.items())
+
+
+def read_probe(job, values, grid):
+    """Pin capacitance, leakage, load limit and window table from probe values."""
+    vdd = job.corner.vdd
+    probe = Probe(cell=job.cell, corner=job.corner)
+    layout = job.layout
+
+    for key, bits in layout["leakage"].items():
+        probe.leakage[leakage_state(bits)] = values[key]
+
+    # worst state per pin and input edge
+    for key, where in layout["pincap"].items():
+        rise = -values[f"{key}_qr"] / vdd
+        fall = values[f"{key}_qf"] / vdd
+        for edge, value in (("rise", rise), ("fall", fall)):
+            if value <= 0:
+                raise TableError(f"{job.label}: {where['pin']} {edge} capacitance {value:.3e} F "
+                                 f"in state {where['side']} is not positive")
+        pin = probe.capacitance.setdefault(where["pin"], {"rise": 0.0, "fall": 0.0, "states": []})
+        pin["rise"] = max(pin["rise"], rise)
+        pin["fall"] = max(pin["fall"], fall)
+        pin["states"].append(dict(side=where["side"], rise=rise, fall=fall))
+
+    for output, where in layout["maxcap"].items():
+        tag = where["tag"]
+        count = len(where["states"])
+        limit = values[f"{tag}_lim1"]
+        if not limit > 0:
+            raise TableError(f"{job.label}: load limit of {output} is {limit:.3e} F")
+        worst = max(values[f"{tag}_ws{k}_t{e}"] for k in range(count) for e in (1, 2))
+        error = worst / grid.max_transition - 1
+        probe.confirm[output] = dict(limit=limit, transition=worst, error=error)
+        if abs(error) > CONFIRM_TOLERANCE:
+            raise TableError(f"{job.label}: transition at the load limit of {output} "
+                             f"({limit * 1e15:.2f} fF) is {worst * 1e9:.4f} ns, "
+                             f"{error * 100:+.1f} % from {grid.max_transition * 1e9:.2f} ns")
+        probe.limits[output] = limit
+
+        def slowest(name):
+            return max(values[f"{tag}_{name}{k}_d{e}"] + values[f"{tag}_{name}{k}_t{e}"]
+                       for k in range(count) for e in (1, 2))
+
+        table = [[slowest("vs"), slowest("ws")], [slowest("vl"), slowest("wl")]]
+        probe.windows[output] = ([grid.slew_min, grid.slew_max], [grid.load_min, limit], table)
+    return probe
+
+
+# ------------------------------------------------------------------
+# Main phase
+# ------------------------------------------------------------------
+
+@dataclass
+class StateTable:
+    pin: str
+    output: str
+    sense: str
+    side: dict
+    delay: dict
+    transition: dict
+    energy: dict
+
+
+def empty(size_rows, size_columns):
+    return [[None] * size_columns for _ in range(size_rows)]
+
+
+def read_main(job, values, states, probe):
+    """Per-state tables, keyed by output edge (rise or fall)."""
+    vdd = job.corner.vdd
+    layout = job.layout
+    slews = layout["slews"]
+    tables = {}
+    for key, where in layout["points"].items():
+        output = where["output"]
+        state = states[output][where["state"]]
+        rows, columns = len(slews), len(layout["loads"][output])
+        entry = tables.get((output, where["state"]))
+        if entry is None:
+            entry = StateTable(pin=state.pin, output=output, sense=state.sense, side=dict(state.side),
+                               delay={"rise": empty(rows, columns), "fall": empty(rows, columns)},
+                               transition={"rise": empty(rows, columns), "fall": empty(rows, columns)},
+                               energy={"rise": empty(rows, columns), "fall": empty(rows, columns)})
+            tables[(output, where["state"])] = entry
+
+        load = layout["loads"][output][where["load"]]
+        i, j = where["slew"], where["load"]
+        first, second = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
+        windows = {1: where["t2"] - where["t1"], 2: where["stop"] - where["t2"]}
+        for number, edge in ((1, first), (2, second)):
+            after = dict(state.side)
+            after[state.pin] = 1 if number == 1 else 0
+            leak = probe.leakage[leakage_state({pin: after[pin] for pin in layout["inputs"]})]
+            energy = -values[f"{key}_q{number}"] * vdd - leak * windows[number]
+            if edge == "rise":
+                energy -= load * vdd * vdd
+            entry.delay[edge][i][j] = values[f"{key}_d{number}"]
+            entry.transition[edge][i][j] = values[f"{key}_t{number}"]
+            entry.energy[edge][i][j] = energy
+    return list(tables.values())
+
+
+@dataclass
+class GroupTable:
+    pin: str
+    output: str
+    sense: str
+    delay: dict
+    transition: dict
+    chosen: dict
+
+
+def reduce_states(states):
+    """Slowest state of one sense at each point, with that state's transition."""
+    if not states:
+        raise TableError("no state to reduce")
+    first = states[0]
+    rows, columns = len(first.delay["rise"]), len(first.delay["rise"][0])
+    result = GroupTable(pin=first.pin, output=first.output, sense=first.sense,
+                        delay={}, transition={}, chosen={})
+    for edge in ("rise", "fall"):
+        result.delay[edge] = empty(rows, columns)
+        result.transition[edge] = empty(rows, columns)
+        result.chosen[edge] = empty(rows, columns)
+        for i in range(rows):
+            for j in range(columns):
+                index = max(range(len(states)), key=lambda k: states[k].delay[edge][i][j])
+                result.delay[edge][i][j] = states[index].delay[edge][i][j]
+                result.transition[edge][i][j] = states[index].transition[edge][i][j]
+                result.chosen[edge][i][j] = index
+    return result
+
+
+def mean_energy(states):
+    """Internal energy of a related pin, averaged over its states."""
+    rows, columns = len(states[0].energy["rise"]), len(states[0].energy["rise"][0])
+    table = {}
+    for edge in ("rise", "fall"):
+        table[edge] = [[sum(state.energy[edge][i][j] for state in states) / len(states)
+                        for j in range(columns)] for i in range(rows)]
+    return table

@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------
+* bad_number.spice inverter with an unreadable width
+* ------------------------------------------------------------------
+
+.subckt case_bad_number A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6.5u l=150000u
+.ends

@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------
+* floating.spice output left floating when A=0 and B=1
+* ------------------------------------------------------------------
+
+.subckt case_floating A B VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
