@@ -13,6 +13,8 @@ from pesad import __version__, liberty, plan, spice, tables
 from pesad.logic import analyse
 from pesad.netlist import read_netlist
 
+REFERENCE_CORNER = "tt_025C_1v80"
+
 
 def load_cells(config):
     """Netlist and logic of every configured cell; bad input stops the run."""
@@ -97,14 +99,20 @@ def run(config, workers, use_cache=True, stream=sys.stderr):
                                         config.grid.max_transition, __version__,
                                         extrapolation_note(corner))
             liberty.write_atomic(path, text)
-            written[corner.name] = [entry["name"] for entry in entries]
+            written[corner.name] = entries
 
-    for name in config.cells:
+    # Verilog delays from the reference corner, else the first written
+    reference = {}
+    for corner_name, entries in written.items():
+        for entry in entries:
+            if entry["name"] not in reference or corner_name == REFERENCE_CORNER:
+                reference[entry["name"]] = entry
+    for name, entry in reference.items():
         cell, logic = cells[name]
-        if any(name in names for names in written.values()):
-            liberty.write_atomic(config.build / "verilog" / f"{name}.v",
-                                 liberty.verilog_text(name, logic.inputs, logic.functions,
-                                                      __version__))
+        delays = liberty.specify_delays(entry, config.grid.points)
+        liberty.write_atomic(config.build / "verilog" / f"{name}.v",
+                             liberty.verilog_text(name, logic.inputs, logic.functions,
+                                                  __version__, delays))
 
     record_cost(config, results, time.monotonic() - started, workers)
     report_failures(config, failures, stream)

@@ -21,8 +21,9 @@ def characterise(arguments):
     except (ConfigError, NetlistError, AnalysisError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
-    for corner, names in written.items():
-        print(f"pesad: {corner}: wrote {len(names)} cells ({', '.join(names)})")
+    for corner, entries in written.items():
+        names = ", ".join(entry["name"] for entry in entries)
+        print(f"pesad: {corner}: wrote {len(entries)} cells ({names})")
     return 1 if failures else 0
 
 
@@ -44,6 +45,11 @@ def main(argv=None):
     run.add_argument("--corner", action="append", help="only this corner (repeatable)")
     run.add_argument("--no-cache", action="store_true", help="run every job afresh")
 
+    commands.add_parser("pending", help="print signoff/pending, fail on an accuracy row")
+
+    if argv[:1] == ["pending"]:
+        from pesad.pending import main_pending
+        return main_pending(argv[1:])
     if argv[:1] == ["arcs"]:
         from pesad.arcs import main_arcs
         return main_arcs(argv[1:])

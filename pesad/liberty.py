@@ -218,9 +218,24 @@ def verilog_expression(function):
     return function.replace("!", "~")
 
 
-def verilog_text(name, inputs, functions, version):
+def specify_delays(entry, points):
+    """Rise and fall delay per (pin, output) at the middle grid entry, worst group."""
+    index = points // 2 - 1
+    delays = {}
+    for output in entry["outputs"]:
+        for group in output["groups"]:
+            key = (group.pin, output["name"])
+            rise = group.delay["rise"][index][index]
+            fall = group.delay["fall"][index][index]
+            old = delays.get(key, (rise, fall))
+            delays[key] = (max(rise, old[0]), max(fall, old[1]))
+    return delays
+
+
+def verilog_text(name, inputs, functions, version, delays):
     ports = list(functions) + list(inputs)
-    lines = [f"// pesad {version}: functional model derived from the transistor netlist",
+    lines = ["`timescale 1ns / 1ps",
+             f"// pesad {version}: functional model derived from the transistor netlist",
              f"module {name} ({', '.join(ports)});"]
     for output in functions:
         lines.append(f"    output {output};")
@@ -228,5 +243,9 @@ def verilog_text(name, inputs, functions, version):
         lines.append(f"    input {pin};")
     for output, function in functions.items():
         lines.append(f"    assign {output} = {verilog_expression(function)};")
+    lines.append("    specify")
+    for (pin, output), (rise, fall) in delays.items():
+        lines.append(f"        ({pin} => {output}) = ({rise * 1e9:.4f}, {fall * 1e9:.4f});")
+    lines.append("    endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------
-# conftest.py   shared netlist paths and cell loaders
+# conftest.py   netlist paths, cell loaders and run configurations
 # ------------------------------------------------------------------
 
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,7 @@ from pesad.netlist import read_netlist
 REPOSITORY = Path(__file__).resolve().parent.parent
 LIBRARY    = "sky130_fd_sc_hd"
 KIT_SPICE  = Path("sky130A", "libs.ref", LIBRARY, "spice", f"{LIBRARY}.spice")
+KIT_MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 
 @pytest.fixture(scope="session")
@@ -23,6 +25,17 @@ def kit_netlist():
     path = Path(root) / KIT_SPICE
     if not path.is_file():
         pytest.fail(f"kit netlist {path} is missing")
+    return path
+
+
+@pytest.fixture(scope="session")
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the device models cannot be found")
+    path = Path(root) / KIT_MODELS
+    if not path.is_file():
+        pytest.fail(f"device models {path} are missing")
     return path
 
 
@@ -69,3 +82,55 @@ def load_logic(load_cell):
         return results[form, short]
 
     return load
+
+
+# ------------------------------------------------------------------
+# Run configurations and tools
+# ------------------------------------------------------------------
+
+CORNER_FILE = REPOSITORY / "signoff" / "pesad.limits.toml"
+
+
+@pytest.fixture(scope="session")
+def extracted_netlist(extracted_dir):
+    def path(short):
+        found = extracted_dir / f"{LIBRARY}__{short}.spice"
+        if not found.is_file():
+            pytest.fail(f"{found.relative_to(REPOSITORY)} is missing, "
+                        f"run `signoff extract signoff/pesad.toml` first")
+        return found
+    return path
+
+
+def toml_list(items):
+    return "[" + ", ".join(f'"{item}"' for item in items) + "]"
+
+
+@pytest.fixture
+def write_config(tmp_path):
+    """Write a run configuration under tmp_path and return its path."""
+    def write(cells, corners=("tt_025C_1v80",), netlists=None, corner_file=CORNER_FILE,
+              kit="sky130A", grid="", name="pesad.toml"):
+        netlists = netlists or REPOSITORY / "build" / "extracted" / "{cell}.spice"
+        text = (f"[run]\n"
+                f'kit         = "{kit}"\n'
+                f'corner_file = "{corner_file}"\n'
+                f"corners     = {toml_list(corners)}\n"
+                f'netlists    = "{netlists}"\n'
+                f'build       = "build"\n'
+                f"cells       = {toml_list(f'{LIBRARY}__{cell}' for cell in cells)}\n"
+                f"\n{grid}\n")
+        path = tmp_path / name
+        path.write_text(text)
+        return path
+    return write
+
+
+@pytest.fixture(scope="session")
+def tool():
+    def find(name):
+        found = shutil.which(name)
+        if found is None:
+            pytest.fail(f"{name} is not on PATH")
+        return found
+    return find

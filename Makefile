@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------
+# Makefile   set-up, characterisation run and tests
+# ------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+JOBS    ?= $(shell nproc)
+CONFIG  ?= pesad.toml
+
+.PHONY: models test extract venv clean
+
+# environment
+$(BIN)/pesad: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(BIN)/pesad
+
+# extracted netlists of the written library
+extract:
+	signoff extract signoff/pesad.toml
+
+# default run
+models: venv extract
+	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config $(CONFIG) -j $(JOBS)
+
+test: venv extract
+	$(BIN)/python -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------
+# test_flow.py   job cache keys and window prediction
+# ------------------------------------------------------------------
+
+import json
+import shutil
+
+import pytest
+
+from pesad import plan, spice, tables
+from pesad.logic import analyse
+from pesad.netlist import read_netlist
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def read_cell(config, name):
+    cell = read_netlist(config.netlist(name), cell=name, supplies=config.supplies)
+    return cell, analyse(cell)
+
+
+def stand_in_probe(config, corner, name, limit=70e-15):
+    grid = config.grid
+    windows = ([grid.slew_min, grid.slew_max], [grid.load_min, limit],
+               [[40e-12, 1.5e-9], [0.5e-9, 2.5e-9]])
+    return tables.Probe(cell=name, corner=corner, limits={"Y": limit}, windows={"Y": windows})
+
+
+def plan_jobs(config):
+    corner = config.corners[0]
+    cell, logic = read_cell(config, A21OI)
+    probe = stand_in_probe(config, corner, A21OI)
+    return [plan.probe_job(config, corner, cell, logic),
+            plan.main_job(config, corner, cell, logic, probe)]
+
+
+def keys(jobs):
+    return [spice.cache_key(job.deck, job.models, job.corner.process) for job in jobs]
+
+
+# ------------------------------------------------------------------
+# Cache
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def copied_config(tmp_path, write_config, extracted_netlist, tool):
+    tool("ngspice")
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    shutil.copy(extracted_netlist("a21oi_1"), folder)
+    config = plan.load_config(write_config(["a21oi_1"], netlists=folder / "{cell}.spice"))
+    return config, folder / f"{A21OI}.spice"
+
+
+def resize(netlist):
+    """Widen the A1 pull-down (X0) from 0.65 um to 0.66 um."""
+    lines = netlist.read_text().splitlines(keepends=True)
+    edited = [line.replace("w=0.65 ", "w=0.66 ") if line.startswith("X0 ") else line
+              for line in lines]
+    assert sum(old != new for old, new in zip(lines, edited)) == 1
+    netlist.write_text("".join(edited))
+
+
+def test_netlist_edit_misses_cache(copied_config):
+    config, netlist = copied_config
+    before = keys(plan_jobs(config))
+    assert keys(plan_jobs(config)) == before
+    assert len(set(before)) == len(before)
+
+    resize(netlist)
+    after = keys(plan_jobs(config))
+    assert not set(after) & set(before)
+
+
+def test_cached_job_skips_ngspice(copied_config, tmp_path, monkeypatch):
+    config, netlist = copied_config
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    job = plan_jobs(config)[0]
+    (key,) = keys([job])
+    values = {name: 1e-12 for name in job.expected}
+    (cache / f"{key}.json").write_text(json.dumps({"job": job.label, "values": values}))
+
+    runs = []
+
+    def ngspice(folder, deck):
+        runs.append(deck)
+        return 1, "", 0.0
+
+    monkeypatch.setattr(spice, "run_ngspice", ngspice)
+    result = spice.run_job(job, cache=cache)
+    assert result.ok and result.cached
+    assert result.runs == 0 and runs == []
+    assert result.values == values
+
+    resize(netlist)
+    edited = plan_jobs(config)[0]
+    result = spice.run_job(edited, cache=cache)
+    assert not result.cached
+    assert len(runs) == 1
+
+
+# ------------------------------------------------------------------
+# Window prediction
+# ------------------------------------------------------------------
+
+def window_deck(config, corner, cell, logic, points):
+    """One arcs.sp transient per (key, slew, load), with a window far beyond the prediction."""
+    context = plan.deck_context(config, corner, cell, logic, "window")
+    state = plan.all_states(logic, "Y")[0]
+    expected = []
+    for key, slew, load in points:
+        context["arcs"].append(plan.transient(logic, corner, config.grid, key, state, slew, 10e-9,
+                                              {"Y": plan.fmt(load)}, note=f"{key} window check"))
+        expected += [f"{key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
+    context["parts"] = ["arcs.sp"]
+    return spice.render(**context), expected
+
+
+def test_window_prediction(tmp_path, write_config, extracted_netlist, tool):
+    tool("ngspice")
+    extracted_netlist("inv_1")
+    config = plan.load_config(write_config(["inv_1"]))
+    corner = config.corners[0]
+    cell, logic = read_cell(config, INV)
+
+    # probe phase
+    job = plan.probe_job(config, corner, cell, logic)
+    result = spice.run_job(job, cache=None)
+    assert result.ok, result.error
+    probe = tables.read_probe(job, result.values, config.grid)
+
+    # largest grid point, and one inside the grid where the prediction interpolates
+    slews = config.grid.slews()
+    loads = config.grid.loads(probe.limits["Y"])
+    points = [("y_corner", slews[-1], loads[-1]), ("y_inner", slews[4], loads[4])]
+    deck, expected = window_deck(config, corner, cell, logic, points)
+    check = plan.Job(cell=INV, corner=corner, phase="window", deck=deck, expected=expected,
+                     folder=tmp_path / "window", models=config.models)
+    result = spice.run_job(check, cache=None)
+    assert result.ok, result.error
+
+    for key, slew, load in points:
+        values = result.values
+        measured = max(values[f"{key}_d1"] + values[f"{key}_t1"],
+                       values[f"{key}_d2"] + values[f"{key}_t2"])
+        ratio = probe.predict("Y", slew, load) / measured
+        assert 0.25 <= ratio <= 4, f"{key}: predicted / measured = {ratio:.3f}"

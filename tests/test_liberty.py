@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------
+# test_liberty.py   LEF area, Liberty text and Verilog writer
+# ------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pesad.liberty import LibertyError, lef_areas, library_text, verilog_expression, write_atomic
+from pesad.plan import Corner
+from pesad.tables import GroupTable
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+TT = Corner("tt_025C_1v80", "tt", 1.80, 25.0)
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+# ------------------------------------------------------------------
+# Area
+# ------------------------------------------------------------------
+
+def test_lef_areas():
+    areas = lef_areas(CASES / "small.lef")
+    assert set(areas) == {INV, "sky130_fd_sc_hd__a21oi_1"}
+    assert areas[INV] == pytest.approx(1.38 * 2.72, rel=1e-12)
+    assert areas["sky130_fd_sc_hd__a21oi_1"] == pytest.approx(2.30 * 2.72, rel=1e-12)
+
+
+def test_lef_garbled_size():
+    with pytest.raises(LibertyError, match=r"garbled\.lef:29: .*a21oi_1"):
+        lef_areas(CASES / "garbled.lef")
+
+
+def test_lef_missing(tmp_path):
+    with pytest.raises(LibertyError, match="not found"):
+        lef_areas(tmp_path / "none.lef")
+
+
+# ------------------------------------------------------------------
+# Verilog
+# ------------------------------------------------------------------
+
+def test_verilog_expression():
+    assert verilog_expression("!((A1&A2) | B1)") == "~((A1&A2) | B1)"
+
+
+@pytest.mark.parametrize("function", ["A ^ B", "A + B", "A*B", "A'", "!A;", "A & {B}"])
+def test_verilog_refuses(function):
+    with pytest.raises(LibertyError):
+        verilog_expression(function)
+
+
+# ------------------------------------------------------------------
+# Liberty text
+# ------------------------------------------------------------------
+
+SLEWS = [0.01e-9, 0.12e-9, 1.5e-9]
+LOADS = [0.5e-15, 8e-15, 140e-15]
+
+
+def grid_table(base):
+    """Each value tells its own slew and load index apart."""
+    return [[base + 1e-10 * i + 1e-12 * j for j in range(3)] for i in range(3)]
+
+
+def fake_cell():
+    group = GroupTable(pin="A", output="Y", sense="negative_unate",
+                       delay=dict(rise=grid_table(2e-11), fall=grid_table(1e-11)),
+                       transition=dict(rise=grid_table(3e-11), fall=grid_table(2.5e-11)),
+                       chosen={})
+    energy = dict(rise=grid_table(1e-15), fall=grid_table(0.5e-15))
+    return dict(name=INV, area=3.7536, leakage={"!A": 3.4e-12, "A": 5.9e-12},
+                inputs=[dict(name="A", rise=2.4e-15, fall=2.3e-15)],
+                outputs=[dict(name="Y", function="!A", limit=140e-15, loads=LOADS, slews=SLEWS,
+                              groups=[group], energy={"A": energy})],
+                max_transition=1.5e-9)
+
+
+@pytest.fixture(scope="module")
+def liberty():
+    return library_text(TT, [fake_cell()], 3, 1.5e-9, "0.1.0")
+
+
+TABLE = re.compile(r'(\w+) \("(\w+)"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);'
+                   r'\s*values\((.*?)\);', re.S)
+
+
+def numbers(text):
+    return [float(word) for word in text.split(",")]
+
+
+def test_table_shapes(liberty):
+    tables = TABLE.findall(liberty)
+    assert [name for name, *_ in tables] == ["cell_rise", "rise_transition", "cell_fall",
+                                             "fall_transition", "rise_power", "fall_power"]
+    for name, _, index_1, index_2, body in tables:
+        rows = re.findall(r'"([^"]*)"', body)
+        assert len(rows) == len(numbers(index_1)), name
+        assert all(len(numbers(row)) == len(numbers(index_2)) for row in rows), name
+
+
+def test_table_orientation(liberty):
+    name, _, index_1, index_2, body = TABLE.findall(liberty)[0]
+    assert numbers(index_1) == pytest.approx([0.01, 0.12, 1.5])
+    assert numbers(index_2) == pytest.approx([0.0005, 0.008, 0.14])
+    rows = [numbers(row) for row in re.findall(r'"([^"]*)"', body)]
+    assert rows[2][0] == pytest.approx(0.22)
+    assert rows[0][2] == pytest.approx(0.022)
+
+
+def test_cell_figures(liberty):
+    assert "area : 3.7536;" in liberty
+    assert "cell_leakage_power : 0.0046500;" in liberty
+    assert "rise_capacitance : 0.0024000;" in liberty
+    assert "capacitance : 0.0023500;" in liberty
+    assert "max_capacitance : 0.1400000;" in liberty
+
+
+def test_opensta_reads_library(liberty, tmp_path, tool):
+    sta = tool("sta")
+    library = tmp_path / "pesad_tt_025C_1v80.lib"
+    library.write_text(liberty)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\nreport_lib_cell pesad_tt_025C_1v80/{INV}\n")
+    result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=60, cwd=tmp_path)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Warning" not in log and "Error" not in log, log
+    assert INV in log, log
+
+
+# ------------------------------------------------------------------
+# Atomic write
+# ------------------------------------------------------------------
+
+def test_write_atomic(tmp_path):
+    path = tmp_path / "lib" / "pesad_tt_025C_1v80.lib"
+    write_atomic(path, "first\n")
+    write_atomic(path, "second\n")
+    assert path.read_text() == "second\n"
+    assert os.listdir(path.parent) == [path.name]
+
+
+def test_write_atomic_keeps_old_file(tmp_path, monkeypatch):
+    path = tmp_path / "pesad_tt_025C_1v80.lib"
+    path.write_text("old\n")
+
+    def interrupted(source, target):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(os, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        write_atomic(path, "new\n")
+    assert path.read_text() == "old\n"

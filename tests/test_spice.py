@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------
+# test_spice.py   ngspice output parsing, reruns and model digest
+# ------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pesad import spice
+from pesad.plan import Corner, Job
+from pesad.spice import MeasureError, parse_values, run_job
+
+CASES = Path(__file__).parent / "cases" / "spice"
+TT = Corner("tt_025C_1v80", "tt", 1.80, 25.0)
+
+EXPECTED = ["lk_0", "pc_a_0_qr", "pc_a_0_qf",
+            "y_ta0_d1", "y_ta0_t1", "y_ta0_d2", "y_ta0_t2", "y_lim0"]
+
+
+def sample(name):
+    return (CASES / f"{name}.out").read_text()
+
+
+# ------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------
+
+def test_good_output():
+    values = parse_values(sample("good"), EXPECTED)
+    assert values == {"lk_0": 3.444915e-12, "pc_a_0_qr": -4.36153e-15, "pc_a_0_qf": 4.35851e-15,
+                      "y_ta0_d1": 2.866771e-11, "y_ta0_t1": 2.707376e-11,
+                      "y_ta0_d2": 5.972042e-11, "y_ta0_t2": 6.740807e-11,
+                      "y_lim0": 1.415827e-13}
+
+
+def test_unexpected_names_ignored():
+    assert parse_values(sample("good"), ["y_ta0_d1"]) == {"y_ta0_d1": 2.866771e-11}
+
+
+@pytest.mark.parametrize("name, culprit", [
+    ("missing",  "y_ta0_t1"),
+    ("repeated", "y_ta0_d2"),
+    ("nan",      "y_lim0"),
+    ("garbled",  "pc_a_0_qf"),
+])
+def test_bad_output(name, culprit):
+    with pytest.raises(MeasureError, match=culprit):
+        parse_values(sample(name), EXPECTED, source=f"{name}.out")
+
+
+# ------------------------------------------------------------------
+# Failed measures and the rerun
+# ------------------------------------------------------------------
+
+DIVIDER = """\
+* resistor divider, {title}
+V1 top 0 pwl(0 0 1n 1)
+R1 top mid 1k
+R2 mid 0 1k
+.control
+set noaskquit
+tran 10p {stop}
+meas tran cross when v(mid)={level}
+meas tran peak max v(mid)
+quit
+.endc
+.end
+"""
+
+# the divider output never passes 0.5 V
+NEVER = DIVIDER.format(title="threshold out of reach", stop="2n", level="0.9")
+LATER = DIVIDER.format(title="stop time doubled", stop="4n", level="0.25")
+
+
+def divider_job(folder, rerun_deck):
+    decks = []
+
+    def rerun():
+        decks.append(rerun_deck)
+        return rerun_deck
+
+    job = Job(cell="divider", corner=TT, phase="probe", deck=NEVER, expected=["cross", "peak"],
+              folder=folder, models=Path(__file__), rerun=rerun)
+    return job, decks
+
+
+def test_rerun_also_fails(tmp_path, tool):
+    tool("ngspice")
+    job, decks = divider_job(tmp_path / "run", NEVER)
+    result = run_job(job, cache=None)
+    assert not result.ok
+    assert result.runs == 2
+    assert len(decks) == 1
+    assert result.values == {}
+    assert "cross" in result.error
+    assert not (tmp_path / "run" / "values.json").exists()
+
+
+def test_rerun_succeeds(tmp_path, tool):
+    tool("ngspice")
+    job, decks = divider_job(tmp_path / "run", LATER)
+    result = run_job(job, cache=None)
+    assert result.ok
+    assert result.runs == 2
+    assert result.error == ""
+    assert result.values["cross"] == pytest.approx(0.5e-9, rel=1e-3)
+    assert result.values["peak"] == pytest.approx(0.5, rel=1e-6)
+    assert "stop time doubled" in (tmp_path / "run" / "deck.sp").read_text()
+    assert (tmp_path / "run" / "values.json").is_file()
+
+
+# ------------------------------------------------------------------
+# Model digest
+# ------------------------------------------------------------------
+
+MODEL_TREE = {
+    "models.lib":         ".lib tt\n.include continuous/fet.spice\n.lib \"corners.lib\" fet_tt\n"
+                          ".endl tt\n\n.lib ss\n.include continuous/fet.spice\n"
+                          ".lib \"corners.lib\" fet_ss\n.endl ss\n",
+    "corners.lib":        ".lib fet_tt\n.include \"corners/tt.spice\"\n.endl fet_tt\n\n"
+                          ".lib fet_ss\n.include \"corners/ss.spice\"\n.endl fet_ss\n",
+    "continuous/fet.spice": ".param toxe_slope = 0.0\n",
+    "corners/tt.spice":     ".param vth0_shift = 0.0\n",
+    "corners/ss.spice":     ".param vth0_shift = 0.05\n",
+}
+
+
+def model_tree(folder):
+    for name, text in MODEL_TREE.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    return folder / "models.lib"
+
+
+def test_model_files_follow_section(tmp_path):
+    top = model_tree(tmp_path)
+    files = [path.relative_to(tmp_path) for path in spice.model_files(top, "tt")]
+    assert files == [Path("models.lib"), Path("continuous/fet.spice"), Path("corners.lib"),
+                     Path("corners/tt.spice")]
+
+
+def test_model_change_changes_key(tmp_path, tool):
+    tool("ngspice")
+    first = model_tree(tmp_path / "first")
+    copy = model_tree(tmp_path / "copy")
+    edited = model_tree(tmp_path / "edited")
+    other = model_tree(tmp_path / "other")
+    (tmp_path / "edited" / "corners" / "tt.spice").write_text(".param vth0_shift = 0.001\n")
+    (tmp_path / "other" / "corners" / "ss.spice").write_text(".param vth0_shift = 0.051\n")
+
+    key = spice.cache_key(NEVER, first, "tt")
+    assert spice.cache_key(NEVER, copy, "tt") == key
+    assert spice.cache_key(NEVER, edited, "tt") != key
+    assert spice.cache_key(NEVER, other, "tt") == key
+    assert spice.cache_key(NEVER, other, "ss") != spice.cache_key(NEVER, first, "ss")
+
+
+def test_kit_models_follow_section(kit_models):
+    files = spice.model_files(kit_models, "tt")
+    names = {path.name for path in files}
+    assert {"tt.spice", "models_fet.spice", "parameters_fet_tt.spice"} <= names
+    assert "ss.spice" not in names
+    assert all(path.is_file() for path in files)

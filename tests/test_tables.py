@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------
+# test_tables.py   interpolation, probe reading and state reduction
+# ------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+import pytest
+
+from pesad.logic import ArcState
+from pesad.plan import Corner, Grid
+from pesad.tables import (Probe, StateTable, TableError, bilinear, interval, read_main,
+                          read_probe, reduce_states)
+
+TT = Corner("tt_025C_1v80", "tt", 1.80, 25.0)
+
+
+# ------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------
+
+# f = x*y + x^2 + y^2, so bilinear is exact only at the nodes
+ROWS    = [1.0, 2.0, 4.0]
+COLUMNS = [1.0, 3.0, 9.0]
+TABLE   = [[ 3.0,  13.0,  91.0],
+           [ 7.0,  19.0, 103.0],
+           [21.0,  37.0, 133.0]]
+
+
+def test_table_is_curved():
+    assert TABLE == [[x * y + x * x + y * y for y in COLUMNS] for x in ROWS]
+    assert len({value for line in TABLE for value in line}) == 9
+
+
+@pytest.mark.parametrize("value, index", [
+    (0.5, 0), (1.0, 0), (1.5, 0), (2.0, 1), (3.9, 1), (4.0, 1), (8.0, 1),
+])
+def test_interval(value, index):
+    assert interval(ROWS, value) == index
+
+
+def test_interval_needs_two_points():
+    with pytest.raises(TableError):
+        interval([1.0], 1.0)
+    with pytest.raises(TableError):
+        bilinear([1.0], COLUMNS, [TABLE[0]], 1.0, 2.0)
+
+
+def test_bilinear_nodes():
+    for i, row in enumerate(ROWS):
+        for j, column in enumerate(COLUMNS):
+            assert bilinear(ROWS, COLUMNS, TABLE, row, column) == TABLE[i][j]
+
+
+def test_bilinear_first_interval():
+    # x = 1.25, y = 2.5: u = 0.25 along rows, v = 0.75 along columns
+    expected = (0.75 * 0.25 * 3.0 + 0.25 * 0.25 * 7.0
+                + 0.75 * 0.75 * 13.0 + 0.25 * 0.75 * 19.0)
+    assert expected == 11.875
+    assert bilinear(ROWS, COLUMNS, TABLE, 1.25, 2.5) == pytest.approx(11.875, rel=1e-12)
+
+
+def test_bilinear_last_interval():
+    # x = 3.5, y = 4.5: u = 0.75 along rows, v = 0.25 along columns
+    expected = (0.25 * 0.75 * 19.0 + 0.75 * 0.75 * 37.0
+                + 0.25 * 0.25 * 103.0 + 0.75 * 0.25 * 133.0)
+    assert expected == 55.75
+    assert bilinear(ROWS, COLUMNS, TABLE, 3.5, 4.5) == pytest.approx(55.75, rel=1e-12)
+
+
+# ------------------------------------------------------------------
+# Probe phase
+# ------------------------------------------------------------------
+
+LIMIT = 140e-15
+TARGET = 1.5e-9
+
+
+def probe_job():
+    """Probe layout of an inverter, as plan.probe_job writes it."""
+    layout = dict(leakage={"lk_0": {"A": 0}, "lk_1": {"A": 1}},
+                  pincap={"pc_a_0": dict(pin="A", side={}, output="Y")},
+                  maxcap={"Y": dict(tag="y", states=[("A", {}, "negative_unate")])})
+    return SimpleNamespace(cell="sky130_fd_sc_hd__inv_1", corner=TT,
+                           label="tt_025C_1v80/sky130_fd_sc_hd__inv_1/probe", layout=layout)
+
+
+def probe_values(transition=TARGET):
+    values = {"lk_0": 3.4e-12, "lk_1": 5.9e-12,
+              "pc_a_0_qr": -4.36e-15, "pc_a_0_qf": 4.35e-15,
+              "y_lim0": LIMIT, "y_lim1": LIMIT}
+    figures = {"vs": (15e-12, 20e-12, 12e-12, 15e-12),
+               "vl": (120e-12, 60e-12, 130e-12, 50e-12),
+               "ws": (470e-12, 600e-12, 1070e-12, transition),
+               "wl": (700e-12, 800e-12, 1400e-12, 1.55e-9)}
+    for name, (d1, t1, d2, t2) in figures.items():
+        values.update({f"y_{name}0_d1": d1, f"y_{name}0_t1": t1,
+                       f"y_{name}0_d2": d2, f"y_{name}0_t2": t2})
+    return values
+
+
+def test_probe_figures():
+    probe = read_probe(probe_job(), probe_values(), Grid())
+    assert probe.leakage == {"!A": 3.4e-12, "A": 5.9e-12}
+    assert probe.capacitance["A"]["rise"] == pytest.approx(4.36e-15 / 1.8)
+    assert probe.capacitance["A"]["fall"] == pytest.approx(4.35e-15 / 1.8)
+    assert probe.limits == {"Y": LIMIT}
+
+    # slowest edge of each window probe
+    assert probe.predict("Y", 0.01e-9, 0.5e-15) == pytest.approx(35e-12)
+    assert probe.predict("Y", 1.5e-9, 0.5e-15) == pytest.approx(180e-12)
+    assert probe.predict("Y", 0.01e-9, LIMIT) == pytest.approx(2570e-12)
+    assert probe.predict("Y", 1.5e-9, LIMIT) == pytest.approx(2950e-12)
+
+
+@pytest.mark.parametrize("error", [0.049, -0.049])
+def test_confirm_within_tolerance(error):
+    probe = read_probe(probe_job(), probe_values(TARGET * (1 + error)), Grid())
+    assert probe.confirm["Y"]["error"] == pytest.approx(error)
+
+
+@pytest.mark.parametrize("error", [0.051, -0.051])
+def test_confirm_outside_tolerance(error):
+    with pytest.raises(TableError, match="load limit of Y"):
+        read_probe(probe_job(), probe_values(TARGET * (1 + error)), Grid())
+
+
+@pytest.mark.parametrize("name, value", [("pc_a_0_qr", 4.36e-15), ("pc_a_0_qf", 0.0)])
+def test_capacitance_not_positive(name, value):
+    values = probe_values()
+    values[name] = value
+    with pytest.raises(TableError, match="capacitance"):
+        read_probe(probe_job(), values, Grid())
+
+
+@pytest.mark.parametrize("name", ["lk_1", "pc_a_0_qf", "y_lim1", "y_ws0_t2", "y_wl0_d1"])
+def test_missing_value(name):
+    values = probe_values()
+    del values[name]
+    with pytest.raises((KeyError, TableError)):
+        read_probe(probe_job(), values, Grid())
+
+
+# ------------------------------------------------------------------
+# Reduction over states
+# ------------------------------------------------------------------
+
+def state(delay, transition, side):
+    """Two by two tables of one state; delay and transition give (rise, fall)."""
+    return StateTable(pin="A1", output="Y", sense="negative_unate", side=side,
+                      delay=dict(rise=delay[0], fall=delay[1]),
+                      transition=dict(rise=transition[0], fall=transition[1]),
+                      energy={})
+
+
+def flat(value):
+    return [[value, value], [value, value]]
+
+
+FAST = state((flat(10.0), flat(30.0)), (flat(1.0), flat(3.0)), {"A2": 1, "B1": 0})
+SLOW = state((flat(20.0), flat(40.0)), (flat(2.0), flat(4.0)), {"A2": 0, "B1": 0})
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)])
+def test_slower_state_wins(order):
+    group = reduce_states(list(order))
+    slow = order.index(SLOW)
+    for edge in ("rise", "fall"):
+        assert group.delay[edge] == SLOW.delay[edge]
+        assert group.transition[edge] == SLOW.transition[edge]
+        assert group.chosen[edge] == flat(slow)
+
+
+def test_crossing_states():
+    # the first state is slower at the small loads, the second at the large ones
+    first = state(([[50.0, 10.0], [60.0, 20.0]], flat(5.0)),
+                  ([[5.0, 1.0], [6.0, 2.0]], flat(0.5)), {"B": 0})
+    second = state(([[40.0, 30.0], [45.0, 70.0]], flat(6.0)),
+                   ([[4.0, 3.0], [4.5, 7.0]], flat(0.6)), {"B": 1})
+    group = reduce_states([first, second])
+    assert group.delay["rise"] == [[50.0, 30.0], [60.0, 70.0]]
+    assert group.transition["rise"] == [[5.0, 3.0], [6.0, 7.0]]
+    assert group.chosen["rise"] == [[0, 1], [0, 1]]
+    assert group.delay["fall"] == flat(6.0)
+    assert group.transition["fall"] == flat(0.6)
+
+
+def test_no_states():
+    with pytest.raises(TableError):
+        reduce_states([])
+
+
+# ------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------
+
+LOAD  = 10e-15
+T1    = 20e-12
+T2    = 1.02e-9
+STOP  = 3.02e-9
+LEAK  = {"!A": 1e-9, "A": 2e-9}
+RISE  = -20e-15
+FALL  = -1.5e-15
+
+
+@pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
+def test_energy(sense):
+    key = "y_s0_00"
+    job = SimpleNamespace(corner=TT, layout=dict(
+        slews=[0.1e-9], loads={"Y": [LOAD]}, inputs=["A"],
+        points={key: dict(output="Y", state=0, slew=0, load=0, t1=T1, t2=T2, stop=STOP)}))
+    states = {"Y": [ArcState(pin="A", output="Y", sense=sense, side={})]}
+    probe = Probe(cell="cell", corner=TT, leakage=LEAK)
+    first, second = (RISE, FALL) if sense == "positive_unate" else (FALL, RISE)
+    values = {f"{key}_d1": 30e-12, f"{key}_t1": 40e-12, f"{key}_d2": 35e-12,
+              f"{key}_t2": 45e-12, f"{key}_q1": first, f"{key}_q2": second}
+    (table,) = read_main(job, values, states, probe)
+
+    # A is high for the 1 ns after its rising edge and low for the 2 ns after its falling one
+    leak_first = 2e-9 * 1.0e-9
+    leak_second = 1e-9 * 2.0e-9
+    if sense == "positive_unate":
+        rise = 20e-15 * 1.8 - leak_first - 10e-15 * 1.8 ** 2
+        fall = 1.5e-15 * 1.8 - leak_second
+    else:
+        fall = 1.5e-15 * 1.8 - leak_first
+        rise = 20e-15 * 1.8 - leak_second - 10e-15 * 1.8 ** 2
+    assert table.energy["rise"][0][0] == pytest.approx(rise, rel=1e-9)
+    assert table.energy["fall"][0][0] == pytest.approx(fall, rel=1e-9)
+    assert table.delay["rise" if sense == "positive_unate" else "fall"][0][0] == 30e-12
