@@ -36,10 +36,8 @@ def extrapolation_note(corner):
     return ""
 
 
-def run(config, workers, use_cache=True, stream=sys.stderr):
-    started = time.monotonic()
-    cells = load_cells(config)
-    cache = config.build / "cache" if use_cache else None
+def run_phases(config, cells, workers, cache, variants):
+    """Probe every cell and corner, then each main variant (phase, grid) on its probe."""
     probes = {}
     failures = []
 
@@ -50,11 +48,12 @@ def run(config, workers, use_cache=True, stream=sys.stderr):
             job.rerun = lambda: probe_for(corner, name, 2.0).deck
         return job
 
-    def main_for(corner, name, probe, scale=1.0):
+    def main_for(corner, name, probe, phase, grid, scale=1.0):
         cell, logic = cells[name]
-        job = plan.main_job(config, corner, cell, logic, probe, stop_scale=scale)
+        job = plan.main_job(config, corner, cell, logic, probe, stop_scale=scale, grid=grid,
+                            phase=phase)
         if scale == 1.0:
-            job.rerun = lambda: main_for(corner, name, probe, 2.0).deck
+            job.rerun = lambda: main_for(corner, name, probe, phase, grid, 2.0).deck
         return job
 
     def follow(result):
@@ -70,10 +69,19 @@ def run(config, workers, use_cache=True, stream=sys.stderr):
             failures.append((job.label, str(error), str(result.log)))
             return []
         probes[(job.corner.name, job.cell)] = probe
-        return [main_for(job.corner, job.cell, probe)]
+        return [main_for(job.corner, job.cell, probe, phase, grid) for phase, grid in variants]
 
     jobs = [probe_for(corner, name) for corner in config.corners for name in config.cells]
     results = spice.run_pool(jobs, workers, cache=cache, follow=follow)
+    return probes, results, failures
+
+
+def run(config, workers, use_cache=True, stream=sys.stderr):
+    started = time.monotonic()
+    cells = load_cells(config)
+    cache = config.build / "cache" if use_cache else None
+    probes, results, failures = run_phases(config, cells, workers, cache,
+                                           [("main", config.grid)])
 
     # tables and Liberty per corner
     mains = {(r.job.corner.name, r.job.cell): r for r in results if r.job.phase == "main" and r.ok}

@@ -27,6 +27,22 @@ def characterise(arguments):
     return 1 if failures else 0
 
 
+def converge(arguments):
+    from pesad import converge as convergence
+    from pesad.netlist import NetlistError
+    from pesad.plan import ConfigError, load_config
+    from pesad.stacks import AnalysisError
+
+    try:
+        config = load_config(arguments.config, arguments.cell or None, arguments.corner or None)
+        passed, text = convergence.run(config, arguments.jobs, arguments.report)
+    except (ConfigError, NetlistError, AnalysisError, convergence.ConvergeError) as error:
+        print(f"pesad: {error}", file=sys.stderr)
+        return 2
+    print(text)
+    return 0 if passed else 1
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="pesad", description="netlist-only characterisation "
@@ -45,6 +61,13 @@ def main(argv=None):
     run.add_argument("--corner", action="append", help="only this corner (repeatable)")
     run.add_argument("--no-cache", action="store_true", help="run every job afresh")
 
+    check = commands.add_parser("converge", help="halve the time step and compare the grid")
+    check.add_argument("--config", default="pesad.toml")
+    check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    check.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    check.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    check.add_argument("--report", default="reports/convergence.md")
+
     commands.add_parser("pending", help="print signoff/pending, fail on an accuracy row")
 
     if argv[:1] == ["pending"]:
@@ -57,6 +80,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         return characterise(arguments)
+    if arguments.command == "converge":
+        return converge(arguments)
     return 2
 
 

@@ -373,12 +373,12 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
 # Main phase
 # ------------------------------------------------------------------
 
-def main_job(config, corner, cell, logic, probe, stop_scale=1.0):
+def main_job(config, corner, cell, logic, probe, stop_scale=1.0, grid=None, phase="main"):
     """Timing grid of every arc state; windows come from the probe."""
     from pesad import spice
 
-    grid = config.grid
-    context = deck_context(config, corner, cell, logic, "main")
+    grid = grid or config.grid
+    context = deck_context(config, corner, cell, logic, phase)
     expected = []
     layout = dict(points={}, loads={}, slews=grid.slews(), inputs=list(logic.inputs))
 
@@ -402,6 +402,6 @@ def main_job(config, corner, cell, logic, probe, stop_scale=1.0):
 
     context["parts"] = ["arcs.sp"]
     deck = spice.render(**context)
-    return Job(cell=cell.name, corner=corner, phase="main", deck=deck, expected=expected,
-               folder=run_folder(config, corner, cell.name, "main"), models=config.models,
+    return Job(cell=cell.name, corner=corner, phase=phase, deck=deck, expected=expected,
+               folder=run_folder(config, corner, cell.name, phase), models=config.models,
                layout=layout)

@@ -132,11 +132,14 @@ def model_files(models, section):
 
 
 def model_digest(models, section):
-    key = (str(models), section)
+    # file stamps keep a long-lived process from reusing a stale digest
+    files = model_files(models, section)
+    stamps = tuple((str(path), path.stat().st_mtime_ns, path.stat().st_size) for path in files)
+    key = (str(models), section, stamps)
     with _lock:
         if key not in _model_digests:
             digest = hashlib.sha256()
-            for path in model_files(models, section):
+            for path in files:
                 digest.update(path.name.encode())
                 digest.update(path.read_bytes())
             _model_digests[key] = digest.hexdigest()
@@ -200,7 +203,9 @@ def run_job(job, cache=None):
         job.key = cache_key(job.deck, job.models, job.corner.process)
         stored = cache / f"{job.key}.json"
         if stored.is_file():
-            result.values = json.loads(stored.read_text())["values"]
+            entry = json.loads(stored.read_text())
+            result.values = entry["values"]
+            result.seconds = entry.get("seconds", 0.0)
             result.ok = result.cached = True
             return result
 
@@ -229,7 +234,8 @@ def run_job(job, cache=None):
         if cache is not None:
             cache.mkdir(parents=True, exist_ok=True)
             temporary = cache / f".{job.key}.tmp"
-            temporary.write_text(json.dumps({"job": job.label, "values": result.values}))
+            temporary.write_text(json.dumps({"job": job.label, "seconds": result.seconds,
+                                             "values": result.values}))
             os.replace(temporary, cache / f"{job.key}.json")
     return result
 

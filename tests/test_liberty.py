@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_liberty.py   LEF area, Liberty text and Verilog writer
+# test_liberty.py   LEF area, Liberty text and Verilog expressions
 # ------------------------------------------------------------------
 
 import os
@@ -30,8 +30,10 @@ def test_lef_areas():
 
 
 def test_lef_garbled_size():
-    with pytest.raises(LibertyError, match=r"garbled\.lef:29: .*a21oi_1"):
-        lef_areas(CASES / "garbled.lef")
+    path = CASES / "garbled.lef"
+    line = path.read_text().splitlines().index("  SIZE 2.300 BY ;") + 1
+    with pytest.raises(LibertyError, match=rf"garbled\.lef:{line}: .*a21oi_1"):
+        lef_areas(path)
 
 
 def test_lef_missing(tmp_path):

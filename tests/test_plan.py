@@ -24,7 +24,7 @@ def test_config_loads(write_config):
     assert [corner.name for corner in config.corners] == ["tt_025C_1v80"]
     assert config.corners[0].process == "tt"
     assert config.corners[0].vdd == 1.8
-    assert config.grid.load_min == pytest.approx(0.5e-15, rel=1e-12)
+    assert config.grid.load_min == pytest.approx(0.5e-15, rel=1e-12, abs=0)
     assert config.netlist(config.cells[0]).is_file()
 
 
@@ -79,4 +79,4 @@ def test_bad_axis(low, high, count):
     (10e-12,  0.5e-12),
 ])
 def test_max_step(slew, step):
-    assert Grid().max_step(slew) == pytest.approx(step, rel=1e-12)
+    assert Grid().max_step(slew) == pytest.approx(step, rel=1e-12, abs=0)

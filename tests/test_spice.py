@@ -68,30 +68,31 @@ quit
 .end
 """
 
-# the divider output never passes 0.5 V
-NEVER = DIVIDER.format(title="threshold out of reach", stop="2n", level="0.9")
-LATER = DIVIDER.format(title="stop time doubled", stop="4n", level="0.25")
+# The divider output never passes 0.5 V, and it passes 0.25 V at 0.5 ns.
+NEVER   = DIVIDER.format(title="threshold out of reach", stop="0.4n", level="0.9")
+EARLY   = DIVIDER.format(title="stop time too short", stop="0.4n", level="0.25")
+DOUBLED = DIVIDER.format(title="stop time doubled", stop="0.8n", level="0.25")
 
 
-def divider_job(folder, rerun_deck):
-    decks = []
+def divider_job(folder, deck, rerun_deck):
+    reruns = []
 
     def rerun():
-        decks.append(rerun_deck)
+        reruns.append(rerun_deck)
         return rerun_deck
 
-    job = Job(cell="divider", corner=TT, phase="probe", deck=NEVER, expected=["cross", "peak"],
+    job = Job(cell="divider", corner=TT, phase="probe", deck=deck, expected=["cross", "peak"],
               folder=folder, models=Path(__file__), rerun=rerun)
-    return job, decks
+    return job, reruns
 
 
 def test_rerun_also_fails(tmp_path, tool):
     tool("ngspice")
-    job, decks = divider_job(tmp_path / "run", NEVER)
+    job, reruns = divider_job(tmp_path / "run", NEVER, NEVER)
     result = run_job(job, cache=None)
     assert not result.ok
     assert result.runs == 2
-    assert len(decks) == 1
+    assert len(reruns) == 1
     assert result.values == {}
     assert "cross" in result.error
     assert not (tmp_path / "run" / "values.json").exists()
@@ -99,15 +100,25 @@ def test_rerun_also_fails(tmp_path, tool):
 
 def test_rerun_succeeds(tmp_path, tool):
     tool("ngspice")
-    job, decks = divider_job(tmp_path / "run", LATER)
+    job, reruns = divider_job(tmp_path / "run", EARLY, DOUBLED)
     result = run_job(job, cache=None)
     assert result.ok
     assert result.runs == 2
+    assert len(reruns) == 1
     assert result.error == ""
-    assert result.values["cross"] == pytest.approx(0.5e-9, rel=1e-3)
-    assert result.values["peak"] == pytest.approx(0.5, rel=1e-6)
+    assert result.values["cross"] == pytest.approx(0.5e-9, rel=1e-3, abs=0)
+    assert result.values["peak"] == pytest.approx(0.4, rel=1e-6)
     assert "stop time doubled" in (tmp_path / "run" / "deck.sp").read_text()
     assert (tmp_path / "run" / "values.json").is_file()
+
+
+def test_no_rerun(tmp_path, tool):
+    tool("ngspice")
+    job = Job(cell="divider", corner=TT, phase="probe", deck=EARLY, expected=["cross", "peak"],
+              folder=tmp_path / "run", models=Path(__file__))
+    result = run_job(job, cache=None)
+    assert not result.ok
+    assert result.runs == 1
 
 
 # ------------------------------------------------------------------
@@ -115,11 +126,11 @@ def test_rerun_succeeds(tmp_path, tool):
 # ------------------------------------------------------------------
 
 MODEL_TREE = {
-    "models.lib":         ".lib tt\n.include continuous/fet.spice\n.lib \"corners.lib\" fet_tt\n"
-                          ".endl tt\n\n.lib ss\n.include continuous/fet.spice\n"
-                          ".lib \"corners.lib\" fet_ss\n.endl ss\n",
-    "corners.lib":        ".lib fet_tt\n.include \"corners/tt.spice\"\n.endl fet_tt\n\n"
-                          ".lib fet_ss\n.include \"corners/ss.spice\"\n.endl fet_ss\n",
+    "models.lib":           ".lib tt\n.include continuous/fet.spice\n.lib \"corners.lib\" fet_tt\n"
+                            ".endl tt\n\n.lib ss\n.include continuous/fet.spice\n"
+                            ".lib \"corners.lib\" fet_ss\n.endl ss\n",
+    "corners.lib":          ".lib fet_tt\n.include \"corners/tt.spice\"\n.endl fet_tt\n\n"
+                            ".lib fet_ss\n.include \"corners/ss.spice\"\n.endl fet_ss\n",
     "continuous/fet.spice": ".param toxe_slope = 0.0\n",
     "corners/tt.spice":     ".param vth0_shift = 0.0\n",
     "corners/ss.spice":     ".param vth0_shift = 0.05\n",

@@ -101,15 +101,15 @@ def probe_values(transition=TARGET):
 def test_probe_figures():
     probe = read_probe(probe_job(), probe_values(), Grid())
     assert probe.leakage == {"!A": 3.4e-12, "A": 5.9e-12}
-    assert probe.capacitance["A"]["rise"] == pytest.approx(4.36e-15 / 1.8)
-    assert probe.capacitance["A"]["fall"] == pytest.approx(4.35e-15 / 1.8)
+    assert probe.capacitance["A"]["rise"] == pytest.approx(4.36e-15 / 1.8, rel=1e-9, abs=0)
+    assert probe.capacitance["A"]["fall"] == pytest.approx(4.35e-15 / 1.8, rel=1e-9, abs=0)
     assert probe.limits == {"Y": LIMIT}
 
     # slowest edge of each window probe
-    assert probe.predict("Y", 0.01e-9, 0.5e-15) == pytest.approx(35e-12)
-    assert probe.predict("Y", 1.5e-9, 0.5e-15) == pytest.approx(180e-12)
-    assert probe.predict("Y", 0.01e-9, LIMIT) == pytest.approx(2570e-12)
-    assert probe.predict("Y", 1.5e-9, LIMIT) == pytest.approx(2950e-12)
+    assert probe.predict("Y", 0.01e-9, 0.5e-15) == pytest.approx(35e-12, rel=1e-9, abs=0)
+    assert probe.predict("Y", 1.5e-9, 0.5e-15) == pytest.approx(180e-12, rel=1e-9, abs=0)
+    assert probe.predict("Y", 0.01e-9, LIMIT) == pytest.approx(2570e-12, rel=1e-9, abs=0)
+    assert probe.predict("Y", 1.5e-9, LIMIT) == pytest.approx(2950e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("error", [0.049, -0.049])
@@ -224,6 +224,6 @@ def test_energy(sense):
     else:
         fall = 1.5e-15 * 1.8 - leak_first
         rise = 20e-15 * 1.8 - leak_second - 10e-15 * 1.8 ** 2
-    assert table.energy["rise"][0][0] == pytest.approx(rise, rel=1e-9)
-    assert table.energy["fall"][0][0] == pytest.approx(fall, rel=1e-9)
+    assert table.energy["rise"][0][0] == pytest.approx(rise, rel=1e-9, abs=0)
+    assert table.energy["fall"][0][0] == pytest.approx(fall, rel=1e-9, abs=0)
     assert table.delay["rise" if sense == "positive_unate" else "fall"][0][0] == 30e-12

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------
+# garbled.lef    two kit macros, one with a broken SIZE
+# ------------------------------------------------------------------
+
 VERSION 5.7 ;
   BUSBITCHARS "[]" ;
   DIVIDERCHAR "/" ;

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------
+# small.lef      two kit macros and a site
+# ------------------------------------------------------------------
+
 VERSION 5.7 ;
   BUSBITCHARS "[]" ;
   DIVIDERCHAR "/" ;

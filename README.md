@@ -1,0 +1,67 @@
+# pesad
+
+pesad characterises sky130_fd_sc_hd combinational cells from their transistor netlists alone. It reads a cell's `.subckt`, finds its stages, series-parallel stacks, function, arcs, sensitising side states and timing senses at switch level, and then measures every table with ngspice in batch mode on decks that it generates. The results are NLDM Liberty per corner and a Verilog functional model per cell. The device models are those of sky130A in `$PDK_ROOT/sky130A/libs.tech/combined`, and no other process is supported.
+
+## 1 Set-up and commands
+
+A fresh machine needs two commands. Both create `.venv`, install pesad into it and extract the cells' netlists from the kit's layout with `signoff extract`.
+
+| Command | Does |
+|---|---|
+| `make models` | runs `pesad characterise` on `pesad.toml` (the default run, also the CI sample) |
+| `make test` | runs the tests with pytest |
+
+The `pesad` command has the subcommands below.
+
+| Subcommand | Does |
+|---|---|
+| `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation |
+| `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog |
+| `pesad converge [--cell C] [--report F]` | reruns the timing grid at half the time step and compares every delay and transition |
+| `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it |
+
+## 2 Outputs
+
+Everything under `build/` is regenerated and never committed. The outputs are listed below.
+
+| Output | Path |
+|---|---|
+| Liberty, one file per corner | build/lib/CORNER/pesad_CORNER.lib |
+| Verilog functional model with specify delays | build/verilog/CELL.v |
+| Per-state tables, load limits and pin capacitances | build/tables/CORNER/CELL.json |
+| Run folders with deck, log and parsed values | build/runs/CORNER/CELL/PHASE/ |
+| Job cache | build/cache/ |
+| Seconds per job of the last run | build/runs/cost.json |
+| Extracted netlists | build/extracted/CELL.spice |
+
+The committed reports in `reports/` name the run that made them.
+
+## 3 Method
+
+A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Each job runs with `OMP_NUM_THREADS=1` in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once with doubled stop times, and a second miss fails it. A failed job is never given a value, and its cell is left out of that corner's Liberty and listed.
+
+The grid and thresholds are given below.
+
+| Figure | Value |
+|---|---|
+| Input transition | 0.01 ns to 1.5 ns, 8 geometric steps, 20 % to 80 %, straight ramp of slew / 0.6 |
+| Output load | 0.5 fF to the load limit, 8 geometric steps |
+| Load limit | load at which the slowest arc state reaches 1.5 ns at 0.01 ns input, confirmed within 5 % |
+| Delay | 50 % of the input to 50 % of the output |
+| Maximum time step | slew / 20, never more than 2 ps |
+| Worst-state reduction | slowest state of one sense at each grid point, with that state's transition |
+| Pin capacitance | input charge over a full swing divided by VDD, at 0.12 ns with 5 fF on the outputs, largest over states |
+| Internal energy | VPWR charge over each edge's window, less leakage, less C VDD squared on a rising output, mean over states |
+| Area | SIZE of the kit's LEF macro |
+
+## 4 Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/pesad.toml` judges the written Liberty and Verilog against fresh ngspice runs and the kit's own tables. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of what is not met yet, and no release is cut while that list holds a row. `signoff/pesad.limits.toml` is a locked copy of the specification's corners and is never edited.
+
+## 5 Corners
+
+The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other four corners stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header says so.
+
+## 6 Documents
+
+The design is described in `doc/`, whose `design_review.rst` lists each finding of the design review with its fix and the test or run that covers it. The references are the sizing thesis (CMOS delay-path transistor sizing by constant fanout, 1987) and the LP-sizing paper (Linear Programming for Sizing, Vth and Vdd Assignment, 2005).
