@@ -152,7 +152,8 @@ def cell_entry(config, corner, name, cell, logic, probe, result, areas):
                             slews=result.job.layout["slews"], groups=groups, energy=energy))
 
     inputs = [dict(name=pin, rise=probe.capacitance[pin]["rise"],
-                   fall=probe.capacitance[pin]["fall"]) for pin in logic.inputs]
+                   fall=probe.capacitance[pin]["fall"], energy=probe.pin_energy.get(pin),
+                   slews=config.grid.slews()) for pin in logic.inputs]
     return dict(name=name, area=areas[name], leakage=probe.leakage, inputs=inputs,
                 outputs=outputs, max_transition=config.grid.max_transition)
 
@@ -160,7 +161,7 @@ def cell_entry(config, corner, name, cell, logic, probe, result, areas):
 def save_states(config, corner, name, per_state, probe):
     folder = config.build / "tables" / corner.name
     data = dict(cell=name, corner=corner.name, limits=probe.limits, confirm=probe.confirm,
-                capacitance=probe.capacitance, leakage=probe.leakage,
+                capacitance=probe.capacitance, leakage=probe.leakage, pin_energy=probe.pin_energy,
                 states=[asdict(table) for table in per_state])
     liberty.write_atomic(folder / f"{name}.json", json.dumps(data, indent=1))
 

@@ -43,6 +43,20 @@ def converge(arguments):
     return 0 if passed else 1
 
 
+def report(arguments):
+    from pesad import reports
+    from pesad.plan import ConfigError, load_config
+
+    try:
+        config = load_config(arguments.config)
+        text = reports.cost_report(config, arguments.out, arguments.ci_log or [], arguments.survey)
+    except (ConfigError, reports.ReportError) as error:
+        print(f"pesad: {error}", file=sys.stderr)
+        return 2
+    print(text)
+    return 0
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="pesad", description="netlist-only characterisation "
@@ -68,6 +82,13 @@ def main(argv=None):
     check.add_argument("--corner", action="append", help="only this corner (repeatable)")
     check.add_argument("--report", default="reports/convergence.md")
 
+    write = commands.add_parser("report", help="write a committed report from build/")
+    write.add_argument("kind", choices=["cost"])
+    write.add_argument("--config", default="pesad.toml")
+    write.add_argument("--ci-log", action="append", help="log of a .ci/run (repeatable)")
+    write.add_argument("--survey", help="cost.json of a wider run, to size later samples")
+    write.add_argument("--out", default="reports/cost.md")
+
     commands.add_parser("pending", help="print signoff/pending, fail on an accuracy row")
 
     if argv[:1] == ["pending"]:
@@ -82,6 +103,8 @@ def main(argv=None):
         return characterise(arguments)
     if arguments.command == "converge":
         return converge(arguments)
+    if arguments.command == "report":
+        return report(arguments)
     return 2
 
 

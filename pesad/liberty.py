@@ -113,6 +113,10 @@ library ("pesad_{name}") {{
         index_1 ("{index}");
         index_2 ("{index}");
     }}
+    power_lut_template ("pesad_input_energy_{points}") {{
+        variable_1 : input_transition_time;
+        index_1 ("{index}");
+    }}
     power_lut_template ("pesad_energy_{points}x{points}") {{
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -165,8 +169,16 @@ def cell_lines(cell, points):
                   f'            fall_capacitance : {pin["fall"] * 1e12:.7f};',
                   f'            max_transition : {cell["max_transition"] * 1e9:.4f};',
                   '            related_power_pin : "VPWR";',
-                  '            related_ground_pin : "VGND";',
-                  "        }"]
+                  '            related_ground_pin : "VGND";']
+        if pin.get("energy"):
+            lines.append("            internal_power () {")
+            for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                lines += [f'                {name} ("pesad_input_energy_{points}") {{',
+                          f'                    index_1("{row(pin["slews"], 1e9)}");',
+                          f'                    values("{row(pin["energy"][edge], 1e12)}");',
+                          "                }"]
+            lines.append("            }")
+        lines.append("        }")
 
     for output in cell["outputs"]:
         lines += [f'        pin ("{output["name"]}") {{',

@@ -7,6 +7,7 @@ import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 from pesad import __version__
 
@@ -213,6 +214,7 @@ START = 20e-12
 PROBE_LOADS = (5e-15, 20e-15)
 PROBE_WINDOW = 5e-9
 PINCAP_WINDOW = 4e-9
+PINPOWER_WINDOW = 2e-9
 SIDE_LOAD = 5e-15
 
 
@@ -270,6 +272,18 @@ def all_states(logic, output=None):
     return states
 
 
+def quiet_states(logic, pin):
+    """Side states in which the pin toggles and no output switches."""
+    others = [name for name in logic.inputs if name != pin]
+    quiet = []
+    for vector in range(2 ** len(others)):
+        side = {name: (vector >> (len(others) - 1 - index)) & 1 for index, name in enumerate(others)}
+        if all(logic.value(out, {**side, pin: 0}) == logic.value(out, {**side, pin: 1})
+               for out in logic.outputs):
+            quiet.append(side)
+    return quiet
+
+
 def deck_context(config, corner, cell, logic, phase):
     nodes = []
     supplies = config.supplies
@@ -285,7 +299,7 @@ def deck_context(config, corner, cell, logic, phase):
     return dict(phase=phase, cell=cell, corner=corner, models=str(config.models),
                 inputs=logic.inputs, outputs=logic.outputs, nodes=nodes, saves=saves,
                 half=fmt(corner.vdd * 0.5), low=fmt(corner.vdd * 0.2), high=fmt(corner.vdd * 0.8),
-                vdd=fmt(corner.vdd), leakage=[], pincap=[], maxcap=[], arcs=[])
+                vdd=fmt(corner.vdd), leakage=[], pincap=[], pinpower=[], maxcap=[], arcs=[])
 
 
 # ------------------------------------------------------------------
@@ -298,7 +312,7 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
     grid = config.grid
     context = deck_context(config, corner, cell, logic, "probe")
     expected = []
-    layout = dict(leakage={}, pincap={}, maxcap={})
+    layout = dict(leakage={}, pincap={}, pinpower={}, maxcap={}, inputs=list(logic.inputs))
 
     # leakage per input vector
     count = len(logic.inputs)
@@ -327,6 +341,21 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
             context["pincap"].append(point)
             expected += [f"{key}_qr", f"{key}_qf"]
             layout["pincap"][key] = dict(pin=pin, side=state.side, output=state.output)
+
+    # input pin energy where no output switches
+    for pin in logic.inputs:
+        for index, side in enumerate(quiet_states(logic, pin)):
+            state = SimpleNamespace(pin=pin, side=side, sense="positive_unate",
+                                    output=logic.outputs[0])
+            for number, slew in enumerate(grid.slews()):
+                key = f"ip_{pin.lower()}_{index}_{number}"
+                point = transient(logic, corner, grid, key, state, slew,
+                                  PINPOWER_WINDOW * stop_scale, {}, note=f"{pin} quiet with {side}")
+                context["pinpower"].append(point)
+                expected += [f"{key}_q1", f"{key}_q2"]
+                layout["pinpower"][key] = dict(pin=pin, side=side, slew=number,
+                                               windows=(float(point["t2"]) - float(point["t1"]),
+                                                        float(point["tstop"]) - float(point["t2"])))
 
     # load limit and window probes per output
     for output in logic.outputs:
@@ -361,7 +390,7 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
         expected += [f"{tag}_lim0", f"{tag}_lim1"]
         layout["maxcap"][output] = dict(tag=tag, states=[(s.pin, s.side, s.sense) for s in states])
 
-    context["parts"] = ["leakage.sp", "pincap.sp", "maxcap.sp"]
+    context["parts"] = ["leakage.sp", "pincap.sp", "pinpower.sp", "maxcap.sp"]
     deck = spice.render(**context)
     job = Job(cell=cell.name, corner=corner, phase="probe", deck=deck, expected=expected,
               folder=run_folder(config, corner, cell.name, "probe"), models=config.models,

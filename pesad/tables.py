@@ -46,6 +46,7 @@ class Probe:
     limits: dict = field(default_factory=dict)
     confirm: dict = field(default_factory=dict)
     windows: dict = field(default_factory=dict)
+    pin_energy: dict = field(default_factory=dict)
 
     def predict(self, output, slew, load):
         """Delay plus transition of the slowest state, from the window probes."""
@@ -82,6 +83,20 @@ def read_probe(job, values, grid):
         pin["rise"] = max(pin["rise"], rise)
         pin["fall"] = max(pin["fall"], fall)
         pin["states"].append(dict(side=where["side"], rise=rise, fall=fall))
+
+    # input energy where no output switches, mean over quiet states
+    sums = {}
+    for key, where in layout["pinpower"].items():
+        pin, side = where["pin"], where["side"]
+        entry = sums.setdefault(pin, {"rise": [[] for _ in grid.slews()],
+                                      "fall": [[] for _ in grid.slews()]})
+        for number, edge, level in ((1, "rise", 1), (2, "fall", 0)):
+            after = leakage_state({name: ({**side, pin: level})[name] for name in layout["inputs"]})
+            energy = -values[f"{key}_q{number}"] * vdd - probe.leakage[after] * where["windows"][number - 1]
+            entry[edge][where["slew"]].append(energy)
+    for pin, entry in sums.items():
+        probe.pin_energy[pin] = {edge: [sum(items) / len(items) for items in entry[edge]]
+                                 for edge in ("rise", "fall")}
 
     for output, where in layout["maxcap"].items():
         tag = where["tag"]

@@ -79,6 +79,7 @@ def probe_job():
     """Probe layout of an inverter, as plan.probe_job writes it."""
     layout = dict(leakage={"lk_0": {"A": 0}, "lk_1": {"A": 1}},
                   pincap={"pc_a_0": dict(pin="A", side={}, output="Y")},
+                  pinpower={}, inputs=["A"],
                   maxcap={"Y": dict(tag="y", states=[("A", {}, "negative_unate")])})
     return SimpleNamespace(cell="sky130_fd_sc_hd__inv_1", corner=TT,
                            label="tt_025C_1v80/sky130_fd_sc_hd__inv_1/probe", layout=layout)
@@ -110,6 +111,32 @@ def test_probe_figures():
     assert probe.predict("Y", 1.5e-9, 0.5e-15) == pytest.approx(180e-12, rel=1e-9, abs=0)
     assert probe.predict("Y", 0.01e-9, LIMIT) == pytest.approx(2570e-12, rel=1e-9, abs=0)
     assert probe.predict("Y", 1.5e-9, LIMIT) == pytest.approx(2950e-12, rel=1e-9, abs=0)
+
+
+def test_quiet_input_energy():
+    # nand2-like: A toggles with B = 0 in two probe points per slew, output held high
+    job = probe_job()
+    job.layout["inputs"] = ["A", "B"]
+    job.layout["leakage"] = {"lk_0": {"A": 0, "B": 0}, "lk_2": {"A": 1, "B": 0}}
+    values = probe_values()
+    values.update({"lk_0": 2e-12, "lk_2": 4e-12})
+    values.pop("lk_1")
+    charges = {}
+    for number in range(8):
+        key = f"ip_a_0_{number}"
+        job.layout["pinpower"][key] = dict(pin="A", side={"B": 0}, slew=number,
+                                           windows=(1e-9, 2e-9))
+        charges[key] = (-1e-15 * (number + 1), 0.5e-15)
+        values[f"{key}_q1"], values[f"{key}_q2"] = charges[key]
+    probe = read_probe(job, values, Grid())
+
+    # rise: 1.8 V times the charge drawn, less 4 pW over 1 ns after the edge
+    assert probe.pin_energy["A"]["rise"][2] == pytest.approx(1.8 * 3e-15 - 4e-12 * 1e-9,
+                                                             rel=1e-9, abs=0)
+    # fall: charge returned to the supply, less 2 pW over 2 ns
+    assert probe.pin_energy["A"]["fall"][7] == pytest.approx(-1.8 * 0.5e-15 - 2e-12 * 2e-9,
+                                                             rel=1e-9, abs=0)
+    assert len(probe.pin_energy["A"]["rise"]) == 8
 
 
 @pytest.mark.parametrize("error", [0.049, -0.049])

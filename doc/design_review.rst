@@ -1,0 +1,122 @@
+.. ------------------------------------------------------------------
+.. design_review.rst   design review findings and their coverage
+.. ------------------------------------------------------------------
+
+==========================
+pesad design review record
+==========================
+
+1 Scope
+=======
+
+The pesad design was reviewed twice before it was built. The first review gave twelve findings (R1 to R12), and a second reading of the plan gave four more cases (S1 to S4). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+
+2 First review
+==============
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A cache keyed on deck text alone returns old tables after the netlist is edited in place, so a re-sized cell or the planted fault is never seen.
+     - high
+     - Each deck carries the netlist text, and the key hashes the deck, the model files that its ``.lib`` section loads, the ngspice version and the pesad version. ``--no-cache`` runs every job afresh.
+     - ``tests/test_flow.py::test_netlist_edit_misses_cache``, ``test_cached_job_skips_ngspice``, ``tests/test_spice.py::test_model_change_changes_key``. The fault rerun under ``signoff run`` stands in pending row ``brief:fault_stack_length``.
+   * - R2
+     - The kit writes no ``when`` on timing groups, so a direct comparison of conditions fails or proves nothing.
+     - high
+     - The kit's condition is derived as the Boolean difference of its function, split by sense.
+     - Not built. Pending row ``brief:equivalence``.
+   * - R3
+     - A plane in slew cannot fit where the input is much slower than the output, and training points lie outside some arcs' load limits.
+     - high
+     - A slew-times-load term, a domain per arc and test points at the range corners.
+     - Not built. Pending rows ``brief:effort`` and ``brief:unseen``.
+   * - R4
+     - Fixed step loads exceed small cells' load limits and never reach large ones.
+     - high
+     - Step loads at h = 2, 4 and 8 of the larger size, within every member's limit.
+     - Not built. Pending row ``brief:steps``.
+   * - R5
+     - Fingers written with drain and source swapped are not merged, so npar of buf_8 and o2bb2ai_2 comes out too high.
+     - medium
+     - Fingers share a gate and an unordered pair of channel nets.
+     - ``tests/test_stacks.py::test_fingers_in_both_orders``, ``test_buf_8_output_fingers``, ``test_driving_stage_counts`` (nine cells, kit and extracted netlists).
+   * - R6
+     - One job per deck kind loads the models 45 times a corner and overruns CI.
+     - high
+     - One job per cell, corner and phase.
+     - ``reports/cost.md``, which gives the measured seconds per load, transient and job and the wall time of ``.ci/run``.
+   * - R7
+     - A window taken from the first grid point is wrong by orders of magnitude at large loads.
+     - high
+     - Windows come from probes at two loads and two slews per output, interpolated, with 4 times the prediction after the ramp.
+     - ``tests/test_flow.py::test_window_prediction`` (inv_1 at tt_025C_1v80 in ngspice, within a factor of 4 at the largest slew and load), ``tests/test_tables.py`` for the interpolation.
+   * - R8
+     - Distributed jobs named client-side files and the executor comparison read a shared cache.
+     - medium
+     - Self-contained jobs whose decks carry the netlist. The comparison runs with the cache off.
+     - The decks carry the netlist now. The Dask executor is not built: pending row ``brief:scale_out``.
+   * - R9
+     - A locked pending list cannot take a miss found after a part was built.
+     - high
+     - Only the limits file is locked.
+     - The lock check of ``signoff run`` in CI.
+   * - R10
+     - The second source for the effort figures used the same deck, so swapped edge labels pass.
+     - medium
+     - The effort model of a21oi_1 A1 is compared per edge with the Liberty delay, and the rise effort must exceed the fall effort.
+     - Not built. Pending row ``brief:effort``.
+   * - R11
+     - tau was defined with units of ps fF.
+     - low
+     - tau is the slope of delay against h.
+     - Not built. Pending row ``brief:effort``.
+   * - R12
+     - The load limit probes were left out of the budget.
+     - low
+     - Counted in the budget.
+     - ``reports/cost.md`` gives the probe phase seconds per cell.
+
+3 Second review
+===============
+
+The cases of the second review were found by reading the plan, and each was checked against what is built. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - CI was to skip the anchor corners to stay under a 45 minute cap, yet the kit medians there are accuracy gates that may never stand as pending, and ``signoff run`` must run whole.
+     - high
+     - CI builds all five corners, and the bound is the 60 minutes that CI has on 2 cores, not 45. Simulation cost is cut, with accuracy measured again, until the whole of ``.ci/run`` fits.
+     - The corners are not built yet, so their ``present`` rows stay pending with this rule in their reason. ``reports/cost.md`` gives the measured cost on which the cut is planned.
+   * - S2
+     - In fa_1 the inner stages' energy is counted in both outputs' tables, and the side output's 5 fF is counted as internal energy.
+     - medium
+     - Subtract C VDD squared for every output that rises, and share the rest among the outputs that switch, so that the tables add up to the cell's energy for that edge. A test checks that sum on fa_1.
+     - fa_1 is not characterised yet. Pending row ``brief:power`` holds the rule.
+   * - S3
+     - Storing tau at half its value doubles the fitted g and p and leaves every delay check passing.
+     - medium
+     - Compare tau with a slope worked from two direct inv_1 runs at s_ref, and require the mean of inv_1's fitted rise and fall g to be 1 within a few percent.
+     - Not built. Pending row ``brief:effort`` holds the rule.
+   * - S4
+     - A wider unseen-point bound of 10 % or 4 ps for a class of arcs would publish a fit that misses 5 % or 2 ps.
+     - high
+     - No wider bound. Every arc, state and edge keeps 5 % or 2 ps, and a fit that misses is left out and listed with its error.
+     - Not built. Pending row ``brief:unseen`` holds the rule.

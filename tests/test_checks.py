@@ -1,0 +1,184 @@
+# ------------------------------------------------------------------
+# test_checks.py   pending list, convergence and specify delays
+# ------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+import pytest
+
+from pesad.converge import ABSOLUTE, RELATIVE, ConvergeError, compare
+from pesad.liberty import specify_delays, verilog_text
+from pesad.pending import PendingError, accuracy_rows, main_pending, read_rows
+from pesad.tables import StateTable
+
+# ------------------------------------------------------------------
+# Pending list
+# ------------------------------------------------------------------
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_pending_rows(tmp_path):
+    path = write(tmp_path, "pesad:liberty:ss_100C_1v60/present   corner not characterised yet\n"
+                           "\nbrief:effort     effort model not built yet\n")
+    rows = read_rows(path)
+    assert [key for _, key, _ in rows] == ["pesad:liberty:ss_100C_1v60/present", "brief:effort"]
+    assert accuracy_rows(rows) == []
+    assert main_pending([str(path)]) == 0
+
+
+@pytest.mark.parametrize("key", ["pesad:reference", "pesad:arcs:sky130_fd_sc_hd__inv_1/*",
+                                 "miss:unseen:a21oi_1/A1/rise", "miss:paths:adder"])
+def test_accuracy_row_fails(tmp_path, key):
+    path = write(tmp_path, f"brief:effort   not built yet\n{key}   7.1 % median\n")
+    assert [row[1] for row in accuracy_rows(read_rows(path))] == [key]
+    assert main_pending([str(path)]) == 1
+
+
+def test_pending_garbled_and_missing(tmp_path):
+    with pytest.raises(PendingError, match="pending:2"):
+        read_rows(write(tmp_path, "brief:effort   not built yet\nlonelykey\n"))
+    with pytest.raises(PendingError, match="NAME:CHECK"):
+        read_rows(write(tmp_path, "brief   no check named\n"))
+    with pytest.raises(PendingError, match="not found"):
+        read_rows(tmp_path / "absent")
+    assert main_pending([str(tmp_path / "absent")]) == 2
+
+
+# ------------------------------------------------------------------
+# Convergence
+# ------------------------------------------------------------------
+
+SLEWS = [10e-12, 100e-12]
+LOADS = {"Y": [1e-15, 10e-15]}
+
+
+def state(delay, transition=None, pin="A", side=None):
+    transition = transition or delay
+    grid = lambda value: [[value, value * 2], [value * 3, value * 4]]
+    return StateTable(pin=pin, output="Y", sense="negative_unate", side=side or {},
+                      delay={"rise": grid(delay), "fall": grid(delay)},
+                      transition={"rise": grid(transition), "fall": grid(transition)},
+                      energy={"rise": grid(0.0), "fall": grid(0.0)})
+
+
+def test_change_just_inside_and_past_relative_bound():
+    fine = state(100e-12)
+    inside = state(100e-12 * (1 + 0.99 * RELATIVE))
+    past = state(100e-12 * (1 + 1.01 * RELATIVE))
+    assert compare("c", "tt", [inside], [fine], SLEWS, LOADS)[0].ratio <= 1.0
+    assert compare("c", "tt", [past], [fine], SLEWS, LOADS)[0].ratio > 1.0
+
+
+def test_change_just_inside_and_past_absolute_bound():
+    # at 10 ps the 0.2 ps floor is the bound, not 0.5 %
+    fine = state(10e-12)
+    inside = state(10e-12 + 0.99 * ABSOLUTE / 4)
+    past = state(10e-12 + 1.01 * ABSOLUTE)
+    assert compare("c", "tt", [inside], [fine], SLEWS, LOADS)[0].ratio <= 1.0
+    worst = compare("c", "tt", [past], [fine], SLEWS, LOADS)[0]
+    assert worst.limit == ABSOLUTE
+    assert worst.ratio > 1.0
+
+
+def test_worst_change_in_both_orders():
+    fine = [state(100e-12, pin="A"), state(100e-12, pin="B")]
+    small = state(100.1e-12, pin="A")
+    large = state(100.4e-12, pin="B")
+    worst = compare("c", "tt", [small, large], fine, SLEWS, LOADS)[0]
+    assert worst.state.startswith("B")
+    fine.reverse()
+    worst = compare("c", "tt", [large, small], fine, SLEWS, LOADS)[0]
+    assert worst.state.startswith("B")
+
+
+def test_missing_or_mismatched_values_fail():
+    broken = state(100e-12)
+    broken.delay["rise"][1][0] = None
+    with pytest.raises(ConvergeError, match="no value"):
+        compare("c", "tt", [broken], [state(100e-12)], SLEWS, LOADS)
+    with pytest.raises(ConvergeError, match="states"):
+        compare("c", "tt", [], [], SLEWS, LOADS)
+    with pytest.raises(ConvergeError, match="order"):
+        compare("c", "tt", [state(1e-12, pin="A")], [state(1e-12, pin="B")], SLEWS, LOADS)
+
+
+# ------------------------------------------------------------------
+# Specify delays
+# ------------------------------------------------------------------
+
+def group(pin, rise, fall, points=8):
+    def table(value):
+        return [[value + i * 1e-12 + j * 1e-13 for j in range(points)] for i in range(points)]
+    return SimpleNamespace(pin=pin, delay={"rise": table(rise), "fall": table(fall)})
+
+
+def test_specify_takes_middle_entry():
+    entry = {"outputs": [{"name": "Y", "groups": [group("A", 100e-12, 50e-12)]}]}
+    delays = specify_delays(entry, 8)
+    # entry (3, 3) of an 8 by 8 grid
+    assert delays[("A", "Y")] == (pytest.approx(103.3e-12, rel=1e-9, abs=0), pytest.approx(53.3e-12, rel=1e-9, abs=0))
+
+
+def test_specify_worst_group_in_both_orders():
+    slow = group("S", 200e-12, 40e-12)
+    fast = group("S", 150e-12, 60e-12)
+    for groups in ([slow, fast], [fast, slow]):
+        delays = specify_delays({"outputs": [{"name": "Y", "groups": groups}]}, 8)
+        rise, fall = delays[("S", "Y")]
+        assert rise == pytest.approx(203.3e-12, rel=1e-9, abs=0)
+        assert fall == pytest.approx(63.3e-12, rel=1e-9, abs=0)
+
+
+def test_verilog_specify_text():
+    text = verilog_text("cell_x", ["A"], {"Y": "!A"}, "0", {("A", "Y"): (0.1e-9, 0.05e-9)})
+    assert "assign Y = ~A;" in text
+    assert "(A => Y) = (0.1000, 0.0500);" in text
+
+
+# ------------------------------------------------------------------
+# Cost report inputs
+# ------------------------------------------------------------------
+
+from pesad.reports import ReportError, ci_walls, cost_text, read_cost  # noqa: E402
+
+
+def test_ci_walls(tmp_path):
+    two = tmp_path / "ci_j2.out"
+    two.write_text("make test\nci: .ci/run took 1500 s with JOBS=2\n")
+    eight = tmp_path / "ci_j8.out"
+    eight.write_text("ci: .ci/run took 600 s with JOBS=8\n")
+    assert ci_walls([eight, two]) == [(2, 1500, "ci_j2.out"), (8, 600, "ci_j8.out")]
+
+
+@pytest.mark.parametrize("text", ["no closing line\n",
+                                  "ci: .ci/run took 10 s with JOBS=2\nci: .ci/run took 11 s with JOBS=2\n",
+                                  "ci: .ci/run took ten s with JOBS=2\n"])
+def test_ci_walls_refuses(tmp_path, text):
+    log = tmp_path / "ci.out"
+    log.write_text(text)
+    with pytest.raises(ReportError):
+        ci_walls([log])
+    with pytest.raises(ReportError, match="not found"):
+        ci_walls([tmp_path / "absent.out"])
+
+
+def test_cost_refuses_cached_or_garbled(tmp_path):
+    config = SimpleNamespace(path=tmp_path / "pesad.toml")
+    corner = SimpleNamespace(name="tt_025C_1v80", process="tt")
+    job = dict(job="tt_025C_1v80/cell/main", seconds=10.0, runs=1, cached=True, ok=True,
+               transients=10, points=60)
+    cost = dict(wall_seconds=10.0, workers=2, jobs=[job])
+    with pytest.raises(ReportError, match="cache"):
+        cost_text(config, cost, (7.0, 7.5), [], corner)
+    job["cached"] = False
+    text = cost_text(config, cost, (7.0, 7.5), [], corner)
+    assert "| tt_025C_1v80/cell/main | 10 | 10.0 | 0.300 |" in text
+    garbled = tmp_path / "cost.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(ReportError):
+        read_cost(garbled)
