@@ -8,7 +8,7 @@ BIN     := $(VENV)/bin
 JOBS    ?= $(shell nproc)
 CONFIG  ?= pesad.toml
 
-.PHONY: models test extract venv clean
+.PHONY: models test extract venv clean samples
 
 # environment
 $(BIN)/pesad: pyproject.toml
@@ -32,3 +32,8 @@ test: venv extract
 
 clean:
 	rm -rf build
+
+# committed Liberty samples, held to the fresh build by [[rebuilt]]
+samples:
+	mkdir -p models
+	cp build/lib/*/pesad_*.lib models/

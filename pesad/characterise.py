@@ -153,7 +153,7 @@ def cell_entry(config, corner, name, cell, logic, probe, result, areas):
 
     inputs = [dict(name=pin, rise=probe.capacitance[pin]["rise"],
                    fall=probe.capacitance[pin]["fall"], energy=probe.pin_energy.get(pin),
-                   slews=config.grid.slews()) for pin in logic.inputs]
+                   slews=config.grid.power_slews()) for pin in logic.inputs]
     return dict(name=name, area=areas[name], leakage=probe.leakage, inputs=inputs,
                 outputs=outputs, max_transition=config.grid.max_transition)
 

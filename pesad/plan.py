@@ -85,6 +85,11 @@ class Grid:
     def loads(self, limit):
         return geometric(self.load_min, limit, self.points)
 
+    def power_slews(self):
+        """First, middle and last slew, for input energies that barely depend on slew."""
+        slews = self.slews()
+        return [slews[0], slews[self.points // 2 - 1], slews[-1]]
+
     def max_step(self, slew):
         return min(slew * self.step_fraction, self.step_ceiling)
 
@@ -347,7 +352,7 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
         for index, side in enumerate(quiet_states(logic, pin)):
             state = SimpleNamespace(pin=pin, side=side, sense="positive_unate",
                                     output=logic.outputs[0])
-            for number, slew in enumerate(grid.slews()):
+            for number, slew in enumerate(grid.power_slews()):
                 key = f"ip_{pin.lower()}_{index}_{number}"
                 point = transient(logic, corner, grid, key, state, slew,
                                   PINPOWER_WINDOW * stop_scale, {}, note=f"{pin} quiet with {side}")

@@ -88,8 +88,8 @@ def read_probe(job, values, grid):
     sums = {}
     for key, where in layout["pinpower"].items():
         pin, side = where["pin"], where["side"]
-        entry = sums.setdefault(pin, {"rise": [[] for _ in grid.slews()],
-                                      "fall": [[] for _ in grid.slews()]})
+        entry = sums.setdefault(pin, {"rise": [[] for _ in grid.power_slews()],
+                                      "fall": [[] for _ in grid.power_slews()]})
         for number, edge, level in ((1, "rise", 1), (2, "fall", 0)):
             after = leakage_state({name: ({**side, pin: level})[name] for name in layout["inputs"]})
             energy = -values[f"{key}_q{number}"] * vdd - probe.leakage[after] * where["windows"][number - 1]

@@ -75,7 +75,9 @@ def fake_cell():
                        chosen={})
     energy = dict(rise=grid_table(1e-15), fall=grid_table(0.5e-15))
     return dict(name=INV, area=3.7536, leakage={"!A": 3.4e-12, "A": 5.9e-12},
-                inputs=[dict(name="A", rise=2.4e-15, fall=2.3e-15)],
+                inputs=[dict(name="A", rise=2.4e-15, fall=2.3e-15, slews=SLEWS,
+                             energy=dict(rise=[1.0e-15, 1.1e-15, 1.2e-15],
+                                         fall=[-0.4e-15, -0.5e-15, -0.6e-15]))],
                 outputs=[dict(name="Y", function="!A", limit=140e-15, loads=LOADS, slews=SLEWS,
                               groups=[group], energy={"A": energy})],
                 max_transition=1.5e-9)
@@ -111,6 +113,15 @@ def test_table_orientation(liberty):
     rows = [numbers(row) for row in re.findall(r'"([^"]*)"', body)]
     assert rows[2][0] == pytest.approx(0.22)
     assert rows[0][2] == pytest.approx(0.022)
+
+
+def test_input_energy(liberty):
+    found = re.findall(r'(rise|fall)_power \("pesad_input_energy_3"\) \{\s*index_1\("([^"]*)"\);'
+                       r'\s*values\("([^"]*)"\);', liberty)
+    assert [edge for edge, *_ in found] == ["rise", "fall"]
+    assert numbers(found[0][1]) == pytest.approx([0.01, 0.12, 1.5])
+    assert numbers(found[0][2]) == pytest.approx([0.001, 0.0011, 0.0012])
+    assert numbers(found[1][2]) == pytest.approx([-0.0004, -0.0005, -0.0006])
 
 
 def test_cell_figures(liberty):

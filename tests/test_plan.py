@@ -80,3 +80,25 @@ def test_bad_axis(low, high, count):
 ])
 def test_max_step(slew, step):
     assert Grid().max_step(slew) == pytest.approx(step, rel=1e-12, abs=0)
+
+
+# ------------------------------------------------------------------
+# Exit codes
+# ------------------------------------------------------------------
+
+def test_bad_config_exits_2(write_config, capsys):
+    from pesad.cli import main
+    assert main(["characterise", "--config", str(write_config(["inv_1"], kit="nokit"))]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_failed_job_exits_1(write_config, monkeypatch, capsys):
+    from pesad import characterise
+    from pesad.cli import main
+
+    def run(config, workers, use_cache=True):
+        return {}, [("tt_025C_1v80/sky130_fd_sc_hd__inv_1/main", "3 expected values missing",
+                     "build/runs/tt_025C_1v80/sky130_fd_sc_hd__inv_1/main/ngspice.log")]
+
+    monkeypatch.setattr(characterise, "run", run)
+    assert main(["characterise", "--config", str(write_config(["inv_1"]))]) == 1

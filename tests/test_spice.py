@@ -173,3 +173,29 @@ def test_kit_models_follow_section(kit_models):
     assert {"tt.spice", "models_fet.spice", "parameters_fet_tt.spice"} <= names
     assert "ss.spice" not in names
     assert all(path.is_file() for path in files)
+
+
+# ------------------------------------------------------------------
+# Cache after an interrupted run
+# ------------------------------------------------------------------
+
+def test_finished_job_survives_restart(tmp_path, tool, monkeypatch):
+    tool("ngspice")
+    models = model_tree(tmp_path / "models")
+    cache = tmp_path / "cache"
+    job = Job(cell="divider", corner=TT, phase="probe", deck=DOUBLED, expected=["cross", "peak"],
+              folder=tmp_path / "run", models=models)
+    first = run_job(job, cache=cache)
+    assert first.ok and not first.cached
+    assert (cache / f"{job.key}.json").is_file()
+    assert not list(cache.glob(".*.tmp"))
+
+    # a restarted run must take the stored values and start no ngspice
+    def refuse(*arguments):
+        raise AssertionError("ngspice started for a finished job")
+
+    monkeypatch.setattr(spice, "run_ngspice", refuse)
+    again = Job(cell="divider", corner=TT, phase="probe", deck=DOUBLED,
+                expected=["cross", "peak"], folder=tmp_path / "run2", models=models)
+    second = run_job(again, cache=cache)
+    assert second.cached and second.values == first.values

@@ -114,7 +114,7 @@ def test_probe_figures():
 
 
 def test_quiet_input_energy():
-    # nand2-like: A toggles with B = 0 in two probe points per slew, output held high
+    # nand2-like: A toggles with B = 0 at three slews, output held high
     job = probe_job()
     job.layout["inputs"] = ["A", "B"]
     job.layout["leakage"] = {"lk_0": {"A": 0, "B": 0}, "lk_2": {"A": 1, "B": 0}}
@@ -122,7 +122,7 @@ def test_quiet_input_energy():
     values.update({"lk_0": 2e-12, "lk_2": 4e-12})
     values.pop("lk_1")
     charges = {}
-    for number in range(8):
+    for number in range(3):
         key = f"ip_a_0_{number}"
         job.layout["pinpower"][key] = dict(pin="A", side={"B": 0}, slew=number,
                                            windows=(1e-9, 2e-9))
@@ -134,9 +134,9 @@ def test_quiet_input_energy():
     assert probe.pin_energy["A"]["rise"][2] == pytest.approx(1.8 * 3e-15 - 4e-12 * 1e-9,
                                                              rel=1e-9, abs=0)
     # fall: charge returned to the supply, less 2 pW over 2 ns
-    assert probe.pin_energy["A"]["fall"][7] == pytest.approx(-1.8 * 0.5e-15 - 2e-12 * 2e-9,
+    assert probe.pin_energy["A"]["fall"][2] == pytest.approx(-1.8 * 0.5e-15 - 2e-12 * 2e-9,
                                                              rel=1e-9, abs=0)
-    assert len(probe.pin_energy["A"]["rise"]) == 8
+    assert len(probe.pin_energy["A"]["rise"]) == 3
 
 
 @pytest.mark.parametrize("error", [0.049, -0.049])
@@ -157,6 +157,45 @@ def test_capacitance_not_positive(name, value):
     values[name] = value
     with pytest.raises(TableError, match="capacitance"):
         read_probe(probe_job(), values, Grid())
+
+
+def two_state_probe(first, second):
+    """Two pin capacitance states and two load limit states, values given in order."""
+    job = probe_job()
+    job.layout["pincap"]["pc_a_1"] = dict(pin="A", side={}, output="Y")
+    job.layout["maxcap"]["Y"]["states"].append(("A", {}, "negative_unate"))
+    values = probe_values()
+    values.update({"pc_a_0_qr": -first * 1.8, "pc_a_0_qf": first * 1.8,
+                   "pc_a_1_qr": -second * 1.8, "pc_a_1_qf": second * 1.8})
+    for name in ("vs", "vl", "ws", "wl"):
+        for what in ("d1", "t1", "d2", "t2"):
+            values[f"y_{name}1_{what}"] = values[f"y_{name}0_{what}"]
+    return job, values
+
+
+@pytest.mark.parametrize("first, second", [(2.0e-15, 2.5e-15), (2.5e-15, 2.0e-15)])
+def test_largest_capacitance_in_both_orders(first, second):
+    job, values = two_state_probe(first, second)
+    probe = read_probe(job, values, Grid())
+    assert probe.capacitance["A"]["rise"] == pytest.approx(2.5e-15, rel=1e-9, abs=0)
+    assert probe.capacitance["A"]["fall"] == pytest.approx(2.5e-15, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_worst_state_at_limit_in_both_orders(slower):
+    # the slower state sits 6 % above 1.5 ns and must fail the confirm
+    job, values = two_state_probe(2.0e-15, 2.0e-15)
+    values[f"y_ws{slower}_t1"] = TARGET * 1.06
+    with pytest.raises(TableError, match="load limit of Y"):
+        read_probe(job, values, Grid())
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_slowest_window_in_both_orders(slower):
+    job, values = two_state_probe(2.0e-15, 2.0e-15)
+    values[f"y_vs{slower}_d1"] = 100e-12
+    probe = read_probe(job, values, Grid())
+    assert probe.predict("Y", 0.01e-9, 0.5e-15) == pytest.approx(120e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["lk_1", "pc_a_0_qf", "y_lim1", "y_ws0_t2", "y_wl0_d1"])
