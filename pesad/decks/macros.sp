@@ -27,3 +27,10 @@ meas tran {{ name }} trig v({{ out }}) val={{ high }} td={{ td }} fall=1 targ v(
 {% macro charge(name, source, start, stop) -%}
 meas tran {{ name }} integ i({{ source }}) from={{ start }} to={{ stop }}
 {%- endmacro %}
+
+{% macro timing(point) -%}
+{{ delay(point.key ~ "_d1", point.pin, "rise", point.out, point.e1, 0) }}
+{{ slew(point.key ~ "_t1", point.out, point.e1, 0) }}
+{{ delay(point.key ~ "_d2", point.pin, "fall", point.out, point.e2, point.t2) }}
+{{ slew(point.key ~ "_t2", point.out, point.e2, point.t2) }}
+{%- endmacro %}

@@ -11,10 +11,7 @@ let {{ y }}_tc = vector({{ size }})
 {% for point in probe.rounds.a + probe.rounds.b %}
 {{ m.setup(point) }}
 {{ m.tran(point) }}
-{{ m.delay(point.key ~ "_d1", point.pin, "rise", point.out, point.e1, 0) }}
-{{ m.slew(point.key ~ "_t1", point.out, point.e1, 0) }}
-{{ m.delay(point.key ~ "_d2", point.pin, "fall", point.out, point.e2, point.t2) }}
-{{ m.slew(point.key ~ "_t2", point.out, point.e2, point.t2) }}
+{{ m.timing(point) }}
 let {{ y }}_{{ point.store }}[{{ 2 * point.index }}] = {{ point.key }}_t1
 let {{ y }}_{{ point.store }}[{{ 2 * point.index + 1 }}] = {{ point.key }}_t2
 destroy all
@@ -27,10 +24,7 @@ print {{ y }}_lim0
 {% for point in probe.rounds.c %}
 {{ m.setup(point) }}
 {{ m.tran(point) }}
-{{ m.delay(point.key ~ "_d1", point.pin, "rise", point.out, point.e1, 0) }}
-{{ m.slew(point.key ~ "_t1", point.out, point.e1, 0) }}
-{{ m.delay(point.key ~ "_d2", point.pin, "fall", point.out, point.e2, point.t2) }}
-{{ m.slew(point.key ~ "_t2", point.out, point.e2, point.t2) }}
+{{ m.timing(point) }}
 let {{ y }}_tc[{{ 2 * point.index }}] = {{ point.key }}_t1
 let {{ y }}_tc[{{ 2 * point.index + 1 }}] = {{ point.key }}_t2
 destroy all
@@ -43,10 +37,7 @@ print {{ y }}_lim1
 {% for point in probe.rounds.w %}
 {{ m.setup(point) }}
 {{ m.tran(point) }}
-{{ m.delay(point.key ~ "_d1", point.pin, "rise", point.out, point.e1, 0) }}
-{{ m.slew(point.key ~ "_t1", point.out, point.e1, 0) }}
-{{ m.delay(point.key ~ "_d2", point.pin, "fall", point.out, point.e2, point.t2) }}
-{{ m.slew(point.key ~ "_t2", point.out, point.e2, point.t2) }}
+{{ m.timing(point) }}
 destroy all
 {% endfor %}
 {% endfor %}
