@@ -131,6 +131,10 @@ def test_window_prediction(tmp_path, write_config, extracted_netlist, tool):
     assert result.ok, result.error
     probe = tables.read_probe(job, result.values, config.grid)
 
+    # leakage without the gmin artefact: 1e-12 S at the high node alone would add 3.2 pW
+    assert 0 < probe.leakage["!A"] < 1e-12
+    assert probe.leakage["A"] > probe.leakage["!A"]
+
     # largest grid point, and one inside the grid where the prediction interpolates
     slews = config.grid.slews()
     loads = config.grid.loads(probe.limits["Y"])
