@@ -52,6 +52,8 @@ The grid and thresholds are given below.
 | Worst-state reduction | slowest state of one sense at each grid point, with that state's transition |
 | Pin capacitance | input charge over a full swing divided by VDD, at 0.12 ns with 5 fF on the outputs, largest over states |
 | Internal energy | VPWR charge over each edge's window, less leakage, less C VDD squared on a rising output, mean over states |
+| Input pin energy | the same for input edges that switch no output, at the first, middle and last grid slew, mean over such states |
+| Leakage | VPWR current of every input vector at an operating point, with gmin lowered to 1e-15 S |
 | Area | SIZE of the kit's LEF macro |
 
 ## 4 Sign-off
