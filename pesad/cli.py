@@ -49,7 +49,8 @@ def report(arguments):
 
     try:
         config = load_config(arguments.config)
-        text = reports.cost_report(config, arguments.out, arguments.ci_log or [], arguments.survey)
+        text = reports.cost_report(config, arguments.out, arguments.ci_log or [], arguments.survey,
+                                   arguments.scaling_deck)
     except (ConfigError, reports.ReportError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
@@ -87,6 +88,7 @@ def main(argv=None):
     write.add_argument("--config", default="pesad.toml")
     write.add_argument("--ci-log", action="append", help="log of a .ci/run (repeatable)")
     write.add_argument("--survey", help="cost.json of a wider run, to size later samples")
+    write.add_argument("--scaling-deck", help="deck to run 1, 2, 4 and 8 copies of at once")
     write.add_argument("--out", default="reports/cost.md")
 
     commands.add_parser("pending", help="print signoff/pending, fail on an accuracy row")

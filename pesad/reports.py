@@ -49,6 +49,41 @@ def load_seconds(config, corner, repeats=3):
     return min(times), max(times)
 
 
+def scaling(config, deck, counts=(1, 2, 4, 8)):
+    """Mean seconds of one deck when N copies run at once, for each N."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    deck = Path(deck)
+    if not deck.is_file():
+        raise ReportError(f"{deck}: deck for the scaling runs not found")
+    text = deck.read_text()
+    rows = []
+    for count in counts:
+        folders = [config.build / "runs" / "scaling" / f"{count}_{index}" for index in range(count)]
+        with ThreadPoolExecutor(max_workers=count) as pool:
+            runs = list(pool.map(lambda folder: spice.run_ngspice(folder, text), folders))
+        if any(code != 0 for code, _, _ in runs):
+            raise ReportError(f"scaling run of {count} copies failed")
+        seconds = [run[2] for run in runs]
+        rows.append((count, sum(seconds) / count, max(seconds)))
+    return rows
+
+
+def scaling_lines(rows, deck):
+    single = rows[0][1]
+    lines = ["## 5 Parallel scaling",
+             "",
+             f"N copies of one deck ({deck}) were started at once, for each N below. The throughput "
+             f"is N times the single-copy seconds divided by the mean seconds of the N copies.",
+             "",
+             "| Copies at once | Mean seconds | Longest seconds | Throughput against one copy |",
+             "|---|---|---|---|"]
+    for count, mean, longest in rows:
+        lines.append(f"| {count} | {mean:.1f} | {longest:.1f} | {count * single / mean:.2f} |")
+    lines.append("")
+    return lines
+
+
 def survey_lines(survey, low):
     """Cost per cell of a wider run, to size the CI sample of later corners."""
     cells = {}
@@ -77,13 +112,14 @@ def survey_lines(survey, low):
     lines += ["",
               f"The nine cells took {total:.0f} s of CPU at one corner. At the same cost per corner, "
               f"five corners would take {5 * total / 60:.0f} minutes of CPU, which is "
-              f"{5 * total / 60 / 8:.0f} minutes on 8 cores and {5 * total / 60 / 2:.0f} minutes on 2. "
-              f"This is an estimate from one corner, and the slow corners cost more.",
+              f"{5 * total / 60 / 8:.0f} minutes on 8 cores and {5 * total / 60 / 2:.0f} minutes on 2 "
+              f"if the cores scale fully. This is an estimate from one corner, the slow corners cost "
+              f"more, and section 5 gives the measured scaling of this machine.",
               ""]
     return lines
 
 
-def cost_text(config, cost, loads, walls, corner, survey=None):
+def cost_text(config, cost, loads, walls, corner, survey=None, scaled=None):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     jobs = [job for job in cost["jobs"] if job["ok"]]
     if not jobs:
@@ -134,6 +170,8 @@ def cost_text(config, cost, loads, walls, corner, survey=None):
     lines.append("")
     if survey is not None:
         lines += survey_lines(survey, low)
+    if scaled is not None:
+        lines += scaling_lines(*scaled)
     return "\n".join(lines)
 
 
@@ -147,10 +185,13 @@ def read_cost(path):
         raise ReportError(f"{path}: {error}") from None
 
 
-def cost_report(config, path, ci_logs, survey=None):
+def cost_report(config, path, ci_logs, survey=None, scaling_deck=None):
     cost = read_cost(config.build / "runs" / "cost.json")
     corner = config.corners[0]
+    scaled = None
+    if scaling_deck:
+        scaled = (scaling(config, scaling_deck), Path(scaling_deck).relative_to(config.root))
     text = cost_text(config, cost, load_seconds(config, corner), ci_walls(ci_logs), corner,
-                     read_cost(survey) if survey else None)
+                     read_cost(survey) if survey else None, scaled)
     liberty.write_atomic(path, text)
     return text

@@ -182,3 +182,27 @@ def test_cost_refuses_cached_or_garbled(tmp_path):
     garbled.write_text("{ not json")
     with pytest.raises(ReportError):
         read_cost(garbled)
+
+
+def test_scaling_throughput():
+    from pesad.reports import scaling_lines
+    text = "\n".join(scaling_lines([(1, 10.0, 10.0), (2, 10.0, 11.0), (4, 20.0, 21.0)], "deck.sp"))
+    assert "| 1 | 10.0 | 10.0 | 1.00 |" in text
+    assert "| 2 | 10.0 | 11.0 | 2.00 |" in text
+    assert "| 4 | 20.0 | 21.0 | 2.00 |" in text
+
+
+def test_survey_totals_and_cache():
+    from pesad.reports import survey_lines
+    jobs = [dict(job="tt/cell_a/probe", seconds=60.0, transients=10, cached=False, ok=True),
+            dict(job="tt/cell_a/main", seconds=120.0, transients=64, cached=False, ok=True),
+            dict(job="tt/cell_b/probe", seconds=300.0, transients=20, cached=False, ok=False)]
+    text = "\n".join(survey_lines(dict(jobs=jobs, workers=4, wall_seconds=400.0), 7.0))
+    assert "| cell_a | 74 | 180 | yes |" in text
+    assert "| cell_b | 20 | 300 | no |" in text
+    # 480 s a corner: five corners are 40 minutes, 5 on 8 cores and 20 on 2
+    assert "took 480 s of CPU" in text and "40 minutes of CPU" in text
+    assert "5 minutes on 8 cores and 20 minutes on 2" in text
+    jobs[0]["cached"] = True
+    with pytest.raises(ReportError, match="cache"):
+        survey_lines(dict(jobs=jobs, workers=4, wall_seconds=400.0), 7.0)
