@@ -9,12 +9,12 @@ pesad design review record
 1 Scope
 =======
 
-The pesad design was reviewed twice before it was built. The first review gave twelve findings (R1 to R12), and a second reading of the plan gave four more cases (S1 to S4). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
-2 First review
-==============
+2 First reading
+===============
 
-The findings of the first review are listed in the table below.
+The findings of the first reading are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +86,10 @@ The findings of the first review are listed in the table below.
      - Counted in the budget.
      - ``reports/cost.md`` gives the probe phase seconds per cell.
 
-3 Second review
-===============
+3 Second reading
+================
 
-The cases of the second review were found by reading the plan, and each was checked against what is built. They are listed in the table below.
+The cases of the second reading were found in the plan text, and each was checked against what is built. They are listed in the table below.
 
 .. list-table::
    :header-rows: 1
