@@ -21,7 +21,9 @@ from pesad.plan import VERSION
 
 DECKS = Path(__file__).parent / "decks"
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# ngspice sets its own OpenMP thread count, and a second thread spins beside the
+# solver unless num_threads is 1, whatever OMP_NUM_THREADS says
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
 
@@ -160,7 +162,7 @@ def ngspice_version():
 
 def cache_key(deck, models, section):
     digest = hashlib.sha256()
-    for part in (deck, model_digest(models, section), ngspice_version(), VERSION):
+    for part in (deck, SPICEINIT, model_digest(models, section), ngspice_version(), VERSION):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()

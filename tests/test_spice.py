@@ -199,3 +199,17 @@ def test_finished_job_survives_restart(tmp_path, tool, monkeypatch):
                 expected=["cross", "peak"], folder=tmp_path / "run2", models=models)
     second = run_job(again, cache=cache)
     assert second.cached and second.values == first.values
+
+
+def test_one_thread_per_run(tmp_path, tool, monkeypatch):
+    tool("ngspice")
+    code, text, _ = spice.run_ngspice(tmp_path / "run", EARLY)
+    assert code == 0
+    settings = (tmp_path / "run" / ".spiceinit").read_text().split("\n")
+    assert "set num_threads=1" in settings
+
+    # the start-up settings are part of the cache key
+    models = model_tree(tmp_path / "models")
+    key = spice.cache_key(EARLY, models, "tt")
+    monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT.replace("=1", "=2"))
+    assert spice.cache_key(EARLY, models, "tt") != key
