@@ -38,7 +38,7 @@ The committed reports in `reports/` name the run that made them.
 
 ## 3 Method
 
-A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Each job runs with `OMP_NUM_THREADS=1` in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once with doubled stop times, and a second miss fails it. A failed job is never given a value, and its cell is left out of that corner's Liberty and listed.
+A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once with doubled stop times, and a second miss fails it. A failed job is never given a value, and its cell is left out of that corner's Liberty and listed.
 
 The grid and thresholds are given below.
 
