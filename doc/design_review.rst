@@ -28,7 +28,7 @@ The findings of the first reading are listed in the table below.
    * - R1
      - A cache keyed on deck text alone returns old tables after the netlist is edited in place, so a re-sized cell or the planted fault is never seen.
      - high
-     - Each deck carries the netlist text, and the key hashes the deck, the model files that its ``.lib`` section loads, the ngspice version and the pesad version. ``--no-cache`` runs every job afresh.
+     - Each deck carries the netlist text, and the key hashes the deck, the model files that its ``.lib`` section loads, the ngspice start-up settings, the ngspice version and the pesad version. ``--no-cache`` runs every job afresh.
      - ``tests/test_flow.py::test_netlist_edit_misses_cache``, ``test_cached_job_skips_ngspice``, ``tests/test_spice.py::test_model_change_changes_key``. The fault rerun under ``signoff run`` stands in pending row ``brief:fault_stack_length``.
    * - R2
      - The kit writes no ``when`` on timing groups, so a direct comparison of conditions fails or proves nothing.
