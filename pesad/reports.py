@@ -99,8 +99,8 @@ def survey_lines(survey, low):
              "",
              f"The nine cells of the written library were run once at one corner with "
              f"`pesad characterise --no-cache -j {survey['workers']}` ({survey['wall_seconds']:.0f} s "
-             f"wall) to size later samples. This run writes no committed Liberty. Its cost per cell "
-             f"is given below.",
+             f"wall) to size later samples. This run writes no committed Liberty. Other runs may have "
+             f"shared the machine, so its seconds are an upper bound. Its cost per cell is given below.",
              "",
              "| Cell | Transients | CPU seconds | Finished |",
              "|---|---|---|---|"]
@@ -190,7 +190,10 @@ def cost_report(config, path, ci_logs, survey=None, scaling_deck=None):
     corner = config.corners[0]
     scaled = None
     if scaling_deck:
-        scaled = (scaling(config, scaling_deck), Path(scaling_deck).relative_to(config.root))
+        deck = Path(scaling_deck).resolve()
+        if not deck.is_relative_to(config.root):
+            raise ReportError(f"{deck}: the scaling deck must lie in the project")
+        scaled = (scaling(config, deck), deck.relative_to(config.root))
     text = cost_text(config, cost, load_seconds(config, corner), ci_walls(ci_logs), corner,
                      read_cost(survey) if survey else None, scaled)
     liberty.write_atomic(path, text)
