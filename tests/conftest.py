@@ -17,26 +17,24 @@ KIT_SPICE  = Path("sky130A", "libs.ref", LIBRARY, "spice", f"{LIBRARY}.spice")
 KIT_MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 
-@pytest.fixture(scope="session")
-def kit_netlist():
+def kit_file(relative, what):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit netlist cannot be found")
-    path = Path(root) / KIT_SPICE
+        pytest.fail(f"PDK_ROOT is not set, so the {what} cannot be found")
+    path = Path(root) / relative
     if not path.is_file():
-        pytest.fail(f"kit netlist {path} is missing")
+        pytest.fail(f"{what} {path} is missing")
     return path
+
+
+@pytest.fixture(scope="session")
+def kit_netlist():
+    return kit_file(KIT_SPICE, "kit netlist")
 
 
 @pytest.fixture(scope="session")
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the device models cannot be found")
-    path = Path(root) / KIT_MODELS
-    if not path.is_file():
-        pytest.fail(f"device models {path} are missing")
-    return path
+    return kit_file(KIT_MODELS, "device models")
 
 
 @pytest.fixture(scope="session")
