@@ -92,13 +92,13 @@ def run(config, workers, report_path, stream=sys.stderr):
             seconds = (base_result.seconds, fine_result.seconds)
             rows.append((name, corner.name, changes, seconds, len(changes)))
 
-    text = report_text(config, rows, fine_grid)
+    passed = all(row[2][0].ratio <= 1.0 for row in rows)
+    text = report_text(config, rows, fine_grid, passed)
     liberty.write_atomic(report_path, text)
-    worst = max(row[2][0].ratio for row in rows)
-    return worst <= 1.0, text
+    return passed, text
 
 
-def report_text(config, rows, fine_grid):
+def report_text(config, rows, fine_grid, passed):
     grid = config.grid
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = ["# Time-step convergence",
@@ -130,11 +130,10 @@ def report_text(config, rows, fine_grid):
                      f"{worst.limit * 1e12:.3f} ps | {worst.what} | {worst.state} | {worst.edge} | "
                      f"{worst.slew * 1e12:.1f} | {worst.load * 1e15:.2f} | "
                      f"{seconds[0]:.0f}, {seconds[1]:.0f} |")
-    verdict = all(row[2][0].ratio <= 1.0 for row in rows)
     lines += ["",
               "## 3 Verdict",
               "",
               ("Every change is within the bound, so the step settings stand."
-               if verdict else "A change exceeds the bound, so the step settings must be refined."),
+               if passed else "A change exceeds the bound, so the step settings must be refined."),
               ""]
     return "\n".join(lines)

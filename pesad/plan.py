@@ -6,6 +6,7 @@ import math
 import os
 import tomllib
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -277,12 +278,15 @@ def all_states(logic, output=None):
     return states
 
 
+def vectors(names):
+    """Every assignment of the names, first name most significant."""
+    return [dict(zip(names, bits)) for bits in product((0, 1), repeat=len(names))]
+
+
 def quiet_states(logic, pin):
     """Side states in which the pin toggles and no output switches."""
-    others = [name for name in logic.inputs if name != pin]
     quiet = []
-    for vector in range(2 ** len(others)):
-        side = {name: (vector >> (len(others) - 1 - index)) & 1 for index, name in enumerate(others)}
+    for side in vectors([name for name in logic.inputs if name != pin]):
         if all(logic.value(out, {**side, pin: 0}) == logic.value(out, {**side, pin: 1})
                for out in logic.outputs):
             quiet.append(side)
@@ -320,9 +324,7 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
     layout = dict(leakage={}, pincap={}, pinpower={}, maxcap={}, inputs=list(logic.inputs))
 
     # leakage per input vector
-    count = len(logic.inputs)
-    for vector in range(2 ** count):
-        bits = {pin: (vector >> (count - 1 - index)) & 1 for index, pin in enumerate(logic.inputs)}
+    for vector, bits in enumerate(vectors(logic.inputs)):
         params = {}
         for pin in logic.inputs:
             params[f"{pin}_lo"] = params[f"{pin}_hi"] = fmt(corner.vdd * bits[pin])

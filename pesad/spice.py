@@ -198,16 +198,32 @@ def run_ngspice(folder, deck_text):
     return process.returncode, (folder / "ngspice.log").read_text(errors="replace"), seconds
 
 
+def read_cache_entry(path, expected):
+    """A stored job, or None when it is absent or incomplete, so that the job runs again."""
+    if not path.is_file():
+        return None
+    try:
+        entry = json.loads(path.read_text())
+    except json.JSONDecodeError:
+        return None
+    if not isinstance(entry, dict) or not isinstance(entry.get("seconds"), (int, float)):
+        return None
+    values = entry.get("values")
+    if not isinstance(values, dict) or set(values) != set(expected):
+        return None
+    return entry
+
+
 def run_job(job, cache=None):
     """Runs a job, reruns it once with doubled stop times, never fills in a value."""
     result = Result(job=job, log=job.folder / "ngspice.log")
     if cache is not None:
         job.key = cache_key(job.deck, job.models, job.corner.process)
         stored = cache / f"{job.key}.json"
-        if stored.is_file():
-            entry = json.loads(stored.read_text())
+        entry = read_cache_entry(stored, job.expected)
+        if entry is not None:
             result.values = entry["values"]
-            result.seconds = entry.get("seconds", 0.0)
+            result.seconds = entry["seconds"]
             result.ok = result.cached = True
             return result
 

@@ -5,6 +5,8 @@
 from bisect import bisect_right
 from dataclasses import dataclass, field
 
+from pesad.plan import edges
+
 CONFIRM_TOLERANCE = 0.05
 
 
@@ -62,6 +64,12 @@ def leakage_state(bits):
     return "&".join(pin if bit else f"!{pin}" for pin, bit in bits.items())
 
 
+def supply_energy(charge, vdd, leakage, inputs, levels, window):
+    """Energy drawn from VPWR over one edge's window, less the leakage of the state after it."""
+    after = leakage_state({pin: levels[pin] for pin in inputs})
+    return -charge * vdd - leakage[after] * window
+
+
 def read_probe(job, values, grid):
     """Pin capacitance, leakage, load limit and window table from probe values."""
     vdd = job.corner.vdd
@@ -91,8 +99,9 @@ def read_probe(job, values, grid):
         entry = sums.setdefault(pin, {"rise": [[] for _ in grid.power_slews()],
                                       "fall": [[] for _ in grid.power_slews()]})
         for number, edge, level in ((1, "rise", 1), (2, "fall", 0)):
-            after = leakage_state({name: ({**side, pin: level})[name] for name in layout["inputs"]})
-            energy = -values[f"{key}_q{number}"] * vdd - probe.leakage[after] * where["windows"][number - 1]
+            energy = supply_energy(values[f"{key}_q{number}"], vdd, probe.leakage,
+                                   layout["inputs"], {**side, pin: level},
+                                   where["windows"][number - 1])
             entry[edge][where["slew"]].append(energy)
     for pin, entry in sums.items():
         probe.pin_energy[pin] = {edge: [sum(items) / len(items) for items in entry[edge]]
@@ -161,13 +170,13 @@ def read_main(job, values, states, probe):
 
         load = layout["loads"][output][where["load"]]
         i, j = where["slew"], where["load"]
-        first, second = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
+        first, second = edges(state.sense)
         windows = {1: where["t2"] - where["t1"], 2: where["stop"] - where["t2"]}
         for number, edge in ((1, first), (2, second)):
             after = dict(state.side)
             after[state.pin] = 1 if number == 1 else 0
-            leak = probe.leakage[leakage_state({pin: after[pin] for pin in layout["inputs"]})]
-            energy = -values[f"{key}_q{number}"] * vdd - leak * windows[number]
+            energy = supply_energy(values[f"{key}_q{number}"], vdd, probe.leakage,
+                                   layout["inputs"], after, windows[number])
             if edge == "rise":
                 energy -= load * vdd * vdd
             entry.delay[edge][i][j] = values[f"{key}_d{number}"]

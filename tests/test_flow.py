@@ -80,7 +80,8 @@ def test_cached_job_skips_ngspice(copied_config, tmp_path, monkeypatch):
     job = plan_jobs(config)[0]
     (key,) = keys([job])
     values = {name: 1e-12 for name in job.expected}
-    (cache / f"{key}.json").write_text(json.dumps({"job": job.label, "values": values}))
+    (cache / f"{key}.json").write_text(json.dumps({"job": job.label, "seconds": 3.0,
+                                                   "values": values}))
 
     runs = []
 

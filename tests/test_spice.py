@@ -213,3 +213,18 @@ def test_one_thread_per_run(tmp_path, tool, monkeypatch):
     key = spice.cache_key(EARLY, models, "tt")
     monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT.replace("=1", "=2"))
     assert spice.cache_key(EARLY, models, "tt") != key
+
+
+@pytest.mark.parametrize("entry", ['{"job": "x", "values": {"cross": 1e-9, "peak": 0.4}}',
+                                   '{"job": "x", "seconds": 1.0, "values": {"cross": 1e-9}}',
+                                   '{"job": "x", "seconds": 1.0, "valu'])
+def test_incomplete_cache_entry_runs_again(tmp_path, tool, entry):
+    tool("ngspice")
+    models = model_tree(tmp_path / "models")
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    job = Job(cell="divider", corner=TT, phase="probe", deck=DOUBLED, expected=["cross", "peak"],
+              folder=tmp_path / "run", models=models)
+    (cache / f"{spice.cache_key(DOUBLED, models, 'tt')}.json").write_text(entry)
+    result = run_job(job, cache=cache)
+    assert result.ok and not result.cached and result.runs == 1
