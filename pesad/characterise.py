@@ -45,7 +45,7 @@ def run_phases(config, cells, workers, cache, variants):
         cell, logic = cells[name]
         job = plan.probe_job(config, corner, cell, logic, stop_scale=scale)
         if scale == 1.0:
-            job.rerun = lambda: probe_for(corner, name, 2.0).deck
+            job.rerun = lambda: probe_for(corner, name, 2.0)
         return job
 
     def main_for(corner, name, probe, phase, grid, scale=1.0):
@@ -53,7 +53,7 @@ def run_phases(config, cells, workers, cache, variants):
         job = plan.main_job(config, corner, cell, logic, probe, stop_scale=scale, grid=grid,
                             phase=phase)
         if scale == 1.0:
-            job.rerun = lambda: main_for(corner, name, probe, phase, grid, 2.0).deck
+            job.rerun = lambda: main_for(corner, name, probe, phase, grid, 2.0)
         return job
 
     def follow(result):
@@ -63,21 +63,24 @@ def run_phases(config, cells, workers, cache, variants):
             return []
         if job.phase != "probe":
             return []
+        # a bad probe or window fails this cell and corner, never the run
         try:
             probe = tables.read_probe(job, result.values, config.grid)
+            mains = [main_for(job.corner, job.cell, probe, phase, grid) for phase, grid in variants]
         except (tables.TableError, KeyError) as error:
             failures.append((job.label, str(error), str(result.log)))
             return []
         probes[(job.corner.name, job.cell)] = probe
-        return [main_for(job.corner, job.cell, probe, phase, grid) for phase, grid in variants]
+        return mains
 
     jobs = [probe_for(corner, name) for corner in config.corners for name in config.cells]
     results = spice.run_pool(jobs, workers, cache=cache, follow=follow)
     return probes, results, failures
 
 
-def run(config, workers, use_cache=True, stream=sys.stderr):
+def run(config, workers, use_cache=True, stream=None):
     started = time.monotonic()
+    stream = stream or sys.stderr
     cells = load_cells(config)
     cache = config.build / "cache" if use_cache else None
     probes, results, failures = run_phases(config, cells, workers, cache,
@@ -91,40 +94,74 @@ def run(config, workers, use_cache=True, stream=sys.stderr):
         entries = []
         for name in config.cells:
             result = mains.get((corner.name, name))
-            if result is None:
+            entry = None
+            if result is not None:
+                cell, logic = cells[name]
+                probe = probes[(corner.name, name)]
+                try:
+                    entry, per_state = cell_entry(config, corner, name, cell, logic, probe,
+                                                  result, areas)
+                except (tables.TableError, KeyError) as error:
+                    failures.append((result.job.label, str(error), str(result.log)))
+            if entry is None:
+                remove(tables_path(config, corner, name))
                 continue
-            cell, logic = cells[name]
-            probe = probes[(corner.name, name)]
-            try:
-                entry = cell_entry(config, corner, name, cell, logic, probe, result, areas)
-            except (tables.TableError, KeyError) as error:
-                failures.append((result.job.label, str(error), str(result.log)))
-                continue
+            save_states(config, corner, name, per_state, probe)
             entries.append(entry)
-        if entries:
-            path = config.build / "lib" / corner.name / f"pesad_{corner.name}.lib"
-            text = liberty.library_text(corner, entries, config.grid.points,
-                                        config.grid.max_transition, __version__,
-                                        extrapolation_note(corner))
-            liberty.write_atomic(path, text)
-            written[corner.name] = entries
 
-    # Verilog delays from the reference corner, else the first written
+        path = library_path(config, corner)
+        if not entries:
+            remove(path)
+            continue
+        text = liberty.library_text(corner, entries, config.grid.points,
+                                    config.grid.max_transition, __version__,
+                                    extrapolation_note(corner))
+        liberty.write_atomic(path, text)
+        written[corner.name] = entries
+
+    write_verilog(config, cells, written)
+    record_cost(config, results, time.monotonic() - started, workers)
+    report_failures(config, failures, stream)
+    return written, failures
+
+
+def library_path(config, corner):
+    return config.build / "lib" / corner.name / f"pesad_{corner.name}.lib"
+
+
+def tables_path(config, corner, name):
+    return config.build / "tables" / corner.name / f"{name}.json"
+
+
+def verilog_path(config, name):
+    return config.build / "verilog" / f"{name}.v"
+
+
+def remove(path):
+    if path.exists():
+        path.unlink()
+
+
+def write_verilog(config, cells, written):
+    """Verilog of each written cell, delays from the reference corner, else the first written.
+
+    A cell that fails here keeps the Verilog of an earlier run while its tables stand at
+    another corner, because signoff reads that Verilog at every corner.
+    """
     reference = {}
     for corner_name, entries in written.items():
         for entry in entries:
             if entry["name"] not in reference or corner_name == REFERENCE_CORNER:
                 reference[entry["name"]] = entry
-    for name, entry in reference.items():
-        cell, logic = cells[name]
-        delays = liberty.specify_delays(entry, config.grid.points)
-        liberty.write_atomic(config.build / "verilog" / f"{name}.v",
-                             liberty.verilog_text(name, logic.inputs, logic.functions,
-                                                  __version__, delays))
-
-    record_cost(config, results, time.monotonic() - started, workers)
-    report_failures(config, failures, stream)
-    return written, failures
+    for name in config.cells:
+        if name in reference:
+            cell, logic = cells[name]
+            delays = liberty.specify_delays(reference[name], config.grid.points)
+            liberty.write_atomic(verilog_path(config, name),
+                                 liberty.verilog_text(name, logic.inputs, logic.functions,
+                                                      __version__, delays))
+        elif not list((config.build / "tables").glob(f"*/{name}.json")):
+            remove(verilog_path(config, name))
 
 
 def cell_entry(config, corner, name, cell, logic, probe, result, areas):
@@ -132,7 +169,6 @@ def cell_entry(config, corner, name, cell, logic, probe, result, areas):
         raise tables.TableError(f"{name}: no MACRO in {config.lef}")
     states = states_by_output(logic)
     per_state = tables.read_main(result.job, result.values, states, probe)
-    save_states(config, corner, name, per_state, probe)
 
     outputs = []
     for output in logic.outputs:
@@ -154,16 +190,16 @@ def cell_entry(config, corner, name, cell, logic, probe, result, areas):
     inputs = [dict(name=pin, rise=probe.capacitance[pin]["rise"],
                    fall=probe.capacitance[pin]["fall"], energy=probe.pin_energy.get(pin),
                    slews=config.grid.power_slews()) for pin in logic.inputs]
-    return dict(name=name, area=areas[name], leakage=probe.leakage, inputs=inputs,
-                outputs=outputs, max_transition=config.grid.max_transition)
+    entry = dict(name=name, area=areas[name], leakage=probe.leakage, inputs=inputs,
+                 outputs=outputs, max_transition=config.grid.max_transition)
+    return entry, per_state
 
 
 def save_states(config, corner, name, per_state, probe):
-    folder = config.build / "tables" / corner.name
     data = dict(cell=name, corner=corner.name, limits=probe.limits, confirm=probe.confirm,
                 capacitance=probe.capacitance, leakage=probe.leakage, pin_energy=probe.pin_energy,
                 states=[asdict(table) for table in per_state])
-    liberty.write_atomic(folder / f"{name}.json", json.dumps(data, indent=1))
+    liberty.write_atomic(tables_path(config, corner, name), json.dumps(data, indent=1))
 
 
 def record_cost(config, results, wall, workers):

@@ -27,7 +27,7 @@ def characterise(arguments):
     return 1 if failures else 0
 
 
-def converge(arguments):
+def converge(arguments, command):
     from pesad import converge as convergence
     from pesad.netlist import NetlistError
     from pesad.plan import ConfigError, load_config
@@ -35,7 +35,7 @@ def converge(arguments):
 
     try:
         config = load_config(arguments.config, arguments.cell or None, arguments.corner or None)
-        passed, text = convergence.run(config, arguments.jobs, arguments.report)
+        passed, text = convergence.run(config, arguments.jobs, arguments.report, command)
     except (ConfigError, NetlistError, AnalysisError, convergence.ConvergeError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
@@ -104,7 +104,7 @@ def main(argv=None):
     if arguments.command == "characterise":
         return characterise(arguments)
     if arguments.command == "converge":
-        return converge(arguments)
+        return converge(arguments, " ".join(["pesad"] + argv))
     if arguments.command == "report":
         return report(arguments)
     return 2

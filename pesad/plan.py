@@ -10,7 +10,7 @@ from itertools import product
 from pathlib import Path
 from types import SimpleNamespace
 
-from pesad import __version__
+from pesad import spice
 
 
 class ConfigError(Exception):
@@ -69,6 +69,11 @@ def check_process(corner, models_file):
 # ------------------------------------------------------------------
 # Run configuration
 # ------------------------------------------------------------------
+
+# Four points keep the middle power slew apart from both ends and give the specify
+# delays their entry (3, 3). Sixteen, twice the default, bounds the size of a main job.
+POINTS = (4, 16)
+
 
 @dataclass
 class Grid:
@@ -175,7 +180,15 @@ def load_config(path, only_cells=None, only_corners=None):
         if key not in keys:
             raise ConfigError(f"{path}: unknown [grid] key '{key}'")
         name, scale = keys[key]
-        setattr(grid, name, int(value) if scale is None else float(value) * scale)
+        if scale is None:
+            if type(value) is not int or not POINTS[0] <= value <= POINTS[1]:
+                raise ConfigError(f"{path}: [grid] {key} is {value!r}, not a whole number "
+                                  f"from {POINTS[0]} to {POINTS[1]}")
+            setattr(grid, name, value)
+        elif type(value) in (int, float):
+            setattr(grid, name, float(value) * scale)
+        else:
+            raise ConfigError(f"{path}: [grid] {key} is {value!r}, not a number")
 
     return Config(path=path, root=root, cells=cells, corners=corners,
                   netlists=run.get("netlists", "build/extracted/{cell}.spice"),
@@ -208,8 +221,6 @@ class Job:
 def run_folder(config, corner, cell, phase):
     return config.build / "runs" / corner.name / cell / phase
 
-
-VERSION = __version__
 
 
 # ------------------------------------------------------------------
@@ -316,8 +327,6 @@ def deck_context(config, corner, cell, logic, phase):
 # ------------------------------------------------------------------
 
 def probe_job(config, corner, cell, logic, stop_scale=1.0):
-    from pesad import spice
-
     grid = config.grid
     context = deck_context(config, corner, cell, logic, "probe")
     expected = []
@@ -411,8 +420,6 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
 
 def main_job(config, corner, cell, logic, probe, stop_scale=1.0, grid=None, phase="main"):
     """Timing grid of every arc state; windows come from the probe."""
-    from pesad import spice
-
     grid = grid or config.grid
     context = deck_context(config, corner, cell, logic, phase)
     expected = []
@@ -425,7 +432,7 @@ def main_job(config, corner, cell, logic, probe, stop_scale=1.0, grid=None, phas
         for index, state in enumerate(all_states(logic, output)):
             for i, slew in enumerate(layout["slews"]):
                 for j, load in enumerate(loads):
-                    key = f"{output.lower()}_s{index}_{i}{j}"
+                    key = f"{output.lower()}_s{index}_{i}_{j}"
                     window = 4 * probe.predict(output, slew, load) * stop_scale
                     point = transient(logic, corner, grid, key, state, slew, window,
                                       {output: fmt(load)},

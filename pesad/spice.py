@@ -17,7 +17,7 @@ from pathlib import Path
 
 import jinja2
 
-from pesad.plan import VERSION
+from pesad import __version__
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -26,6 +26,13 @@ DECKS = Path(__file__).parent / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
+WINDOW = re.compile(r"\bfrom=\s*(\S+)\s+to=\s*(\S+)")
+ASKED = re.compile(r"^\s*meas\s+\w+\s+([a-z_][a-z0-9_]*)\s.*\bfrom=(\S+)\s+to=(\S+)",
+                   re.IGNORECASE | re.MULTILINE)
+ABORTED = ("timestep too small", "simulation(s) aborted")
+
+# ngspice echoes a window with six digits, so a request of seven differs by up to 5e-6
+WINDOW_TOLERANCE = 1e-5
 
 
 class MeasureError(Exception):
@@ -53,9 +60,57 @@ def number(value):
 # Output parsing
 # ------------------------------------------------------------------
 
-def parse_values(text, expected, source="ngspice output"):
-    """Values of the expected names; a missing, repeated or garbled one fails."""
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                    re.IGNORECASE)
+
+
+def spice_number(word):
+    """A SPICE number with an optional scale suffix; None when it is not one."""
+    match = NUMBER.match(word)
+    if not match:
+        return None
+    value = float(match.group(1))
+    return value * SUFFIXES[match.group(2).lower()] if match.group(2) else value
+
+
+def asked_windows(deck, source="deck"):
+    """The from and to of every windowed measure of a deck, by name."""
+    windows = {}
+    for name, start, stop in ASKED.findall(deck):
+        numbers = spice_number(start), spice_number(stop)
+        if None in numbers:
+            raise MeasureError(f"{source}: measure '{name}' asks for the window "
+                               f"{start} to {stop}, which is not numeric")
+        windows[name.lower()] = numbers
+    return windows
+
+
+def same_time(echoed, asked):
+    return abs(echoed - asked) <= WINDOW_TOLERANCE * max(abs(asked), 1e-15)
+
+
+def aborted(text):
+    for line in text.splitlines():
+        if any(phrase in line.lower() for phrase in ABORTED):
+            return line.strip()
+    return None
+
+
+def parse_values(text, expected, source="ngspice output", windows=None):
+    """Values of the expected names; a missing, repeated, garbled or cut one fails.
+
+    ngspice exits 0 after it aborts a transient and still prints the measures of that
+    transient, an integral cut at the abort or 0 for a window wholly after it, so an
+    abort anywhere fails the output and every windowed measure must echo its window.
+    """
+    stopped = aborted(text)
+    if stopped:
+        raise MeasureError(f"{source}: ngspice aborted a transient ({stopped})")
+
     wanted = set(expected)
+    windows = windows or {}
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -70,12 +125,24 @@ def parse_values(text, expected, source="ngspice output"):
             raise MeasureError(f"{source}: '{name}' has the unreadable value '{word}'") from None
         if value != value or value in (float("inf"), float("-inf")):
             raise MeasureError(f"{source}: '{name}' is {word}")
+        if name in windows:
+            check_window(name, line, windows[name], source)
         found[name] = value
     missing = [name for name in expected if name not in found]
     if missing:
         shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
         raise MeasureError(f"{source}: {len(missing)} expected values missing ({shown})")
     return found
+
+
+def check_window(name, line, asked, source):
+    echo = WINDOW.search(line)
+    if not echo:
+        raise MeasureError(f"{source}: '{name}' does not echo its window")
+    echoed = [spice_number(word) for word in echo.groups()]
+    if None in echoed or not all(same_time(e, a) for e, a in zip(echoed, asked)):
+        raise MeasureError(f"{source}: '{name}' integrated from {echo.group(1)} to "
+                           f"{echo.group(2)}, not from {asked[0]:.6e} to {asked[1]:.6e}")
 
 
 def ngspice_errors(text):
@@ -162,7 +229,7 @@ def ngspice_version():
 
 def cache_key(deck, models, section):
     digest = hashlib.sha256()
-    for part in (deck, SPICEINIT, model_digest(models, section), ngspice_version(), VERSION):
+    for part in (deck, SPICEINIT, model_digest(models, section), ngspice_version(), __version__):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -198,8 +265,8 @@ def run_ngspice(folder, deck_text):
     return process.returncode, (folder / "ngspice.log").read_text(errors="replace"), seconds
 
 
-def read_cache_entry(path, expected):
-    """A stored job, or None when it is absent or incomplete, so that the job runs again."""
+def read_cache_entry(path):
+    """A stored job, or None when it is absent or unreadable, so that the job runs again."""
     if not path.is_file():
         return None
     try:
@@ -208,41 +275,57 @@ def read_cache_entry(path, expected):
         return None
     if not isinstance(entry, dict) or not isinstance(entry.get("seconds"), (int, float)):
         return None
-    values = entry.get("values")
-    if not isinstance(values, dict) or set(values) != set(expected):
+    if entry.get("attempt", 1) not in (1, 2) or not isinstance(entry.get("values"), dict):
         return None
     return entry
 
 
-def run_job(job, cache=None):
-    """Runs a job, reruns it once with doubled stop times, never fills in a value."""
-    result = Result(job=job, log=job.folder / "ngspice.log")
-    if cache is not None:
-        job.key = cache_key(job.deck, job.models, job.corner.process)
-        stored = cache / f"{job.key}.json"
-        entry = read_cache_entry(stored, job.expected)
-        if entry is not None:
-            result.values = entry["values"]
-            result.seconds = entry["seconds"]
-            result.ok = result.cached = True
-            return result
+def cached_result(job, cache):
+    """The stored result of a job, on the job that made it: the first or its rerun."""
+    job.key = cache_key(job.deck, job.models, job.corner.process)
+    entry = read_cache_entry(cache / f"{job.key}.json")
+    if entry is None:
+        return None
+    if entry.get("attempt", 1) == 2:
+        if job.rerun is None:
+            return None
+        job = job.rerun()
+    if set(entry["values"]) != set(job.expected):
+        return None
+    return Result(job=job, values=entry["values"], seconds=entry["seconds"], ok=True,
+                  cached=True, log=job.folder / "ngspice.log")
 
-    deck = job.deck
-    for attempt in range(2):
-        code, text, seconds = run_ngspice(job.folder, deck)
+
+def run_job(job, cache=None):
+    """Runs a job, then once more as its whole rerun job, and never fills in a value.
+
+    The result carries the job that ran, so that windows and leakage follow its deck. A
+    rerun's values are cached under the first job's key, marked as the second attempt.
+    """
+    if cache is not None:
+        stored = cached_result(job, cache)
+        if stored is not None:
+            return stored
+
+    first = job
+    result = Result(job=job, log=job.folder / "ngspice.log")
+    for attempt in (1, 2):
+        code, text, seconds = run_ngspice(job.folder, job.deck)
+        result.job = job
         result.seconds += seconds
         result.runs += 1
         try:
             if code != 0:
                 raise MeasureError(f"ngspice exited with {code}")
-            result.values = parse_values(text, job.expected, str(result.log))
+            result.values = parse_values(text, job.expected, str(result.log),
+                                         asked_windows(job.deck, f"{job.folder}/deck.sp"))
             result.ok = True
             break
         except MeasureError as error:
             errors = ngspice_errors(text)
             result.error = str(error) + (f"; first ngspice error: {errors[0]}" if errors else "")
-            if attempt == 0 and job.rerun is not None:
-                deck = job.rerun()
+            if attempt == 1 and job.rerun is not None:
+                job = job.rerun()
             else:
                 break
 
@@ -251,10 +334,10 @@ def run_job(job, cache=None):
         (job.folder / "values.json").write_text(json.dumps(result.values, indent=0))
         if cache is not None:
             cache.mkdir(parents=True, exist_ok=True)
-            temporary = cache / f".{job.key}.tmp"
+            temporary = cache / f".{first.key}.tmp"
             temporary.write_text(json.dumps({"job": job.label, "seconds": result.seconds,
-                                             "values": result.values}))
-            os.replace(temporary, cache / f"{job.key}.json")
+                                             "attempt": attempt, "values": result.values}))
+            os.replace(temporary, cache / f"{first.key}.json")
     return result
 
 

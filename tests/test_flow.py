@@ -35,6 +35,15 @@ def plan_jobs(config):
             plan.main_job(config, corner, cell, logic, probe)]
 
 
+@pytest.mark.parametrize("points", [4, 12, 16])
+def test_measure_names_unique(tmp_path, write_config, extracted_netlist, points):
+    extracted_netlist("a21oi_1")
+    config = plan.load_config(write_config(["a21oi_1"], grid=f"[grid]\npoints = {points}\n"))
+    main = plan_jobs(config)[1]
+    assert len(main.expected) == 5 * 6 * points * points
+    assert len(set(main.expected)) == len(main.expected)
+
+
 def keys(jobs):
     return [spice.cache_key(job.deck, job.models, job.corner.process) for job in jobs]
 

@@ -102,3 +102,36 @@ def test_failed_job_exits_1(write_config, monkeypatch, capsys):
 
     monkeypatch.setattr(characterise, "run", run)
     assert main(["characterise", "--config", str(write_config(["inv_1"]))]) == 1
+
+
+# ------------------------------------------------------------------
+# Grid size
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("points", [4, 16])
+def test_grid_points_in_range(write_config, points):
+    config = load_config(write_config(["inv_1"], grid=f"[grid]\npoints = {points}\n"))
+    assert config.grid.points == points
+    slews = config.grid.power_slews()
+    assert len(set(slews)) == 3
+
+
+@pytest.mark.parametrize("points", ["3", "17", "8.0", '"8"', "true"])
+def test_grid_points_refused(write_config, points):
+    path = write_config(["inv_1"], grid=f"[grid]\npoints = {points}\n")
+    with pytest.raises(ConfigError, match=r"\[grid\] points .* from 4 to 16"):
+        load_config(path)
+
+
+def test_grid_number_garbled(write_config):
+    path = write_config(["inv_1"], grid='[grid]\nslew_max_ns = "1.5"\n')
+    with pytest.raises(ConfigError, match="slew_max_ns"):
+        load_config(path)
+
+
+def test_spice_layer_below_plan():
+    import subprocess
+    import sys
+    code = "import sys, pesad.spice; print('pesad.plan' in sys.modules)"
+    shown = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
+    assert shown.stdout.strip() == "False"

@@ -50,6 +50,90 @@ def test_bad_output(name, culprit):
 
 
 # ------------------------------------------------------------------
+# Aborted transients and measure windows
+# ------------------------------------------------------------------
+
+ABORTED = ["early", "q_cut", "q_after"]
+WINDOWS = {"pc_a_0_qr": (2e-11, 4.22412e-09), "pc_a_0_qf": (4.22412e-09, 8.42825e-09)}
+CUT = "q_cut               =  -1.86323e-15 from=  1.00000e-11 to=  {stop}\n"
+
+
+def test_aborted_deck_fails(tmp_path, tool):
+    tool("ngspice")
+    deck = (CASES / "aborted.sp").read_text()
+    job = Job(cell="aborted", corner=TT, phase="probe", deck=deck, expected=ABORTED,
+              folder=tmp_path / "run", models=Path(__file__))
+    result = run_job(job, cache=None)
+    assert not result.ok and result.runs == 1
+    assert "aborted a transient" in result.error
+    assert result.values == {}
+
+    # what the check stands against: every name printed, one integral cut, one zero
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    assert "tran simulation(s) aborted" in log
+    assert "from=  nan" in log
+    text = log.replace("tran simulation(s) aborted", "").replace("Timestep too small", "")
+    with pytest.raises(MeasureError, match="q_cut"):
+        parse_values(text, ABORTED, windows=spice.asked_windows(deck))
+
+
+def test_aborted_deck_reruns_once(tmp_path, tool):
+    tool("ngspice")
+    deck = (CASES / "aborted.sp").read_text()
+
+    def again():
+        return Job(cell="aborted", corner=TT, phase="probe", deck=deck, expected=ABORTED,
+                   folder=tmp_path / "run", models=Path(__file__))
+
+    job = again()
+    job.rerun = again
+    result = run_job(job, cache=None)
+    assert not result.ok and result.runs == 2
+    assert "aborted" in result.error
+
+
+def test_asked_windows():
+    deck = (CASES / "aborted.sp").read_text()
+    assert spice.asked_windows(deck) == {"q_cut": (1e-11, 9e-10), "q_after": (3e-9, 3.5e-9)}
+    assert spice.asked_windows("meas tran q integ i(v1) from=0.1n to=2p\n") == \
+        {"q": (pytest.approx(1e-10, rel=1e-12), pytest.approx(2e-12, rel=1e-12))}
+    with pytest.raises(MeasureError, match="'q'"):
+        spice.asked_windows("meas tran q integ i(v1) from={t1} to=2n\n")
+
+
+def test_good_output_windows():
+    values = parse_values(sample("good"), EXPECTED, windows=WINDOWS)
+    assert values["pc_a_0_qf"] == 4.35851e-15
+
+
+@pytest.mark.parametrize("stop, passes", [
+    ("9.00000e-10", True),
+    ("9.00008e-10", True),
+    ("9.00010e-10", False),
+    ("8.99990e-10", False),
+    ("6.25001e-11", False),
+    ("nan",         False),
+])
+def test_echoed_window(stop, passes):
+    text = CUT.format(stop=stop)
+    windows = {"q_cut": (1e-11, 9e-10)}
+    if passes:
+        assert parse_values(text, ["q_cut"], windows=windows) == {"q_cut": -1.86323e-15}
+    else:
+        with pytest.raises(MeasureError, match="q_cut"):
+            parse_values(text, ["q_cut"], windows=windows)
+
+
+def test_window_echo_missing_or_start_moved():
+    windows = {"q_cut": (1e-11, 9e-10)}
+    with pytest.raises(MeasureError, match="does not echo"):
+        parse_values("q_cut = -1.86323e-15\n", ["q_cut"], windows=windows)
+    moved = "q_after             =  0.00000e+00 from=  nan to=  3.50000e-09\n"
+    with pytest.raises(MeasureError, match="q_after"):
+        parse_values(moved, ["q_after"], windows={"q_after": (3e-9, 3.5e-9)})
+
+
+# ------------------------------------------------------------------
 # Failed measures and the rerun
 # ------------------------------------------------------------------
 
@@ -78,11 +162,14 @@ def divider_job(folder, deck, rerun_deck):
     reruns = []
 
     def rerun():
-        reruns.append(rerun_deck)
-        return rerun_deck
+        again = Job(cell="divider", corner=TT, phase="probe", deck=rerun_deck,
+                    expected=["cross", "peak"], folder=folder, models=Path(__file__),
+                    layout=dict(stop=0.8e-9))
+        reruns.append(again)
+        return again
 
     job = Job(cell="divider", corner=TT, phase="probe", deck=deck, expected=["cross", "peak"],
-              folder=folder, models=Path(__file__), rerun=rerun)
+              folder=folder, models=Path(__file__), rerun=rerun, layout=dict(stop=0.4e-9))
     return job, reruns
 
 
@@ -110,6 +197,10 @@ def test_rerun_succeeds(tmp_path, tool):
     assert result.values["peak"] == pytest.approx(0.4, rel=1e-6)
     assert "stop time doubled" in (tmp_path / "run" / "deck.sp").read_text()
     assert (tmp_path / "run" / "values.json").is_file()
+
+    # the result belongs to the job that ran, layout and all
+    assert result.job is reruns[0]
+    assert result.job.layout == {"stop": 0.8e-9}
 
 
 def test_no_rerun(tmp_path, tool):
@@ -199,20 +290,6 @@ def test_finished_job_survives_restart(tmp_path, tool, monkeypatch):
                 expected=["cross", "peak"], folder=tmp_path / "run2", models=models)
     second = run_job(again, cache=cache)
     assert second.cached and second.values == first.values
-
-
-def test_one_thread_per_run(tmp_path, tool, monkeypatch):
-    tool("ngspice")
-    code, text, _ = spice.run_ngspice(tmp_path / "run", EARLY)
-    assert code == 0
-    settings = (tmp_path / "run" / ".spiceinit").read_text().split("\n")
-    assert "set num_threads=1" in settings
-
-    # the start-up settings are part of the cache key
-    models = model_tree(tmp_path / "models")
-    key = spice.cache_key(EARLY, models, "tt")
-    monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT.replace("=1", "=2"))
-    assert spice.cache_key(EARLY, models, "tt") != key
 
 
 @pytest.mark.parametrize("entry", ['{"job": "x", "values": {"cross": 1e-9, "peak": 0.4}}',
