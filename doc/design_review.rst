@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -120,3 +120,43 @@ The cases of the second reading were found in the plan text, and each was checke
      - high
      - No wider bound. Every arc, state and edge keeps 5 % or 2 ps, and a fit that misses is left out and listed with its error.
      - Not built. Pending row ``brief:unseen`` holds the rule.
+
+4 Later reading
+===============
+
+The changes made after the first build were read once more in an independent reading, which had the requirements, the plan and the measured cost figures. The changes read were the time step rule, the reduced model includes, ``alter``, the jobs per arc state, the curvature refinement, the bounds on tau, aborted runs and stale outputs, and the budgets. The findings of that reading are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The budget of 900 s per corner rested on no measurement. The old step was already 2 ps on six of the eight grid slews, and a ceiling of 5 ps alone gains at most about 3.7 times. That leaves 1460 to 1810 s per corner before effort points and refinement, and 61 to 75 minutes for five corners on 2 workers. The probe had no predicted transition for the new step rule, and a job bound of one eighth of the cell could not hold for cells with a single state.
+     - high
+     - The time step is set by truncation-error control with a charge tolerance scaled to the cell, which measured 8.5 times (a21oi_1) and 4.8 times (fa_1) fewer transient seconds on whole states within the convergence bound. With the reduced model includes and one job per output and arc state, the nine cells come near 900 s a corner. The probe uses the same settings, and effort points and refinement count in the budget. The largest job is bounded at 2 % of the five-corner total. A miss is recorded and the next design step is chosen from it (architecture, sections 8.3, 8.4 and 16).
+     - Not built. Pending row ``brief:budget`` holds it. When the part is built, ``reports/cost.md`` per cell and corner with ``JOBS=2``, naming the run, and the convergence run on a21oi_1, fa_1 and buf_8 cover it.
+   * - T2
+     - A bound of 3 % on the mean fitted g of inv_1 fails a correct build. The domain drops the fall points of inv_1 at h = 1 and 2 at s_ref, and the inv_1 tables of the kit then give a mean g of 0.969 at tt and 0.964 at ff_n40C_1v95.
+     - medium
+     - tau is taken from the same in-domain points as the fit. The slope worked by hand from two direct inv_1 runs must lie within 5 % of tau, and the mean g must lie between 0.8 and 1.25, which still catches a factor of 2 (architecture, sections 10.1 and 11.3).
+     - Not built. Pending row ``brief:effort`` holds the rule.
+   * - T3
+     - The plan still set the sources with ``alterparam``, which ngspice applies only after a ``reset``. With ``alter`` and no ``reset``, every slew row after the first would rerun the 10 ps ramp, and every check would pass on eight identical rows.
+     - medium
+     - Each source is set as a whole PWL vector with ``alter``. Each point measures the 20 % to 80 % time of its input and fails its job when that time is more than 1 % off the slew asked for (architecture, section 8.2).
+     - The failing case cannot occur yet, because the present decks still set each point with ``alterparam`` followed by ``reset``, which applies it. The switch to ``alter`` and the input slew check are not built. Pending row ``brief:input_slew`` holds them.
+   * - T4
+     - When a cell failed at one corner, the removal of its outputs deleted its Verilog model, which signoff reads at every corner. A cell that was correct at tt then failed there on a missing file.
+     - medium
+     - A failure at one corner removes the entries of that corner only. The Verilog model is removed only when the cell is written at no corner (architecture, section 14).
+     - ``tests/test_characterise.py::test_cell_fails_at_one_of_two_corners``.
+   * - T5
+     - The SUM output of fa_1 switches alone when B equals CIN and together with COUT otherwise. One internal_power table per related pin with no ``when`` is then wrong for one of the two states by the difference between the shares.
+     - medium-low
+     - internal_power is written per related pin and sense with the ``when`` of that group, and OpenSTA must read it with no warning (architecture, section 8.3).
+     - fa_1 is not characterised yet. Pending row ``brief:power`` holds the rule.

@@ -38,14 +38,15 @@ The committed reports in `reports/` name the run that made them.
 
 ## 3 Method
 
-A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once with doubled stop times, and a second miss fails it. A failed job is never given a value, and its cell is left out of that corner's Liberty and listed.
+A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty.
 
 The grid and thresholds are given below.
 
 | Figure | Value |
 |---|---|
-| Input transition | 0.01 ns to 1.5 ns, 8 geometric steps, 20 % to 80 %, straight ramp of slew / 0.6 |
-| Output load | 0.5 fF to the load limit, 8 geometric steps |
+| Grid points | 8 per axis by default, 4 to 16 with `[grid] points` |
+| Input transition | 0.01 ns to 1.5 ns, geometric steps, 20 % to 80 %, straight ramp of slew / 0.6 |
+| Output load | 0.5 fF to the load limit, geometric steps |
 | Load limit | load at which the slowest arc state reaches 1.5 ns at 0.01 ns input, confirmed within 5 % |
 | Delay | 50 % of the input to 50 % of the output |
 | Maximum time step | slew / 20, never more than 2 ps |
