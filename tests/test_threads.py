@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from pesad import spice
+from test_spice import model_tree
 
 SETTING = "set num_threads=1\n"
 MARKER = "transient.started"
@@ -151,19 +152,6 @@ def test_probe_sees_threads(tmp_path, tool, inverter_deck, monkeypatch):
 # ------------------------------------------------------------------
 # Cache key
 # ------------------------------------------------------------------
-
-MODEL_TREE = {
-    "models.lib": ".lib tt\n.include fet.spice\n.endl tt\n",
-    "fet.spice":  ".param vth0_shift = 0.0\n",
-}
-
-
-def model_tree(folder):
-    for name, text in MODEL_TREE.items():
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        (folder / name).write_text(text)
-    return folder / "models.lib"
-
 
 def test_start_settings_in_cache_key(tmp_path, tool, monkeypatch):
     tool("ngspice")
