@@ -222,7 +222,6 @@ def run_folder(config, corner, cell, phase):
     return config.build / "runs" / corner.name / cell / phase
 
 
-
 # ------------------------------------------------------------------
 # Deck points
 # ------------------------------------------------------------------

@@ -18,6 +18,7 @@ from pathlib import Path
 import jinja2
 
 from pesad import __version__
+from pesad.netlist import parse_number
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -60,26 +61,11 @@ def number(value):
 # Output parsing
 # ------------------------------------------------------------------
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
-                    re.IGNORECASE)
-
-
-def spice_number(word):
-    """A SPICE number with an optional scale suffix; None when it is not one."""
-    match = NUMBER.match(word)
-    if not match:
-        return None
-    value = float(match.group(1))
-    return value * SUFFIXES[match.group(2).lower()] if match.group(2) else value
-
-
 def asked_windows(deck, source="deck"):
     """The from and to of every windowed measure of a deck, by name."""
     windows = {}
     for name, start, stop in ASKED.findall(deck):
-        numbers = spice_number(start), spice_number(stop)
+        numbers = parse_number(start), parse_number(stop)
         if None in numbers:
             raise MeasureError(f"{source}: measure '{name}' asks for the window "
                                f"{start} to {stop}, which is not numeric")
@@ -139,7 +125,7 @@ def check_window(name, line, asked, source):
     echo = WINDOW.search(line)
     if not echo:
         raise MeasureError(f"{source}: '{name}' does not echo its window")
-    echoed = [spice_number(word) for word in echo.groups()]
+    echoed = [parse_number(word) for word in echo.groups()]
     if None in echoed or not all(same_time(e, a) for e, a in zip(echoed, asked)):
         raise MeasureError(f"{source}: '{name}' integrated from {echo.group(1)} to "
                            f"{echo.group(2)}, not from {asked[0]:.6e} to {asked[1]:.6e}")
