@@ -23,9 +23,10 @@ venv: $(BIN)/pesad
 extract:
 	signoff extract signoff/pesad.toml
 
-# default run
+# default run, then the effort model and its unseen-point gate
 models: venv extract
 	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config $(CONFIG) -j $(JOBS)
+	OMP_NUM_THREADS=1 $(BIN)/pesad effort --config $(CONFIG) -j $(JOBS)
 
 test: venv extract
 	$(BIN)/python -m pytest -q

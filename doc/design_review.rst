@@ -39,7 +39,7 @@ The findings of the first reading are listed in the table below.
      - A plane in slew cannot fit where the input is much slower than the output, and training points lie outside some arcs' load limits.
      - high
      - A slew-times-load term, a domain per arc and test points at the range corners.
-     - Not built. Pending rows ``brief:effort`` and ``brief:unseen``.
+     - ``pesad effort`` in ``make models``, whose unseen-point gate fails CI, runs for inv_1 and a21oi_1 at tt_025C_1v80 (``reports/effort.md``). ``tests/test_effort.py`` refuses a point just outside the domain. The other cells and corners stand in pending row ``brief:effort``.
    * - R4
      - Fixed step loads exceed small cells' load limits and never reach large ones.
      - high
@@ -74,12 +74,12 @@ The findings of the first reading are listed in the table below.
      - The second source for the effort figures used the same deck, so swapped edge labels pass.
      - medium
      - The effort model of a21oi_1 A1 is compared per edge with the Liberty delay, and the rise effort must exceed the fall effort.
-     - Not built. Pending row ``brief:effort``.
+     - ``tests/test_effort_sources.py::test_a21oi_a1_model_against_arcs_deck`` runs arcs.sp at s_ref and h = 4 per edge, and ``test_a21oi_a1_rise_effort_above_fall``. ``tests/test_effort_fault.py`` applies ``tests/faults/swap_effort_edges.patch`` to a copy and requires both to fail.
    * - R11
      - tau was defined with units of ps fF.
      - low
      - tau is the slope of delay against h.
-     - Not built. Pending row ``brief:effort``.
+     - ``tests/test_effort_sources.py::test_tau_hand_slope`` works the slope from two plain inv_1 decks at s_ref, h = 2 and h = 8, and requires it within 5 % of tau.
    * - R12
      - The load limit probes were left out of the budget.
      - low
@@ -113,13 +113,13 @@ The cases of the second reading were found in the plan text, and each was checke
    * - S3
      - Storing tau at half its value doubles the fitted g and p and leaves every delay check passing.
      - medium
-     - Compare tau with a slope worked from two direct inv_1 runs at s_ref, and require the mean of inv_1's fitted rise and fall g to be 1 within a few percent.
-     - Not built. Pending row ``brief:effort`` holds the rule.
+     - Compare tau with a slope worked from two direct inv_1 runs at s_ref, and require the mean of inv_1's fitted rise and fall g to be 1 within a few percent. The bound was later set by T2.
+     - ``tests/test_effort_sources.py::test_tau_hand_slope`` and ``test_inverter_mean_g``. ``pesad effort`` refuses a corner whose inv_1 mean g lies outside 0.8 to 1.25.
    * - S4
      - A wider unseen-point bound of 10 % or 4 ps for a class of arcs would publish a fit that misses 5 % or 2 ps.
      - high
      - No wider bound. Every arc, state and edge keeps 5 % or 2 ps, and a fit that misses is left out and listed with its error.
-     - Not built. Pending row ``brief:unseen`` holds the rule.
+     - ``pesad effort`` applies the one bound to every arc state and edge, and ``tests/test_effort.py`` has a test point just past 5 % and one just past 2 ps. The cells not fitted yet stand in pending row ``brief:effort``.
 
 4 Later reading
 ===============
@@ -144,7 +144,7 @@ The changes made after the first build were read once more in an independent rea
      - A bound of 3 % on the mean fitted g of inv_1 fails a correct build. The domain drops the fall points of inv_1 at h = 1 and 2 at s_ref, and the inv_1 tables of the kit then give a mean g of 0.969 at tt and 0.964 at ff_n40C_1v95.
      - medium
      - tau is taken from the same in-domain points as the fit. The slope worked by hand from two direct inv_1 runs must lie within 5 % of tau, and the mean g must lie between 0.8 and 1.25, which still catches a factor of 2 (architecture, sections 10.1 and 11.3).
-     - Not built. Pending row ``brief:effort`` holds the rule.
+     - ``tests/test_effort_sources.py::test_tau_hand_slope`` and ``test_inverter_mean_g``, and the bound in ``pesad effort``, with its cases just past 0.8 and 1.25 in ``tests/test_effort.py``.
    * - T3
      - The plan still set the sources with ``alterparam``, which ngspice applies only after a ``reset``. With ``alter`` and no ``reset``, every slew row after the first would rerun the 10 ps ramp, and every check would pass on eight identical rows.
      - medium

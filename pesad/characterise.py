@@ -202,12 +202,12 @@ def save_states(config, corner, name, per_state, probe):
     liberty.write_atomic(tables_path(config, corner, name), json.dumps(data, indent=1))
 
 
-def record_cost(config, results, wall, workers):
+def record_cost(config, results, wall, workers, name="cost.json"):
     rows = [dict(job=r.job.label, seconds=r.seconds, runs=r.runs, cached=r.cached, ok=r.ok,
                  transients=r.job.deck.count("\ntran "), points=len(r.job.expected))
             for r in results]
     data = dict(wall_seconds=wall, workers=workers, jobs=rows)
-    liberty.write_atomic(config.build / "runs" / "cost.json", json.dumps(data, indent=1))
+    liberty.write_atomic(config.build / "runs" / name, json.dumps(data, indent=1))
 
 
 def report_failures(config, failures, stream):

@@ -43,6 +43,26 @@ def converge(arguments, command):
     return 0 if passed else 1
 
 
+def effort(arguments, command):
+    from pesad import effort as model
+    from pesad.netlist import NetlistError
+    from pesad.plan import ConfigError, load_config
+    from pesad.stacks import AnalysisError
+
+    try:
+        config = load_config(arguments.config, None, arguments.corner or None)
+        results, failures, misses = model.run(config, arguments.jobs, arguments.report, command)
+    except (ConfigError, NetlistError, AnalysisError, model.EffortError) as error:
+        print(f"pesad: {error}", file=sys.stderr)
+        return 2
+    for result in results:
+        count = len(result.outcomes)
+        print(f"pesad: {result.corner.name}: tau {result.tau * 1e12:.4g} ps, s_ref "
+              f"{result.s_ref * 1e12:.4g} ps, {count - len(result.misses)} of {count} "
+              f"arc states and edges pass")
+    return 1 if failures or misses else 0
+
+
 def report(arguments):
     from pesad import reports
     from pesad.plan import ConfigError, load_config
@@ -83,6 +103,13 @@ def main(argv=None):
     check.add_argument("--corner", action="append", help="only this corner (repeatable)")
     check.add_argument("--report", default="reports/convergence.md")
 
+    fit = commands.add_parser("effort", help="fit and check the logical-effort model")
+    fit.add_argument("--config", default="pesad.toml")
+    fit.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    fit.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    fit.add_argument("--report", default="build/effort/effort.md",
+                     help="report to write (reports/effort.md for the committed one)")
+
     write = commands.add_parser("report", help="write a committed report from build/")
     write.add_argument("kind", choices=["cost"])
     write.add_argument("--config", default="pesad.toml")
@@ -105,6 +132,8 @@ def main(argv=None):
         return characterise(arguments)
     if arguments.command == "converge":
         return converge(arguments, " ".join(["pesad"] + argv))
+    if arguments.command == "effort":
+        return effort(arguments, " ".join(["pesad"] + argv))
     if arguments.command == "report":
         return report(arguments)
     return 2

@@ -132,3 +132,45 @@ def tool():
             pytest.fail(f"{name} is not on PATH")
         return found
     return find
+
+
+# ------------------------------------------------------------------
+# Effort run with ngspice
+# ------------------------------------------------------------------
+
+# The job cache is keyed by deck, models, ngspice and pesad version, so a run of a
+# patched copy shares it and simulates nothing again.
+TEST_CACHE = Path(os.environ.get("PESAD_TEST_CACHE", REPOSITORY / "build" / "test-cache"))
+
+
+@pytest.fixture(scope="session")
+def effort_run(tmp_path_factory, extracted_netlist, tool):
+    """pesad effort on inv_1 and a21oi_1 at tt_025C_1v80."""
+    from pesad import effort
+    from pesad.plan import load_config
+
+    tool("ngspice")
+    for short in ("inv_1", "a21oi_1"):
+        extracted_netlist(short)
+    folder = tmp_path_factory.mktemp("effort")
+    build = folder / "build"
+    build.mkdir()
+    TEST_CACHE.mkdir(parents=True, exist_ok=True)
+    (build / "cache").symlink_to(TEST_CACHE.resolve(), target_is_directory=True)
+    config_path = folder / "pesad.toml"
+    config_path.write_text(
+        f"[run]\n"
+        f'corner_file = "{CORNER_FILE}"\n'
+        f'corners     = ["tt_025C_1v80"]\n'
+        f'netlists    = "{REPOSITORY / "build" / "extracted" / "{cell}.spice"}"\n'
+        f'build       = "{build}"\n'
+        f'cells       = ["{LIBRARY}__inv_1", "{LIBRARY}__a21oi_1"]\n')
+    config = load_config(config_path)
+    workers = int(os.environ.get("JOBS", "2"))
+    results, failures, misses = effort.run(config, workers, report=build / "effort.md")
+    if failures:
+        pytest.fail(f"effort run failed: {failures}")
+    path = effort.result_path(config, config.corners[0])
+    reference, rows = effort.read_result(path)
+    return dict(config=config, results=results, misses=misses, path=path,
+                reference=reference, rows=rows)

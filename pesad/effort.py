@@ -1,0 +1,689 @@
+# ------------------------------------------------------------------
+# effort.py   logical-effort reference, fit and unseen-point check
+# ------------------------------------------------------------------
+
+import csv
+import io
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from pesad import characterise, liberty, plan, spice, tables
+from pesad.stacks import find_output
+
+REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
+
+# training and test sets, h and s / s_ref
+TRAIN_H = (1.0, 2.0, 4.0, 8.0)
+TRAIN_S = (0.5, 1.0, 2.0)
+TEST_H = (1.5, 3.0, 6.0, 12.0)
+TEST_S = (0.75, 1.5)
+RANGE_CORNERS = ((1.2, 1.8), (12.0, 0.6))
+
+# reference slew
+FANOUT = 4.0
+SREF_TOLERANCE = 0.01
+SREF_RUNS = 8
+SREF_START = 50e-12
+
+# domain and unseen-point bound
+DOMAIN_RATIO = 2.0
+BOUND_FRACTION = 0.05
+BOUND_FLOOR = 2e-12
+
+# inv_1 mean fitted g; a tau stored at half its value doubles g
+INV_G = (0.8, 1.25)
+
+EDGES = ("rise", "fall")
+
+
+class EffortError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Point sets and domain
+# ------------------------------------------------------------------
+
+def point_sets():
+    """(role, h, s / s_ref) of every training and test point."""
+    train = [("train", h, s) for h in TRAIN_H for s in TRAIN_S]
+    test = [("test", h, s) for h in TEST_H for s in TEST_S]
+    test += [("test", h, s) for h, s in RANGE_CORNERS]
+    return train + test
+
+
+def input_edge(sense, edge):
+    """Edge of the related pin that gives this output edge."""
+    first, _ = plan.edges(sense)
+    return "rise" if first == edge else "fall"
+
+
+def outside_domain(slew, transition, load, limit):
+    """Why a point lies outside the fit's domain, or '' when it lies inside."""
+    if load > limit:
+        return f"load {load * 1e15:.3f} fF above the load limit {limit * 1e15:.3f} fF"
+    if transition is not None and slew > DOMAIN_RATIO * transition:
+        return (f"input slew {slew * 1e12:.2f} ps above {DOMAIN_RATIO:g} times the output "
+                f"transition {transition * 1e12:.2f} ps")
+    return ""
+
+
+def pin_capacitance(capacitance, cell, pin, side, edge):
+    """C_in of the related pin in one side state for one input edge."""
+    for state in capacitance.get(pin, {}).get("states", []):
+        if state["side"] == side:
+            return state[edge]
+    raise EffortError(f"{cell}: no {edge} capacitance of {pin} in state {side}")
+
+
+# ------------------------------------------------------------------
+# Arcs and points
+# ------------------------------------------------------------------
+
+@dataclass
+class Point:
+    role: str
+    h: float
+    ratio: float
+    slew: float
+    load: float
+    key: str = ""
+    delay: float = None
+    transition: float = None
+    reason: str = ""
+
+    @property
+    def kept(self):
+        return self.delay is not None and not self.reason
+
+
+@dataclass
+class Arc:
+    """One arc state and output edge."""
+    cell: str
+    pin: str
+    output: str
+    sense: str
+    state: int
+    side: dict
+    edge: str
+    input_edge: str
+    c_in: float
+    limit: float
+    points: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin}/{self.output}/s{self.state}/{self.edge}"
+
+
+def side_text(side):
+    return " ".join(f"{pin}={level}" for pin, level in side.items()) or "-"
+
+
+def plan_arcs(cell_name, logic, probe, s_ref, sets):
+    """Arcs of a cell with their points; points above the load limit are refused here."""
+    arcs = []
+    for output in logic.outputs:
+        limit = probe.limits[output]
+        for index, state in enumerate(plan.all_states(logic, output)):
+            for edge in EDGES:
+                pin_edge = input_edge(state.sense, edge)
+                c_in = pin_capacitance(probe.capacitance, cell_name, state.pin,
+                                       state.side, pin_edge)
+                arc = Arc(cell_name, state.pin, output, state.sense, index, dict(state.side),
+                          edge, pin_edge, c_in, limit)
+                for number, (role, h, ratio) in enumerate(sets):
+                    point = Point(role, h, ratio, ratio * s_ref, h * c_in,
+                                  key=f"{output.lower()}_s{index}_{edge[0]}{number}")
+                    point.reason = outside_domain(point.slew, None, point.load, limit)
+                    arc.points.append(point)
+                arcs.append(arc)
+    return arcs
+
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+def edge_point(logic, corner, grid, arc, point, window):
+    """One transient: the related pin makes one edge, side pins hold their state."""
+    ramp = point.slew / 0.6
+    start = plan.START
+    stop = start + ramp + window
+    params = {}
+    for pin in logic.inputs:
+        if pin == arc.pin:
+            low, high = (0.0, corner.vdd) if arc.input_edge == "rise" else (corner.vdd, 0.0)
+        else:
+            low = high = corner.vdd * arc.side[pin]
+        params[f"{pin}_lo"] = plan.fmt(low)
+        params[f"{pin}_hi"] = plan.fmt(high)
+        params[f"{pin}_t1"] = plan.fmt(start)
+        params[f"{pin}_t2"] = plan.fmt(2 * stop)
+        params[f"{pin}_tr"] = plan.fmt(ramp)
+    for output in logic.outputs:
+        load = point.load if output == arc.output else plan.SIDE_LOAD
+        params[f"cl_{output}"] = plan.fmt(load)
+    step = grid.max_step(point.slew)
+    return dict(key=point.key, params=params, tstop=plan.fmt(stop), tstep=plan.fmt(step),
+                tmax=plan.fmt(step), pin=arc.pin, out=arc.output, in_edge=arc.input_edge,
+                out_edge=arc.edge,
+                note=f"{arc.pin} {arc.input_edge} to {arc.output} {arc.edge} "
+                     f"{side_text(arc.side)} h={point.h:g} s={point.ratio:g} s_ref")
+
+
+def edge_job(config, corner, cell, logic, probe, arcs, phase, stop_scale=1.0):
+    grid = config.grid
+    context = plan.deck_context(config, corner, cell, logic, phase)
+    context["effort"] = []
+    expected = []
+    for arc in arcs:
+        for point in arc.points:
+            if point.reason:
+                continue
+            window = 4 * probe.predict(arc.output, point.slew, point.load) * stop_scale
+            context["effort"].append(edge_point(logic, corner, grid, arc, point, window))
+            expected += [f"{point.key}_d", f"{point.key}_t"]
+    if not expected:
+        raise EffortError(f"{corner.name}/{cell.name}: no point inside the load limit")
+    context["parts"] = ["effort.sp"]
+    deck = spice.render(**context)
+    return plan.Job(cell=cell.name, corner=corner, phase=phase, deck=deck, expected=expected,
+                    folder=plan.run_folder(config, corner, cell.name, phase),
+                    models=config.models, layout=dict(arcs=arcs))
+
+
+def read_points(arcs, values, label):
+    """Delay and transition of every simulated point, then the domain rule."""
+    for arc in arcs:
+        for point in arc.points:
+            if point.reason:
+                continue
+            point.delay = values[f"{point.key}_d"]
+            point.transition = values[f"{point.key}_t"]
+            if not point.transition > 0:
+                raise EffortError(f"{label}: {arc.name} transition {point.transition:.3e} s at "
+                                  f"h={point.h:g} is not positive")
+            point.reason = outside_domain(point.slew, point.transition, point.load, arc.limit)
+    return arcs
+
+
+# ------------------------------------------------------------------
+# Reference slew
+# ------------------------------------------------------------------
+
+def reference_slew(run_one, start=SREF_START):
+    """Self-consistent FO4 transition: the input slew is set to the last mean output
+    transition until two runs agree within 1 %; the slew of the agreeing run is s_ref."""
+    slew = start
+    previous = None
+    runs = []
+    for _ in range(SREF_RUNS):
+        output = run_one(slew)
+        if not output > 0:
+            raise EffortError(f"reference run at {slew * 1e12:.3f} ps gave a mean output "
+                              f"transition of {output:.3e} s")
+        runs.append((slew, output))
+        if previous is not None and abs(output - previous) <= SREF_TOLERANCE * previous:
+            return slew, runs
+        previous = output
+        slew = output
+    shown = ", ".join(f"{s * 1e12:.2f}->{t * 1e12:.2f} ps" for s, t in runs)
+    raise EffortError(f"no self-consistent FO4 transition after {SREF_RUNS} runs ({shown})")
+
+
+def fo4_transition(config, corner, cell, logic, probe, cache, number, slew, ran):
+    arcs = plan_arcs(cell.name, logic, probe, slew, [("fo4", FANOUT, 1.0)])
+    phase = f"sref{number}"
+    job = edge_job(config, corner, cell, logic, probe, arcs, phase)
+    job.rerun = lambda: edge_job(config, corner, cell, logic, probe, arcs, phase, 2.0)
+    result = spice.run_job(job, cache)
+    ran.append(result)
+    if not result.ok:
+        raise EffortError(f"{job.label}: {result.error} (log {result.log})")
+    read_points(arcs, result.values, job.label)
+    for arc in arcs:
+        if arc.points[0].transition is None:
+            raise EffortError(f"{job.label}: {arc.name} {arc.points[0].reason}")
+    return sum(arc.points[0].transition for arc in arcs) / len(arcs)
+
+
+# ------------------------------------------------------------------
+# Fit and check
+# ------------------------------------------------------------------
+
+@dataclass
+class Fit:
+    g: float
+    p: float
+    eta: float
+    kappa: float
+    rms: float
+    count: int
+
+
+def model(fit, tau, s_ref, h, slew):
+    return tau * (fit.g * h + fit.p) + (fit.eta + fit.kappa * h) * (slew - s_ref)
+
+
+def fit_points(points, tau, s_ref):
+    """Least squares of g, p, eta and kappa over the kept training points."""
+    kept = [point for point in points if point.role == "train" and point.kept]
+    if len(kept) < 4:
+        raise EffortError(f"{len(kept)} training points inside the domain, 4 needed")
+    scale = 1e12
+    rows = [[tau * scale * p.h, tau * scale, (p.slew - s_ref) * scale,
+             p.h * (p.slew - s_ref) * scale] for p in kept]
+    matrix = numpy.array(rows)
+    delays = numpy.array([p.delay * scale for p in kept])
+    if numpy.linalg.matrix_rank(matrix) < 4:
+        hs = sorted({p.h for p in kept})
+        ratios = sorted({p.ratio for p in kept})
+        raise EffortError(f"training points inside the domain (h {hs}, s/s_ref {ratios}) "
+                          f"do not fix g, p, eta and kappa")
+    solution = numpy.linalg.lstsq(matrix, delays, rcond=None)[0]
+    residual = matrix @ solution - delays
+    g, p, eta, kappa = (float(value) for value in solution)
+    rms = float(numpy.sqrt(numpy.mean(residual ** 2))) / scale
+    return Fit(g, p, eta, kappa, rms, len(kept))
+
+
+def allowed(direct):
+    return max(BOUND_FRACTION * abs(direct), BOUND_FLOOR)
+
+
+@dataclass
+class Check:
+    passed: bool
+    count: int
+    error: float = None      # model minus direct at the worst point, s
+    relative: float = None   # of the direct delay
+    score: float = None      # error over the allowed error
+    h: float = None
+    ratio: float = None
+    note: str = ""
+
+
+def worst(pairs):
+    """The (point, model) pair whose error takes the largest share of its allowance."""
+    best = None
+    for point, predicted in pairs:
+        score = abs(predicted - point.delay) / allowed(point.delay)
+        if best is None or score > best[0]:
+            best = (score, point, predicted)
+    return best
+
+
+def check_unseen(points, fit, tau, s_ref):
+    """Worst test error within 5 % or 2 ps, whichever is larger."""
+    tests = [point for point in points if point.role == "test" and point.kept]
+    if not tests:
+        return Check(False, 0, note="no test point inside the domain")
+    score, point, predicted = worst([(p, model(fit, tau, s_ref, p.h, p.slew)) for p in tests])
+    error = predicted - point.delay
+    return Check(score <= 1.0, len(tests), error, error / point.delay, score, point.h,
+                 point.ratio)
+
+
+def slope(points):
+    """Least-squares slope of delay against h."""
+    hs = [point.h for point in points]
+    if len(set(hs)) < 2:
+        raise EffortError(f"a slope needs two loads, found h {sorted(set(hs))}")
+    mean_h = sum(hs) / len(hs)
+    mean_d = sum(point.delay for point in points) / len(points)
+    return (sum((p.h - mean_h) * (p.delay - mean_d) for p in points)
+            / sum((h - mean_h) ** 2 for h in hs))
+
+
+def reference_tau(inverter_arcs):
+    """Mean of the rise and fall slopes of inv_1 against h at s_ref, kept training points."""
+    slopes = []
+    for edge in EDGES:
+        arcs = [arc for arc in inverter_arcs if arc.edge == edge]
+        if len(arcs) != 1:
+            raise EffortError(f"{REFERENCE_CELL}: {len(arcs)} arcs with a {edge} output")
+        points = [p for p in arcs[0].points
+                  if p.role == "train" and p.kept and math.isclose(p.ratio, 1.0)]
+        slopes.append(slope(points))
+    tau = sum(slopes) / len(slopes)
+    if not tau > 0:
+        raise EffortError(f"{REFERENCE_CELL}: slope of delay against h is {tau:.3e} s")
+    return tau
+
+
+def check_inverter_g(fits):
+    mean = sum(fit.g for fit in fits) / len(fits)
+    if not INV_G[0] <= mean <= INV_G[1]:
+        raise EffortError(f"{REFERENCE_CELL}: mean fitted g {mean:.3f} is outside "
+                          f"{INV_G[0]} to {INV_G[1]}, so tau is not the inverter's slope")
+    return mean
+
+
+# ------------------------------------------------------------------
+# Thesis prediction from effective widths
+# ------------------------------------------------------------------
+
+def gate_width(logic, pin):
+    return sum(t.width for stage in logic.stages for t in stage.devices if t.gate == pin)
+
+
+def path_width(logic, pin, output, edge):
+    """Effective width of the pin's path in the output's network, None if not in it."""
+    stage_output = find_output(logic.stages, output)
+    network = stage_output.pullup if edge == "rise" else stage_output.pulldown
+    path = network.paths.get(pin)
+    return path.width if path is not None else None
+
+
+def thesis_g(logic, inverter, pin, output, edge):
+    """(gate width over path width) of the input, over the same for inv_1's A."""
+    width = path_width(logic, pin, output, edge)
+    if width is None:
+        return None
+    reference = path_width(inverter, "A", "Y", edge)
+    return (gate_width(logic, pin) / width) / (gate_width(inverter, "A") / reference)
+
+
+# ------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------
+
+COLUMNS = ("cell", "pin", "output", "sense", "state", "side", "edge", "input_edge", "c_in_ff",
+           "status", "g", "p", "eta", "kappa", "g_thesis", "train_points", "train_rms_ps",
+           "test_points", "worst_error_ps", "worst_error_pct", "worst_h", "worst_s_ratio",
+           "h_min", "h_max", "s_min_ps", "s_max_ps", "note")
+NUMBERS = ("c_in_ff", "g", "p", "eta", "kappa", "g_thesis", "train_rms_ps", "worst_error_ps",
+           "worst_error_pct", "worst_h", "worst_s_ratio", "h_min", "h_max", "s_min_ps",
+           "s_max_ps")
+WHOLE = ("state", "train_points", "test_points")
+REFERENCE = ("corner", "tau_ps", "s_ref_ps", "p_inv", "inv_mean_g", "sref_runs")
+
+
+@dataclass
+class Outcome:
+    arc: Arc
+    fit: Fit = None
+    check: Check = None
+    g_thesis: float = None
+    note: str = ""
+
+    @property
+    def passed(self):
+        return self.check is not None and self.check.passed
+
+
+def number_text(value, digits=4):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def row(outcome):
+    arc, fit, check = outcome.arc, outcome.fit, outcome.check
+    kept = [p for p in arc.points if p.kept]
+    passed = outcome.passed
+    values = dict(cell=arc.cell, pin=arc.pin, output=arc.output, sense=arc.sense,
+                  state=arc.state, side=side_text(arc.side), edge=arc.edge,
+                  input_edge=arc.input_edge, c_in_ff=number_text(arc.c_in * 1e15, 5),
+                  status="pass" if passed else "miss", g_thesis=number_text(outcome.g_thesis),
+                  train_points=fit.count if fit else 0,
+                  test_points=check.count if check else 0, note=outcome.note)
+    if passed:
+        values.update(g=number_text(fit.g, 5), p=number_text(fit.p, 5),
+                      eta=number_text(fit.eta, 5), kappa=number_text(fit.kappa, 5))
+    if fit is not None:
+        values["train_rms_ps"] = number_text(fit.rms * 1e12)
+    if check is not None and check.error is not None:
+        values.update(worst_error_ps=number_text(check.error * 1e12),
+                      worst_error_pct=number_text(check.relative * 100),
+                      worst_h=number_text(check.h), worst_s_ratio=number_text(check.ratio))
+    if kept:
+        values.update(h_min=number_text(min(p.h for p in kept)),
+                      h_max=number_text(max(p.h for p in kept)),
+                      s_min_ps=number_text(min(p.slew for p in kept) * 1e12),
+                      s_max_ps=number_text(max(p.slew for p in kept) * 1e12))
+    return [values.get(column, "") for column in COLUMNS]
+
+
+def result_text(reference, outcomes):
+    """The effort result of one corner: one reference line, then one row per arc state and edge."""
+    out = io.StringIO()
+    out.write("# " + " ".join(f"{key}={reference[key]}" for key in REFERENCE) + "\n")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for outcome in outcomes:
+        writer.writerow(row(outcome))
+    return out.getvalue()
+
+
+def read_result(path):
+    """Reference figures and rows of an effort result; anything missing or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise EffortError(f"{path}: effort result not found")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise EffortError(f"{path}:1: no reference line")
+    reference = {}
+    for word in lines[0][2:].split():
+        key, _, value = word.partition("=")
+        reference[key] = value
+    if set(reference) != set(REFERENCE):
+        raise EffortError(f"{path}:1: reference line holds {sorted(reference)}, "
+                          f"not {sorted(REFERENCE)}")
+    for key in REFERENCE[1:]:
+        try:
+            reference[key] = float(reference[key])
+        except ValueError:
+            raise EffortError(f"{path}:1: {key} is '{reference[key]}'") from None
+    if len(lines) < 2 or next(csv.reader([lines[1]])) != list(COLUMNS):
+        raise EffortError(f"{path}:2: header is not {','.join(COLUMNS)}")
+
+    rows = []
+    for number, fields in enumerate(csv.reader(lines[2:]), 3):
+        if len(fields) != len(COLUMNS):
+            raise EffortError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
+        entry = dict(zip(COLUMNS, fields))
+        if entry["status"] not in ("pass", "miss"):
+            raise EffortError(f"{path}:{number}: status '{entry['status']}'")
+        if entry["edge"] not in EDGES or entry["input_edge"] not in EDGES:
+            raise EffortError(f"{path}:{number}: edge '{entry['edge']}' or "
+                              f"'{entry['input_edge']}'")
+        for key in NUMBERS:
+            text = entry[key]
+            try:
+                entry[key] = float(text) if text else None
+            except ValueError:
+                raise EffortError(f"{path}:{number}: {key} is '{text}'") from None
+        for key in WHOLE:
+            try:
+                entry[key] = int(entry[key])
+            except ValueError:
+                raise EffortError(f"{path}:{number}: {key} is '{entry[key]}'") from None
+        wanted = ("g", "p", "eta", "kappa", "worst_error_ps") if entry["status"] == "pass" else ()
+        absent = [key for key in wanted if entry[key] is None]
+        if absent:
+            raise EffortError(f"{path}:{number}: a passing row lacks {', '.join(absent)}")
+        rows.append(entry)
+    if not rows:
+        raise EffortError(f"{path}: no rows")
+    return reference, rows
+
+
+def result_path(config, corner):
+    return config.build / "effort" / f"{corner.name}.csv"
+
+
+def plot_folder(config, corner):
+    return config.build / "plots" / corner.name
+
+
+# ------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------
+
+@dataclass
+class CornerResult:
+    corner: object
+    tau: float
+    s_ref: float
+    p_inv: float
+    inv_mean_g: float
+    sref_runs: list
+    outcomes: list
+
+    @property
+    def reference(self):
+        return dict(corner=self.corner.name, tau_ps=f"{self.tau * 1e12:.5g}",
+                    s_ref_ps=f"{self.s_ref * 1e12:.5g}", p_inv=f"{self.p_inv:.5g}",
+                    inv_mean_g=f"{self.inv_mean_g:.5g}", sref_runs=len(self.sref_runs))
+
+    @property
+    def misses(self):
+        return [outcome for outcome in self.outcomes if not outcome.passed]
+
+
+def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs):
+    """tau from inv_1, then every arc state and edge fitted and checked."""
+    inverter = arcs_by_cell[REFERENCE_CELL]
+    tau = reference_tau(inverter)
+    inverter_fits = [fit_points(arc.points, tau, s_ref) for arc in inverter]
+    inv_mean_g = check_inverter_g(inverter_fits)
+    p_inv = sum(fit.p for fit in inverter_fits) / len(inverter_fits)
+
+    outcomes = []
+    for name, arcs in arcs_by_cell.items():
+        for arc in arcs:
+            outcome = Outcome(arc, g_thesis=thesis_g(logics[name], logics[REFERENCE_CELL],
+                                                     arc.pin, arc.output, arc.edge))
+            try:
+                outcome.fit = fit_points(arc.points, tau, s_ref)
+                outcome.check = check_unseen(arc.points, outcome.fit, tau, s_ref)
+                outcome.note = outcome.check.note
+            except EffortError as error:
+                outcome.note = str(error)
+            outcomes.append(outcome)
+    return CornerResult(corner, tau, s_ref, p_inv, inv_mean_g, sref_runs, outcomes)
+
+
+def pending_row(outcome):
+    check = outcome.check
+    if check is not None and check.error is not None:
+        what = (f"worst unseen error {check.error * 1e12:+.2f} ps "
+                f"({check.relative * 100:+.1f} %) at h={check.h:g}, s={check.ratio:g} s_ref")
+    else:
+        what = outcome.note
+    return f"miss:unseen:{outcome.arc.name}  {what}"
+
+
+# ------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------
+
+def run(config, workers, report=None, command="pesad effort", stream=None):
+    from pesad import effort_report
+
+    stream = stream or sys.stderr
+    started = time.monotonic()
+    if REFERENCE_CELL not in config.cells:
+        raise EffortError(f"{config.path}: the effort model needs {REFERENCE_CELL} "
+                          f"among the cells, because it sets tau and s_ref")
+    cells = characterise.load_cells(config)
+    logics = {name: logic for name, (_, logic) in cells.items()}
+    cache = config.build / "cache"
+    probes, ran, failures = characterise.run_phases(config, cells, workers, cache, [])
+
+    # s_ref per corner, from inv_1
+    def reference(corner):
+        probe = probes.get((corner.name, REFERENCE_CELL))
+        if probe is None:
+            raise EffortError(f"{corner.name}: no probe of {REFERENCE_CELL}")
+        cell, logic = cells[REFERENCE_CELL]
+        numbers = iter(range(1, SREF_RUNS + 1))
+        return reference_slew(lambda slew: fo4_transition(config, corner, cell, logic, probe,
+                                                          cache, next(numbers), slew, ran))
+
+    references = {}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {corner.name: pool.submit(reference, corner) for corner in config.corners}
+    for corner in config.corners:
+        try:
+            references[corner.name] = futures[corner.name].result()
+        except (EffortError, tables.TableError, KeyError) as error:
+            failures.append((f"{corner.name}/{REFERENCE_CELL}/sref", str(error), ""))
+
+    # effort points of every cell
+    jobs = []
+    for corner in config.corners:
+        if corner.name not in references:
+            continue
+        s_ref = references[corner.name][0]
+        for name in config.cells:
+            probe = probes.get((corner.name, name))
+            if probe is None:
+                continue
+            cell, logic = cells[name]
+            try:
+                arcs = plan_arcs(name, logic, probe, s_ref, point_sets())
+                job = edge_job(config, corner, cell, logic, probe, arcs, "effort")
+            except (EffortError, tables.TableError) as error:
+                failures.append((f"{corner.name}/{name}/effort", str(error), ""))
+                continue
+            job.rerun = (lambda c=corner, ce=cell, lo=logic, pr=probe, a=arcs:
+                         edge_job(config, c, ce, lo, pr, a, "effort", 2.0))
+            jobs.append(job)
+    results = spice.run_pool(jobs, workers, cache=cache) if jobs else []
+    ran += results
+
+    # fits per corner
+    done = {}
+    for result in results:
+        job = result.job
+        if not result.ok:
+            failures.append((job.label, result.error, str(result.log)))
+            continue
+        try:
+            arcs = read_points(job.layout["arcs"], result.values, job.label)
+        except (EffortError, KeyError) as error:
+            failures.append((job.label, str(error), str(result.log)))
+            continue
+        done.setdefault(job.corner.name, {})[job.cell] = arcs
+
+    corner_results = []
+    for corner in config.corners:
+        found = done.get(corner.name, {})
+        path = result_path(config, corner)
+        if REFERENCE_CELL not in found:
+            characterise.remove(path)
+            continue
+        arcs_by_cell = {name: found[name] for name in config.cells if name in found}
+        s_ref, runs = references[corner.name]
+        try:
+            outcome = fit_corner(corner, arcs_by_cell, logics, s_ref, runs)
+        except EffortError as error:
+            failures.append((f"{corner.name}/{REFERENCE_CELL}/effort", str(error), ""))
+            characterise.remove(path)
+            continue
+        liberty.write_atomic(path, result_text(outcome.reference, outcome.outcomes))
+        corner_results.append(outcome)
+        effort_report.plot_corner(plot_folder(config, corner), outcome)
+
+    characterise.record_cost(config, ran, time.monotonic() - started, workers, "effort_cost.json")
+    if report is not None:
+        paths = [result_path(config, result.corner) for result in corner_results]
+        seconds = sum(result.seconds for result in ran)
+        text = effort_report.report_text(paths, command, config, (len(ran), seconds))
+        liberty.write_atomic(Path(report), text)
+
+    for label, error, log in failures:
+        stream.write(f"pesad: failed {label}: {error}" + (f" (log {log})" if log else "") + "\n")
+    misses = [outcome for result in corner_results for outcome in result.misses]
+    for outcome in misses:
+        stream.write(f"pesad: {pending_row(outcome)}\n")
+    return corner_results, failures, misses

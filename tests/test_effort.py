@@ -1,0 +1,477 @@
+# ------------------------------------------------------------------
+# test_effort.py   fit, domain, bounds and result file of the effort model
+# ------------------------------------------------------------------
+
+import re
+from types import SimpleNamespace
+
+import pytest
+
+from pesad import effort, effort_report, plan
+from pesad.effort import Arc, Check, EffortError, Fit, Outcome, Point
+
+PS    = 1e-12
+FF    = 1e-15
+INV   = effort.REFERENCE_CELL
+TAU   = 12.9e-12
+S_REF = 84e-12
+KNOWN = Fit(g=3.1, p=7.5, eta=0.4, kappa=-0.002, rms=0.0, count=0)
+UNIT  = Fit(g=1.0, p=0.0, eta=0.0, kappa=0.0, rms=0.0, count=12)
+LIMIT = 40e-15
+
+REFERENCE = dict(corner="tt_025C_1v80", tau_ps="12.9", s_ref_ps="84", p_inv="1.1",
+                 inv_mean_g="1.02", sref_runs=3)
+
+
+def points_from(fit, sets=None):
+    points = []
+    for role, h, ratio in sets or effort.point_sets():
+        slew = ratio * S_REF
+        points.append(Point(role, h, ratio, slew, h * FF,
+                            delay=effort.model(fit, TAU, S_REF, h, slew)))
+    return points
+
+
+def arc_of(edge, points=()):
+    return Arc(INV, "A", "Y", "negative_unate", 0, {}, edge,
+               effort.input_edge("negative_unate", edge), 2 * FF, LIMIT, list(points))
+
+
+class Probe:
+    def __init__(self, rise=1.5e-15, fall=2.0e-15, limit=13e-15):
+        self.limits = {"Y": limit}
+        self.capacitance = {"A": {"states": [{"side": {}, "rise": rise, "fall": fall}]}}
+
+    def predict(self, output, slew, load):
+        return 1e-9
+
+
+# ------------------------------------------------------------------
+# Domain and edges
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew_ps, refused", [(100.001, True), (99.999, False), (100.0, False)])
+def test_slew_domain(slew_ps, refused):
+    reason = effort.outside_domain(slew_ps * PS, 50 * PS, 10 * FF, LIMIT)
+    if refused:
+        assert "input slew 100.00 ps" in reason
+    else:
+        assert reason == ""
+
+
+# without a transition a slew far above the domain still passes
+@pytest.mark.parametrize("slew, transition", [(10 * PS, 50 * PS), (1e-9, None)])
+def test_load_domain(slew, transition):
+    assert "load limit" in effort.outside_domain(slew, transition, LIMIT * 1.0001, LIMIT)
+    assert effort.outside_domain(slew, transition, LIMIT, LIMIT) == ""
+
+
+@pytest.mark.parametrize("sense, edge, pin_edge", [
+    ("negative_unate", "rise", "fall"),
+    ("negative_unate", "fall", "rise"),
+    ("positive_unate", "rise", "rise"),
+    ("positive_unate", "fall", "fall"),
+])
+def test_input_edge(sense, edge, pin_edge):
+    assert effort.input_edge(sense, edge) == pin_edge
+
+
+# ------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------
+
+def test_fit_recovers_model():
+    fit = effort.fit_points(points_from(KNOWN), TAU, S_REF)
+    for name in ("g", "p", "eta", "kappa"):
+        assert getattr(fit, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6)
+    assert fit.count == len(effort.TRAIN_H) * len(effort.TRAIN_S)
+    assert fit.rms < 1e-3 * PS
+
+
+def test_fit_ignores_refused_and_test_points():
+    points = points_from(KNOWN)
+    for point in points:
+        if point.role == "test" or point.h == 8.0:
+            point.delay *= 3
+        if point.role == "train" and point.h == 8.0:
+            point.reason = "load above the load limit"
+    fit = effort.fit_points(points, TAU, S_REF)
+    assert fit.g == pytest.approx(KNOWN.g, rel=1e-6)
+    assert fit.kappa == pytest.approx(KNOWN.kappa, rel=1e-6)
+    assert fit.count == 9
+
+
+def test_fit_needs_four_points():
+    points = points_from(KNOWN)
+    for point in [p for p in points if p.role == "train"][3:]:
+        point.reason = "load above the load limit"
+    with pytest.raises(EffortError, match="3 training points"):
+        effort.fit_points(points, TAU, S_REF)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 2.0])
+def test_fit_single_slew_fails(ratio):
+    points = points_from(KNOWN, [("train", h, ratio) for h in effort.TRAIN_H])
+    with pytest.raises(EffortError, match="do not fix g, p, eta and kappa"):
+        effort.fit_points(points, TAU, S_REF)
+
+
+# ------------------------------------------------------------------
+# Unseen-point bound
+# ------------------------------------------------------------------
+
+def unseen_point(direct, error):
+    h = (direct + error) / TAU
+    point = Point("test", h, 1.0, S_REF, h * FF)
+    point.delay = effort.model(UNIT, TAU, S_REF, h, S_REF) - error
+    return point
+
+
+@pytest.mark.parametrize("direct_ps, error_ps, passed", [
+    (100,  5.01, False), (100,  4.99, True), (100, -5.01, False), (100, -4.99, True),
+    (20,   2.01, False), (20,   1.99, True), (20,  -2.01, False), (20,  -1.99, True),
+])
+def test_unseen_bound(direct_ps, error_ps, passed):
+    point = unseen_point(direct_ps * PS, error_ps * PS)
+    check = effort.check_unseen([point], UNIT, TAU, S_REF)
+    assert check.passed is passed
+    assert check.count == 1
+    assert check.error == pytest.approx(error_ps * PS, rel=1e-9)
+    assert point.delay == pytest.approx(direct_ps * PS, rel=1e-9)
+
+
+def test_unseen_without_kept_points():
+    refused = unseen_point(100 * PS, 0.0)
+    refused.reason = "load above the load limit"
+    training = unseen_point(100 * PS, 0.0)
+    training.role = "train"
+    unrun = Point("test", 3.0, 1.0, S_REF, 3 * FF)
+    check = effort.check_unseen([refused, training, unrun], UNIT, TAU, S_REF)
+    assert check.passed is False
+    assert check.count == 0
+    assert "no test point" in check.note
+
+
+def pair(direct_ps, error_ps):
+    point = Point("test", 1.0, 1.0, S_REF, FF, delay=direct_ps * PS)
+    return point, (direct_ps + error_ps) * PS
+
+
+def test_worst_either_order():
+    small, large = pair(100, 1.0), pair(100, -3.0)
+    for pairs in ([small, large], [large, small]):
+        score, point, _ = effort.worst(pairs)
+        assert point is large[0]
+        assert score == pytest.approx(0.6)
+
+
+def test_worst_by_share_of_allowance():
+    wide, narrow = pair(200, 3.0), pair(20, 2.5)
+    for pairs in ([wide, narrow], [narrow, wide]):
+        score, point, _ = effort.worst(pairs)
+        assert point is narrow[0]
+        assert score == pytest.approx(1.25)
+
+
+# ------------------------------------------------------------------
+# Reference slew, tau and inverter g
+# ------------------------------------------------------------------
+
+def counted(respond):
+    calls = []
+
+    def run_one(slew):
+        calls.append(slew)
+        return respond(slew, len(calls))
+    return run_one, calls
+
+
+def test_reference_slew_converges():
+    run_one, calls = counted(lambda slew, number: 80 * PS + 0.05 * slew)
+    slew, runs = effort.reference_slew(run_one)
+    assert len(runs) == len(calls) == 3
+    assert runs[0][0] == effort.SREF_START
+    assert slew == runs[-1][0] == runs[-2][1]
+    assert slew == pytest.approx(80 * PS / 0.95, rel=0.01)
+
+
+@pytest.mark.parametrize("second_ps, count", [(100.99, 2), (101.01, 3), (99.01, 2), (98.99, 3)])
+def test_reference_slew_tolerance(second_ps, count):
+    outputs = [100 * PS, second_ps * PS, second_ps * PS]
+    run_one, calls = counted(lambda slew, number: outputs[number - 1])
+    slew, runs = effort.reference_slew(run_one)
+    assert len(calls) == count
+    assert slew == runs[-1][0]
+
+
+def test_reference_slew_oscillates():
+    run_one, calls = counted(lambda slew, number: (60 if number % 2 else 90) * PS)
+    with pytest.raises(EffortError, match="after 8 runs"):
+        effort.reference_slew(run_one)
+    assert len(calls) == effort.SREF_RUNS == 8
+
+
+@pytest.mark.parametrize("output", [0.0, -5 * PS, float("nan")])
+def test_reference_slew_non_positive(output):
+    run_one, calls = counted(lambda slew, number: output)
+    with pytest.raises(EffortError, match="mean output transition"):
+        effort.reference_slew(run_one)
+    assert len(calls) == 1
+
+
+def inverter_arc(edge, slope_ps):
+    points = [Point("train", h, 1.0, S_REF, h * FF, delay=(20 + slope_ps * h) * PS)
+              for h in effort.TRAIN_H]
+
+    # points the slope must not use
+    points += [Point("train", 4.0, 2.0, 2 * S_REF, 4 * FF, delay=900 * PS),
+               Point("train", 16.0, 1.0, S_REF, 16 * FF, delay=5 * PS, reason="load limit"),
+               Point("test", 3.0, 1.0, S_REF, 3 * FF, delay=900 * PS)]
+    return arc_of(edge, points)
+
+
+def test_reference_tau():
+    tau = effort.reference_tau([inverter_arc("rise", 18), inverter_arc("fall", 8)])
+    assert tau == pytest.approx(13 * PS, rel=1e-9)
+
+
+def test_reference_tau_one_load():
+    fall = inverter_arc("fall", 8)
+    for point in fall.points:
+        if point.h > 1.0:
+            point.reason = "load above the load limit"
+    with pytest.raises(EffortError, match="two loads"):
+        effort.reference_tau([inverter_arc("rise", 18), fall])
+
+
+def test_reference_tau_missing_edge():
+    with pytest.raises(EffortError, match="0 arcs with a fall output"):
+        effort.reference_tau([inverter_arc("rise", 18)])
+
+
+@pytest.mark.parametrize("first, second, passed", [
+    (0.7, 0.8999, False), (0.6, 1.0, True), (0.9, 1.1, True), (1.0, 1.5, True),
+    (1.1, 1.4001, False),
+])
+def test_inverter_g(first, second, passed):
+    for values in ((first, second), (second, first)):
+        fits = [Fit(g, 1.0, 0.0, 0.0, 0.0, 12) for g in values]
+        if passed:
+            assert effort.check_inverter_g(fits) == pytest.approx((first + second) / 2)
+        else:
+            with pytest.raises(EffortError, match="mean fitted g"):
+                effort.check_inverter_g(fits)
+
+
+# ------------------------------------------------------------------
+# Thesis g and pin capacitance
+# ------------------------------------------------------------------
+
+def series(*widths):
+    return 1 / sum(1 / width for width in widths)
+
+
+def test_thesis_g(load_logic):
+    gate = load_logic("extracted", "a21oi_1")
+    inverter = load_logic("extracted", "inv_1")
+
+    # inv_1 A: gates 0.65 + 1.0 um, pull-up 1.0 um, pull-down 0.65 um
+    rise = (0.65 + 1.0) / 1.0
+    fall = (0.65 + 1.0) / 0.65
+
+    # a21oi_1 paths: A1 pfet with B1 0.5 um, A1 nfet with A2 0.325 um, B1 nfet alone
+    assert series(1.0, 1.0) == 0.5
+    assert series(0.65, 0.65) == 0.325
+
+    # Parallel pfets A1 and A2 add no drive, so B1's pull-up takes one of them.
+    hand = {("A1", "rise"): ((0.65 + 1.0) / 0.5) / rise,
+            ("A1", "fall"): ((0.65 + 1.0) / 0.325) / fall,
+            ("B1", "rise"): ((0.65 + 1.0) / 0.5) / rise,
+            ("B1", "fall"): ((0.65 + 1.0) / 0.65) / fall}
+    assert hand == pytest.approx({("A1", "rise"): 2.0, ("A1", "fall"): 2.0,
+                                  ("B1", "rise"): 2.0, ("B1", "fall"): 1.0})
+    for (pin, edge), value in hand.items():
+        assert effort.thesis_g(gate, inverter, pin, "Y", edge) == pytest.approx(value, rel=1e-6)
+    for edge in effort.EDGES:
+        assert effort.thesis_g(inverter, inverter, "A", "Y", edge) == pytest.approx(1.0)
+
+
+CAPACITANCE = {"B1": {"states": [
+    {"side": {"A1": 0, "A2": 0}, "rise": 1.5e-15, "fall": 1.7e-15},
+    {"side": {"A1": 0, "A2": 1}, "rise": 1.4e-15, "fall": 1.6e-15},
+]}}
+
+
+def test_pin_capacitance():
+    for state in CAPACITANCE["B1"]["states"]:
+        for edge in effort.EDGES:
+            found = effort.pin_capacitance(CAPACITANCE, "a21oi_1", "B1", state["side"], edge)
+            assert found == state[edge]
+
+
+@pytest.mark.parametrize("pin, side", [("B1", {"A1": 1, "A2": 0}), ("A1", {"A2": 1, "B1": 0})])
+def test_pin_capacitance_missing(pin, side):
+    with pytest.raises(EffortError, match=f"no rise capacitance of {pin}"):
+        effort.pin_capacitance(CAPACITANCE, "a21oi_1", pin, side, "rise")
+
+
+# ------------------------------------------------------------------
+# Arcs and decks
+# ------------------------------------------------------------------
+
+def test_plan_arcs(load_logic):
+    probe = Probe()
+    arcs = effort.plan_arcs(INV, load_logic("extracted", "inv_1"), probe, S_REF,
+                            effort.point_sets())
+    assert [(arc.edge, arc.input_edge) for arc in arcs] == [("rise", "fall"), ("fall", "rise")]
+    rise, fall = arcs
+    assert (rise.c_in, fall.c_in) == (probe.capacitance["A"]["states"][0]["fall"],
+                                      probe.capacitance["A"]["states"][0]["rise"])
+
+    for arc in arcs:
+        for point in arc.points:
+            assert point.load == pytest.approx(point.h * arc.c_in)
+            assert point.slew == pytest.approx(point.ratio * S_REF)
+            assert bool(point.reason) == (point.load > probe.limits["Y"])
+    assert {p.h for p in rise.points if p.reason} == {8.0, 12.0}
+    assert {p.h for p in fall.points if p.reason} == {12.0}
+
+    keys = [point.key for arc in arcs for point in arc.points]
+    assert len(set(keys)) == len(keys) == 2 * len(effort.point_sets())
+
+
+@pytest.fixture
+def inverter(load_cell, load_logic, write_config):
+    config = plan.load_config(write_config(["inv_1"]))
+    logic = load_logic("extracted", "inv_1")
+    arcs = effort.plan_arcs(INV, logic, Probe(), S_REF, effort.point_sets())
+    return SimpleNamespace(config=config, corner=config.corners[0], logic=logic, arcs=arcs,
+                           cell=load_cell("extracted", "inv_1"))
+
+
+def test_deck_edges(inverter):
+    job = effort.edge_job(inverter.config, inverter.corner, inverter.cell, inverter.logic,
+                          Probe(), inverter.arcs, "effort")
+    vdd, zero = plan.fmt(inverter.corner.vdd), plan.fmt(0.0)
+    edges = [("fall", "rise", vdd, zero), ("rise", "fall", zero, vdd)]
+    for arc, (pin_edge, out_edge, low, high) in zip(inverter.arcs, edges):
+        entry = effort.edge_point(inverter.logic, inverter.corner, inverter.config.grid, arc,
+                                  arc.points[0], 1e-9)
+        assert (entry["params"]["A_lo"], entry["params"]["A_hi"]) == (low, high)
+
+        for point in arc.points:
+            line = re.search(rf"^meas tran {point.key}_d .*$", job.deck, re.MULTILINE)
+            if point.reason:
+                assert line is None
+                assert f"{point.key}_d" not in job.expected
+                continue
+            assert re.search(rf"trig v\(A\) val=\S+ td=0 {pin_edge}=1 "
+                             rf"targ v\(Y\) val=\S+ td=0 {out_edge}=1$", line.group(0))
+            assert {f"{point.key}_d", f"{point.key}_t"} <= set(job.expected)
+
+
+# ------------------------------------------------------------------
+# Result file
+# ------------------------------------------------------------------
+
+def write_result(folder):
+    passing = Outcome(arc_of("rise", points_from(KNOWN)),
+                      fit=Fit(3.1, 7.5, 0.4, -0.002, 0.1 * PS, 12),
+                      check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), g_thesis=1.0)
+    missing = Outcome(arc_of("fall", points_from(KNOWN)),
+                      fit=Fit(1.2, 6.0, 0.3, 0.001, PS, 12),
+                      check=Check(False, 10, -9.5 * PS, -0.095, 1.9, 12.0, 0.6), g_thesis=1.0)
+    path = folder / "tt_025C_1v80.csv"
+    path.write_text(effort.result_text(REFERENCE, [passing, missing]))
+    return path
+
+
+def test_result_round_trip(tmp_path):
+    reference, rows = effort.read_result(write_result(tmp_path))
+    assert reference["corner"] == "tt_025C_1v80"
+    assert (reference["tau_ps"], reference["s_ref_ps"], reference["sref_runs"]) == (12.9, 84, 3)
+
+    passing, missing = rows
+    assert (passing["status"], passing["edge"], passing["input_edge"]) == ("pass", "rise", "fall")
+    assert (passing["g"], passing["p"], passing["kappa"]) == (3.1, 7.5, -0.002)
+    assert (passing["state"], passing["side"], passing["test_points"]) == (0, "-", 10)
+    assert (passing["h_min"], passing["h_max"]) == (1.0, 12.0)
+    assert passing["s_max_ps"] == pytest.approx(2 * 84)
+    assert passing["c_in_ff"] == pytest.approx(2.0)
+    assert (missing["status"], missing["g"]) == ("miss", None)
+    assert missing["worst_error_ps"] == pytest.approx(-9.5)
+    assert missing["worst_error_pct"] == pytest.approx(-9.5)
+
+
+def set_field(column, value):
+    def change(lines):
+        fields = lines[2].split(",")
+        fields[effort.COLUMNS.index(column)] = value
+        return lines[:2] + [",".join(fields)] + lines[3:]
+    return change
+
+
+DAMAGES = [
+    pytest.param(lambda lines: lines[1:], ":1: no reference line", id="no reference"),
+    pytest.param(lambda lines: [lines[0].replace(" p_inv=1.1", "")] + lines[1:],
+                 ":1: reference line holds", id="reference key"),
+    pytest.param(set_field("g", "abc"), ":3: g is 'abc'", id="garbled number"),
+    pytest.param(lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:],
+                 ":3: 26 fields", id="field missing"),
+    pytest.param(set_field("status", "passed"), ":3: status 'passed'", id="bad status"),
+    pytest.param(set_field("g", ""), ":3: a passing row lacks g", id="pass without g"),
+    pytest.param(lambda lines: [lines[0], lines[1].replace("g_thesis", "g_hand")] + lines[2:],
+                 ":2: header", id="wrong header"),
+    pytest.param(lambda lines: lines[:2], ": no rows", id="no rows"),
+]
+
+
+@pytest.mark.parametrize("change, message", DAMAGES)
+def test_damaged_result(tmp_path, change, message):
+    path = write_result(tmp_path)
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(EffortError, match=re.escape(f"{path}{message}")):
+        effort.read_result(path)
+
+
+def test_missing_result(tmp_path):
+    path = tmp_path / "tt_025C_1v80.csv"
+    with pytest.raises(EffortError, match=re.escape(f"{path}: effort result not found")):
+        effort.read_result(path)
+
+
+# ------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------
+
+def test_report_lists_miss_apart(tmp_path):
+    text = effort_report.report_text([write_result(tmp_path)], "pesad effort",
+                                     SimpleNamespace(corners=[]))
+    fits, misses = text.split("## 3 Misses")
+    assert "1 of 2 arc states and edges" in fits
+    rows = [line for line in fits.splitlines() if line.startswith("| inv_1 | A to Y |")]
+    assert len(rows) == 1
+    assert "| 3.1 |" in rows[0]
+    assert "-9.5" not in fits
+    assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -9.5 |" in misses
+    assert "s0/rise" not in misses
+
+
+def test_report_needs_results():
+    with pytest.raises(EffortError, match="no effort result"):
+        effort_report.report_text([], "pesad effort", SimpleNamespace(corners=[]))
+
+
+# ------------------------------------------------------------------
+# Run configuration
+# ------------------------------------------------------------------
+
+def test_run_needs_reference_cell(write_config, capsys):
+    from pesad.cli import main
+
+    path = write_config(["a21oi_1"])
+    with pytest.raises(EffortError, match=re.escape(str(path))):
+        effort.run(plan.load_config(path), 1)
+    assert main(["effort", "--config", str(path), "-j", "1"]) == 2
+    assert "sky130_fd_sc_hd__inv_1" in capsys.readouterr().err
+    assert not (path.parent / "build" / "effort").exists()

@@ -8,7 +8,7 @@ A fresh machine needs two commands. Both create `.venv`, install pesad into it a
 
 | Command | Does |
 |---|---|
-| `make models` | runs `pesad characterise` on `pesad.toml` (the default run, also the CI sample) |
+| `make models` | runs `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample), and fails when an effort fit misses the unseen-point bound |
 | `make test` | runs the tests with pytest |
 
 The `pesad` command has the subcommands below.
@@ -17,6 +17,7 @@ The `pesad` command has the subcommands below.
 |---|---|
 | `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation |
 | `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog |
+| `pesad effort [--config F] [-j N] [--corner K] [--report F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss |
 | `pesad converge [--cell C] [--report F]` | reruns the timing grid at half the time step and compares every delay and transition |
 | `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it |
 
@@ -31,7 +32,10 @@ Everything under `build/` is regenerated and never committed. The outputs are li
 | Per-state tables, load limits and pin capacitances | build/tables/CORNER/CELL.json |
 | Run folders with deck, log and parsed values | build/runs/CORNER/CELL/PHASE/ |
 | Job cache | build/cache/ |
-| Seconds per job of the last run | build/runs/cost.json |
+| Seconds per job of the last run | build/runs/cost.json, build/runs/effort_cost.json |
+| Effort fits, one file per corner | build/effort/CORNER.csv |
+| Effort report of the last run | build/effort/effort.md (reports/effort.md when asked for with `--report`) |
+| Delay against h per arc, with the fitted lines and test points | build/plots/CORNER/CELL_PIN_OUTPUT_SENSE.png |
 | Extracted netlists | build/extracted/CELL.spice |
 
 The committed reports in `reports/` name the run that made them.
@@ -57,14 +61,28 @@ The grid and thresholds are given below.
 | Leakage | VPWR current of every input vector at an operating point, with gmin lowered to 1e-15 S |
 | Area | SIZE of the kit's LEF macro |
 
-## 4 Sign-off
+## 4 Logical-effort model
+
+Every arc state and output edge is fitted to d = tau (g h + p) + (eta + kappa h) (s - s_ref), where h is the output load over the related pin's capacitance in that state for that input edge, and s is the input slew. The reference cell sky130_fd_sc_hd__inv_1 must be among the configured cells, because it sets s_ref and tau at each corner. s_ref is the self-consistent fanout-of-4 transition of inv_1: the input slew is set to the last mean output transition at h = 4 until two runs agree within 1 %, at most 8 runs, and the input slew of the agreeing run is kept. tau is the mean of inv_1's rise and fall slopes of delay against h at s_ref, over the training points that the domain keeps.
+
+Each point is one transient in which the related pin makes one edge from a steady state. The point sets are given below.
+
+| Set | h | s / s_ref |
+|---|---|---|
+| Training | 1, 2, 4, 8 | 0.5, 1, 2 |
+| Test, never fitted | 1.5, 3, 6, 12 | 0.75, 1.5 |
+| Test, range corners | 1.2 and 12 | 1.8 and 0.6 |
+
+A point is kept when its input slew is at most twice the arc's own output transition there and its load is at most the output's load limit. A point above the load limit is not simulated. g, p, eta and kappa come from least squares over the kept training points, and a fit needs four of them that fix all four. A fit passes when every kept test point lies within 5 % or 2 ps of its direct run, whichever is larger, and a fit with no kept test point misses. A miss is left out of the effort report, printed as a `miss:unseen` row and makes `pesad effort` exit 1. Beside each fitted g the report gives the thesis's prediction from the effective widths: the input's gate width over its path's effective width, over the same ratio for inv_1.
+
+## 5 Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/pesad.toml` judges the written Liberty and Verilog against fresh ngspice runs and the kit's own tables. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of what is not met yet, and no release is cut while that list holds a row. `signoff/pesad.limits.toml` is a locked copy of the specification's corners and is never edited.
 
-## 5 Corners
+## 6 Corners
 
-The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other four corners stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header says so.
+The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other four corners stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header and the effort report say so.
 
-## 6 Documents
+## 7 Documents
 
 The design is described in `doc/`, whose `design_review.rst` lists each finding of the design review with its fix and the test or run that covers it. The references are the sizing thesis (CMOS delay-path transistor sizing by constant fanout, 1987) and the LP-sizing paper (Linear Programming for Sizing, Vth and Vdd Assignment, 2005).
