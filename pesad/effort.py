@@ -675,15 +675,19 @@ def run(config, workers, report=None, command="pesad effort", stream=None):
         effort_report.plot_corner(plot_folder(config, corner), outcome)
 
     characterise.record_cost(config, ran, time.monotonic() - started, workers, "effort_cost.json")
-    if report is not None:
-        paths = [result_path(config, result.corner) for result in corner_results]
-        seconds = sum(result.seconds for result in ran)
-        text = effort_report.report_text(paths, command, config, (len(ran), seconds))
-        liberty.write_atomic(Path(report), text)
-
     for label, error, log in failures:
         stream.write(f"pesad: failed {label}: {error}" + (f" (log {log})" if log else "") + "\n")
     misses = [outcome for result in corner_results for outcome in result.misses]
     for outcome in misses:
         stream.write(f"pesad: {pending_row(outcome)}\n")
+
+    # a run with a failed job or corner writes no report, which would leave it out unseen
+    if report is not None:
+        if failures:
+            stream.write(f"pesad: {report} not written, because the run failed\n")
+        else:
+            paths = [result_path(config, result.corner) for result in corner_results]
+            seconds = sum(result.seconds for result in ran)
+            text = effort_report.report_text(paths, command, config, (len(ran), seconds))
+            liberty.write_atomic(Path(report), text)
     return corner_results, failures, misses

@@ -475,3 +475,44 @@ def test_run_needs_reference_cell(write_config, capsys):
     assert main(["effort", "--config", str(path), "-j", "1"]) == 2
     assert "sky130_fd_sc_hd__inv_1" in capsys.readouterr().err
     assert not (path.parent / "build" / "effort").exists()
+
+
+# ------------------------------------------------------------------
+# Failed runs, with the ngspice stand-in
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def standin(monkeypatch, tool):
+    from pesad import spice
+    from standin import StandIn
+
+    tool("ngspice")
+    simulator = StandIn()
+    monkeypatch.setattr(spice, "run_ngspice", simulator)
+    return simulator
+
+
+def effort_cli(path, report):
+    from pesad.cli import main
+
+    return main(["effort", "--config", str(path), "-j", "1", "--report", str(report)])
+
+
+def test_failed_effort_job_writes_no_report(standin, write_config, capsys):
+    path = write_config(["inv_1", "a21oi_1"])
+    report = path.parent / "effort.md"
+    standin.fail("tt_025C_1v80", "sky130_fd_sc_hd__a21oi_1", "effort")
+    assert effort_cli(path, report) == 1
+    assert standin.runs.count(("tt_025C_1v80", "sky130_fd_sc_hd__a21oi_1", "effort")) == 2
+    assert "failed tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/effort" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_flat_delays_give_no_tau(standin, write_config, capsys):
+    # every stand-in delay is 0.1 ns whatever the load, so inv_1 has no slope against h
+    path = write_config(["inv_1"])
+    report = path.parent / "effort.md"
+    assert effort_cli(path, report) == 1
+    assert "slope of delay against h" in capsys.readouterr().err
+    assert not (path.parent / "build" / "effort" / "tt_025C_1v80.csv").exists()
+    assert not report.exists()
