@@ -124,6 +124,18 @@ def write_config(tmp_path):
     return write
 
 
+@pytest.fixture
+def standin(monkeypatch, tool):
+    """The ngspice stand-in in place of the ngspice process, for job-control tests."""
+    from pesad import spice
+    from standin import StandIn
+
+    tool("ngspice")
+    simulator = StandIn()
+    monkeypatch.setattr(spice, "run_ngspice", simulator)
+    return simulator
+
+
 @pytest.fixture(scope="session")
 def tool():
     def find(name):

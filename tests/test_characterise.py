@@ -6,21 +6,13 @@ import pytest
 
 from pesad import characterise, plan, spice, tables
 from pesad.cli import main
-from standin import LEAKAGE, StandIn
+from standin import LEAKAGE
 
 INV = "sky130_fd_sc_hd__inv_1"
 NOR = "sky130_fd_sc_hd__nor2_1"
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
 GRID = "[grid]\npoints = 4\n"
-
-
-@pytest.fixture
-def standin(monkeypatch, tool):
-    tool("ngspice")
-    simulator = StandIn()
-    monkeypatch.setattr(spice, "run_ngspice", simulator)
-    return simulator
 
 
 @pytest.fixture

@@ -481,17 +481,6 @@ def test_run_needs_reference_cell(write_config, capsys):
 # Failed runs, with the ngspice stand-in
 # ------------------------------------------------------------------
 
-@pytest.fixture
-def standin(monkeypatch, tool):
-    from pesad import spice
-    from standin import StandIn
-
-    tool("ngspice")
-    simulator = StandIn()
-    monkeypatch.setattr(spice, "run_ngspice", simulator)
-    return simulator
-
-
 def effort_cli(path, report):
     from pesad.cli import main
 
