@@ -23,8 +23,9 @@ venv: $(BIN)/pesad
 extract:
 	signoff extract signoff/pesad.toml
 
-# default run, then the effort model and its unseen-point gate
+# equivalence with the kit's Liberty, the default run, then the effort model and its gate
 models: venv extract
+	$(BIN)/pesad check --config $(CONFIG)
 	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config $(CONFIG) -j $(JOBS)
 	OMP_NUM_THREADS=1 $(BIN)/pesad effort --config $(CONFIG) -j $(JOBS)
 

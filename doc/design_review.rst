@@ -33,8 +33,8 @@ The findings of the first reading are listed in the table below.
    * - R2
      - The kit writes no ``when`` on timing groups, so a direct comparison of conditions fails or proves nothing.
      - high
-     - The kit's condition is derived as the Boolean difference of its function, split by sense.
-     - Not built. Pending row ``brief:equivalence``.
+     - The kit's condition is derived as the Boolean difference of its function, split by sense, and ANDed with the group's ``when`` where one is written.
+     - ``pesad check`` in ``make models`` over the nine written cells against three of the kit's Liberty files (``reports/equivalence.md``). ``tests/test_equivalence_fault.py`` applies ``tests/faults/flip_condition.patch`` to a copy and requires the check to fail on a21oi_1 B1. ``tests/test_equivalence.py`` covers a function one minterm apart, a group with the wrong sense, a narrowing ``when`` and a garbled kit function.
    * - R3
      - A plane in slew cannot fit where the input is much slower than the output, and training points lie outside some arcs' load limits.
      - high

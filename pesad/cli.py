@@ -63,6 +63,31 @@ def effort(arguments, command):
     return 1 if failures or misses else 0
 
 
+def check_equivalence(arguments, command):
+    from pesad import equivalence
+    from pesad.netlist import NetlistError
+    from pesad.plan import ConfigError, load_config
+    from pesad.stacks import AnalysisError
+
+    try:
+        config = load_config(arguments.config)
+        outcome, _ = equivalence.run(config, arguments.cell or None, arguments.report, command)
+    except (ConfigError, NetlistError, AnalysisError, equivalence.EquivalenceError) as error:
+        print(f"pesad: {error}", file=sys.stderr)
+        return 2
+    for difference in outcome.unlisted:
+        print(f"pesad: {difference.cell}: {difference.kit}: {difference.item}: "
+              f"{difference.detail}", file=sys.stderr)
+    for entry in outcome.stale:
+        print(f"pesad: {entry['cell']}: accepted difference {entry['item']} no longer occurs",
+              file=sys.stderr)
+    files = ", ".join(path.name for path, _, _ in outcome.kit_files)
+    print(f"pesad: equivalence of {len(outcome.summaries)} cells with {files}: "
+          f"{len(outcome.unlisted)} differences not accepted, {len(outcome.accepted)} accepted; "
+          f"report {arguments.report}")
+    return 0 if outcome.passed else 1
+
+
 def report(arguments):
     from pesad import reports
     from pesad.plan import ConfigError, load_config
@@ -110,6 +135,13 @@ def main(argv=None):
     fit.add_argument("--report", default="build/effort/effort.md",
                      help="report to write (reports/effort.md for the committed one)")
 
+    prove = commands.add_parser("check", help="compare functions, arcs and conditions with "
+                                "the kit's Liberty")
+    prove.add_argument("--config", default="pesad.toml")
+    prove.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    prove.add_argument("--report", default="build/equivalence/equivalence.md",
+                       help="report to write (reports/equivalence.md for the committed one)")
+
     write = commands.add_parser("report", help="write a committed report from build/")
     write.add_argument("kind", choices=["cost"])
     write.add_argument("--config", default="pesad.toml")
@@ -134,6 +166,8 @@ def main(argv=None):
         return converge(arguments, " ".join(["pesad"] + argv))
     if arguments.command == "effort":
         return effort(arguments, " ".join(["pesad"] + argv))
+    if arguments.command == "check":
+        return check_equivalence(arguments, " ".join(["pesad"] + argv))
     if arguments.command == "report":
         return report(arguments)
     return 2

@@ -113,6 +113,7 @@ class Config:
     supplies: dict = field(default_factory=lambda: dict(power="VPWR", ground="VGND",
                                                         nwell="VPB", pwell="VNB"))
     lef: Path = None
+    equivalence: dict = field(default_factory=dict)
 
     def netlist(self, cell):
         return self.root / self.netlists.format(cell=cell)
@@ -144,6 +145,9 @@ def load_config(path, only_cells=None, only_corners=None):
         raise ConfigError(f"{path}: {error}") from error
 
     root = path.parent
+    tables = set(data) - {"run", "grid", "equivalence"}
+    if tables:
+        raise ConfigError(f"{path}: unknown tables {sorted(tables)}")
     run = data.get("run", {})
     unknown = set(run) - {"cells", "corners", "corner_file", "netlists", "build", "kit"}
     if unknown:
@@ -193,7 +197,38 @@ def load_config(path, only_cells=None, only_corners=None):
     return Config(path=path, root=root, cells=cells, corners=corners,
                   netlists=run.get("netlists", "build/extracted/{cell}.spice"),
                   build=root / run.get("build", "build"), models=models, grid=grid,
-                  lef=kit_root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
+                  lef=kit_root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef",
+                  equivalence=equivalence_settings(path, data.get("equivalence", {}), cells,
+                                                   kit_root))
+
+
+def equivalence_settings(path, table, cells, kit_root):
+    """[equivalence]: cells, the kit's Liberty corners to read, accepted differences."""
+    unknown = set(table) - {"cells", "kit_corners", "accepted"}
+    if unknown:
+        raise ConfigError(f"{path}: unknown [equivalence] keys {sorted(unknown)}")
+
+    names = {}
+    for key, default in (("cells", cells), ("kit_corners", ["tt_025C_1v80"])):
+        value = table.get(key, default)
+        if (not isinstance(value, list) or not value
+                or not all(isinstance(item, str) and item for item in value)):
+            raise ConfigError(f"{path}: [equivalence] {key} is {value!r}, "
+                              f"not a list of names")
+        names[key] = list(value)
+
+    accepted = table.get("accepted", [])
+    if not isinstance(accepted, list):
+        raise ConfigError(f"{path}: [equivalence] accepted is not a list of tables")
+    for number, entry in enumerate(accepted, 1):
+        if (not isinstance(entry, dict) or set(entry) != {"cell", "item", "reason"}
+                or not all(isinstance(value, str) and value.strip() for value in entry.values())):
+            raise ConfigError(f"{path}: [equivalence] accepted entry {number} needs exactly "
+                              f"cell, item and reason, each a non-empty string")
+
+    liberty = kit_root / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    files = [liberty / f"sky130_fd_sc_hd__{corner}.lib" for corner in names["kit_corners"]]
+    return {"cells": names["cells"], "kit_files": files, "accepted": accepted}
 
 
 # ------------------------------------------------------------------

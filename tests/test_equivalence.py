@@ -1,0 +1,406 @@
+# ------------------------------------------------------------------
+# test_equivalence.py   functions, arcs and conditions against Liberty
+# ------------------------------------------------------------------
+
+import copy
+import subprocess
+import sys
+from itertools import product
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import LIBRARY, REPOSITORY
+from pesad import equivalence
+from pesad.equivalence import EquivalenceError, Expression, kit_condition
+from pesad.plan import ConfigError, load_config
+
+CASES = REPOSITORY / "tests" / "cases" / "equivalence"
+CELLS = CASES / "cells.lib"
+A21OI = f"{LIBRARY}__a21oi_1"
+XNOR2 = f"{LIBRARY}__xnor2_1"
+
+
+def table(function, inputs):
+    return [int(bool(function(*bits))) for bits in product((0, 1), repeat=len(inputs))]
+
+
+def variant(tmp_path, old, new, count=1):
+    text = CELLS.read_text()
+    assert text.count(old) == count, old
+    path = tmp_path / "variant.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def items(differences):
+    return sorted(difference.item for difference in differences)
+
+
+@pytest.fixture(scope="module")
+def logic(load_logic):
+    return {A21OI: load_logic("extracted", "a21oi_1"), XNOR2: load_logic("extracted", "xnor2_1")}
+
+
+def compared(path, logic, name=A21OI):
+    kit = equivalence.read_kit(path, [name])
+    return equivalence.compare(logic[name], kit[name])
+
+
+# ------------------------------------------------------------------
+# Expressions
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, function", [
+    ("A|B&C",      lambda a, b, c: a or (b and c)),
+    ("A^B&C",      lambda a, b, c: (a ^ b) and c),
+    ("A&B^C",      lambda a, b, c: a and (b ^ c)),
+    ("A B|C",      lambda a, b, c: (a and b) or c),
+    ("A+B*C",      lambda a, b, c: a or (b and c)),
+    ("!A&B",       lambda a, b, c: (not a) and b),
+    ("(A|B)'",     lambda a, b, c: not (a or b)),
+    ("A'B'",       lambda a, b, c: (not a) and (not b)),
+    ("!(A^B)|0",   lambda a, b, c: a == b),
+    ("1",          lambda a, b, c: 1),
+])
+def test_expression_precedence(text, function):
+    inputs = ["A", "B", "C"]
+    assert Expression(text, inputs, "case").table(inputs) == table(function, inputs)
+
+
+def test_xor_binds_before_and():
+    inputs = ["A", "B", "C"]
+    vector = {"A": 1, "B": 0, "C": 0}
+    assert Expression("A^B&C", inputs, "case").value(vector) == 0
+    assert Expression("A^(B&C)", inputs, "case").value(vector) == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A&",     "ends too early"),
+    ("(A|B",   "missing ')'"),
+    ("A|B)",   "unexpected ')'"),
+    ("A#B",    "unexpected '#'"),
+    ("",       "empty expression"),
+    ("A&D",    "'D' is not an input pin"),
+    ("A|&B",   "unexpected '&'"),
+])
+def test_garbled_expression_fails(text, message):
+    with pytest.raises(EquivalenceError, match="case") as error:
+        Expression(text, ["A", "B", "C"], "case")
+    assert message in str(error.value)
+
+
+# ------------------------------------------------------------------
+# Derived conditions
+# ------------------------------------------------------------------
+
+def test_boolean_difference_split_by_sense():
+    inputs = ["A1", "A2", "B1"]
+    function = Expression("(!A1&!B1) | (!A2&!B1)", inputs, "a21oi")
+    negative = kit_condition(function, None, "B1", "negative_unate", inputs)
+    positive = kit_condition(function, None, "B1", "positive_unate", inputs)
+    assert negative == table(lambda a1, a2, b1: not (a1 and a2), inputs)
+    assert positive == [0] * 8
+
+
+def test_xnor_senses_follow_other_input():
+    inputs = ["A", "B"]
+    function = Expression("(!A&!B) | (A&B)", inputs, "xnor")
+    assert kit_condition(function, None, "A", "positive_unate", inputs) == [0, 1, 0, 1]
+    assert kit_condition(function, None, "A", "negative_unate", inputs) == [1, 0, 1, 0]
+    assert kit_condition(function, None, "A", "non_unate", inputs) == [1, 1, 1, 1]
+
+
+def test_when_is_anded():
+    inputs = ["A1", "A2", "B1"]
+    function = Expression("(!A1&!B1) | (!A2&!B1)", inputs, "a21oi")
+    when = Expression("!A1", inputs, "when")
+    assert (kit_condition(function, when, "B1", "negative_unate", inputs)
+            == table(lambda a1, a2, b1: not a1, inputs))
+
+
+# ------------------------------------------------------------------
+# Reading the kit's Liberty
+# ------------------------------------------------------------------
+
+def test_reads_only_named_cells():
+    kit = equivalence.read_kit(CELLS, [XNOR2])
+    assert list(kit) == [XNOR2]
+    cell = kit[XNOR2]
+    assert cell.inputs == ["A", "B"] and cell.outputs == ["Y"]
+    assert [(group.pin, group.sense, group.kind) for group in cell.groups] == [
+        ("A", "positive_unate", "combinational"), ("A", "negative_unate", "combinational"),
+        ("B", "positive_unate", "combinational"), ("B", "negative_unate", "combinational")]
+    assert all(group.when is None for group in cell.groups)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(EquivalenceError, match="nokit.lib: kit Liberty not readable"):
+        equivalence.read_kit(tmp_path / "nokit.lib", [A21OI])
+
+
+def test_missing_cell_fails():
+    with pytest.raises(EquivalenceError, match=f"cells.lib: cell {LIBRARY}__nand2_1 not found"):
+        equivalence.read_kit(CELLS, [A21OI, f"{LIBRARY}__nand2_1"])
+
+
+def test_cell_defined_twice_fails(tmp_path):
+    path = tmp_path / "twice.lib"
+    text = CELLS.read_text()
+    start = text.index(f'    cell ("{XNOR2}")')
+    path.write_text(text[:start] + text[start:text.rindex("}")] + text[start:])
+    with pytest.raises(EquivalenceError, match="defined 2 times"):
+        equivalence.read_kit(path, [XNOR2])
+
+
+def test_unclosed_cell_fails(tmp_path):
+    path = tmp_path / "cut.lib"
+    path.write_text(CELLS.read_text()[:CELLS.read_text().index('pin ("B")')])
+    with pytest.raises(EquivalenceError, match=r"cut.lib:\d+: cell .*xnor2_1 has no closing"):
+        equivalence.read_kit(path, [XNOR2])
+
+
+def test_braces_in_strings_and_comments_are_skipped(tmp_path):
+    path = variant(tmp_path, 'pin ("A") {\n            direction : "input";',
+                   'pin ("A") {\n            /* } */ comment : "}";\n'
+                   '            direction : "input";')
+    assert equivalence.read_kit(path, [XNOR2])[XNOR2].inputs == ["A", "B"]
+
+
+def test_unparsable_group_names_file_and_line(tmp_path):
+    path = variant(tmp_path, 'function : "(!A&!B) | (A&B)";', 'function : : "(!A&!B) | (A&B)";')
+    with pytest.raises(EquivalenceError, match=r"variant.lib:\d+: .*xnor2_1: Liberty not parsed"):
+        equivalence.read_kit(path, [XNOR2])
+
+
+def test_garbled_kit_function_fails(tmp_path, logic):
+    path = variant(tmp_path, '"(!A1&!B1) | (!A2&!B1)"', '"(!A1&!B1) | (!A2&"')
+    with pytest.raises(EquivalenceError, match=r"variant.lib:\d+: .*a21oi_1: pin Y: .*ends too"):
+        compared(path, logic)
+
+
+def test_timing_group_without_sense_fails(tmp_path):
+    path = variant(tmp_path, 'related_pin : "B";\n                timing_sense : "negative_unate";',
+                   'related_pin : "B";')
+    with pytest.raises(EquivalenceError, match="timing_sense None"):
+        equivalence.read_kit(path, [XNOR2])
+
+
+def test_related_pin_not_an_input_fails(tmp_path):
+    path = variant(tmp_path, 'related_pin : "B";\n                timing_sense : "negative_unate";',
+                   'related_pin : "C";\n                timing_sense : "negative_unate";')
+    with pytest.raises(EquivalenceError, match="related_pin C is not an input"):
+        equivalence.read_kit(path, [XNOR2])
+
+
+def test_inout_pin_fails(tmp_path):
+    path = variant(tmp_path, 'pin ("B") {\n            direction : "input";',
+                   'pin ("B") {\n            direction : "inout";')
+    with pytest.raises(EquivalenceError, match="pin B has direction 'inout'"):
+        equivalence.read_kit(path, [XNOR2])
+
+
+# ------------------------------------------------------------------
+# Comparison with pesad's analysis
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", [A21OI, XNOR2])
+def test_equal_cells_have_no_difference(name, logic):
+    differences, summary = compared(CELLS, logic, name)
+    assert differences == []
+    assert (summary.functions, summary.conditions) == ("equal", "equal")
+    assert summary.groups == summary.kit == len(logic[name].groups)
+
+
+def test_function_one_minterm_apart(tmp_path, logic):
+    path = variant(tmp_path, '"(!A1&!B1) | (!A2&!B1)"', '"(!A1&!B1) | (!A2&!B1) | (A1&A2&B1)"')
+    differences, summary = compared(path, logic)
+    found = [difference for difference in differences if difference.item == "function:Y"]
+    assert len(found) == 2
+    for difference in found:
+        assert "A1=1 A2=1 B1=1 (pesad 0, kit 1)" in difference.detail
+        assert "more" not in difference.detail and difference.detail.count("(pesad") == 1
+    assert summary.functions == "differ"
+
+
+def test_wrong_sense_is_extra_and_missing(tmp_path, logic):
+    path = variant(tmp_path, 'related_pin : "B1";\n                timing_sense : "negative_unate";',
+                   'related_pin : "B1";\n                timing_sense : "positive_unate";')
+    differences, summary = compared(path, logic)
+    assert items(differences) == ["extra:B1/Y/negative_unate", "missing:B1/Y/positive_unate"]
+    assert summary.extra == ["B1/Y/negative_unate"]
+    assert summary.missing == ["B1/Y/positive_unate"]
+
+
+def test_group_only_in_pesad(tmp_path, logic):
+    path = variant(tmp_path, 'related_pin : "B";\n                timing_sense : "negative_unate";',
+                   'related_pin : "B";\n                timing_sense : "positive_unate";')
+    differences, _ = compared(path, logic, XNOR2)
+    assert items(differences) == ["extra:B/Y/negative_unate"]
+
+
+def test_group_only_in_kit(tmp_path, logic):
+    reduced = copy.copy(logic[XNOR2])
+    reduced.groups = [group for group in reduced.groups
+                      if (group.pin, group.sense) != ("A", "positive_unate")]
+    kit = equivalence.read_kit(CELLS, [XNOR2])[XNOR2]
+    differences, _ = equivalence.compare(reduced, kit)
+    assert items(differences) == ["missing:A/Y/positive_unate"]
+
+
+def test_kit_when_narrows_condition(tmp_path, logic):
+    path = variant(tmp_path, 'related_pin : "B1";\n                timing_sense : "negative_unate";',
+                   'related_pin : "B1";\n                timing_sense : "negative_unate";\n'
+                   '                when : "!A1";')
+    differences, summary = compared(path, logic)
+    assert set(items(differences)) == {"condition:B1/Y/negative_unate"}
+    assert len(differences) == 3
+    assert all("A1=1 A2=0 B1=0 (pesad 1, kit 0)" in difference.detail
+               for difference in differences)
+    assert summary.conditions == "differ"
+
+
+def test_kit_when_that_allows_everything(tmp_path, logic):
+    path = variant(tmp_path, 'related_pin : "B1";\n                timing_sense : "negative_unate";',
+                   'related_pin : "B1";\n                timing_sense : "negative_unate";\n'
+                   '                when : "A1|!A1";')
+    assert compared(path, logic)[0] == []
+
+
+def test_pesad_condition_text_apart(logic):
+    changed = copy.deepcopy(logic[A21OI])
+    group = next(group for group in changed.groups if group.pin == "B1")
+    group.condition = "(!A1)"
+    kit = equivalence.read_kit(CELLS, [A21OI])[A21OI]
+    differences, _ = equivalence.compare(changed, kit)
+    assert [difference.detail.split(" at ")[0] for difference in differences] == [
+        "pesad condition '(!A1)'"]
+
+
+def test_pesad_side_states_apart(logic):
+    changed = copy.deepcopy(logic[A21OI])
+    group = next(group for group in changed.groups if group.pin == "B1")
+    group.states = group.states[1:]
+    kit = equivalence.read_kit(CELLS, [A21OI])[A21OI]
+    differences, _ = equivalence.compare(changed, kit)
+    assert [difference.detail.split(" at ")[0] for difference in differences] == [
+        "pesad side states"]
+
+
+def test_renamed_pin_is_not_compared_further(tmp_path, logic):
+    text = CELLS.read_text()
+    start = text.index(f'cell ("{XNOR2}")')
+    path = tmp_path / "renamed.lib"
+    path.write_text(text[:start] + text[start:].replace('"B"', '"C"').replace("B)", "C)"))
+    differences, summary = compared(path, logic, XNOR2)
+    assert items(differences) == ["pins"]
+    assert summary.functions == "not compared"
+
+
+def test_timing_type_other_than_combinational(tmp_path, logic):
+    path = variant(tmp_path, 'related_pin : "A1";\n                timing_sense : "negative_unate";\n'
+                   '                timing_type : "combinational";',
+                   'related_pin : "A1";\n                timing_sense : "negative_unate";\n'
+                   '                timing_type : "three_state_enable";')
+    differences, _ = compared(path, logic)
+    assert items(differences) == ["type:A1/Y/negative_unate"]
+
+
+# ------------------------------------------------------------------
+# Accepted differences
+# ------------------------------------------------------------------
+
+def config_for(kit_files, accepted, netlist):
+    return SimpleNamespace(
+        netlist=netlist, supplies=dict(power="VPWR", ground="VGND", nwell="VPB", pwell="VNB"),
+        netlists="build/extracted/{cell}.spice",
+        equivalence={"cells": [A21OI, XNOR2], "kit_files": kit_files, "accepted": accepted})
+
+
+@pytest.fixture
+def sense_swapped(tmp_path):
+    return variant(tmp_path, 'related_pin : "B1";\n                timing_sense : "negative_unate";',
+                   'related_pin : "B1";\n                timing_sense : "positive_unate";')
+
+
+def test_unlisted_difference_fails(sense_swapped, extracted_netlist):
+    config = config_for([CELLS, sense_swapped], [], lambda name: extracted_netlist(name[17:]))
+    outcome = equivalence.check(config)
+    assert not outcome.passed
+    assert [(difference.kit, difference.item) for difference in outcome.unlisted] == [
+        ("variant.lib", "extra:B1/Y/negative_unate"), ("variant.lib", "missing:B1/Y/positive_unate")]
+    summary = outcome.summaries[0]
+    assert summary.extra == ["B1/Y/negative_unate"]
+
+
+def test_listed_differences_pass(sense_swapped, extracted_netlist):
+    accepted = [{"cell": A21OI, "item": "extra:B1/Y/negative_unate", "reason": "case"},
+                {"cell": A21OI, "item": "missing:B1/Y/positive_unate", "reason": "case"}]
+    config = config_for([sense_swapped], accepted, lambda name: extracted_netlist(name[17:]))
+    outcome = equivalence.check(config)
+    assert outcome.passed and len(outcome.accepted) == 2
+    text = equivalence.report_text(outcome, config, "pesad check")
+    assert "accepted in the run configuration" in text and "| case |" in text
+
+
+def test_stale_accepted_entry_fails(extracted_netlist):
+    accepted = [{"cell": XNOR2, "item": "extra:A/Y/positive_unate", "reason": "case"}]
+    config = config_for([CELLS], accepted, lambda name: extracted_netlist(name[17:]))
+    outcome = equivalence.check(config)
+    assert not outcome.passed and outcome.unlisted == []
+    assert outcome.stale == accepted
+    assert "match no difference" in equivalence.report_text(outcome, config, "pesad check")
+
+
+# ------------------------------------------------------------------
+# Configuration and command
+# ------------------------------------------------------------------
+
+def test_config_reads_equivalence_table(write_config):
+    path = write_config(["inv_1"])
+    path.write_text(path.read_text() + '[equivalence]\nkit_corners = ["ss_100C_1v60"]\n')
+    settings = load_config(path).equivalence
+    assert settings["cells"] == [f"{LIBRARY}__inv_1"]
+    assert [file.name for file in settings["kit_files"]] == [f"{LIBRARY}__ss_100C_1v60.lib"]
+    assert settings["accepted"] == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[equivalence]\nkit_corner = []\n",                   "unknown \\[equivalence\\] keys"),
+    ("[equivalence]\ncells = []\n",                        "cells is \\[\\], not a list"),
+    ('[equivalence]\naccepted = [{cell = "x", item = "pins"}]\n', "accepted entry 1 needs"),
+    ('[equivalence]\naccepted = [{cell = "x", item = "pins", reason = " "}]\n',
+     "accepted entry 1 needs"),
+    ("[equivalance]\n",                                    "unknown tables \\['equivalance'\\]"),
+])
+def test_config_refuses_bad_equivalence_table(write_config, text, message):
+    path = write_config(["inv_1"])
+    path.write_text(path.read_text() + text)
+    with pytest.raises(ConfigError, match=message):
+        load_config(path)
+
+
+def run_check(config, report, *extra):
+    return subprocess.run([sys.executable, "-m", "pesad.cli", "check", "--config", str(config),
+                            "--report", str(report), *extra], cwd=REPOSITORY,
+                           capture_output=True, text=True)
+
+
+def test_nine_cells_against_kit(tmp_path):
+    report = tmp_path / "equivalence.md"
+    run = run_check(REPOSITORY / "pesad.toml", report)
+    assert run.returncode == 0, run.stderr
+    text = report.read_text()
+    assert "The kit writes no `when` on any of these 90 timing groups" in text
+    assert text.count(" | equal | equal |") == 9
+    assert "No difference was found, and none is accepted." in text
+
+
+def test_missing_kit_corner_writes_nothing(write_config, tmp_path):
+    path = write_config(["inv_1"])
+    path.write_text(path.read_text() + '[equivalence]\nkit_corners = ["tt_999C_9v99"]\n')
+    report = tmp_path / "equivalence.md"
+    run = run_check(path, report)
+    assert run.returncode == 2
+    assert "sky130_fd_sc_hd__tt_999C_9v99.lib: kit Liberty not readable" in run.stderr
+    assert not report.exists()

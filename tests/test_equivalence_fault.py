@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# test_equivalence_fault.py   a flipped condition fails the check
+# ------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+
+from conftest import REPOSITORY
+
+PATCH = REPOSITORY / "tests" / "faults" / "flip_condition.patch"
+
+
+def patched_copy(folder):
+    copy = folder / "copy"
+    copy.mkdir()
+    for part in ("pesad", "signoff"):
+        shutil.copytree(REPOSITORY / part, copy / part,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(REPOSITORY / "pesad.toml", copy)
+    (copy / "build").mkdir()
+    (copy / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
+    applied = subprocess.run(["git", "apply", str(PATCH)], cwd=copy, capture_output=True,
+                             text=True)
+    assert applied.returncode == 0, f"{PATCH.name} does not apply: {applied.stderr}"
+    return copy
+
+
+def test_flipped_condition_fails_check(tmp_path):
+    copy = patched_copy(tmp_path)
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    loaded = subprocess.run([sys.executable, "-c", "import pesad.logic as l; print(l.__file__)"],
+                            cwd=copy, capture_output=True, text=True, env=environment)
+    assert loaded.stdout.strip() == str(copy / "pesad" / "logic.py")
+
+    run = subprocess.run([sys.executable, "-m", "pesad.cli", "check"], cwd=copy,
+                         capture_output=True, text=True, env=environment, timeout=600)
+    assert run.returncode == 1, run.stdout + run.stderr
+    lines = run.stderr.splitlines()
+    assert any(line.startswith("pesad: sky130_fd_sc_hd__a21oi_1: sky130_fd_sc_hd__tt_025C_1v80"
+                               ".lib: condition:B1/Y/negative_unate: pesad condition ")
+               for line in lines), run.stderr
+    assert all(": condition:B1/Y/" in line for line in lines), run.stderr
+    report = (copy / "build" / "equivalence" / "equivalence.md").read_text()
+    assert "| a21oi_1 | A1 A2 B1 | Y | 3 | 3 | none | none | equal | differ |" in report

@@ -8,7 +8,7 @@ A fresh machine needs two commands. Both create `.venv`, install pesad into it a
 
 | Command | Does |
 |---|---|
-| `make models` | runs `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample), and fails when an effort fit misses the unseen-point bound |
+| `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample), and fails on a difference from the kit's Liberty that is not accepted or when an effort fit misses the unseen-point bound |
 | `make test` | runs the tests with pytest |
 
 The `pesad` command has the subcommands below.
@@ -18,6 +18,7 @@ The `pesad` command has the subcommands below.
 | `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation |
 | `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog |
 | `pesad effort [--config F] [-j N] [--corner K] [--report F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss |
+| `pesad check [--config F] [--cell C] [--report F]` | compares functions, arc groups, senses and conditions with the kit's Liberty; exits 1 on a difference that is not accepted |
 | `pesad converge [--cell C] [--report F]` | reruns the timing grid at half the time step and compares every delay and transition |
 | `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it |
 
@@ -37,6 +38,7 @@ Everything under `build/` is regenerated and never committed. The outputs are li
 | Effort report of the last run | build/effort/effort.md (reports/effort.md when asked for with `--report`) |
 | Delay against h per arc, with the fitted lines and test points | build/plots/CORNER/CELL_PIN_OUTPUT_SENSE.png |
 | Extracted netlists | build/extracted/CELL.spice |
+| Equivalence report of the last check | build/equivalence/equivalence.md (reports/equivalence.md when asked for with `--report`) |
 
 The committed reports in `reports/` name the run that made them.
 
@@ -75,14 +77,20 @@ Each point is one transient in which the related pin makes one edge from a stead
 
 A point is kept when its input slew is at most twice the arc's own output transition there and its load is at most the output's load limit. A point above the load limit is not simulated. g, p, eta and kappa come from least squares over the kept training points, and a fit needs four of them that fix all four. A fit passes when every kept test point lies within 5 % or 2 ps of its direct run, whichever is larger, and a fit with no kept test point misses. A miss is left out of the effort report, printed as a `miss:unseen` row and makes `pesad effort` exit 1. Beside each fitted g the report gives the thesis's prediction from the effective widths: the input's gate width over its path's effective width, over the same ratio for inv_1.
 
-## 5 Sign-off
+## 5 Equivalence with the kit's Liberty
+
+`pesad check` compares what pesad finds at switch level in each netlist it characterises with the kit's shipped Liberty, by truth table over every input vector. The cells and the kit files are set in the `[equivalence]` table of the run configuration, which reads the tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 files for the nine written cells. Only the needed cell groups are cut from each file and parsed with the liberty-parser package. Functions are compared output by output, both pesad's switch-level table and its written function. Arc groups are matched by related pin, output pin and timing_sense, and every extra or missing group is a difference. The kit writes no `when` on the timing groups of these cells, so the kit's condition of a group is the Boolean difference of its function with respect to the related pin, split by sense, and ANDed with the group's `when` where one is written. pesad's condition expression, its condition table and the side states that it simulates must each equal it.
+
+A difference fails the check unless an entry of `[equivalence] accepted` names its cell and item with a reason, and an accepted entry that matches nothing fails it too. A missing kit file, a missing or repeated cell, a group that does not parse and a garbled function stop the check with exit 2, naming the file and, for a cell group, its line, and no report is written. The committed reports/equivalence.md is written by the command that it names.
+
+## 6 Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/pesad.toml` judges the written Liberty and Verilog against fresh ngspice runs and the kit's own tables. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of what is not met yet, and no release is cut while that list holds a row. `signoff/pesad.limits.toml` is a locked copy of the specification's corners and is never edited.
 
-## 6 Corners
+## 7 Corners
 
 The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other four corners stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header and the effort report say so.
 
-## 7 Documents
+## 8 Documents
 
 The design is described in `doc/`, whose `design_review.rst` lists each finding of the design review with its fix and the test or run that covers it. The references are the sizing thesis (CMOS delay-path transistor sizing by constant fanout, 1987) and the LP-sizing paper (Linear Programming for Sizing, Vth and Vdd Assignment, 2005).
