@@ -4,6 +4,7 @@
 
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -186,3 +187,24 @@ def effort_run(tmp_path_factory, extracted_netlist, tool):
     reference, rows = effort.read_result(path)
     return dict(config=config, results=results, misses=misses, path=path,
                 reference=reference, rows=rows)
+
+
+# ------------------------------------------------------------------
+# Deliberate test bugs
+# ------------------------------------------------------------------
+
+def patched_copy(folder, patch):
+    """A copy of the sources with a tests/faults patch applied, sharing the extracted netlists."""
+    copy = folder / "copy"
+    copy.mkdir()
+    for part in ("pesad", "tests", "signoff"):
+        shutil.copytree(REPOSITORY / part, copy / part,
+                        ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    for name in ("pyproject.toml", "pesad.toml"):
+        shutil.copy(REPOSITORY / name, copy)
+    (copy / "build").mkdir()
+    (copy / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
+    applied = subprocess.run(["git", "apply", str(patch)], cwd=copy, capture_output=True,
+                             text=True)
+    assert applied.returncode == 0, f"{patch.name} does not apply: {applied.stderr}"
+    return copy

@@ -3,34 +3,18 @@
 # ------------------------------------------------------------------
 
 import os
-import shutil
 import subprocess
 import sys
 
-from conftest import REPOSITORY, TEST_CACHE
+from conftest import REPOSITORY, TEST_CACHE, patched_copy
 
 PATCH = REPOSITORY / "tests" / "faults" / "swap_effort_edges.patch"
 CAUGHT = ("test_a21oi_a1_model_against_arcs_deck", "test_a21oi_a1_rise_effort_above_fall")
 
 
-def patched_copy(folder):
-    copy = folder / "copy"
-    copy.mkdir()
-    for part in ("pesad", "tests", "signoff"):
-        shutil.copytree(REPOSITORY / part, copy / part,
-                        ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
-    shutil.copy(REPOSITORY / "pyproject.toml", copy)
-    (copy / "build").mkdir()
-    (copy / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
-    applied = subprocess.run(["git", "apply", str(PATCH)], cwd=copy, capture_output=True,
-                             text=True)
-    assert applied.returncode == 0, f"{PATCH.name} does not apply: {applied.stderr}"
-    return copy
-
-
 def test_swapped_edges_fail_second_sources(effort_run, tmp_path):
     # effort_run has filled the job cache, so the copy simulates nothing again
-    copy = patched_copy(tmp_path)
+    copy = patched_copy(tmp_path, PATCH)
     environment = dict(os.environ, PYTHONPATH=str(copy), PESAD_TEST_CACHE=str(TEST_CACHE.resolve()))
 
     loaded = subprocess.run([sys.executable, "-c", "import pesad.effort as e; print(e.__file__)"],

@@ -3,32 +3,16 @@
 # ------------------------------------------------------------------
 
 import os
-import shutil
 import subprocess
 import sys
 
-from conftest import REPOSITORY
+from conftest import REPOSITORY, patched_copy
 
 PATCH = REPOSITORY / "tests" / "faults" / "flip_condition.patch"
 
 
-def patched_copy(folder):
-    copy = folder / "copy"
-    copy.mkdir()
-    for part in ("pesad", "signoff"):
-        shutil.copytree(REPOSITORY / part, copy / part,
-                        ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copy(REPOSITORY / "pesad.toml", copy)
-    (copy / "build").mkdir()
-    (copy / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
-    applied = subprocess.run(["git", "apply", str(PATCH)], cwd=copy, capture_output=True,
-                             text=True)
-    assert applied.returncode == 0, f"{PATCH.name} does not apply: {applied.stderr}"
-    return copy
-
-
 def test_flipped_condition_fails_check(tmp_path):
-    copy = patched_copy(tmp_path)
+    copy = patched_copy(tmp_path, PATCH)
     environment = dict(os.environ, PYTHONPATH=str(copy))
     loaded = subprocess.run([sys.executable, "-c", "import pesad.logic as l; print(l.__file__)"],
                             cwd=copy, capture_output=True, text=True, env=environment)
