@@ -212,7 +212,11 @@ def read_cell(path, text, name):
 
     directions = {}
     for pin in group.get_groups("pin"):
+        if len(pin.args) != 1:
+            raise EquivalenceError(f"{where}: pin group with {len(pin.args)} names")
         pin_name = str(pin.args[0]).strip('"')
+        if pin_name in directions:
+            raise EquivalenceError(f"{where}: pin {pin_name} defined twice")
         direction = attribute(pin, "direction", f"{where}: pin {pin_name}")
         if direction not in ("input", "output"):
             raise EquivalenceError(f"{where}: pin {pin_name} has direction {direction!r}")

@@ -193,6 +193,18 @@ def test_related_pin_not_an_input_fails(tmp_path):
         equivalence.read_kit(path, [XNOR2])
 
 
+def test_pin_defined_twice_fails(tmp_path):
+    path = variant(tmp_path, 'pin ("B") {', 'pin ("A") {')
+    with pytest.raises(EquivalenceError, match="pin A defined twice"):
+        equivalence.read_kit(path, [XNOR2])
+
+
+def test_pin_group_with_two_names_fails(tmp_path):
+    path = variant(tmp_path, 'pin ("B") {', 'pin ("B", "C") {')
+    with pytest.raises(EquivalenceError, match="pin group with 2 names"):
+        equivalence.read_kit(path, [XNOR2])
+
+
 def test_inout_pin_fails(tmp_path):
     path = variant(tmp_path, 'pin ("B") {\n            direction : "input";',
                    'pin ("B") {\n            direction : "inout";')
