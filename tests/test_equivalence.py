@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import copy
+import re
 import subprocess
 import sys
 from itertools import product
@@ -179,36 +180,20 @@ def test_garbled_kit_function_fails(tmp_path, logic):
         compared(path, logic)
 
 
-def test_timing_group_without_sense_fails(tmp_path):
-    path = variant(tmp_path, 'related_pin : "B";\n                timing_sense : "negative_unate";',
-                   'related_pin : "B";')
-    with pytest.raises(EquivalenceError, match="timing_sense None"):
-        equivalence.read_kit(path, [XNOR2])
-
-
-def test_related_pin_not_an_input_fails(tmp_path):
-    path = variant(tmp_path, 'related_pin : "B";\n                timing_sense : "negative_unate";',
-                   'related_pin : "C";\n                timing_sense : "negative_unate";')
-    with pytest.raises(EquivalenceError, match="related_pin C is not an input"):
-        equivalence.read_kit(path, [XNOR2])
-
-
-def test_pin_defined_twice_fails(tmp_path):
-    path = variant(tmp_path, 'pin ("B") {', 'pin ("A") {')
-    with pytest.raises(EquivalenceError, match="pin A defined twice"):
-        equivalence.read_kit(path, [XNOR2])
-
-
-def test_pin_group_with_two_names_fails(tmp_path):
-    path = variant(tmp_path, 'pin ("B") {', 'pin ("B", "C") {')
-    with pytest.raises(EquivalenceError, match="pin group with 2 names"):
-        equivalence.read_kit(path, [XNOR2])
-
-
-def test_inout_pin_fails(tmp_path):
-    path = variant(tmp_path, 'pin ("B") {\n            direction : "input";',
-                   'pin ("B") {\n            direction : "inout";')
-    with pytest.raises(EquivalenceError, match="pin B has direction 'inout'"):
+@pytest.mark.parametrize("old, new, message", [
+    ('related_pin : "B";\n                timing_sense : "negative_unate";',
+     'related_pin : "B";', "timing_sense None"),
+    ('related_pin : "B";\n                timing_sense : "negative_unate";',
+     'related_pin : "C";\n                timing_sense : "negative_unate";',
+     "related_pin C is not an input"),
+    ('pin ("B") {', 'pin ("A") {', "pin A defined twice"),
+    ('pin ("B") {', 'pin ("B", "C") {', "pin group with 2 names"),
+    ('pin ("B") {\n            direction : "input";',
+     'pin ("B") {\n            direction : "inout";', "pin B has direction 'inout'"),
+])
+def test_bad_kit_pin_or_group_fails(tmp_path, old, new, message):
+    path = variant(tmp_path, old, new)
+    with pytest.raises(EquivalenceError, match=rf"variant.lib:\d+: .*xnor2_1.*{re.escape(message)}"):
         equivalence.read_kit(path, [XNOR2])
 
 
@@ -336,7 +321,7 @@ def sense_swapped(tmp_path):
 
 
 def test_unlisted_difference_fails(sense_swapped, extracted_netlist):
-    config = config_for([CELLS, sense_swapped], [], lambda name: extracted_netlist(name[17:]))
+    config = config_for([CELLS, sense_swapped], [], lambda name: extracted_netlist(name.removeprefix(f"{LIBRARY}__")))
     outcome = equivalence.check(config)
     assert not outcome.passed
     assert [(difference.kit, difference.item) for difference in outcome.unlisted] == [
@@ -348,7 +333,7 @@ def test_unlisted_difference_fails(sense_swapped, extracted_netlist):
 def test_listed_differences_pass(sense_swapped, extracted_netlist):
     accepted = [{"cell": A21OI, "item": "extra:B1/Y/negative_unate", "reason": "case"},
                 {"cell": A21OI, "item": "missing:B1/Y/positive_unate", "reason": "case"}]
-    config = config_for([sense_swapped], accepted, lambda name: extracted_netlist(name[17:]))
+    config = config_for([sense_swapped], accepted, lambda name: extracted_netlist(name.removeprefix(f"{LIBRARY}__")))
     outcome = equivalence.check(config)
     assert outcome.passed and len(outcome.accepted) == 2
     text = equivalence.report_text(outcome, config, "pesad check")
@@ -357,7 +342,7 @@ def test_listed_differences_pass(sense_swapped, extracted_netlist):
 
 def test_stale_accepted_entry_fails(extracted_netlist):
     accepted = [{"cell": XNOR2, "item": "extra:A/Y/positive_unate", "reason": "case"}]
-    config = config_for([CELLS], accepted, lambda name: extracted_netlist(name[17:]))
+    config = config_for([CELLS], accepted, lambda name: extracted_netlist(name.removeprefix(f"{LIBRARY}__")))
     outcome = equivalence.check(config)
     assert not outcome.passed and outcome.unlisted == []
     assert outcome.stale == accepted
