@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -160,3 +160,28 @@ The changes made after the first build were read once more in an independent rea
      - medium-low
      - internal_power is written per related pin and sense with the ``when`` of that group, and OpenSTA must read it with no warning (architecture, section 8.3).
      - fa_1 is not characterised yet. Pending row ``brief:power`` holds the rule.
+
+5 Review of the single-edge change
+==================================
+
+A random check of the committed tables against plain ngspice decks found that the second edge of each point started from the inner nodes that the first edge left behind. The plan was changed to one edge a transient, started from the operating point of the arc state, and read once more by a reviewer who had no part in the change. The findings of that reading are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - One transient ramped the related pin up and then down, so the second edge started from the inner nodes that the first left. The committed sample gave a21oi_1 A1 to Y rise at 358.4 ps and 1.0 fF as 196.3 ps and 92.9 ps against 205.0 ps and 88.1 ps from the operating point (-4.3 % and +5.5 %), at a point that signoff does not sample. Over all 512 entries of inv_1 and a21oi_1, the four groups that the second edge builds reached -6.40 % and +7.78 %.
+     - high
+     - Every transient of the probe and main phases makes one edge of the related pin and starts from the operating point of its state, so both edges of a point are two transients. The windows, the energy integral, its leakage term and the C VDD squared term follow the single edge, and pin capacitance and the window probes follow the same rule (architecture, section 8.3).
+     - ``tests/test_operating_point.py::test_main_deck_agrees_with_effort_deck`` runs the main deck and the effort deck for a21oi_1 A1 to Y rise (A2=1, B1=0) at 358.4 ps and 1.0115 fF and at h = 4 and s_ref, and requires delay and transition within 1 %. ``tests/test_operating_point_fault.py`` applies ``tests/faults/two_edge_transient.patch``, which puts the falling edge back after the rising one in one transient, to a copy and requires that test to fail.
+   * - H2
+     - The leakage part of the probe sets gmin to 1e-15 and relied on a later ``reset`` to restore it. With ``alter`` and no ``reset``, every later probe transient would start at gmin 1e-15, and a21oi_1's floating pull-up node would start at 0.398 V instead of 0.489 V.
+     - low
+     - A deck part that changes an option restores it itself: the leakage part sets gmin back to 1e-12 at its end (architecture, section 8.4).
+     - ``tests/test_operating_point.py::test_transients_after_leakage_part_match_fresh_process`` runs the pin capacitance and quiet-edge energy parts of a21oi_1's probe after the leakage part and alone, in a fresh process, and requires identical printed values.

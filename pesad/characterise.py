@@ -3,11 +3,9 @@
 # ------------------------------------------------------------------
 
 import json
-import os
 import sys
 import time
 from dataclasses import asdict
-from pathlib import Path
 
 from pesad import __version__, liberty, plan, spice, tables
 from pesad.logic import analyse

@@ -45,13 +45,15 @@ def converge(arguments, command):
 
 def effort(arguments, command):
     from pesad import effort as model
+    from pesad import effort_report
     from pesad.netlist import NetlistError
     from pesad.plan import ConfigError, load_config
     from pesad.stacks import AnalysisError
 
     try:
         config = load_config(arguments.config, None, arguments.corner or None)
-        results, failures, misses = model.run(config, arguments.jobs, arguments.report, command)
+        results, failures, misses = effort_report.run(config, arguments.jobs,
+                                                       arguments.report, command)
     except (ConfigError, NetlistError, AnalysisError, model.EffortError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, replace
 from datetime import datetime, timezone
 
-from pesad import __version__, characterise, liberty, plan, tables
+from pesad import __version__, characterise, liberty, tables
 
 RELATIVE = 0.005
 ABSOLUTE = 0.2e-12

@@ -154,29 +154,12 @@ def plan_arcs(cell_name, logic, probe, s_ref, sets):
 
 def edge_point(logic, corner, grid, arc, point, window):
     """One transient: the related pin makes one edge, side pins hold their state."""
-    ramp = point.slew / 0.6
-    start = plan.START
-    stop = start + ramp + window
-    params = {}
-    for pin in logic.inputs:
-        if pin == arc.pin:
-            low, high = (0.0, corner.vdd) if arc.input_edge == "rise" else (corner.vdd, 0.0)
-        else:
-            low = high = corner.vdd * arc.side[pin]
-        params[f"{pin}_lo"] = plan.fmt(low)
-        params[f"{pin}_hi"] = plan.fmt(high)
-        params[f"{pin}_t1"] = plan.fmt(start)
-        params[f"{pin}_t2"] = plan.fmt(2 * stop)
-        params[f"{pin}_tr"] = plan.fmt(ramp)
-    for output in logic.outputs:
-        load = point.load if output == arc.output else plan.SIDE_LOAD
-        params[f"cl_{output}"] = plan.fmt(load)
-    step = grid.max_step(point.slew)
-    return dict(key=point.key, params=params, tstop=plan.fmt(stop), tstep=plan.fmt(step),
-                tmax=plan.fmt(step), pin=arc.pin, out=arc.output, in_edge=arc.input_edge,
-                out_edge=arc.edge,
-                note=f"{arc.pin} {arc.input_edge} to {arc.output} {arc.edge} "
-                     f"{side_text(arc.side)} h={point.h:g} s={point.ratio:g} s_ref")
+    loads = {arc.output: plan.fmt(point.load)}
+    note = (f"{arc.pin} {arc.input_edge} to {arc.output} {arc.edge} "
+            f"{side_text(arc.side)} h={point.h:g} s={point.ratio:g} s_ref")
+    return plan.edge_transient(logic, corner, grid, point.key, "", arc.side, arc.pin,
+                               arc.output, arc.input_edge, arc.edge, point.slew, window, loads,
+                               note)
 
 
 def edge_job(config, corner, cell, logic, probe, arcs, phase, stop_scale=1.0):
@@ -586,9 +569,11 @@ def pending_row(outcome):
 # Run
 # ------------------------------------------------------------------
 
-def run(config, workers, report=None, command="pesad effort", stream=None):
-    from pesad import effort_report
+def run(config, workers, stream=None):
+    """Probes, s_ref, effort points and fits of every corner; writes the result files.
 
+    Returns the corner results, the failures, the misses and every job result that ran.
+    """
     stream = stream or sys.stderr
     started = time.monotonic()
     if REFERENCE_CELL not in config.cells:
@@ -672,7 +657,6 @@ def run(config, workers, report=None, command="pesad effort", stream=None):
             continue
         liberty.write_atomic(path, result_text(outcome.reference, outcome.outcomes))
         corner_results.append(outcome)
-        effort_report.plot_corner(plot_folder(config, corner), outcome)
 
     characterise.record_cost(config, ran, time.monotonic() - started, workers, "effort_cost.json")
     for label, error, log in failures:
@@ -681,13 +665,4 @@ def run(config, workers, report=None, command="pesad effort", stream=None):
     for outcome in misses:
         stream.write(f"pesad: {pending_row(outcome)}\n")
 
-    # a run with a failed job or corner writes no report, which would leave it out unseen
-    if report is not None:
-        if failures:
-            stream.write(f"pesad: {report} not written, because the run failed\n")
-        else:
-            paths = [result_path(config, result.corner) for result in corner_results]
-            seconds = sum(result.seconds for result in ran)
-            text = effort_report.report_text(paths, command, config, (len(ran), seconds))
-            liberty.write_atomic(Path(report), text)
-    return corner_results, failures, misses
+    return corner_results, failures, misses, ran

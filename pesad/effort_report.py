@@ -2,10 +2,35 @@
 # effort_report.py   effort report and delay against h plots
 # ------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
-from pesad import effort
+from pesad import effort, liberty
 from pesad.characterise import extrapolation_note
+
+
+# ------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------
+
+def run(config, workers, report=None, command="pesad effort", stream=None):
+    """pesad effort: the fits of effort.run, one PNG per arc, then the report.
+
+    A run with a failed job or corner writes no report, which would leave it out unseen.
+    """
+    stream = stream or sys.stderr
+    results, failures, misses, ran = effort.run(config, workers, stream)
+    for result in results:
+        plot_corner(effort.plot_folder(config, result.corner), result)
+    if report is not None:
+        if failures:
+            stream.write(f"pesad: {report} not written, because the run failed\n")
+        else:
+            paths = [effort.result_path(config, result.corner) for result in results]
+            seconds = sum(result.seconds for result in ran)
+            text = report_text(paths, command, config, (len(ran), seconds))
+            liberty.write_atomic(Path(report), text)
+    return results, failures, misses
 
 
 # ------------------------------------------------------------------

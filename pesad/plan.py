@@ -2,7 +2,6 @@
 # plan.py   run configuration, corners, grids and job list
 # ------------------------------------------------------------------
 
-import math
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -284,35 +283,52 @@ def state_levels(logic, state):
     return levels
 
 
-def point_params(logic, corner, levels, related, slew, window, loads):
-    """Parameters of one transient: related pin ramps up then down."""
+def edge_transient(logic, corner, grid, key, number, levels, related, output, in_edge,
+                   out_edge, slew, window, loads, note=""):
+    """One transient in which the related pin makes one edge from its starting level, so
+    that it starts from the operating point of the state with the pin at that level."""
     ramp = slew / 0.6
-    t1 = START
-    t2 = t1 + ramp + window
+    stop = START + ramp + window
     params = {}
     for pin in logic.inputs:
         if pin == related:
-            low, high = 0.0, corner.vdd
+            low, high = (0.0, corner.vdd) if in_edge == "rise" else (corner.vdd, 0.0)
         else:
             low = high = corner.vdd * levels[pin]
         params[f"{pin}_lo"] = fmt(low)
         params[f"{pin}_hi"] = fmt(high)
-        params[f"{pin}_t1"] = fmt(t1)
-        params[f"{pin}_t2"] = fmt(t2)
+        params[f"{pin}_t1"] = fmt(START)
+        # the pulse's return lies after the stop time
+        params[f"{pin}_t2"] = fmt(2 * stop)
         params[f"{pin}_tr"] = fmt(ramp)
-    for output in logic.outputs:
-        params[f"cl_{output}"] = loads.get(output, fmt(SIDE_LOAD))
-    return params, t1, t2, t2 + ramp + window
+    for name in logic.outputs:
+        params[f"cl_{name}"] = loads.get(name, fmt(SIDE_LOAD))
+    step = grid.max_step(slew)
+    return dict(key=key, n=number, params=params, t1=fmt(START), tstop=fmt(stop),
+                tstep=fmt(step), tmax=fmt(step), pin=related, out=output, in_edge=in_edge,
+                out_edge=out_edge, note=note)
 
 
 def transient(logic, corner, grid, key, state, slew, window, loads, note=""):
-    params, t1, t2, stop = point_params(logic, corner, state_levels(logic, state),
-                                        state.pin, slew, window, loads)
-    step = grid.max_step(slew)
+    """Both edges of one point, as two transients: values ending 1 follow the related pin
+    rising, values ending 2 its falling edge."""
+    levels = state_levels(logic, state)
     first, second = edges(state.sense)
-    return dict(key=key, params=params, t1=fmt(t1), t2=fmt(t2), tstop=fmt(stop),
-                tstep=fmt(step), tmax=fmt(step), pin=state.pin, out=state.output,
-                e1=first, e2=second, note=note)
+    return [edge_transient(logic, corner, grid, key, "1", levels, state.pin, state.output,
+                           "rise", first, slew, window, loads, note),
+            edge_transient(logic, corner, grid, key, "2", levels, state.pin, state.output,
+                           "fall", second, slew, window, loads, note)]
+
+
+def span(point):
+    """Seconds from the start of the edge to the stop time: the window of its energy."""
+    return float(point["tstop"]) - float(point["t1"])
+
+
+def slot(point, index, store=None):
+    """A probe transient with its place in the ngspice vector of its round."""
+    place = 2 * index + (0 if point["n"] == "1" else 1)
+    return dict(point, index=index, store=store, place=place)
 
 
 def all_states(logic, output=None):
@@ -360,7 +376,8 @@ def deck_context(config, corner, cell, logic, phase):
 # Probe phase
 # ------------------------------------------------------------------
 
-def probe_job(config, corner, cell, logic, stop_scale=1.0):
+def probe_context(config, corner, cell, logic, stop_scale=1.0):
+    """Deck context, expected values and layout of the probe phase."""
     grid = config.grid
     context = deck_context(config, corner, cell, logic, "probe")
     expected = []
@@ -385,10 +402,9 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
                 sides.append((state.side, state))
         for index, (_, state) in enumerate(sides):
             key = f"pc_{pin.lower()}_{index}"
-            point = transient(logic, corner, grid, key, state, middle,
-                              PINCAP_WINDOW * stop_scale, {},
-                              note=f"{pin} with {state.side}")
-            context["pincap"].append(point)
+            context["pincap"] += transient(logic, corner, grid, key, state, middle,
+                                           PINCAP_WINDOW * stop_scale, {},
+                                           note=f"{pin} with {state.side}")
             expected += [f"{key}_qr", f"{key}_qf"]
             layout["pincap"][key] = dict(pin=pin, side=state.side, output=state.output)
 
@@ -399,13 +415,12 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
                                     output=logic.outputs[0])
             for number, slew in enumerate(grid.power_slews()):
                 key = f"ip_{pin.lower()}_{index}_{number}"
-                point = transient(logic, corner, grid, key, state, slew,
-                                  PINPOWER_WINDOW * stop_scale, {}, note=f"{pin} quiet with {side}")
-                context["pinpower"].append(point)
+                pair = transient(logic, corner, grid, key, state, slew,
+                                 PINPOWER_WINDOW * stop_scale, {}, note=f"{pin} quiet with {side}")
+                context["pinpower"] += pair
                 expected += [f"{key}_q1", f"{key}_q2"]
                 layout["pinpower"][key] = dict(pin=pin, side=side, slew=number,
-                                               windows=(float(point["t2"]) - float(point["t1"]),
-                                                        float(point["tstop"]) - float(point["t2"])))
+                                               windows=tuple(span(point) for point in pair))
 
     # load limit and window probes per output
     for output in logic.outputs:
@@ -416,41 +431,51 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
         for index, state in enumerate(states):
             for store, load in (("ta", PROBE_LOADS[0]), ("tb", PROBE_LOADS[1])):
                 key = f"{tag}_{store}{index}"
-                point = transient(logic, corner, grid, key, state, grid.slew_min,
-                                  PROBE_WINDOW * stop_scale, {output: fmt(load)})
-                rounds["a" if store == "ta" else "b"].append(dict(point, store=store, index=index))
+                pair = transient(logic, corner, grid, key, state, grid.slew_min,
+                                 PROBE_WINDOW * stop_scale, {output: fmt(load)})
+                rounds["a" if store == "ta" else "b"] += [slot(point, index, store)
+                                                          for point in pair]
             key = f"{tag}_tc{index}"
-            point = transient(logic, corner, grid, key, state, grid.slew_min, big,
-                              {output: f"$&{tag}_lim0"})
-            rounds["c"].append(dict(point, index=index))
+            pair = transient(logic, corner, grid, key, state, grid.slew_min, big,
+                             {output: f"$&{tag}_lim0"})
+            rounds["c"] += [slot(point, index) for point in pair]
             for name, slew, load, window in (
                     ("ws", grid.slew_min, f"$&{tag}_lim1", big),
                     ("wl", grid.slew_max, f"$&{tag}_lim1", big),
                     ("vs", grid.slew_min, fmt(grid.load_min), PROBE_WINDOW * stop_scale),
                     ("vl", grid.slew_max, fmt(grid.load_min), PROBE_WINDOW * stop_scale)):
                 key = f"{tag}_{name}{index}"
-                rounds["w"].append(transient(logic, corner, grid, key, state, slew, window,
-                                             {output: load}))
+                rounds["w"] += transient(logic, corner, grid, key, state, slew, window,
+                                         {output: load})
         context["maxcap"].append(dict(tag=tag, output=output, states=len(states), rounds=rounds,
                                       load_a=fmt(PROBE_LOADS[0]), load_b=fmt(PROBE_LOADS[1]),
                                       target=fmt(grid.max_transition)))
         for group in rounds.values():
             for point in group:
-                expected += [f"{point['key']}_{what}" for what in ("d1", "t1", "d2", "t2")]
+                expected += [f"{point['key']}_{what}{point['n']}" for what in ("d", "t")]
         expected += [f"{tag}_lim0", f"{tag}_lim1"]
         layout["maxcap"][output] = dict(tag=tag, states=[(s.pin, s.side, s.sense) for s in states])
 
     context["parts"] = ["leakage.sp", "pincap.sp", "pinpower.sp", "maxcap.sp"]
-    deck = spice.render(**context)
-    job = Job(cell=cell.name, corner=corner, phase="probe", deck=deck, expected=expected,
-              folder=run_folder(config, corner, cell.name, "probe"), models=config.models,
-              layout=layout)
-    return job
+    return context, expected, layout
+
+
+def probe_job(config, corner, cell, logic, stop_scale=1.0):
+    context, expected, layout = probe_context(config, corner, cell, logic, stop_scale)
+    return Job(cell=cell.name, corner=corner, phase="probe", deck=spice.render(**context),
+               expected=expected, folder=run_folder(config, corner, cell.name, "probe"),
+               models=config.models, layout=layout)
 
 
 # ------------------------------------------------------------------
 # Main phase
 # ------------------------------------------------------------------
+
+def arc_point(logic, corner, grid, key, state, slew, load, window):
+    """Both edges of one timing-grid point of an arc state, for arcs.sp."""
+    return transient(logic, corner, grid, key, state, slew, window, {state.output: fmt(load)},
+                     note=f"{state.pin} to {state.output} {state.sense} {state.side}")
+
 
 def main_job(config, corner, cell, logic, probe, stop_scale=1.0, grid=None, phase="main"):
     """Timing grid of every arc state; windows come from the probe."""
@@ -468,14 +493,11 @@ def main_job(config, corner, cell, logic, probe, stop_scale=1.0, grid=None, phas
                 for j, load in enumerate(loads):
                     key = f"{output.lower()}_s{index}_{i}_{j}"
                     window = 4 * probe.predict(output, slew, load) * stop_scale
-                    point = transient(logic, corner, grid, key, state, slew, window,
-                                      {output: fmt(load)},
-                                      note=f"{state.pin} to {output} {state.sense} {state.side}")
-                    context["arcs"].append(point)
+                    pair = arc_point(logic, corner, grid, key, state, slew, load, window)
+                    context["arcs"] += pair
                     expected += [f"{key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
                     layout["points"][key] = dict(output=output, state=index, slew=i, load=j,
-                                                 t1=float(point["t1"]), t2=float(point["t2"]),
-                                                 stop=float(point["tstop"]))
+                                                 windows=[span(point) for point in pair])
 
     context["parts"] = ["arcs.sp"]
     deck = spice.render(**context)

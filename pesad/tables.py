@@ -171,12 +171,11 @@ def read_main(job, values, states, probe):
         load = layout["loads"][output][where["load"]]
         i, j = where["slew"], where["load"]
         first, second = edges(state.sense)
-        windows = {1: where["t2"] - where["t1"], 2: where["stop"] - where["t2"]}
         for number, edge in ((1, first), (2, second)):
             after = dict(state.side)
             after[state.pin] = 1 if number == 1 else 0
             energy = supply_energy(values[f"{key}_q{number}"], vdd, probe.leakage,
-                                   layout["inputs"], after, windows[number])
+                                   layout["inputs"], after, where["windows"][number - 1])
             if edge == "rise":
                 energy -= load * vdd * vdd
             entry.delay[edge][i][j] = values[f"{key}_d{number}"]

@@ -159,7 +159,7 @@ TEST_CACHE = Path(os.environ.get("PESAD_TEST_CACHE", REPOSITORY / "build" / "tes
 @pytest.fixture(scope="session")
 def effort_run(tmp_path_factory, extracted_netlist, tool):
     """pesad effort on inv_1 and a21oi_1 at tt_025C_1v80."""
-    from pesad import effort
+    from pesad import effort, effort_report
     from pesad.plan import load_config
 
     tool("ngspice")
@@ -180,7 +180,7 @@ def effort_run(tmp_path_factory, extracted_netlist, tool):
         f'cells       = ["{LIBRARY}__inv_1", "{LIBRARY}__a21oi_1"]\n')
     config = load_config(config_path)
     workers = int(os.environ.get("JOBS", "2"))
-    results, failures, misses = effort.run(config, workers, report=build / "effort.md")
+    results, failures, misses = effort_report.run(config, workers, report=build / "effort.md")
     if failures:
         pytest.fail(f"effort run failed: {failures}")
     path = effort.result_path(config, config.corners[0])

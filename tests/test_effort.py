@@ -2,7 +2,9 @@
 # test_effort.py   fit, domain, bounds and result file of the effort model
 # ------------------------------------------------------------------
 
+import ast
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -505,3 +507,15 @@ def test_flat_delays_give_no_tau(standin, write_config, capsys):
     assert "slope of delay against h" in capsys.readouterr().err
     assert not (path.parent / "build" / "effort" / "tt_025C_1v80.csv").exists()
     assert not report.exists()
+
+
+def test_effort_layer_below_report():
+    # the fit never imports its report, at module level or inside a function
+    tree = ast.parse(Path(effort.__file__).read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            names |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            names |= {f"{node.module}.{alias.name}" for alias in node.names}
+    assert names and not any("effort_report" in name for name in names)

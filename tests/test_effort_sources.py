@@ -86,8 +86,8 @@ def arcs_deck_delays(config, slew, rise_load, fall_load):
     first, second = plan.edges(state.sense)
     context = plan.deck_context(config, corner, cell, logic, "second_source")
     for key, load in (("r", rise_load), ("f", fall_load)):
-        context["arcs"].append(plan.transient(logic, corner, config.grid, f"a1_{key}", state,
-                                              slew, 2e-9, {"Y": plan.fmt(load)}))
+        context["arcs"] += plan.transient(logic, corner, config.grid, f"a1_{key}", state,
+                                          slew, 2e-9, {"Y": plan.fmt(load)})
     context["parts"] = ["arcs.sp"]
     expected = [f"a1_{key}_{what}" for key in "rf" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
     job = plan.Job(cell=A21OI, corner=corner, phase="second_source",

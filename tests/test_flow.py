@@ -116,13 +116,13 @@ def test_cached_job_skips_ngspice(copied_config, tmp_path, monkeypatch):
 # ------------------------------------------------------------------
 
 def window_deck(config, corner, cell, logic, points):
-    """One arcs.sp transient per (key, slew, load), with a window far beyond the prediction."""
+    """Both arcs.sp transients per (key, slew, load), with a window far beyond the prediction."""
     context = plan.deck_context(config, corner, cell, logic, "window")
     state = plan.all_states(logic, "Y")[0]
     expected = []
     for key, slew, load in points:
-        context["arcs"].append(plan.transient(logic, corner, config.grid, key, state, slew, 10e-9,
-                                              {"Y": plan.fmt(load)}, note=f"{key} window check"))
+        context["arcs"] += plan.transient(logic, corner, config.grid, key, state, slew, 10e-9,
+                                          {"Y": plan.fmt(load)}, note=f"{key} window check")
         expected += [f"{key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
     context["parts"] = ["arcs.sp"]
     return spice.render(**context), expected

@@ -135,3 +135,48 @@ def test_spice_layer_below_plan():
     code = "import sys, pesad.spice; print('pesad.plan' in sys.modules)"
     shown = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
     assert shown.stdout.strip() == "False"
+
+
+# ------------------------------------------------------------------
+# One edge a transient
+# ------------------------------------------------------------------
+
+def test_point_is_two_single_edge_transients(write_config, load_cell, load_logic):
+    import re
+
+    from pesad import plan, spice
+
+    config = load_config(write_config(["a21oi_1"]))
+    corner = config.corners[0]
+    logic = load_logic("extracted", "a21oi_1")
+    vdd, zero = plan.fmt(corner.vdd), plan.fmt(0.0)
+    (state,) = [s for s in plan.all_states(logic, "Y")
+                if s.pin == "A1" and s.side == {"A2": 1, "B1": 0}]
+    slew, load, window = 0.3583859e-9, 1.0115e-15, 2e-9
+    pair = plan.arc_point(logic, corner, config.grid, "y_p", state, slew, load, window)
+
+    # the pin starts at its level before the edge, and its return lies after the stop time
+    expected = [("1", "rise", "fall", zero, vdd), ("2", "fall", "rise", vdd, zero)]
+    for point, (number, pin_edge, out_edge, start, end) in zip(pair, expected):
+        params = point["params"]
+        assert (point["n"], point["in_edge"], point["out_edge"]) == (number, pin_edge, out_edge)
+        assert (params["A1_lo"], params["A1_hi"]) == (start, end)
+        assert float(params["A1_t1"]) == float(point["t1"]) == plan.START
+        assert float(params["A1_t2"]) > float(point["tstop"])
+        assert plan.span(point) == pytest.approx(slew / 0.6 + window, rel=1e-6)
+        assert (params["A2_lo"], params["A2_hi"], params["B1_lo"], params["B1_hi"]) == (
+            vdd, vdd, zero, zero)
+        assert params["cl_Y"] == plan.fmt(load)
+
+    # each transient measures its own edge and integrates over its own window
+    context = plan.deck_context(config, corner, load_cell("extracted", "a21oi_1"), logic, "main")
+    context["arcs"] = pair
+    context["parts"] = ["arcs.sp"]
+    blocks = spice.render(**context).split("\ntran ")[1:]
+    assert len(blocks) == 2
+    for block, point, (number, pin_edge, out_edge, _, _) in zip(blocks, pair, expected):
+        assert re.search(rf"^meas tran y_p_d{number} trig v\(A1\) val=\S+ td=0 {pin_edge}=1 "
+                         rf"targ v\(Y\) val=\S+ td=0 {out_edge}=1$", block, re.MULTILINE)
+        assert re.search(rf"^meas tran y_p_q{number} integ i\(v_vpwr\) "
+                         rf"from={point['t1']} to={point['tstop']}$", block, re.MULTILINE)
+        assert block.count("meas tran") == 3

@@ -259,13 +259,12 @@ def test_no_states():
 # Energy
 # ------------------------------------------------------------------
 
-LOAD  = 10e-15
-T1    = 20e-12
-T2    = 1.02e-9
-STOP  = 3.02e-9
-LEAK  = {"!A": 1e-9, "A": 2e-9}
-RISE  = -20e-15
-FALL  = -1.5e-15
+LOAD   = 10e-15
+FIRST  = 1e-9
+SECOND = 2e-9
+LEAK   = {"!A": 1e-9, "A": 2e-9}
+RISE   = -20e-15
+FALL   = -1.5e-15
 
 
 @pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
@@ -273,7 +272,7 @@ def test_energy(sense):
     key = "y_s0_00"
     job = SimpleNamespace(corner=TT, layout=dict(
         slews=[0.1e-9], loads={"Y": [LOAD]}, inputs=["A"],
-        points={key: dict(output="Y", state=0, slew=0, load=0, t1=T1, t2=T2, stop=STOP)}))
+        points={key: dict(output="Y", state=0, slew=0, load=0, windows=[FIRST, SECOND])}))
     states = {"Y": [ArcState(pin="A", output="Y", sense=sense, side={})]}
     probe = Probe(cell="cell", corner=TT, leakage=LEAK)
     first, second = (RISE, FALL) if sense == "positive_unate" else (FALL, RISE)
@@ -281,7 +280,7 @@ def test_energy(sense):
               f"{key}_t2": 45e-12, f"{key}_q1": first, f"{key}_q2": second}
     (table,) = read_main(job, values, states, probe)
 
-    # A is high for the 1 ns after its rising edge and low for the 2 ns after its falling one
+    # A is high for the 1 ns window of its rising edge and low for the 2 ns of its falling one
     leak_first = 2e-9 * 1.0e-9
     leak_second = 1e-9 * 2.0e-9
     if sense == "positive_unate":

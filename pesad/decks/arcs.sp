@@ -1,12 +1,11 @@
 * ------------------------------------------------------------------
-* arcs.sp   delay, transition and supply charge per arc state
+* arcs.sp   delay, transition and supply charge of one edge
 * ------------------------------------------------------------------
 {% for point in arcs %}
-* {{ point.note }}
+* {{ point.note }}, {{ point.pin }} {{ point.in_edge }}
 {{ m.setup(point) }}
 {{ m.tran(point) }}
 {{ m.timing(point) }}
-{{ m.charge(point.key ~ "_q1", "v_vpwr", point.t1, point.t2) }}
-{{ m.charge(point.key ~ "_q2", "v_vpwr", point.t2, point.tstop) }}
+{{ m.charge(point.key ~ "_q" ~ point.n, "v_vpwr", point.t1, point.tstop) }}
 destroy all
 {% endfor %}

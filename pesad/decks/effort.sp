@@ -5,7 +5,6 @@
 * {{ point.note }}
 {{ m.setup(point) }}
 {{ m.tran(point) }}
-{{ m.delay(point.key ~ "_d", point.pin, point.in_edge, point.out, point.out_edge, 0) }}
-{{ m.slew(point.key ~ "_t", point.out, point.out_edge, 0) }}
+{{ m.timing(point) }}
 destroy all
 {% endfor %}

@@ -29,8 +29,6 @@ meas tran {{ name }} integ i({{ source }}) from={{ start }} to={{ stop }}
 {%- endmacro %}
 
 {% macro timing(point) -%}
-{{ delay(point.key ~ "_d1", point.pin, "rise", point.out, point.e1, 0) }}
-{{ slew(point.key ~ "_t1", point.out, point.e1, 0) }}
-{{ delay(point.key ~ "_d2", point.pin, "fall", point.out, point.e2, point.t2) }}
-{{ slew(point.key ~ "_t2", point.out, point.e2, point.t2) }}
+{{ delay(point.key ~ "_d" ~ point.n, point.pin, point.in_edge, point.out, point.out_edge, 0) }}
+{{ slew(point.key ~ "_t" ~ point.n, point.out, point.out_edge, 0) }}
 {%- endmacro %}

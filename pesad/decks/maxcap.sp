@@ -12,8 +12,7 @@ let {{ y }}_tc = vector({{ size }})
 {{ m.setup(point) }}
 {{ m.tran(point) }}
 {{ m.timing(point) }}
-let {{ y }}_{{ point.store }}[{{ 2 * point.index }}] = {{ point.key }}_t1
-let {{ y }}_{{ point.store }}[{{ 2 * point.index + 1 }}] = {{ point.key }}_t2
+let {{ y }}_{{ point.store }}[{{ point.place }}] = {{ point.key }}_t{{ point.n }}
 destroy all
 {% endfor %}
 let {{ y }}_la = {{ probe.load_b }} + ({{ probe.target }} - {{ y }}_tb) * ({{ probe.load_b }} - {{ probe.load_a }}) / ({{ y }}_tb - {{ y }}_ta)
@@ -25,8 +24,7 @@ print {{ y }}_lim0
 {{ m.setup(point) }}
 {{ m.tran(point) }}
 {{ m.timing(point) }}
-let {{ y }}_tc[{{ 2 * point.index }}] = {{ point.key }}_t1
-let {{ y }}_tc[{{ 2 * point.index + 1 }}] = {{ point.key }}_t2
+let {{ y }}_tc[{{ point.place }}] = {{ point.key }}_t{{ point.n }}
 destroy all
 {% endfor %}
 let {{ y }}_lb = {{ y }}_lim0 + ({{ probe.target }} - {{ y }}_tc) * ({{ y }}_lim0 - {{ probe.load_b }}) / ({{ y }}_tc - {{ y }}_tb)

@@ -44,7 +44,7 @@ The committed reports in `reports/` name the run that made them.
 
 ## 3 Method
 
-A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty.
+A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty.
 
 The grid and thresholds are given below.
 
@@ -57,10 +57,10 @@ The grid and thresholds are given below.
 | Delay | 50 % of the input to 50 % of the output |
 | Maximum time step | slew / 20, never more than 2 ps |
 | Worst-state reduction | slowest state of one sense at each grid point, with that state's transition |
-| Pin capacitance | input charge over a full swing divided by VDD, at 0.12 ns with 5 fF on the outputs, largest over states |
+| Pin capacitance | input charge of one edge divided by VDD, per input edge, at 0.12 ns with 5 fF on the outputs, largest over states |
 | Internal energy | VPWR charge over each edge's window, less leakage, less C VDD squared on a rising output, mean over states |
 | Input pin energy | the same for input edges that switch no output, at the first, middle and last grid slew, mean over such states |
-| Leakage | VPWR current of every input vector at an operating point, with gmin lowered to 1e-15 S |
+| Leakage | VPWR current of every input vector at an operating point, with gmin lowered to 1e-15 S and restored to 1e-12 S after the last vector |
 | Area | SIZE of the kit's LEF macro |
 
 ## 4 Logical-effort model
@@ -94,3 +94,7 @@ The corners come from `signoff/pesad.limits.toml`. The default run characterises
 ## 8 Documents
 
 The design is described in `doc/`, whose `design_review.rst` lists each finding of the design review with its fix and the test or run that covers it. The references are the sizing thesis (CMOS delay-path transistor sizing by constant fanout, 1987) and the LP-sizing paper (Linear Programming for Sizing, Vth and Vdd Assignment, 2005).
+
+## 9 Licence
+
+pesad is free software under the GNU General Public License, version 3 or any later version (GPL-3.0-or-later), whose text is in `COPYING`. It imports liberty-parser, which is under the same licence.
