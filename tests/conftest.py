@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -208,3 +209,19 @@ def patched_copy(folder, patch):
                              text=True)
     assert applied.returncode == 0, f"{patch.name} does not apply: {applied.stderr}"
     return copy
+
+
+def run_in_copy(folder, patch, module, arguments):
+    """pytest on a patched copy that imports its own pesad and shares the job cache.
+
+    Returns the exit code and the output; the copy must load its own pesad.MODULE.
+    """
+    copy = patched_copy(folder, patch)
+    environment = dict(os.environ, PYTHONPATH=str(copy), PESAD_TEST_CACHE=str(TEST_CACHE.resolve()))
+    loaded = subprocess.run([sys.executable, "-c", f"import pesad.{module} as m; print(m.__file__)"],
+                            cwd=copy, capture_output=True, text=True, env=environment)
+    assert loaded.stdout.strip() == str(copy / "pesad" / f"{module}.py")
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                          *arguments], cwd=copy, capture_output=True, text=True,
+                         env=environment, timeout=1800)
+    return run.returncode, run.stdout + run.stderr
