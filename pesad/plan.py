@@ -471,6 +471,11 @@ def probe_job(config, corner, cell, logic, stop_scale=1.0):
 # Main phase
 # ------------------------------------------------------------------
 
+def arc_values(key):
+    """Names that arcs.sp prints for both edges of one point."""
+    return [f"{key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
+
+
 def arc_point(logic, corner, grid, key, state, slew, load, window):
     """Both edges of one timing-grid point of an arc state, for arcs.sp."""
     return transient(logic, corner, grid, key, state, slew, window, {state.output: fmt(load)},
@@ -495,7 +500,7 @@ def main_job(config, corner, cell, logic, probe, stop_scale=1.0, grid=None, phas
                     window = 4 * probe.predict(output, slew, load) * stop_scale
                     pair = arc_point(logic, corner, grid, key, state, slew, load, window)
                     context["arcs"] += pair
-                    expected += [f"{key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
+                    expected += arc_values(key)
                     layout["points"][key] = dict(output=output, state=index, slew=i, load=j,
                                                  windows=[span(point) for point in pair])
 

@@ -89,7 +89,7 @@ def arcs_deck_delays(config, slew, rise_load, fall_load):
         context["arcs"] += plan.transient(logic, corner, config.grid, f"a1_{key}", state,
                                           slew, 2e-9, {"Y": plan.fmt(load)})
     context["parts"] = ["arcs.sp"]
-    expected = [f"a1_{key}_{what}" for key in "rf" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
+    expected = plan.arc_values("a1_r") + plan.arc_values("a1_f")
     job = plan.Job(cell=A21OI, corner=corner, phase="second_source",
                    deck=spice.render(**context), expected=expected,
                    folder=config.build / "runs" / "second_source", models=config.models)

@@ -123,7 +123,7 @@ def window_deck(config, corner, cell, logic, points):
     for key, slew, load in points:
         context["arcs"] += plan.transient(logic, corner, config.grid, key, state, slew, 10e-9,
                                           {"Y": plan.fmt(load)}, note=f"{key} window check")
-        expected += [f"{key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
+        expected += plan.arc_values(key)
     context["parts"] = ["arcs.sp"]
     return spice.render(**context), expected
 

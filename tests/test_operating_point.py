@@ -43,9 +43,8 @@ def test_main_deck_agrees_with_effort_deck(effort_run):
     s_ref = effort_run["results"][0].s_ref
 
     # A1 falls and Y rises, at the grid point and at h = 4 and s_ref
-    (arc,) = [a for a in effort.plan_arcs(A21OI, logic, probe, s_ref, [])
-              if a.pin == "A1" and a.edge == "rise" and a.side == SIDE]
-    sets = [("test", GRID_LOAD / arc.c_in, GRID_SLEW / s_ref), ("test", 4.0, 1.0)]
+    c_in = effort.pin_capacitance(probe.capacitance, A21OI, "A1", SIDE, "fall")
+    sets = [("test", GRID_LOAD / c_in, GRID_SLEW / s_ref), ("test", 4.0, 1.0)]
     (arc,) = [a for a in effort.plan_arcs(A21OI, logic, probe, s_ref, sets)
               if a.pin == "A1" and a.edge == "rise" and a.side == SIDE]
     assert arc.points[0].load == pytest.approx(GRID_LOAD, rel=1e-12)
@@ -60,7 +59,7 @@ def test_main_deck_agrees_with_effort_deck(effort_run):
         window = 4 * probe.predict("Y", point.slew, point.load)
         context["arcs"] += plan.arc_point(logic, corner, config.grid, point.key, state,
                                           point.slew, point.load, window)
-        expected += [f"{point.key}_{what}" for what in ("d1", "t1", "d2", "t2", "q1", "q2")]
+        expected += plan.arc_values(point.key)
     context["parts"] = ["arcs.sp"]
     job = plan.Job(cell=A21OI, corner=corner, phase="op_main", deck=spice.render(**context),
                    expected=expected, folder=config.build / "runs" / "op_main",

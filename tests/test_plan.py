@@ -2,8 +2,11 @@
 # test_plan.py   run configuration, corners and grid axes
 # ------------------------------------------------------------------
 
+import re
+
 import pytest
 
+from pesad import plan, spice
 from pesad.plan import ConfigError, Grid, geometric, load_config
 
 BAD_PROCESS = """\
@@ -142,10 +145,6 @@ def test_spice_layer_below_plan():
 # ------------------------------------------------------------------
 
 def test_point_is_two_single_edge_transients(write_config, load_cell, load_logic):
-    import re
-
-    from pesad import plan, spice
-
     config = load_config(write_config(["a21oi_1"]))
     corner = config.corners[0]
     logic = load_logic("extracted", "a21oi_1")
