@@ -4,12 +4,44 @@ pesad characterises sky130_fd_sc_hd combinational cells from their transistor ne
 
 ## 1 Set-up and commands
 
-A fresh machine needs two commands. Both create `.venv`, install pesad into it and extract the cells' netlists from the kit's layout with `signoff extract`.
+pesad needs the tools below on the machine before its first command. `.ci/run` installs the Debian packages itself and stops with a message when a tool is missing.
+
+| Requirement | Use |
+|---|---|
+| Python 3.11 or later, with the python3-venv package | the virtual environment `.venv` that holds pesad and its Python packages |
+| ngspice (45 was used) on PATH | every simulation |
+| Magic on PATH | netlist extraction through `signoff extract` |
+| `signoff` on PATH | netlist extraction and the sign-off run (section 6) |
+| `PDK_ROOT` set to the folder that holds sky130A | device models, kit netlists, LEF and Liberty |
+| OpenSTA (`sta`) and Yosys on PATH | the Liberty tests and the sign-off run |
+
+A fresh machine then needs two commands. Both create `.venv`, install pesad into it and extract the cells' netlists from the kit's layout with `signoff extract`.
 
 | Command | Does |
 |---|---|
 | `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample), and fails on a difference from the kit's Liberty that is not accepted or when an effort fit misses the unseen-point bound |
 | `make test` | runs the tests with pytest |
+
+`make models JOBS=N` sets the number of ngspice processes that run at once, which defaults to the core count, and `.ci/run` passes its own `JOBS` on. The command itself is installed as `.venv/bin/pesad`, so call it by that path or activate the environment with `. .venv/bin/activate`. A cell that is not yet extracted is added with `signoff extract signoff/pesad.toml CELL`, which writes build/extracted/CELL.spice, and its name is then added to `[run] cells`.
+
+The run configuration is a TOML file, `pesad.toml` by default, selected with `--config`. Relative paths in it resolve against the folder of that file, not against the working folder. Its keys are listed below.
+
+| Key | Default | Meaning |
+|---|---|---|
+| `[run] kit` | "sky130A" | process kit under `PDK_ROOT`, the only one supported |
+| `[run] corner_file` | "signoff/pesad.limits.toml" | file whose corners give process, voltage and temperature |
+| `[run] corners` | every corner of the corner file | corners to characterise |
+| `[run] netlists` | "build/extracted/{cell}.spice" | netlist of each cell, `{cell}` standing for the cell's name |
+| `[run] build` | "build" | folder of every output |
+| `[run] cells` | none, required | cells to characterise |
+| `[grid] points` | 8 | grid points per axis, 4 to 16 |
+| `[grid] slew_min_ns`, `slew_max_ns` | 0.01, 1.5 | input transition range |
+| `[grid] load_min_pf` | 0.0005 | smallest output load |
+| `[grid] max_transition_ns` | 1.5 | output transition that sets each output's load limit |
+| `[grid] step_fraction`, `step_ceiling_ps` | 0.05, 2 | largest time step as a share of the input slew, and its ceiling |
+| `[equivalence] cells` | the run's cells | cells compared with the kit's Liberty |
+| `[equivalence] kit_corners` | ["tt_025C_1v80"] | corners of the kit's Liberty files to read |
+| `[equivalence] accepted` | [] | accepted differences, each a table of `cell`, `item` and `reason` |
 
 The `pesad` command has the subcommands below.
 
