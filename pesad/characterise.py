@@ -16,9 +16,13 @@ REFERENCE_CORNER = "tt_025C_1v80"
 
 def load_cells(config):
     """Netlist and logic of every configured cell; bad input stops the run."""
+    from pesad import kit
+
+    defined = kit.corner_models(config.models, config.corners)
     cells = {}
     for name in config.cells:
         cell = read_netlist(config.netlist(name), cell=name, supplies=config.supplies)
+        kit.check_models(cell, defined, config.models)
         cells[name] = (cell, analyse(cell))
     return cells
 

@@ -28,6 +28,7 @@ SUFFIXES = {
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 FET_MODEL = re.compile(r"sky130_fd_pr__([np])fet_\w+")
+SPECIAL_MODEL = re.compile(r"sky130_fd_pr__special_\w+")
 TAIL = re.compile(r"(?:^|\s)[$;].*$")
 
 
@@ -160,6 +161,10 @@ def read_device(statement, path):
     if len(positional) < 2:
         raise NetlistError(path, statement.first, f"{name} has no model")
     model = positional[-1]
+    if SPECIAL_MODEL.fullmatch(model):
+        raise NetlistError(path, statement.first,
+                           f"{name}: sequential cells are not supported, and {model} is a special "
+                           f"device of the kit's latches, flip-flops and pass-gate muxes")
     match = FET_MODEL.fullmatch(model)
     if not match:
         raise NetlistError(path, statement.first, f"{name}: unknown device model {model}")

@@ -117,10 +117,11 @@ def test_supplies_can_be_renamed(case_netlist):
 # ------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, line, reason", [
-    ("truncated.spice",     7,  "has no .ends"),
-    ("unknown_model.spice", 7,  "unknown device model nmos_generic"),
-    ("bad_number.spice",    7,  "unreadable number w=0.6.5u"),
-    ("pass_gate.spice",     6,  "port A touches both gates and channels"),
+    ("truncated.spice",      7,  "has no .ends"),
+    ("unknown_model.spice",  7,  "unknown device model nmos_generic"),
+    ("bad_number.spice",     7,  "unreadable number w=0.6.5u"),
+    ("pass_gate.spice",      6,  "port A touches both gates and channels"),
+    ("special_device.spice", 8,  "X2: sequential cells are not supported"),
 ])
 def test_bad_netlists(case_netlist, name, line, reason):
     path = case_netlist(name)
@@ -129,6 +130,21 @@ def test_bad_netlists(case_netlist, name, line, reason):
     message = str(caught.value)
     assert message.startswith(f"{path}:{line}: ")
     assert reason in message
+
+
+@pytest.mark.parametrize("short", ["dfxtp_1", "dlxtp_1"])
+def test_kit_sequential_cells_refused(kit_netlist, short):
+    name = f"sky130_fd_sc_hd__{short}"
+    lines = kit_netlist.read_text().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    first = next(number for number, line in enumerate(lines[start:], start + 1)
+                 if "sky130_fd_pr__special_" in line)
+
+    with pytest.raises(NetlistError) as caught:
+        read_netlist(kit_netlist, cell=name)
+    message = str(caught.value)
+    assert message.startswith(f"{kit_netlist}:{first}: ")
+    assert "sequential cells are not supported" in message
 
 
 def test_pass_gate_names_devices(case_netlist):
