@@ -81,6 +81,22 @@ def report(cell_logic):
 # Text form
 # ------------------------------------------------------------------
 
+STACK_LEGEND = [
+    ("nser, pser", "longest series chain from the output to its rail, pull-down and pull-up"),
+    ("npar, ppar", "most branches of one parallel group"),
+    ("n drains",   "NMOS drains on the output net, (xN) their diffusions with two drains "
+                   "sharing one"),
+    ("p drains",   "the same for the PMOS drains"),
+]
+
+PATH_LEGEND = [
+    ("--, ||",               "in series, in parallel"),
+    ("devices in series",    "devices from the output to the rail on the input's path"),
+    ("effective width (um)", "1 / (sum of 1/W) over those devices, the narrowest branch taken "
+                             "at a parallel group"),
+]
+
+
 def columns(rows, indent="  "):
     widths = [max(len(str(row[i])) for row in rows) for i in range(len(rows[0]))]
     lines = []
@@ -130,13 +146,15 @@ def format_text(report_dict):
                          f"{pulldown['drains']} (x{pulldown['diffusion']})",
                          f"{pullup['drains']} (x{pullup['diffusion']})"))
     lines += columns(rows)
+    lines += [""] + columns(STACK_LEGEND)
 
     # effective widths
+    lines += ["", "Input paths"] + columns(PATH_LEGEND)
     for stage in data["stages"]:
         for output in stage["outputs"]:
             for label, network in (("pull-down", output["pulldown"]), ("pull-up", output["pullup"])):
                 lines += ["", f"  {output['net']} {label}  {network['tree']}"]
-                rows = [("input", "depth", "width um")]
+                rows = [("input", "devices in series", "effective width (um)")]
                 for gate, path in network["paths"].items():
                     rows.append((gate, path["depth"], f"{path['width']:.4g}"))
                 lines += columns(rows, indent="    ")

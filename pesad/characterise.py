@@ -88,6 +88,7 @@ def run(config, workers, use_cache=True, stream=None):
     mains = {(r.job.corner.name, r.job.cell): r for r in results if r.job.phase == "main" and r.ok}
     areas = liberty.lef_areas(config.lef)
     written = {}
+    removed = []
     for corner in config.corners:
         entries = []
         for name in config.cells:
@@ -102,24 +103,26 @@ def run(config, workers, use_cache=True, stream=None):
                 except (tables.TableError, KeyError) as error:
                     failures.append((result.job.label, str(error), str(result.log)))
             if entry is None:
-                remove(tables_path(config, corner, name))
                 continue
             save_states(config, corner, name, per_state, probe)
             entries.append(entry)
 
         path = library_path(config, corner)
-        if not entries:
-            remove(path)
-            continue
-        text = liberty.library_text(corner, entries, config.grid.points,
-                                    config.grid.max_transition, __version__,
-                                    extrapolation_note(corner))
-        liberty.write_atomic(path, text)
-        written[corner.name] = entries
+        if entries:
+            text = liberty.library_text(corner, entries, config.grid.points,
+                                        config.grid.max_transition, __version__,
+                                        extrapolation_note(corner))
+            liberty.write_atomic(path, text)
+            written[corner.name] = entries
+        elif remove(path):
+            removed.append((path, f"no cell written at {corner.name}"))
+        removed += stale_tables(config, corner, [entry["name"] for entry in entries])
 
-    write_verilog(config, cells, written)
+    removed += write_verilog(config, cells, written)
     record_cost(config, results, time.monotonic() - started, workers)
     report_failures(config, failures, stream)
+    for path, reason in removed:
+        stream.write(f"pesad: removed {path}: {reason}\n")
     return written, failures
 
 
@@ -138,28 +141,43 @@ def verilog_path(config, name):
 def remove(path):
     if path.exists():
         path.unlink()
+        return True
+    return False
+
+
+def stale_tables(config, corner, names):
+    """Remove the corner's tables of every cell that its new Liberty does not hold."""
+    removed = []
+    for path in sorted((config.build / "tables" / corner.name).glob("*.json")):
+        if path.stem not in names and remove(path):
+            removed.append((path, f"not in the Liberty of {corner.name}"))
+    return removed
 
 
 def write_verilog(config, cells, written):
     """Verilog of each written cell, delays from the reference corner, else the first written.
 
-    A cell that fails here keeps the Verilog of an earlier run while its tables stand at
-    another corner, because signoff reads that Verilog at every corner.
+    A cell that fails here, or that this run leaves out, keeps the Verilog of an earlier
+    run while its tables stand at another corner, because signoff reads that Verilog at
+    every corner. Returns the Verilog files removed.
     """
     reference = {}
     for corner_name, entries in written.items():
         for entry in entries:
             if entry["name"] not in reference or corner_name == REFERENCE_CORNER:
                 reference[entry["name"]] = entry
-    for name in config.cells:
+    earlier = [path.stem for path in sorted((config.build / "verilog").glob("*.v"))]
+    removed = []
+    for name in dict.fromkeys(list(config.cells) + earlier):
+        path = verilog_path(config, name)
         if name in reference:
             cell, logic = cells[name]
             delays = liberty.specify_delays(reference[name], config.grid.points)
-            liberty.write_atomic(verilog_path(config, name),
-                                 liberty.verilog_text(name, logic.inputs, logic.functions,
-                                                      __version__, delays))
-        elif not list((config.build / "tables").glob(f"*/{name}.json")):
-            remove(verilog_path(config, name))
+            liberty.write_atomic(path, liberty.verilog_text(name, logic.inputs, logic.functions,
+                                                            __version__, delays))
+        elif not list((config.build / "tables").glob(f"*/{name}.json")) and remove(path):
+            removed.append((path, "cell written at no corner"))
+    return removed
 
 
 def cell_entry(config, corner, name, cell, logic, probe, result, areas):

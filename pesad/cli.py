@@ -84,9 +84,9 @@ def check_equivalence(arguments, command):
         print(f"pesad: {entry['cell']}: accepted difference {entry['item']} no longer occurs",
               file=sys.stderr)
     files = ", ".join(path.name for path, _, _ in outcome.kit_files)
-    print(f"pesad: equivalence of {len(outcome.summaries)} cells with {files}: "
-          f"{len(outcome.unlisted)} differences not accepted, {len(outcome.accepted)} accepted; "
-          f"report {arguments.report}")
+    checked = equivalence.selection_text(outcome.sources).replace("`", "")
+    print(f"pesad: checked {checked} against {files}: {len(outcome.unlisted)} differences not "
+          f"accepted, {len(outcome.accepted)} accepted; report {arguments.report}")
     return 0 if outcome.passed else 1
 
 
@@ -105,54 +105,74 @@ def report(arguments):
     return 0
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
+def command_parser():
     parser = argparse.ArgumentParser(prog="pesad", description="netlist-only characterisation "
                                      "of sky130_fd_sc_hd combinational cells")
     parser.add_argument("--version", action="version", version=f"pesad {__version__}")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    # arcs and pending parse their own arguments, help included
     arcs = commands.add_parser("arcs", help="function, arcs, states, senses and stacks",
                                add_help=False)
     arcs.add_argument("rest", nargs=argparse.REMAINDER)
 
     run = commands.add_parser("characterise", help="run the decks, write Liberty and Verilog")
-    run.add_argument("--config", default="pesad.toml")
-    run.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    common(run)
     run.add_argument("--cell", action="append", help="only this cell (repeatable)")
     run.add_argument("--corner", action="append", help="only this corner (repeatable)")
     run.add_argument("--no-cache", action="store_true", help="run every job afresh")
 
     check = commands.add_parser("converge", help="halve the time step and compare the grid")
-    check.add_argument("--config", default="pesad.toml")
-    check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    common(check)
     check.add_argument("--cell", action="append", help="only this cell (repeatable)")
     check.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    check.add_argument("--report", default="reports/convergence.md")
+    check.add_argument("--report", default="build/converge/convergence.md",
+                       help="report to write (default %(default)s, reports/convergence.md "
+                       "for the committed one)")
 
     fit = commands.add_parser("effort", help="fit and check the logical-effort model")
-    fit.add_argument("--config", default="pesad.toml")
-    fit.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    common(fit)
     fit.add_argument("--corner", action="append", help="only this corner (repeatable)")
     fit.add_argument("--report", default="build/effort/effort.md",
-                     help="report to write (reports/effort.md for the committed one)")
+                     help="report to write (default %(default)s, reports/effort.md for the "
+                     "committed one)")
 
     prove = commands.add_parser("check", help="compare functions, arcs and conditions with "
                                 "the kit's Liberty")
-    prove.add_argument("--config", default="pesad.toml")
-    prove.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    common(prove, jobs=False)
+    prove.add_argument("--cell", action="append",
+                       help="only this cell (repeatable), instead of the [equivalence] and "
+                       "[run] cells")
     prove.add_argument("--report", default="build/equivalence/equivalence.md",
-                       help="report to write (reports/equivalence.md for the committed one)")
+                       help="report to write (default %(default)s, reports/equivalence.md for "
+                       "the committed one)")
 
     write = commands.add_parser("report", help="write a committed report from build/")
-    write.add_argument("kind", choices=["cost"])
-    write.add_argument("--config", default="pesad.toml")
+    write.add_argument("kind", choices=["cost"], help="report to write (cost only)")
+    common(write, jobs=False)
     write.add_argument("--ci-log", action="append", help="log of a .ci/run (repeatable)")
     write.add_argument("--survey", help="cost.json of a wider run, to size later samples")
     write.add_argument("--scaling-deck", help="deck to run 1, 2, 4 and 8 copies of at once")
-    write.add_argument("--out", default="reports/cost.md")
+    write.add_argument("--out", default="reports/cost.md",
+                       help="report to write (default %(default)s)")
 
-    commands.add_parser("pending", help="print signoff/pending, fail on an accuracy row")
+    pending = commands.add_parser("pending", help="print signoff/pending, fail on an accuracy row",
+                                  add_help=False)
+    pending.add_argument("rest", nargs=argparse.REMAINDER)
+    return parser
+
+
+def common(command, jobs=True):
+    command.add_argument("--config", default="pesad.toml",
+                         help="run configuration (default %(default)s)")
+    if jobs:
+        command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                             help="ngspice jobs at once (default %(default)s, the CPU count)")
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = command_parser()
 
     if argv[:1] == ["pending"]:
         from pesad.pending import main_pending

@@ -413,10 +413,16 @@ class Outcome:
     unlisted:   list
     accepted:   list      # (difference, reason)
     stale:      list      # accepted entries that matched nothing
+    sources:    dict = field(default_factory=dict)    # cell: where it is named
 
     @property
     def passed(self):
         return not self.unlisted and not self.stale
+
+
+# A file that differs outranks one whose pins kept it from being compared, so that the
+# merged summary does not depend on the order of the kit files.
+VERDICTS = ("equal", "not compared", "differ")
 
 
 def merge(summaries, summary):
@@ -428,13 +434,44 @@ def merge(summaries, summary):
     known.extra += [key for key in summary.extra if key not in known.extra]
     known.missing += [key for key in summary.missing if key not in known.missing]
     for name in ("functions", "conditions"):
-        if getattr(summary, name) != "equal":
-            setattr(known, name, getattr(summary, name))
+        verdict = max(getattr(known, name), getattr(summary, name), key=VERDICTS.index)
+        setattr(known, name, verdict)
+
+
+def checked_cells(config, cells=None):
+    """Cells to check, each with where it is named: --cell alone, else every cell of
+    [equivalence] cells and then those of [run] cells that it does not name."""
+    if cells:
+        return dict.fromkeys(cells, "--cell")
+    sources = dict.fromkeys(config.equivalence["cells"], "[equivalence]")
+    for name in config.cells:
+        sources.setdefault(name, "[run]")
+    return sources
+
+
+def selection_text(sources):
+    """The checked cells by where they are named, for the report and the summary line."""
+    groups = {}
+    for name, source in sources.items():
+        groups.setdefault(source, []).append(short(name))
+
+    def part(source, label):
+        names = groups[source]
+        return f"{len(names)} {label} ({', '.join(names)})"
+
+    if "--cell" in groups:
+        count = len(groups["--cell"])
+        return part("--cell", f"{'cell' if count == 1 else 'cells'} named with `--cell`")
+    text = part("[equivalence]", "of `[equivalence] cells`")
+    if "[run]" in groups:
+        text += " and " + part("[run]", "more of `[run] cells`")
+    return text
 
 
 def check(config, cells=None):
     settings = config.equivalence
-    names = list(cells or settings["cells"])
+    sources = checked_cells(config, cells)
+    names = list(sources)
     logic = {}
     for name in names:
         logic[name] = analyse(read_netlist(config.netlist(name), cell=name,
@@ -467,7 +504,8 @@ def check(config, cells=None):
             unlisted.append(difference)
     stale = [entry for number, entry in enumerate(settings["accepted"])
              if number not in used and entry["cell"] in names]
-    return Outcome([summaries[name] for name in names], kit_files, unlisted, accepted, stale)
+    return Outcome([summaries[name] for name in names], kit_files, unlisted, accepted, stale,
+                   sources)
 
 
 # ------------------------------------------------------------------
@@ -518,12 +556,15 @@ def report_text(outcome, config, command):
         lines.append(f"The kit writes a `when` on {whens} of these {groups} timing groups, "
                      f"and those conditions are ANDed with it.")
 
+    sources = set(outcome.sources.values())
+    held = ", which hold every cell of `[run] cells`" if sources == {"[equivalence]"} else ""
     lines += [
         "",
         "## 3 Results",
         "",
-        "Each cell is listed with its pins and group counts. Extra groups are pesad's that the "
-        "kit does not have, and missing groups are the kit's that pesad does not find.",
+        f"The check compared {selection_text(outcome.sources)}{held}. Each cell is listed with "
+        f"its pins and group counts. Extra groups are pesad's that the kit does not have, and "
+        f"missing groups are the kit's that pesad does not find.",
         "",
         "| Cell | Inputs | Outputs | pesad groups | Kit groups | Extra | Missing | Functions "
         "| Conditions |",

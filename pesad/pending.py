@@ -2,6 +2,7 @@
 # pending.py   the list of unmet figures and its accuracy rule
 # ------------------------------------------------------------------
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -39,7 +40,12 @@ def accuracy_rows(rows):
 
 
 def main_pending(argv):
-    path = argv[0] if argv else "signoff/pending"
+    parser = argparse.ArgumentParser(prog="pesad pending",
+                                     description="Print the list of unmet figures and fail "
+                                     "when an accuracy check stands on it.")
+    parser.add_argument("path", nargs="?", default="signoff/pending", metavar="FILE",
+                        help="pending list (default %(default)s)")
+    path = parser.parse_args(argv).path
     try:
         rows = read_rows(path)
     except PendingError as error:

@@ -160,12 +160,15 @@ def load_config(path, only_cells=None, only_corners=None):
     if not models.is_file():
         raise ConfigError(f"{models}: device models not found")
 
-    corners_all = read_corners(root / run.get("corner_file", "signoff/pesad.limits.toml"))
+    corner_file = root / run.get("corner_file", "signoff/pesad.limits.toml")
+    corners_all = read_corners(corner_file)
     wanted = only_corners or run.get("corners") or list(corners_all)
+    asked = "--corner" if only_corners else f"[run] corners of {path}"
     corners = []
     for name in wanted:
         if name not in corners_all:
-            raise ConfigError(f"{path}: corner '{name}' is not in the corner file")
+            raise ConfigError(f"{corner_file}: corner '{name}' (asked for by {asked}) is not "
+                              f"defined. Its corners are: {', '.join(corners_all)}")
         check_process(corners_all[name], models)
         corners.append(corners_all[name])
 

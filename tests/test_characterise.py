@@ -117,6 +117,49 @@ def test_cell_fails_at_one_of_two_corners(standin, two_cells):
     assert files["verilog"][NOR].is_file()
 
 
+def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
+    files = outputs(two_cells)
+    assert characterise_run(two_cells) == 0
+    capsys.readouterr()
+
+    # one corner without nor2_1: its tables there go, the other corner keeps the Verilog
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV,
+                 "--corner", TT]) == 0
+    assert cells_in(files["lib"][TT]) == [INV]
+    assert cells_in(files["lib"][SS]) == [INV, NOR]
+    assert not files["tables"][(TT, NOR)].exists()
+    assert files["tables"][(SS, NOR)].is_file()
+    assert files["verilog"][NOR].is_file()
+    assert capsys.readouterr().err.splitlines() == [
+        f"pesad: removed {files['tables'][(TT, NOR)]}: not in the Liberty of {TT}"]
+
+    # every corner without nor2_1: nothing of it is left
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV]) == 0
+    assert cells_in(files["lib"][SS]) == [INV]
+    assert not files["tables"][(SS, NOR)].exists()
+    assert not files["verilog"][NOR].exists()
+    assert all(files[group][key].is_file() for group, key in
+               (("tables", (TT, INV)), ("tables", (SS, INV)), ("verilog", INV)))
+    assert capsys.readouterr().err.splitlines() == [
+        f"pesad: removed {files['tables'][(SS, NOR)]}: not in the Liberty of {SS}",
+        f"pesad: removed {files['verilog'][NOR]}: cell written at no corner"]
+
+
+def test_removal_printed_for_failed_cell(standin, two_cells, capsys):
+    files = outputs(two_cells)
+    assert characterise_run(two_cells) == 0
+    capsys.readouterr()
+
+    standin.fail(SS, INV, "probe")
+    standin.fail(SS, NOR, "probe")
+    assert characterise_run(two_cells) == 1
+    removed = [line for line in capsys.readouterr().err.splitlines() if "removed" in line]
+    assert removed == [f"pesad: removed {files['lib'][SS]}: no cell written at {SS}",
+                       f"pesad: removed {files['tables'][(SS, INV)]}: not in the Liberty of {SS}",
+                       f"pesad: removed {files['tables'][(SS, NOR)]}: not in the Liberty of {SS}"]
+    assert all(path.is_file() for path in files["verilog"].values())
+
+
 # ------------------------------------------------------------------
 # Rerun
 # ------------------------------------------------------------------

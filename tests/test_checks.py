@@ -49,6 +49,18 @@ def test_pending_garbled_and_missing(tmp_path):
     assert main_pending([str(tmp_path / "absent")]) == 2
 
 
+def test_pending_help_and_two_files(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main_pending(["--help"])
+    assert stop.value.code == 0
+    assert capsys.readouterr().out.startswith("usage: pesad pending [-h] [FILE]")
+    path = write(tmp_path, "brief:effort   not built yet\n")
+    with pytest.raises(SystemExit) as stop:
+        main_pending([str(path), str(path)])
+    assert stop.value.code == 2
+    assert "unrecognized arguments" in capsys.readouterr().err
+
+
 # ------------------------------------------------------------------
 # Convergence
 # ------------------------------------------------------------------

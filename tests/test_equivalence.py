@@ -307,11 +307,16 @@ def test_timing_type_other_than_combinational(tmp_path, logic):
 # Accepted differences
 # ------------------------------------------------------------------
 
-def config_for(kit_files, accepted, netlist):
+def config_for(kit_files, accepted, netlist, named=(A21OI, XNOR2), run=(A21OI,)):
     return SimpleNamespace(
         netlist=netlist, supplies=dict(power="VPWR", ground="VGND", nwell="VPB", pwell="VNB"),
-        netlists="build/extracted/{cell}.spice",
-        equivalence={"cells": [A21OI, XNOR2], "kit_files": kit_files, "accepted": accepted})
+        netlists="build/extracted/{cell}.spice", cells=list(run),
+        equivalence={"cells": list(named), "kit_files": kit_files, "accepted": accepted})
+
+
+@pytest.fixture
+def netlist(extracted_netlist):
+    return lambda name: extracted_netlist(name.removeprefix(f"{LIBRARY}__"))
 
 
 @pytest.fixture
@@ -320,33 +325,119 @@ def sense_swapped(tmp_path):
                    'related_pin : "B1";\n                timing_sense : "positive_unate";')
 
 
-def test_unlisted_difference_fails(sense_swapped, extracted_netlist):
-    config = config_for([CELLS, sense_swapped], [], lambda name: extracted_netlist(name.removeprefix(f"{LIBRARY}__")))
+def test_unlisted_difference_fails(sense_swapped, netlist):
+    config = config_for([CELLS, sense_swapped], [], netlist)
     outcome = equivalence.check(config)
     assert not outcome.passed
     assert [(difference.kit, difference.item) for difference in outcome.unlisted] == [
         ("variant.lib", "extra:B1/Y/negative_unate"), ("variant.lib", "missing:B1/Y/positive_unate")]
-    summary = outcome.summaries[0]
-    assert summary.extra == ["B1/Y/negative_unate"]
 
 
-def test_listed_differences_pass(sense_swapped, extracted_netlist):
+def test_listed_differences_pass(sense_swapped, netlist):
     accepted = [{"cell": A21OI, "item": "extra:B1/Y/negative_unate", "reason": "case"},
                 {"cell": A21OI, "item": "missing:B1/Y/positive_unate", "reason": "case"}]
-    config = config_for([sense_swapped], accepted, lambda name: extracted_netlist(name.removeprefix(f"{LIBRARY}__")))
+    config = config_for([sense_swapped], accepted, netlist)
     outcome = equivalence.check(config)
     assert outcome.passed and len(outcome.accepted) == 2
     text = equivalence.report_text(outcome, config, "pesad check")
     assert "accepted in the run configuration" in text and "| case |" in text
 
 
-def test_stale_accepted_entry_fails(extracted_netlist):
+def test_stale_accepted_entry_fails(netlist):
     accepted = [{"cell": XNOR2, "item": "extra:A/Y/positive_unate", "reason": "case"}]
-    config = config_for([CELLS], accepted, lambda name: extracted_netlist(name.removeprefix(f"{LIBRARY}__")))
+    config = config_for([CELLS], accepted, netlist)
     outcome = equivalence.check(config)
     assert not outcome.passed and outcome.unlisted == []
     assert outcome.stale == accepted
     assert "match no difference" in equivalence.report_text(outcome, config, "pesad check")
+
+
+# ------------------------------------------------------------------
+# Several kit files
+# ------------------------------------------------------------------
+
+def summary(kit, extra, missing, functions="equal", conditions="equal"):
+    return equivalence.Summary(A21OI, ["A1", "A2", "B1"], ["Y"], 3, kit, extra, missing,
+                               functions, conditions)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["first-second", "second-first"])
+def test_merge_keeps_every_file(reverse):
+    files = [summary(3, ["B1/Y/negative_unate"], [], conditions="differ"),
+             summary(4, ["A1/Y/negative_unate"], ["B1/Y/positive_unate"], functions="differ")]
+    merged = {}
+    for each in reversed(files) if reverse else files:
+        equivalence.merge(merged, each)
+    (only,) = merged.values()
+    assert only.kit == 4
+    assert sorted(only.extra) == ["A1/Y/negative_unate", "B1/Y/negative_unate"]
+    assert only.missing == ["B1/Y/positive_unate"]
+    assert (only.functions, only.conditions) == ("differ", "differ")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["first-second", "second-first"])
+def test_merge_verdict_does_not_hang_on_order(reverse):
+    files = [summary(3, [], [], functions="not compared", conditions="not compared"),
+             summary(3, [], [], functions="differ")]
+    merged = {}
+    for each in reversed(files) if reverse else files:
+        equivalence.merge(merged, each)
+    assert (merged[A21OI].functions, merged[A21OI].conditions) == ("differ", "not compared")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["kit-variant", "variant-kit"])
+def test_difference_in_either_kit_file_shows(sense_swapped, netlist, reverse):
+    files = [sense_swapped, CELLS] if reverse else [CELLS, sense_swapped]
+    config = config_for(files, [], netlist)
+    outcome = equivalence.check(config)
+    assert [(difference.kit, difference.item) for difference in outcome.unlisted] == [
+        ("variant.lib", "extra:B1/Y/negative_unate"), ("variant.lib", "missing:B1/Y/positive_unate")]
+    merged = {summary.cell: summary for summary in outcome.summaries}[A21OI]
+    assert merged.extra == ["B1/Y/negative_unate"]
+    assert merged.missing == ["B1/Y/positive_unate"]
+    assert merged.kit == 3
+    text = equivalence.report_text(outcome, config, "pesad check")
+    assert ("| a21oi_1 | A1 A2 B1 | Y | 3 | 3 | B1/Y/negative_unate | B1/Y/positive_unate "
+            "| equal | equal |") in text
+
+
+# ------------------------------------------------------------------
+# Cells checked
+# ------------------------------------------------------------------
+
+def test_run_cells_beyond_equivalence_table_are_checked(sense_swapped, netlist):
+    config = config_for([sense_swapped], [], netlist, named=[XNOR2], run=[XNOR2, A21OI])
+    outcome = equivalence.check(config)
+    assert [summary.cell for summary in outcome.summaries] == [XNOR2, A21OI]
+    assert outcome.sources == {XNOR2: "[equivalence]", A21OI: "[run]"}
+    assert not outcome.passed
+    assert {difference.cell for difference in outcome.unlisted} == {A21OI}
+    text = equivalence.report_text(outcome, config, "pesad check")
+    assert ("The check compared 1 of `[equivalence] cells` (xnor2_1) and 1 more of "
+            "`[run] cells` (a21oi_1).") in text
+
+
+def test_run_cell_missing_from_kit_fails(netlist):
+    config = config_for([CELLS], [], netlist, named=[XNOR2], run=[f"{LIBRARY}__nor2_1"])
+    with pytest.raises(EquivalenceError, match=f"cells.lib: cell {LIBRARY}__nor2_1 not found"):
+        equivalence.check(config)
+
+
+def test_cells_named_on_command_line_alone(netlist):
+    config = config_for([CELLS], [], netlist, named=[XNOR2], run=[XNOR2, A21OI])
+    outcome = equivalence.check(config, [A21OI])
+    assert outcome.sources == {A21OI: "--cell"} and outcome.passed
+    text = equivalence.report_text(outcome, config, "pesad check")
+    assert "The check compared 1 cell named with `--cell` (a21oi_1)." in text
+
+
+def test_table_holding_every_run_cell(netlist):
+    config = config_for([CELLS], [], netlist, named=[A21OI, XNOR2], run=[XNOR2])
+    outcome = equivalence.check(config)
+    assert outcome.sources == {A21OI: "[equivalence]", XNOR2: "[equivalence]"}
+    text = equivalence.report_text(outcome, config, "pesad check")
+    assert ("The check compared 2 of `[equivalence] cells` (a21oi_1, xnor2_1), which hold "
+            "every cell of `[run] cells`.") in text
 
 
 # ------------------------------------------------------------------
@@ -401,3 +492,17 @@ def test_missing_kit_corner_writes_nothing(write_config, tmp_path):
     assert run.returncode == 2
     assert "sky130_fd_sc_hd__tt_999C_9v99.lib: kit Liberty not readable" in run.stderr
     assert not report.exists()
+
+
+def test_check_covers_run_cells(write_config, extracted_netlist, tmp_path):
+    extracted_netlist("nor2_1")
+    path = write_config(["inv_1", "nor2_1"])
+    path.write_text(path.read_text() + f'[equivalence]\ncells = ["{LIBRARY}__inv_1"]\n')
+    report = tmp_path / "equivalence.md"
+    run = run_check(path, report)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.startswith("pesad: checked 1 of [equivalence] cells (inv_1) and 1 more "
+                                 "of [run] cells (nor2_1) against ")
+    text = report.read_text()
+    assert "| inv_1 | A | Y | 1 | 1 | none | none | equal | equal |" in text
+    assert "| nor2_1 | A B | Y | 2 | 2 | none | none | equal | equal |" in text

@@ -6,7 +6,9 @@ import re
 
 import pytest
 
+from conftest import CORNER_FILE
 from pesad import plan, spice
+from pesad.cli import main
 from pesad.plan import ConfigError, Grid, geometric, load_config
 
 BAD_PROCESS = """\
@@ -36,9 +38,29 @@ def test_unknown_kit(write_config):
         load_config(write_config(["inv_1"], kit="nokit"))
 
 
-def test_unknown_corner(write_config):
-    with pytest.raises(ConfigError, match="tt_999C_9v99"):
-        load_config(write_config(["inv_1"], corners=["tt_999C_9v99"]))
+CORNERS = "tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ss_125C_1v60, ff_n55C_1v95"
+
+
+@pytest.mark.parametrize("asked", ["config", "command"])
+def test_unknown_corner_names_corner_file(write_config, asked):
+    if asked == "config":
+        path = write_config(["inv_1"], corners=["tt_025C_1v80", "nokit_025C_1v80"])
+        source, only = f"[run] corners of {path}", None
+    else:
+        path = write_config(["inv_1"])
+        source, only = "--corner", ["nokit_025C_1v80"]
+    with pytest.raises(ConfigError) as error:
+        load_config(path, only_corners=only)
+    assert str(error.value) == (f"{CORNER_FILE}: corner 'nokit_025C_1v80' (asked for by "
+                                f"{source}) is not defined. Its corners are: {CORNERS}")
+
+
+def test_unknown_corner_on_command_line(write_config, capsys):
+    path = write_config(["inv_1"])
+    assert main(["characterise", "--config", str(path), "--corner", "nokit_025C_1v80"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"pesad: {CORNER_FILE}: corner 'nokit_025C_1v80'")
+    assert error.rstrip().endswith(f"Its corners are: {CORNERS}")
 
 
 def test_process_missing_from_models(tmp_path, write_config):

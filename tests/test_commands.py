@@ -1,0 +1,114 @@
+# ------------------------------------------------------------------
+# test_commands.py   subcommand help, arcs legend, report defaults
+# ------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import REPOSITORY
+from pesad.cli import main
+
+COMMANDS = ("arcs", "characterise", "converge", "effort", "check", "report", "pending")
+GRID = "[grid]\npoints = 4\n"
+
+
+def help_text(*arguments):
+    run = subprocess.run([sys.executable, "-m", "pesad.cli", *arguments], cwd=REPOSITORY,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, f"pesad {' '.join(arguments)}: exit {run.returncode}\n{run.stderr}"
+    assert run.stderr == ""
+    return run.stdout
+
+
+def undescribed(text):
+    """Arguments of a help text printed without a description."""
+    lines = text.splitlines()
+    found = []
+    for number, line in enumerate(lines):
+        if not re.match(r"  [-\w{]", line):
+            continue
+        following = lines[number + 1] if number + 1 < len(lines) else ""
+        if not re.match(r"  \S.*?\S {2,}\S", line) and not re.match(r" {6,}\S", following):
+            found.append(line.strip())
+    return found
+
+
+# ------------------------------------------------------------------
+# Help
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_every_subcommand_answers_help(command):
+    text = help_text(command, "--help")
+    assert text.startswith(f"usage: pesad {command} ")
+    assert undescribed(text) == []
+
+
+@pytest.mark.parametrize("command", ["characterise", "converge", "effort", "check", "report"])
+def test_config_and_jobs_are_described(command):
+    text = help_text(command, "-h")
+    assert re.search(r"^  --config CONFIG +run configuration \(default pesad\.toml\)$", text,
+                     re.MULTILINE)
+    if command in ("characterise", "converge", "effort"):
+        assert re.search(r"^  -j JOBS, --jobs JOBS +ngspice jobs at once \(default \d+, the "
+                         r"CPU count\)$", text, re.MULTILINE)
+
+
+def test_pesad_help_lists_every_subcommand():
+    text = help_text("--help")
+    for command in COMMANDS:
+        assert re.search(rf"^    {command} +\S", text, re.MULTILINE), command
+
+
+def test_undescribed_argument_is_found():
+    text = ("usage: pesad x\n\noptions:\n  -h, --help       show this help message and exit\n"
+            "  --config CONFIG\n  --report REPORT\n                   report to write\n")
+    assert undescribed(text) == ["--config CONFIG"]
+
+
+# ------------------------------------------------------------------
+# pesad arcs
+# ------------------------------------------------------------------
+
+def test_arcs_columns_are_explained(extracted_netlist, capsys):
+    assert main(["arcs", str(extracted_netlist("a21oi_1"))]) == 0
+    text = capsys.readouterr().out
+    assert "width um" not in text
+
+    # stack columns, each under a legend entry
+    stacks = text.split("\nStacks\n")[1].split("\nInput paths\n")[0]
+    header = stacks.splitlines()[0].split()
+    assert header == ["stage", "output", "nser", "npar", "pser", "ppar", "n", "drains", "p",
+                      "drains"]
+    legend = [line.split("  ")[1] for line in stacks.splitlines()[3:]]
+    assert legend == ["nser, pser", "npar, ppar", "n drains", "p drains"]
+    assert "  n drains    NMOS drains on the output net, (xN) their diffusions" in stacks
+
+    # input paths: the B1 pull-down is one 0.65 um device, A1 and A2 two in series
+    paths = text.split("\nInput paths\n")[1]
+    assert "  effective width (um)  1 / (sum of 1/W) over those devices" in paths
+    assert "    input  devices in series  effective width (um)\n" in paths
+    assert "    A1     2                  0.325\n" in paths
+    assert "    B1     1                  0.65\n" in paths
+
+
+# ------------------------------------------------------------------
+# Report defaults
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("named", [None, "notes/convergence.md"])
+def test_converge_report_default_under_build(standin, write_config, extracted_netlist,
+                                             tmp_path, monkeypatch, named):
+    extracted_netlist("inv_1")
+    config = write_config(["inv_1"], grid=GRID)
+    monkeypatch.chdir(tmp_path)
+    extra = ["--report", named] if named else []
+    assert main(["converge", "--config", str(config), "-j", "1", *extra]) == 0
+
+    written = tmp_path / (named or "build/converge/convergence.md")
+    assert written.read_text().startswith("# Time-step convergence")
+    assert not (tmp_path / "reports").exists()
+    assert (tmp_path / "build" / "converge").exists() == (named is None)
