@@ -7,7 +7,7 @@ import sys
 import time
 from dataclasses import asdict
 
-from pesad import __version__, liberty, plan, spice, tables
+from pesad import __version__, kit, liberty, plan, spice, tables
 from pesad.logic import analyse
 from pesad.netlist import read_netlist
 
@@ -16,8 +16,6 @@ REFERENCE_CORNER = "tt_025C_1v80"
 
 def load_cells(config):
     """Netlist and logic of every configured cell; bad input stops the run."""
-    from pesad import kit
-
     defined = kit.corner_models(config.models, config.corners)
     cells = {}
     for name in config.cells:

@@ -51,8 +51,11 @@ The `pesad` command has the subcommands below.
 | `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog |
 | `pesad effort [--config F] [-j N] [--corner K] [--report F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss |
 | `pesad check [--config F] [--cell C] [--report F]` | compares functions, arc groups, senses and conditions with the kit's Liberty; exits 1 on a difference that is not accepted |
-| `pesad converge [--cell C] [--report F]` | reruns the timing grid at half the time step and compares every delay and transition |
+| `pesad converge [--config F] [-j N] [--cell C] [--corner K] [--report F]` | reruns the timing grid at half the time step and compares every delay and transition |
+| `pesad report cost [--config F] [--out F]` | writes the cost report from build/runs |
 | `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it |
+
+Every subcommand answers `--help`. `pesad arcs` prints under its stack table what each column means: nser and pser are the longest series chain from the output to its rail, npar and ppar the most branches of one parallel group, and n and p drains the drains on the output net. Each input path gives its devices in series and its effective width in um, 1 / (sum of 1/W) over those devices, with the narrowest branch taken at a parallel group.
 
 ## 2 Outputs
 
@@ -71,12 +74,13 @@ Everything under `build/` is regenerated and never committed. The outputs are li
 | Delay against h per arc, with the fitted lines and test points | build/plots/CORNER/CELL_PIN_OUTPUT_SENSE.png |
 | Extracted netlists | build/extracted/CELL.spice |
 | Equivalence report of the last check | build/equivalence/equivalence.md (reports/equivalence.md when asked for with `--report`) |
+| Convergence report of the last run | build/converge/convergence.md (reports/convergence.md when asked for with `--report`) |
 
 The committed reports in `reports/` name the run that made them.
 
 ## 3 Method
 
-A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty.
+A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty. A run with another cell list rewrites the Liberty of each of its corners, removes that corner's tables of every cell that the new Liberty does not hold, and prints each file that it removes. A misspelt device model, one that the corner's section of the combined models does not define, stops the run with the netlist's file and line before any simulation, and a special device of the kit's sequential cells is refused as out of scope.
 
 The grid and thresholds are given below.
 
@@ -111,7 +115,7 @@ A point is kept when its input slew is at most twice the arc's own output transi
 
 ## 5 Equivalence with the kit's Liberty
 
-`pesad check` compares what pesad finds at switch level in each netlist it characterises with the kit's shipped Liberty, by truth table over every input vector. The cells and the kit files are set in the `[equivalence]` table of the run configuration, which reads the tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 files for the nine written cells. Only the needed cell groups are cut from each file and parsed with the liberty-parser package. Functions are compared output by output, both pesad's switch-level table and its written function. Arc groups are matched by related pin, output pin and timing_sense, and every extra or missing group is a difference. The kit writes no `when` on the timing groups of these cells, so the kit's condition of a group is the Boolean difference of its function with respect to the related pin, split by sense, and ANDed with the group's `when` where one is written. pesad's condition expression, its condition table and the side states that it simulates must each equal it.
+`pesad check` compares what pesad finds at switch level in each netlist it characterises with the kit's shipped Liberty, by truth table over every input vector. The check covers every cell of `[equivalence] cells` and every further cell of `[run] cells`, so no characterised netlist goes unchecked, and `--cell` narrows it to the cells named. The report and the summary line say which cells were checked. The kit files are set by `[equivalence] kit_corners`, which reads the tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 files. Only the needed cell groups are cut from each file and parsed with the liberty-parser package. Functions are compared output by output, both pesad's switch-level table and its written function. Arc groups are matched by related pin, output pin and timing_sense, and every extra or missing group is a difference. The kit writes no `when` on the timing groups of these cells, so the kit's condition of a group is the Boolean difference of its function with respect to the related pin, split by sense, and ANDed with the group's `when` where one is written. pesad's condition expression, its condition table and the side states that it simulates must each equal it.
 
 A difference fails the check unless an entry of `[equivalence] accepted` names its cell and item with a reason, and an accepted entry that matches nothing fails it too. A missing kit file, a missing or repeated cell, a group that does not parse and a garbled function stop the check with exit 2, naming the file and, for a cell group, its line, and no report is written. The committed reports/equivalence.md is written by the command that it names.
 
