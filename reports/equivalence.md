@@ -20,7 +20,7 @@ The kit writes no `when` on any of these 90 timing groups, so every kit conditio
 
 ## 3 Results
 
-Each cell is listed with its pins and group counts. Extra groups are pesad's that the kit does not have, and missing groups are the kit's that pesad does not find.
+The check compared 9 of `[equivalence] cells` (a21oi_1, o2bb2ai_2, mux2i_4, xnor2_1, fa_1, buf_8, inv_1, nand2_1, nor2_1), which hold every cell of `[run] cells`. Each cell is listed with its pins and group counts. Extra groups are pesad's that the kit does not have, and missing groups are the kit's that pesad does not find.
 
 | Cell | Inputs | Outputs | pesad groups | Kit groups | Extra | Missing | Functions | Conditions |
 |---|---|---|---|---|---|---|---|---|
