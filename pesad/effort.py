@@ -445,6 +445,17 @@ def result_text(reference, outcomes):
     return out.getvalue()
 
 
+def finite(text, where):
+    """A number of the result file; nan and inf are refused like any garbled field."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise EffortError(f"{where} is '{text}'") from None
+    if not math.isfinite(value):
+        raise EffortError(f"{where} is '{text}', not a finite number")
+    return value
+
+
 def read_result(path):
     """Reference figures and rows of an effort result; anything missing or garbled fails."""
     path = Path(path)
@@ -461,10 +472,7 @@ def read_result(path):
         raise EffortError(f"{path}:1: reference line holds {sorted(reference)}, "
                           f"not {sorted(REFERENCE)}")
     for key in REFERENCE[1:]:
-        try:
-            reference[key] = float(reference[key])
-        except ValueError:
-            raise EffortError(f"{path}:1: {key} is '{reference[key]}'") from None
+        reference[key] = finite(reference[key], f"{path}:1: {key}")
     if len(lines) < 2 or next(csv.reader([lines[1]])) != list(COLUMNS):
         raise EffortError(f"{path}:2: header is not {','.join(COLUMNS)}")
 
@@ -480,10 +488,7 @@ def read_result(path):
                               f"'{entry['input_edge']}'")
         for key in NUMBERS:
             text = entry[key]
-            try:
-                entry[key] = float(text) if text else None
-            except ValueError:
-                raise EffortError(f"{path}:{number}: {key} is '{text}'") from None
+            entry[key] = finite(text, f"{path}:{number}: {key}") if text else None
         for key in WHOLE:
             try:
                 entry[key] = int(entry[key])
