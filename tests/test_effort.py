@@ -395,7 +395,8 @@ def test_result_round_trip(tmp_path):
 
     passing, missing = rows
     assert (passing["status"], passing["edge"], passing["input_edge"]) == ("pass", "rise", "fall")
-    assert (passing["g"], passing["p"], passing["kappa"]) == (3.1, 7.5, -0.002)
+    fitted = {key: passing[key] for key in ("g", "p", "eta", "kappa")}
+    assert fitted == dict(g=3.1, p=7.5, eta=0.4, kappa=-0.002)
     assert (passing["state"], passing["side"], passing["test_points"]) == (0, "-", 10)
     assert (passing["h_min"], passing["h_max"]) == (1.0, 12.0)
     assert passing["s_max_ps"] == pytest.approx(2 * 84)
@@ -403,6 +404,27 @@ def test_result_round_trip(tmp_path):
     assert (missing["status"], missing["g"]) == ("miss", None)
     assert missing["worst_error_ps"] == pytest.approx(-9.5)
     assert missing["worst_error_pct"] == pytest.approx(-9.5)
+
+
+# refused, unrun and out-of-order points around the kept ones: h 2 to 12, s 0.75 to 2 s_ref
+SCATTERED = [
+    Point("train", 1.0,  0.5,  0.5 * S_REF,  1 * FF, delay=40 * PS, reason="input slew"),
+    Point("train", 4.0,  1.5,  1.5 * S_REF,  4 * FF, delay=90 * PS),
+    Point("test",  0.5,  0.25, 0.25 * S_REF, 0.5 * FF),
+    Point("train", 2.0,  2.0,  2.0 * S_REF,  2 * FF, delay=80 * PS),
+    Point("test",  12.0, 0.75, 0.75 * S_REF, 12 * FF, delay=200 * PS),
+    Point("train", 6.0,  1.0,  1.0 * S_REF,  6 * FF, delay=110 * PS),
+    Point("train", 16.0, 3.0,  3.0 * S_REF, 16 * FF, delay=300 * PS, reason="load limit"),
+]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_domain_of_kept_points(order):
+    outcome = Outcome(arc_of("fall", SCATTERED[::order]), fit=Fit(1.0, 2.0, 0.3, 0.0, PS, 4),
+                      check=Check(True, 1, PS, 0.005, 0.5, 12.0, 0.75))
+    values = dict(zip(effort.COLUMNS, effort.row(outcome)))
+    domain = [float(values[key]) for key in ("h_min", "h_max", "s_min_ps", "s_max_ps")]
+    assert domain == pytest.approx([2.0, 12.0, 0.75 * S_REF / PS, 2.0 * S_REF / PS], rel=1e-3)
 
 
 def set_field(column, value):
