@@ -546,6 +546,36 @@ def test_flat_delays_give_no_tau(standin, write_config, capsys):
     assert not report.exists()
 
 
+def test_unseen_miss_fails_the_run(standin, write_config, capsys):
+    # inv_1 delays of (10 h + 20 + 10 (s / s_ref - 1)) ps, so both edges fit g 1 and p 2
+    # exactly, and one fall test point lies 10 ps above its model
+    for number, (role, h, ratio) in enumerate(effort.point_sets()):
+        for edge in effort.EDGES:
+            key = f"y_s0_{edge[0]}{number}"
+            delay = 10 * h + 20 + 10 * (ratio - 1)
+            if (edge, role, h, ratio) == ("fall", "test", 6.0, 1.5):
+                delay += 10
+            standin.figures[f"{key}_d"] = delay * PS
+
+            # the first key is also the s_ref run's, whose transitions set s_ref
+            if number:
+                standin.figures[f"{key}_t"] = 300 * PS
+    path = write_config(["inv_1"])
+    report = path.parent / "effort.md"
+    assert effort_cli(path, report) == 1
+
+    captured = capsys.readouterr()
+    misses = [line for line in captured.err.splitlines() if "miss:unseen:" in line]
+    assert misses == [f"pesad: miss:unseen:{INV}/A/Y/s0/fall  worst unseen error -10.00 ps "
+                      f"(-10.5 %) at h=6, s=1.5 s_ref"]
+    assert "pesad: failed" not in captured.err
+    assert "1 of 2 arc states and edges pass" in captured.out
+    _, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
+    assert [(row["edge"], row["status"], row["g"]) for row in rows] == [("rise", "pass", 1.0),
+                                                                         ("fall", "miss", None)]
+    assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -10 |" in report.read_text()
+
+
 def test_effort_layer_below_report():
     # the fit never imports its report, at module level or inside a function
     tree = ast.parse(Path(effort.__file__).read_text())
