@@ -73,8 +73,8 @@ The findings of the first reading are listed in the table below.
    * - R10
      - The second source for the effort figures used the same deck, so swapped edge labels pass.
      - medium
-     - The effort model of a21oi_1 A1 is compared per edge with the Liberty delay, and the rise effort must exceed the fall effort.
-     - ``tests/test_effort_sources.py::test_a21oi_a1_model_against_arcs_deck`` runs arcs.sp at s_ref and h = 4 per edge, and ``test_a21oi_a1_rise_effort_above_fall``. ``tests/test_effort_fault.py`` applies ``tests/faults/swap_effort_edges.patch`` to a copy and requires both to fail.
+     - The effort model of a21oi_1 A1 is compared per edge with the Liberty delay and with a plain deck at a point where the slew term is large, and the rise effort must exceed the fall effort.
+     - ``tests/test_effort_sources.py::test_a21oi_a1_model_against_arcs_deck`` runs arcs.sp at s_ref and h = 4 per edge, where the slew term is zero. ``test_a21oi_a1_slew_term_against_direct_run`` runs a plain deck at 1.8 s_ref and h = 3, which is no training or test point, and requires the model within 5 % or 2 ps per edge and the eta term above twice that bound, so a doubled eta or one of the wrong sign fails. ``test_a21oi_a1_rise_effort_above_fall`` compares the two g. ``tests/test_effort_fault.py`` applies ``tests/faults/swap_effort_edges.patch`` to a copy and requires these three and ``test_inverter_g_per_edge`` to fail.
    * - R11
      - tau was defined with units of ps fF.
      - low
@@ -113,8 +113,8 @@ The cases of the second reading were found in the plan text, and each was checke
    * - S3
      - Storing tau at half its value doubles the fitted g and p and leaves every delay check passing.
      - medium
-     - Compare tau with a slope worked from two direct inv_1 runs at s_ref, and require the mean of inv_1's fitted rise and fall g to be 1 within a few percent. The bound was later set by T2.
-     - ``tests/test_effort_sources.py::test_tau_hand_slope`` and ``test_inverter_mean_g``. ``pesad effort`` refuses a corner whose inv_1 mean g lies outside 0.8 to 1.25.
+     - Compare tau with a slope worked from two direct inv_1 runs at s_ref, and require the mean of inv_1's fitted rise and fall g to be 1 within a few percent. The bound was later set by T2. Each edge's fitted g is also compared with that edge's slope from the same runs over tau, because a mean over both edges does not change when the edges are swapped.
+     - ``tests/test_effort_sources.py::test_tau_hand_slope``, and ``test_inverter_g_per_edge``, which requires each edge's slope over tau within 5 % of its fitted g. ``pesad effort`` refuses a corner whose inv_1 mean g lies outside 0.8 to 1.25.
    * - S4
      - A wider unseen-point bound of 10 % or 4 ps for a class of arcs would publish a fit that misses 5 % or 2 ps.
      - high
@@ -144,7 +144,7 @@ The changes made after the first build were read once more in an independent rea
      - A bound of 3 % on the mean fitted g of inv_1 fails a correct build. The domain drops the fall points of inv_1 at h = 1 and 2 at s_ref, and the inv_1 tables of the kit then give a mean g of 0.969 at tt and 0.964 at ff_n40C_1v95.
      - medium
      - tau is taken from the same in-domain points as the fit. The slope worked by hand from two direct inv_1 runs must lie within 5 % of tau, and the mean g must lie between 0.8 and 1.25, which still catches a factor of 2 (architecture, sections 10.1 and 11.3).
-     - ``tests/test_effort_sources.py::test_tau_hand_slope`` and ``test_inverter_mean_g``, and the bound in ``pesad effort``, with its cases just past 0.8 and 1.25 in ``tests/test_effort.py``.
+     - ``tests/test_effort_sources.py::test_tau_hand_slope`` and ``test_inverter_g_per_edge``, and the bound in ``pesad effort``, with its cases just past 0.8 and 1.25 in ``tests/test_effort.py::test_inverter_g``.
    * - T3
      - The plan still set the sources with ``alterparam``, which ngspice applies only after a ``reset``. With ``alter`` and no ``reset``, every slew row after the first would rerun the 10 ps ramp, and every check would pass on eight identical rows.
      - medium

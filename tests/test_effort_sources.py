@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_effort_sources.py   second sources of tau, g, p and eta
+# test_effort_sources.py   effort figures against direct ngspice runs
 # ------------------------------------------------------------------
 
 import re
@@ -15,7 +15,8 @@ from pesad.spice import SPICEINIT
 
 INV = f"{LIBRARY}__inv_1"
 A21OI = f"{LIBRARY}__a21oi_1"
-DIRECT = REPOSITORY / "tests" / "cases" / "effort" / "inv_direct.sp"
+CASES = REPOSITORY / "tests" / "cases" / "effort"
+EDGES = ("rise", "fall")
 
 
 def row_of(rows, cell, pin, edge, state=0):
@@ -32,50 +33,59 @@ def effort_model(row, reference, h, slew_ps):
 
 
 # ------------------------------------------------------------------
-# tau against two direct inv_1 runs
+# inv_1 against two direct runs
 # ------------------------------------------------------------------
 
-def direct_delays(folder, models, netlist, slew_ps, rise_load_ff, fall_load_ff):
-    """Mean of rise and fall delay, in ps, from the plain deck."""
+def direct_delays(folder, deck, models, netlist, slew_ps, rise_load_ff, fall_load_ff):
+    """Delay per output edge, in ps, from a plain deck of tests/cases/effort."""
     folder.mkdir(parents=True)
-    deck = Template(DIRECT.read_text()).substitute(
+    text = Template((CASES / deck).read_text()).substitute(
         models=models, netlist=netlist, ramp_end=f"{20 + slew_ps / 0.6:.4f}p",
         rise_load=f"{rise_load_ff:.5f}f", fall_load=f"{fall_load_ff:.5f}f")
-    (folder / "deck.sp").write_text(deck)
+    (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL, timeout=300)
     text = result.stdout + result.stderr
     values = {}
-    for name in ("drise", "dfall"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        assert match, f"{name} missing from the direct run:\n{text[-2000:]}"
-        values[name] = float(match.group(1)) * 1e12
-    return (values["drise"] + values["dfall"]) / 2
+    for edge in EDGES:
+        match = re.search(rf"^d{edge}\s*=\s*(\S+)", text, re.MULTILINE)
+        assert match, f"d{edge} missing from the direct run in {folder}:\n{text[-2000:]}"
+        values[edge] = float(match.group(1)) * 1e12
+    return values
 
 
-def test_tau_hand_slope(effort_run, tmp_path):
-    reference, rows = effort_run["reference"], effort_run["rows"]
-    config = effort_run["config"]
+@pytest.fixture(scope="module")
+def inverter_direct(effort_run, tmp_path_factory):
+    """inv_1 per output edge at s_ref, h = 2 and h = 8."""
+    config, rows = effort_run["config"], effort_run["rows"]
     rise, fall = row_of(rows, INV, "A", "rise"), row_of(rows, INV, "A", "fall")
-    slew = reference["s_ref_ps"]
-    means = {}
-    for h in (2, 8):
-        means[h] = direct_delays(tmp_path / f"h{h}", config.models, config.netlist(INV), slew,
-                                 h * rise["c_in_ff"], h * fall["c_in_ff"])
-    hand = (means[8] - means[2]) / (8 - 2)
-    assert hand == pytest.approx(reference["tau_ps"], rel=0.05)
+    folder = tmp_path_factory.mktemp("inverter_direct")
+    return {h: direct_delays(folder / f"h{h}", "inv_direct.sp", config.models,
+                             config.netlist(INV), effort_run["reference"]["s_ref_ps"],
+                             h * rise["c_in_ff"], h * fall["c_in_ff"])
+            for h in (2, 8)}
 
 
-def test_inverter_mean_g(effort_run):
-    rows = effort_run["rows"]
-    mean = (row_of(rows, INV, "A", "rise")["g"] + row_of(rows, INV, "A", "fall")["g"]) / 2
-    assert 0.8 <= mean <= 1.25
-    assert mean == pytest.approx(effort_run["reference"]["inv_mean_g"], rel=1e-3)
+def direct_slope(delays, edge):
+    return (delays[8][edge] - delays[2][edge]) / (8 - 2)
+
+
+def test_tau_hand_slope(effort_run, inverter_direct):
+    hand = sum(direct_slope(inverter_direct, edge) for edge in EDGES) / len(EDGES)
+    assert hand == pytest.approx(effort_run["reference"]["tau_ps"], rel=0.05)
+
+
+def test_inverter_g_per_edge(effort_run, inverter_direct):
+    tau = effort_run["reference"]["tau_ps"]
+    for edge in EDGES:
+        fitted = row_of(effort_run["rows"], INV, "A", edge)["g"]
+        hand = direct_slope(inverter_direct, edge) / tau
+        assert hand == pytest.approx(fitted, rel=0.05), (edge, hand, fitted)
 
 
 # ------------------------------------------------------------------
-# a21oi_1 A1 against arcs.sp
+# a21oi_1 A1 against arcs.sp and a direct run
 # ------------------------------------------------------------------
 
 def arcs_deck_delays(config, slew, rise_load, fall_load):
@@ -114,6 +124,25 @@ def test_a21oi_a1_model_against_arcs_deck(effort_run):
         measured = direct[row["edge"]]
         assert abs(predicted - measured) <= max(0.05 * measured, 2.0), (row["edge"], predicted,
                                                                          measured)
+
+
+def test_a21oi_a1_slew_term_against_direct_run(effort_run, tmp_path):
+    # h = 3 at 1.8 s_ref is no training or test point, and there the eta term is more than
+    # twice the bound, so a doubled eta or one of the wrong sign misses it
+    reference, rows = effort_run["reference"], effort_run["rows"]
+    config = effort_run["config"]
+    rise, fall = row_of(rows, A21OI, "A1", "rise"), row_of(rows, A21OI, "A1", "fall")
+    h = 3
+    slew = 1.8 * reference["s_ref_ps"]
+    direct = direct_delays(tmp_path / "a21oi", "a21oi_direct.sp", config.models,
+                           config.netlist(A21OI), slew, h * rise["c_in_ff"], h * fall["c_in_ff"])
+    for row in (rise, fall):
+        measured = direct[row["edge"]]
+        bound = max(0.05 * measured, 2.0)
+        predicted = effort_model(row, reference, h, slew)
+        slew_term = row["eta"] * (slew - reference["s_ref_ps"])
+        assert abs(predicted - measured) <= bound, (row["edge"], predicted, measured)
+        assert abs(slew_term) > 2 * bound, (row["edge"], slew_term, bound)
 
 
 def test_a21oi_a1_rise_effort_above_fall(effort_run):

@@ -1,4 +1,4 @@
-inv_1 direct run for the hand slope of tau
+inv_1 direct run of A to Y at one slew and load per output edge
 * ------------------------------------------------------------------
 * inv_direct.sp   inv_1 rise and fall at one load
 * ------------------------------------------------------------------
