@@ -395,7 +395,8 @@ def test_result_round_trip(tmp_path):
 
     passing, missing = rows
     assert (passing["status"], passing["edge"], passing["input_edge"]) == ("pass", "rise", "fall")
-    assert (passing["g"], passing["p"], passing["kappa"]) == (3.1, 7.5, -0.002)
+    fitted = {key: passing[key] for key in ("g", "p", "eta", "kappa")}
+    assert fitted == dict(g=3.1, p=7.5, eta=0.4, kappa=-0.002)
     assert (passing["state"], passing["side"], passing["test_points"]) == (0, "-", 10)
     assert (passing["h_min"], passing["h_max"]) == (1.0, 12.0)
     assert passing["s_max_ps"] == pytest.approx(2 * 84)
@@ -403,6 +404,27 @@ def test_result_round_trip(tmp_path):
     assert (missing["status"], missing["g"]) == ("miss", None)
     assert missing["worst_error_ps"] == pytest.approx(-9.5)
     assert missing["worst_error_pct"] == pytest.approx(-9.5)
+
+
+# refused, unrun and out-of-order points around the kept ones: h 2 to 12, s 0.75 to 2 s_ref
+SCATTERED = [
+    Point("train", 1.0,  0.5,  0.5 * S_REF,  1 * FF, delay=40 * PS, reason="input slew"),
+    Point("train", 4.0,  1.5,  1.5 * S_REF,  4 * FF, delay=90 * PS),
+    Point("test",  0.5,  0.25, 0.25 * S_REF, 0.5 * FF),
+    Point("train", 2.0,  2.0,  2.0 * S_REF,  2 * FF, delay=80 * PS),
+    Point("test",  12.0, 0.75, 0.75 * S_REF, 12 * FF, delay=200 * PS),
+    Point("train", 6.0,  1.0,  1.0 * S_REF,  6 * FF, delay=110 * PS),
+    Point("train", 16.0, 3.0,  3.0 * S_REF, 16 * FF, delay=300 * PS, reason="load limit"),
+]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_domain_of_kept_points(order):
+    outcome = Outcome(arc_of("fall", SCATTERED[::order]), fit=Fit(1.0, 2.0, 0.3, 0.0, PS, 4),
+                      check=Check(True, 1, PS, 0.005, 0.5, 12.0, 0.75))
+    values = dict(zip(effort.COLUMNS, effort.row(outcome)))
+    domain = [float(values[key]) for key in ("h_min", "h_max", "s_min_ps", "s_max_ps")]
+    assert domain == pytest.approx([2.0, 12.0, 0.75 * S_REF / PS, 2.0 * S_REF / PS], rel=1e-3)
 
 
 def set_field(column, value):
@@ -417,11 +439,26 @@ DAMAGES = [
     pytest.param(lambda lines: lines[1:], ":1: no reference line", id="no reference"),
     pytest.param(lambda lines: [lines[0].replace(" p_inv=1.1", "")] + lines[1:],
                  ":1: reference line holds", id="reference key"),
+    pytest.param(lambda lines: [lines[0].replace("tau_ps=12.9", "tau_ps=12.9ps")] + lines[1:],
+                 ":1: tau_ps is '12.9ps'", id="garbled tau_ps"),
+    pytest.param(lambda lines: [lines[0].replace("s_ref_ps=84", "s_ref_ps=inf")] + lines[1:],
+                 ":1: s_ref_ps is 'inf', not a finite number", id="infinite s_ref_ps"),
     pytest.param(set_field("g", "abc"), ":3: g is 'abc'", id="garbled number"),
+    pytest.param(set_field("g", "nan"), ":3: g is 'nan', not a finite number", id="nan"),
+    pytest.param(set_field("worst_error_ps", "inf"),
+                 ":3: worst_error_ps is 'inf', not a finite number", id="infinite error"),
+    pytest.param(set_field("h_min", "-Infinity"),
+                 ":3: h_min is '-Infinity', not a finite number", id="negative infinity"),
+    pytest.param(set_field("edge", "up"), ":3: edge 'up'", id="bad edge"),
+    pytest.param(set_field("input_edge", "Fall"), ":3: edge 'rise' or 'Fall'",
+                 id="bad input edge"),
+    pytest.param(set_field("state", "s0"), ":3: state is 's0'", id="garbled state"),
     pytest.param(lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:],
                  ":3: 26 fields", id="field missing"),
     pytest.param(set_field("status", "passed"), ":3: status 'passed'", id="bad status"),
     pytest.param(set_field("g", ""), ":3: a passing row lacks g", id="pass without g"),
+    pytest.param(set_field("worst_error_ps", ""), ":3: a passing row lacks worst_error_ps",
+                 id="pass without worst error"),
     pytest.param(lambda lines: [lines[0], lines[1].replace("g_thesis", "g_hand")] + lines[2:],
                  ":2: header", id="wrong header"),
     pytest.param(lambda lines: lines[:2], ": no rows", id="no rows"),
@@ -507,6 +544,36 @@ def test_flat_delays_give_no_tau(standin, write_config, capsys):
     assert "slope of delay against h" in capsys.readouterr().err
     assert not (path.parent / "build" / "effort" / "tt_025C_1v80.csv").exists()
     assert not report.exists()
+
+
+def test_unseen_miss_fails_the_run(standin, write_config, capsys):
+    # inv_1 delays of (10 h + 20 + 10 (s / s_ref - 1)) ps, so both edges fit g 1 and p 2
+    # exactly, and one fall test point lies 10 ps above its model
+    for number, (role, h, ratio) in enumerate(effort.point_sets()):
+        for edge in effort.EDGES:
+            key = f"y_s0_{edge[0]}{number}"
+            delay = 10 * h + 20 + 10 * (ratio - 1)
+            if (edge, role, h, ratio) == ("fall", "test", 6.0, 1.5):
+                delay += 10
+            standin.figures[f"{key}_d"] = delay * PS
+
+            # the first key is also the s_ref run's, whose transitions set s_ref
+            if number:
+                standin.figures[f"{key}_t"] = 300 * PS
+    path = write_config(["inv_1"])
+    report = path.parent / "effort.md"
+    assert effort_cli(path, report) == 1
+
+    captured = capsys.readouterr()
+    misses = [line for line in captured.err.splitlines() if "miss:unseen:" in line]
+    assert misses == [f"pesad: miss:unseen:{INV}/A/Y/s0/fall  worst unseen error -10.00 ps "
+                      f"(-10.5 %) at h=6, s=1.5 s_ref"]
+    assert "pesad: failed" not in captured.err
+    assert "1 of 2 arc states and edges pass" in captured.out
+    _, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
+    assert [(row["edge"], row["status"], row["g"]) for row in rows] == [("rise", "pass", 1.0),
+                                                                         ("fall", "miss", None)]
+    assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -10 |" in report.read_text()
 
 
 def test_effort_layer_below_report():
