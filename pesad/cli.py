@@ -162,6 +162,22 @@ def main(argv=None):
         return main_arcs(argv[1:])
 
     arguments = parser.parse_args(argv)
+    return stop_on_signals(arguments, argv)
+
+
+def stop_on_signals(arguments, argv):
+    from pesad import spice
+
+    # SIGINT and SIGTERM stop the run's ngspice, then pesad exits 128 plus the signal
+    try:
+        with spice.stop_on_signals():
+            return dispatch(arguments, argv)
+    except spice.Interrupted as stop:
+        print(f"pesad: {stop}", file=sys.stderr)
+        return stop.code
+
+
+def dispatch(arguments, argv):
     if arguments.command == "characterise":
         return characterise(arguments)
     if arguments.command == "converge":

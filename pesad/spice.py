@@ -7,11 +7,13 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,6 +36,12 @@ ABORTED = ("timestep too small", "simulation(s) aborted")
 
 # ngspice echoes a window with six digits, so a request of seven differs by up to 5e-6
 WINDOW_TOLERANCE = 1e-5
+
+# stopping ngspice on a signal
+TERM_POLLS    = 100
+KILL_POLLS    = 100
+POLL_INTERVAL = 0.02
+STOP_SIGNALS  = (signal.SIGINT, signal.SIGTERM)
 
 
 class MeasureError(Exception):
@@ -222,6 +230,162 @@ def cache_key(deck, models, section):
 
 
 # ------------------------------------------------------------------
+# Signals
+# ------------------------------------------------------------------
+
+# Both derive from BaseException, as KeyboardInterrupt does, so that no handler of
+# ordinary errors turns a stop into a failed job or a config error.
+class Stopped(BaseException):
+    """A job's ngspice was stopped, or never started, because pesad received a signal."""
+
+
+class Interrupted(BaseException):
+    def __init__(self, number, folders=(), left=()):
+        super().__init__(number)
+        self.number = number
+        self.folders = list(folders)
+        self.left = list(left)
+
+    @property
+    def code(self):
+        return 128 + self.number
+
+    def __str__(self):
+        name = signal.Signals(self.number).name
+        if self.folders:
+            count = len(self.folders)
+            shown = ", ".join(shown_path(folder) for folder in self.folders)
+            text = (f"{name} received, stopped ngspice in {count} "
+                    f"{'job' if count == 1 else 'jobs'} ({shown})")
+        else:
+            text = f"{name} received with no ngspice running"
+        if self.left:
+            shown = ", ".join(shown_path(folder) for folder in self.left)
+            text += f", ngspice in {shown} did not end after SIGKILL"
+        return text + ", finished jobs stay in the cache"
+
+
+def shown_path(folder):
+    folder = Path(folder)
+    try:
+        return str(folder.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(folder)
+
+
+class Halt:
+    def __init__(self):
+        self.number = None
+        self.children = {}
+        self.stopped = []
+        self.depth = 0
+        self.lock = threading.Lock()
+
+
+_halt = Halt()
+
+
+def signal_group(process, number):
+    # ngspice leads its own process group, which holds any shell it started
+    if process.returncode is None:
+        try:
+            os.killpg(process.pid, number)
+        except (ProcessLookupError, PermissionError):
+            pass
+
+
+def note_stopped(folder):
+    if folder not in _halt.stopped:
+        _halt.stopped.append(folder)
+
+
+def start(command, folder, log, environment=None):
+    """Starts a child in its own session, so that a terminal's Ctrl-C reaches pesad alone."""
+    with _halt.lock:
+        if _halt.number is not None:
+            raise Stopped(folder)
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=environment,
+                                   start_new_session=True)
+        _halt.children[process] = folder
+
+    # a signal between the check and the registration missed this child
+    if _halt.number is not None:
+        note_stopped(folder)
+        signal_group(process, signal.SIGTERM)
+    return process
+
+
+def release(process):
+    """Forgets a child, stopping it first when its waiting thread was interrupted."""
+    if process.poll() is None:
+        end([process])
+    with _halt.lock:
+        _halt.children.pop(process, None)
+
+
+def end(processes):
+    """SIGTERM, then SIGKILL after TERM_POLLS polls; returns the processes still running."""
+    for number, polls in ((signal.SIGTERM, TERM_POLLS), (signal.SIGKILL, KILL_POLLS)):
+        for process in processes:
+            signal_group(process, number)
+        for _ in range(polls):
+            processes = [process for process in processes if process.poll() is None]
+            if not processes:
+                return []
+            time.sleep(POLL_INTERVAL)
+    return processes
+
+
+def stop_children():
+    live = dict(_halt.children)
+    left = end(list(live))
+    return [live[process] for process in left]
+
+
+def on_signal(number, frame):
+    # The handler takes no lock, because it may interrupt the main thread holding one.
+    first = _halt.number is None
+    if first:
+        _halt.number = number
+    for process, folder in dict(_halt.children).items():
+        note_stopped(folder)
+        signal_group(process, signal.SIGTERM)
+    if first:
+        raise Interrupted(number)
+
+
+@contextmanager
+def stop_on_signals():
+    """SIGINT and SIGTERM stop every ngspice of this process and raise Interrupted.
+
+    Handlers are installed in the main thread only and restored on leaving. Once a
+    signal arrived, no ngspice starts until the next outermost entry, because worker
+    threads of an interrupted pool may still pick up queued jobs.
+    """
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    outermost = _halt.depth == 0
+    if outermost:
+        _halt.number = None
+        _halt.stopped = []
+        previous = {number: signal.signal(number, on_signal) for number in STOP_SIGNALS}
+    _halt.depth += 1
+    try:
+        yield
+    except (Interrupted, Stopped) as error:
+        left = list(getattr(error, "left", []))
+        left += [folder for folder in stop_children() if folder not in left]
+        raise Interrupted(_halt.number, _halt.stopped, left) from None
+    finally:
+        _halt.depth -= 1
+        if outermost:
+            for number, handler in previous.items():
+                signal.signal(number, handler)
+
+
+# ------------------------------------------------------------------
 # One job
 # ------------------------------------------------------------------
 
@@ -244,9 +408,15 @@ def run_ngspice(folder, deck_text):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                 env=environment)
+        process = start(["ngspice", "-b", "deck.sp"], folder, log, environment)
+        try:
+            process.wait()
+        finally:
+            release(process)
+
+    # a run that ends while pesad stops has no result, whatever it printed
+    if _halt.number is not None:
+        raise Stopped(folder)
     seconds = time.monotonic() - started
     return process.returncode, (folder / "ngspice.log").read_text(errors="replace"), seconds
 
@@ -338,12 +508,11 @@ class Progress:
         self.failed = 0
         self.stream = stream
         self.tty = stream.isatty()
+        self.open = False
 
-    def grow(self, count):
-        self.total += count
-        self.show()
-
-    def finish(self, result):
+    def finish(self, result, added=0):
+        # jobs that follow from this one count before the line is shown
+        self.total += added
         if result.ok:
             self.done += 1
         else:
@@ -358,30 +527,52 @@ class Progress:
         line = f"[{bar}] {self.done} done, {self.failed} failed, {left} left"
         if self.tty:
             self.stream.write("\r" + line)
-            if left == 0:
+            self.open = left > 0
+            if not self.open:
                 self.stream.write("\n")
         elif result is not None:
             state = "cached" if result.cached else ("ok" if result.ok else "FAILED")
             self.stream.write(f"{line}   {result.job.label} {state}\n")
         self.stream.flush()
 
+    def close(self):
+        if self.open:
+            self.stream.write("\n")
+            self.stream.flush()
+            self.open = False
 
-def run_pool(jobs, workers, cache=None, follow=None):
-    """Runs jobs on a thread pool; follow(result) may return more jobs to run."""
+
+def run_pool(jobs, workers, cache=None, follow=None, stream=None):
+    """Runs jobs on a thread pool; follow(result) may return more jobs to run.
+
+    On SIGINT or SIGTERM the queued jobs are dropped, running ngspice is stopped and
+    Interrupted is raised once every worker has returned.
+    """
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     results = []
-    progress = Progress(len(jobs))
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        pending = {pool.submit(run_job, job, cache) for job in jobs}
-        while pending:
-            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in finished:
-                result = future.result()
-                results.append(result)
-                progress.finish(result)
-                if follow is not None:
-                    more = follow(result) or []
-                    progress.grow(len(more))
+    progress = Progress(len(jobs), stream or sys.stderr)
+    pool = ThreadPoolExecutor(max_workers=max(1, workers))
+    try:
+        with stop_on_signals():
+            pending = {pool.submit(run_job, job, cache) for job in jobs}
+            while pending:
+                finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    result = future.result()
+                    results.append(result)
+                    more = (follow(result) or []) if follow is not None else []
+                    progress.finish(result, len(more))
                     pending |= {pool.submit(run_job, job, cache) for job in more}
+
+    # queued jobs dropped, running ones stopped or left to end
+    except Interrupted as stop:
+        pool.shutdown(wait=True, cancel_futures=True)
+        progress.close()
+        raise Interrupted(stop.number, _halt.stopped, stop.left) from None
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        progress.close()
+        raise
+    pool.shutdown(wait=True)
     return results

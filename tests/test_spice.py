@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------
-# test_spice.py   ngspice output parsing, reruns and model digest
+# test_spice.py   ngspice output, reruns, model digest and progress
 # ------------------------------------------------------------------
 
+import io
+import re
 import shutil
 from pathlib import Path
 
@@ -305,3 +307,57 @@ def test_incomplete_cache_entry_runs_again(tmp_path, tool, entry):
     (cache / f"{spice.cache_key(DOUBLED, models, 'tt')}.json").write_text(entry)
     result = run_job(job, cache=cache)
     assert result.ok and not result.cached and result.runs == 1
+
+
+# ------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def pool_jobs(folder, stand_in):
+    """One probe that adds two main jobs, the second of which fails."""
+    def job(cell, phase):
+        return Job(cell=cell, corner=TT, phase=phase, deck="", expected=[],
+                   folder=folder / TT.name / cell / phase, models=Path(__file__))
+
+    stand_in.fail(TT.name, "second", "main")
+
+    def follow(result):
+        if result.job.phase == "probe":
+            return [job("first", "main"), job("second", "main")]
+        return []
+
+    return [job("first", "probe")], follow
+
+
+LEFT = re.compile(r"(\d+) done, (\d+) failed, (\d+) left")
+
+
+def test_progress_lines_count_added_jobs(tmp_path, standin):
+    jobs, follow = pool_jobs(tmp_path, standin)
+    log = io.StringIO()
+    results = spice.run_pool(jobs, 1, follow=follow, stream=log)
+    assert len(results) == 3 and sum(result.ok for result in results) == 2
+
+    lines = log.getvalue().splitlines()
+    counts = [tuple(map(int, LEFT.search(line).groups())) for line in lines]
+    assert counts == [(1, 0, 2), (2, 0, 1), (2, 1, 0)]
+    assert lines[0].endswith(f"{TT.name}/first/probe ok")
+
+
+def test_progress_bar_full_only_at_end(tmp_path, standin):
+    jobs, follow = pool_jobs(tmp_path, standin)
+    terminal = Terminal()
+    spice.run_pool(jobs, 1, follow=follow, stream=terminal)
+
+    shown = terminal.getvalue()
+    assert shown.endswith("\n") and shown.count("\n") == 1
+    frames = shown.rstrip("\n").split("\r")[1:]
+    assert len(frames) == 3
+    for frame in frames[:-1]:
+        assert not frame.endswith(" 0 left") and "." in frame.split("]")[0]
+    assert frames[-1] == "[" + "#" * 30 + "] 2 done, 1 failed, 0 left"
