@@ -190,7 +190,7 @@ def model_files(models, section):
                 files.append(child)
                 walk(child, words[2].lower())
 
-    walk(Path(models), section)
+    walk(Path(models), section.lower())
     return files
 
 

@@ -244,6 +244,12 @@ def test_model_files_follow_section(tmp_path):
                      Path("corners/tt.spice")]
 
 
+def test_model_files_section_in_any_case(tmp_path):
+    top = model_tree(tmp_path)
+    assert spice.model_files(top, "TT") == spice.model_files(top, "tt")
+    assert spice.model_files(top, "Ss") == spice.model_files(top, "ss")
+
+
 def test_model_change_changes_key(tmp_path, tool):
     tool("ngspice")
     first = model_tree(tmp_path / "first")
