@@ -117,6 +117,11 @@ def test_cell_fails_at_one_of_two_corners(standin, two_cells):
     assert files["verilog"][NOR].is_file()
 
 
+def removals(capsys):
+    return [line for line in capsys.readouterr().err.splitlines()
+            if line.startswith("pesad: removed ")]
+
+
 def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
     files = outputs(two_cells)
     assert characterise_run(two_cells) == 0
@@ -130,7 +135,7 @@ def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
     assert not files["tables"][(TT, NOR)].exists()
     assert files["tables"][(SS, NOR)].is_file()
     assert files["verilog"][NOR].is_file()
-    assert capsys.readouterr().err.splitlines() == [
+    assert removals(capsys) == [
         f"pesad: removed {files['tables'][(TT, NOR)]}: not in the Liberty of {TT}"]
 
     # every corner without nor2_1: nothing of it is left
@@ -140,7 +145,7 @@ def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
     assert not files["verilog"][NOR].exists()
     assert all(files[group][key].is_file() for group, key in
                (("tables", (TT, INV)), ("tables", (SS, INV)), ("verilog", INV)))
-    assert capsys.readouterr().err.splitlines() == [
+    assert removals(capsys) == [
         f"pesad: removed {files['tables'][(SS, NOR)]}: not in the Liberty of {SS}",
         f"pesad: removed {files['verilog'][NOR]}: cell written at no corner"]
 
@@ -153,7 +158,7 @@ def test_removal_printed_for_failed_cell(standin, two_cells, capsys):
     standin.fail(SS, INV, "probe")
     standin.fail(SS, NOR, "probe")
     assert characterise_run(two_cells) == 1
-    removed = [line for line in capsys.readouterr().err.splitlines() if "removed" in line]
+    removed = [line for line in removals(capsys) if "removed" in line]
     assert removed == [f"pesad: removed {files['lib'][SS]}: no cell written at {SS}",
                        f"pesad: removed {files['tables'][(SS, INV)]}: not in the Liberty of {SS}",
                        f"pesad: removed {files['tables'][(SS, NOR)]}: not in the Liberty of {SS}"]

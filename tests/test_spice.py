@@ -351,7 +351,9 @@ def test_progress_lines_count_added_jobs(tmp_path, standin):
 
     lines = log.getvalue().splitlines()
     counts = [tuple(map(int, LEFT.search(line).groups())) for line in lines]
-    assert counts == [(1, 0, 2), (2, 0, 1), (2, 1, 0)]
+    # the two main jobs may finish in either order
+    assert counts[0] == (1, 0, 2) and counts[-1] == (2, 1, 0)
+    assert [(done + failed, left) for done, failed, left in counts] == [(1, 2), (2, 1), (3, 0)]
     assert lines[0].endswith(f"{TT.name}/first/probe ok")
 
 
