@@ -148,6 +148,19 @@ def tool():
     return find
 
 
+def read_status(pid):
+    """Fields of /proc/PID/status, empty once the process is gone."""
+    try:
+        text = Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return {}
+    fields = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(":")
+        fields[name] = value.strip()
+    return fields
+
+
 # ------------------------------------------------------------------
 # Effort run with ngspice
 # ------------------------------------------------------------------

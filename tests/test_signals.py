@@ -13,11 +13,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import REPOSITORY, read_status
 from pesad import spice
 from pesad.plan import Job
 from test_spice import DOUBLED, TT, model_tree
 
-REPOSITORY = Path(__file__).resolve().parent.parent
 INTERVAL   = 0.05
 POLLS      = 6000
 EXIT_POLLS = 600
@@ -44,22 +44,10 @@ quit
 # Process table
 # ------------------------------------------------------------------
 
-def status(pid):
-    try:
-        text = Path(f"/proc/{pid}/status").read_text()
-    except OSError:
-        return {}
-    fields = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(":")
-        fields[name] = value.strip()
-    return fields
-
-
 def ancestors(pid):
     chain = []
     for _ in range(64):
-        parent = status(pid).get("PPid")
+        parent = read_status(pid).get("PPid")
         if parent in (None, "0"):
             break
         pid = int(parent)
@@ -72,7 +60,7 @@ def ngspice_of(folder, parent=None):
     folder = Path(folder).resolve()
     found = {}
     for entry in Path("/proc").glob("[0-9]*"):
-        fields = status(entry.name)
+        fields = read_status(entry.name)
         if fields.get("Name") != "ngspice" or fields.get("State", "").startswith("Z"):
             continue
         try:

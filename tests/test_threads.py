@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from pesad import spice
+from conftest import read_status
 from test_spice import model_tree
 
 SETTING = "set num_threads=1\n"
@@ -64,18 +65,6 @@ class Watch:
 
     def most(self):
         return max(self.loading + self.running)
-
-
-def read_status(pid):
-    try:
-        text = Path(f"/proc/{pid}/status").read_text()
-    except OSError:
-        return {}
-    fields = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(":")
-        fields[name] = value.strip()
-    return fields
 
 
 def live_ngspice(fields):
