@@ -36,7 +36,7 @@ def extrapolation_note(corner):
     return ""
 
 
-def run_phases(config, cells, workers, cache, variants):
+def run_phases(config, cells, workers, cache, variants, title="", stream=None):
     """Probe every cell and corner, then each main variant (phase, grid) on its probe."""
     probes = {}
     failures = []
@@ -74,7 +74,8 @@ def run_phases(config, cells, workers, cache, variants):
         return mains
 
     jobs = [probe_for(corner, name) for corner in config.corners for name in config.cells]
-    results = spice.run_pool(jobs, workers, cache=cache, follow=follow)
+    results = spice.run_pool(jobs, workers, cache=cache, follow=follow, title=title,
+                             stream=stream)
     return probes, results, failures
 
 

@@ -587,7 +587,8 @@ def run(config, workers, stream=None):
     cells = characterise.load_cells(config)
     logics = {name: logic for name, (_, logic) in cells.items()}
     cache = config.build / "cache"
-    probes, ran, failures = characterise.run_phases(config, cells, workers, cache, [])
+    probes, ran, failures = characterise.run_phases(config, cells, workers, cache, [],
+                                                    title="probes", stream=stream)
 
     # s_ref per corner, from inv_1
     def reference(corner):
@@ -600,6 +601,10 @@ def run(config, workers, stream=None):
                                                           cache, next(numbers), slew, ran))
 
     references = {}
+    stream.write(f"pesad: s_ref from {REFERENCE_CELL} at {len(config.corners)} "
+                 f"{'corner' if len(config.corners) == 1 else 'corners'}, "
+                 f"at most {SREF_RUNS} runs each\n")
+    stream.flush()
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {corner.name: pool.submit(reference, corner) for corner in config.corners}
     for corner in config.corners:
@@ -628,7 +633,8 @@ def run(config, workers, stream=None):
             job.rerun = (lambda c=corner, ce=cell, lo=logic, pr=probe, a=arcs:
                          edge_job(config, c, ce, lo, pr, a, "effort", 2.0))
             jobs.append(job)
-    results = spice.run_pool(jobs, workers, cache=cache) if jobs else []
+    results = (spice.run_pool(jobs, workers, cache=cache, stream=stream, title="effort points")
+               if jobs else [])
     ran += results
 
     # fits per corner

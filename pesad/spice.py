@@ -502,8 +502,9 @@ def run_job(job, cache=None):
 # ------------------------------------------------------------------
 
 class Progress:
-    def __init__(self, total, stream=sys.stderr):
+    def __init__(self, total, stream=sys.stderr, title=""):
         self.total = total
+        self.title = f"{title} " if title else ""
         self.done = 0
         self.failed = 0
         self.stream = stream
@@ -524,7 +525,7 @@ class Progress:
         width = 30
         filled = int(width * (self.done + self.failed) / max(self.total, 1))
         bar = "#" * filled + "." * (width - filled)
-        line = f"[{bar}] {self.done} done, {self.failed} failed, {left} left"
+        line = f"{self.title}[{bar}] {self.done} done, {self.failed} failed, {left} left"
         if self.tty:
             self.stream.write("\r" + line)
             self.open = left > 0
@@ -542,8 +543,10 @@ class Progress:
             self.open = False
 
 
-def run_pool(jobs, workers, cache=None, follow=None, stream=None):
+def run_pool(jobs, workers, cache=None, follow=None, stream=None, title=""):
     """Runs jobs on a thread pool; follow(result) may return more jobs to run.
+
+    A title names the pool's part of a run that holds more than one pool.
 
     On SIGINT or SIGTERM the queued jobs are dropped, running ngspice is stopped and
     Interrupted is raised once every worker has returned.
@@ -551,7 +554,7 @@ def run_pool(jobs, workers, cache=None, follow=None, stream=None):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     results = []
-    progress = Progress(len(jobs), stream or sys.stderr)
+    progress = Progress(len(jobs), stream or sys.stderr, title)
     pool = ThreadPoolExecutor(max_workers=max(1, workers))
     try:
         with stop_on_signals():

@@ -586,3 +586,17 @@ def test_effort_layer_below_report():
         elif isinstance(node, ast.ImportFrom):
             names |= {f"{node.module}.{alias.name}" for alias in node.names}
     assert names and not any("effort_report" in name for name in names)
+
+
+def test_progress_names_each_pool(standin, write_config, capsys):
+    # the probe bar ends full while s_ref and the effort points are still to run
+    path = write_config(["inv_1"])
+    effort_cli(path, path.parent / "effort.md")
+    lines = capsys.readouterr().err.splitlines()
+    probes = [number for number, line in enumerate(lines) if line.startswith("probes [")]
+    sref = [number for number, line in enumerate(lines) if line.startswith("pesad: s_ref from")]
+    points = [number for number, line in enumerate(lines) if line.startswith("effort points [")]
+    assert probes and sref and points
+    assert max(probes) < sref[0] < min(points) and len(sref) == 1
+    assert lines[sref[0]] == (f"pesad: s_ref from {INV} at 1 corner, at most "
+                              f"{effort.SREF_RUNS} runs each")

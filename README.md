@@ -82,7 +82,7 @@ The committed reports in `reports/` name the run that made them.
 
 A cell at a corner runs as two ngspice jobs, so the models load twice per cell and corner. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty. A run with another cell list rewrites the Liberty of each of its corners, removes that corner's tables of every cell that the new Liberty does not hold, and prints each file that it removes. A misspelt device model, one that the corner's section of the combined models does not define, stops the run with the netlist's file and line before any simulation, and a special device of the kit's sequential cells is refused as out of scope.
 
-A run stopped with Ctrl-C (SIGINT) or `kill` (SIGTERM) stops every ngspice process of the run, prints one line that names the stopped jobs' folders and exits with 130 or 143. It writes no Liberty, tables, Verilog or cost file. Jobs that finished before the signal stay in build/cache/, so the next run with the same configuration takes them from the cache and runs only the stopped jobs again. The progress bar counts a cell's main jobs once its probe has finished, so the number left can rise during a run.
+A run stopped with Ctrl-C (SIGINT) or `kill` (SIGTERM) stops every ngspice process of the run, prints one line that names the stopped jobs' folders and exits with 130 or 143. It writes no Liberty, tables, Verilog or cost file. Jobs that finished before the signal stay in build/cache/, so the next run with the same configuration takes them from the cache and runs only the stopped jobs again. The progress bar counts a cell's main jobs once its probe has finished, so the number left can rise during a run. `pesad effort` shows one bar for its probes and one for its effort points, titled so, with a line for the s_ref runs of inv_1 between them.
 
 The grid and thresholds are given below.
 
