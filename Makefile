@@ -7,14 +7,15 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 JOBS    ?= $(shell nproc)
 CONFIG  ?= pesad.toml
+PINS    := constraints.txt
 
-.PHONY: models test extract venv clean samples
+.PHONY: models test extract venv clean clean-venv samples
 
-# environment
-$(BIN)/pesad: pyproject.toml
+# environment, every package at its pinned version
+$(BIN)/pesad: pyproject.toml $(PINS)
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/python -m pip install --quiet --upgrade pip
-	$(BIN)/python -m pip install --quiet -e ".[test]"
+	$(BIN)/python -m pip install --quiet --constraint $(PINS) pip
+	$(BIN)/python -m pip install --quiet --constraint $(PINS) --build-constraint $(PINS) -e ".[test]"
 	touch $@
 
 venv: $(BIN)/pesad
@@ -34,6 +35,9 @@ test: venv extract
 
 clean:
 	rm -rf build
+
+clean-venv:
+	rm -rf $(VENV)
 
 # committed Liberty samples, held to the fresh build by [[rebuilt]]
 samples:

@@ -22,6 +22,8 @@ A fresh machine then needs two commands. Both create `.venv`, install pesad into
 | `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample: the nine written cells at tt_025C_1v80, with the effort model on inv_1 and a21oi_1), and fails on a difference from the kit's Liberty that is not accepted or when an effort fit misses the unseen-point bound |
 | `make test` | runs the tests with pytest |
 
+Every Python package is installed at the version pinned in `constraints.txt`, which the Makefile passes to pip for the packages and for the build backend, so Python 3.11 and Debian's Python 3.13 install the same versions and write the same decks. `make PYTHON=/usr/bin/python3 test` chooses the interpreter, and `.ci/run` uses Debian's own. To move a pin, change its line in `constraints.txt`, run `make clean-venv test` under both interpreters, and compare `.venv/bin/pip freeze` between them. A package that a new version adds gets its own pinned line.
+
 `make models JOBS=N` sets the number of ngspice processes that run at once, which defaults to the core count, and `.ci/run` passes its own `JOBS` on. The command itself is installed as `.venv/bin/pesad`, so call it by that path or activate the environment with `. .venv/bin/activate`. A cell that is not yet extracted is added with `signoff extract signoff/pesad.toml CELL`, which writes build/extracted/CELL.spice, and its name is then added to `[run] cells`.
 
 The run configuration is a TOML file, `pesad.toml` by default, selected with `--config`. Relative paths in it resolve against the folder of that file, not against the working folder. Its keys are listed below.
