@@ -2,6 +2,7 @@
 # liberty.py   Liberty and Verilog writers
 # ------------------------------------------------------------------
 
+import math
 import os
 import re
 from pathlib import Path
@@ -153,7 +154,7 @@ def cell_lines(cell, points):
     energy_template = f"pesad_energy_{points}x{points}"
     lines = [f'    cell ("{cell["name"]}") {{',
              f'        area : {cell["area"]:.4f};',
-             f'        cell_leakage_power : {sum(cell["leakage"].values()) / len(cell["leakage"]) * 1e9:.7f};']
+             f'        cell_leakage_power : {math.fsum(cell["leakage"].values()) / len(cell["leakage"]) * 1e9:.7f};']
     for when, power in cell["leakage"].items():
         lines += ["        leakage_power () {",
                   f'            value : {power * 1e9:.7f};',

@@ -5,6 +5,7 @@
 import os
 import tomllib
 from dataclasses import dataclass, field
+from decimal import Decimal
 from itertools import product
 from pathlib import Path
 from types import SimpleNamespace
@@ -104,12 +105,22 @@ class Grid:
     def chgtol(self, cell):
         """Charge tolerance of the truncation-error control, in proportion to the charge
         that the cell switches, taken as its drawn gate area."""
-        return self.chgtol_per_um2 * gate_area(cell)
+        return written(self.chgtol_per_um2) * gate_area(cell)
+
+
+def written(value):
+    """The decimal that a float read from a netlist or a setting was written as."""
+    return Decimal(repr(float(value)))
 
 
 def gate_area(cell):
-    """Drawn gate area of a cell in um2."""
-    area = sum(device.w * device.l * device.m for device in cell.devices)
+    """Drawn gate area of a cell in um2, as an exact decimal.
+
+    The sum is taken in decimal because a float sum depends on the interpreter
+    (Python 3.12 compensates its rounding), and chgtol is written into every deck.
+    """
+    area = sum((written(device.w) * written(device.l) * device.m for device in cell.devices),
+               Decimal(0))
     if not area > 0:
         raise ConfigError(f"{cell.path}: cell {cell.name} has no gate area")
     return area
@@ -424,7 +435,7 @@ def deck_context(config, corner, cell, logic, phase, grid=None):
 
 def step_options(grid, cell):
     """ngspice options of the truncation-error control, the same in every phase."""
-    return dict(chgtol=f"{grid.chgtol(cell):.3e}", trtol=f"{grid.trtol:g}",
+    return dict(chgtol=f"{grid.chgtol(cell).normalize():e}", trtol=f"{grid.trtol:g}",
                 reltol=f"{grid.reltol:g}")
 
 

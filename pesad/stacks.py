@@ -6,6 +6,7 @@
 # constant fanout), Chapter 2, Gate Types and the Algorithm, and the
 # allowable gate table of Chapter 3.
 
+import math
 from dataclasses import dataclass, field
 
 
@@ -147,7 +148,7 @@ class InputPath:
 
 
 def in_series(paths):
-    return InputPath(sum(p.depth for p in paths), 1.0 / sum(1.0 / p.width for p in paths))
+    return InputPath(sum(p.depth for p in paths), 1.0 / math.fsum(1.0 / p.width for p in paths))
 
 
 def weakest(paths):

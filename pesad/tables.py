@@ -2,6 +2,7 @@
 # tables.py   probe figures, NLDM tables and state reduction
 # ------------------------------------------------------------------
 
+import math
 from bisect import bisect_right
 from dataclasses import dataclass, field
 
@@ -106,7 +107,8 @@ def read_probe(job, values, grid):
                                    where["windows"][number - 1])
             entry[edge][where["slew"]].append(energy)
     for pin, entry in sums.items():
-        probe.pin_energy[pin] = {edge: [sum(items) / len(items) for items in entry[edge]]
+        probe.pin_energy[pin] = {edge: [math.fsum(items) / len(items)
+                                        for items in entry[edge]]
                                  for edge in ("rise", "fall")}
 
     for output, where in layout["maxcap"].items():
@@ -274,6 +276,6 @@ def mean_energy(states):
                     if state.energy[edge][i][j] is None:
                         raise TableError(f"{state.pin} to {state.output} {state.side}: "
                                          f"no {edge} energy at ({i}, {j})")
-        table[edge] = [[sum(state.energy[edge][i][j] for state in states) / len(states)
+        table[edge] = [[math.fsum(state.energy[edge][i][j] for state in states) / len(states)
                         for j in range(columns)] for i in range(rows)]
     return table

@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------
 
 import re
+from decimal import Decimal
 from types import SimpleNamespace
 
 import pytest
 
 from conftest import CORNER_FILE
 from pesad import plan, spice
+from pesad.characterise import load_cells
 from pesad.cli import main
 from pesad.plan import ConfigError, Grid, geometric, load_config
 
@@ -106,10 +108,28 @@ def test_chgtol_follows_gate_area():
     # 0.65 x 0.15 + 2 x 0.42 x 0.15 = 0.2235 um2
     cell = device_cell((0.65, 0.15, 1), (0.42, 0.15, 2))
     grid = Grid(chgtol_per_um2=2e-18)
-    assert plan.gate_area(cell) == pytest.approx(0.2235, rel=1e-12)
-    assert grid.chgtol(cell) == pytest.approx(4.47e-19, rel=1e-12)
+    assert plan.gate_area(cell) == Decimal("0.2235")
+    assert grid.chgtol(cell) == Decimal("4.47e-19")
     options = plan.step_options(grid, cell)
-    assert options == {"chgtol": "4.470e-19", "trtol": "1", "reltol": "5e-05"}
+    assert options == {"chgtol": "4.47e-19", "trtol": "1", "reltol": "5e-05"}
+
+
+def test_gate_area_is_exact_in_any_order():
+    # a21oi_1: Python 3.11 sums these products to 0.7425 and 3.13 to 0.7424999999999999
+    sizes = [(0.65, 0.15, 1), (1.0, 0.15, 1), (0.65, 0.15, 1), (1.0, 0.15, 1), (1.0, 0.15, 1),
+             (0.65, 0.15, 1)]
+    for order in (sizes, sizes[::-1], sorted(sizes)):
+        assert plan.gate_area(device_cell(*order)) == Decimal("0.7425")
+    assert plan.step_options(Grid(), device_cell(*sizes))["chgtol"] == "3.7125e-19"
+
+
+def test_a21oi_deck_options_line(write_config, extracted_netlist):
+    extracted_netlist("a21oi_1")
+    config = load_config(write_config(["a21oi_1"]))
+    cell, logic = load_cells(config)[config.cells[0]]
+    job = plan.probe_job(config, config.corners[0], cell, logic)
+    lines = [line for line in job.deck.splitlines() if line.startswith(".options")]
+    assert lines == [".options chgtol=3.7125e-19 trtol=1 reltol=5e-05"]
 
 
 def test_cell_without_gate_area_fails():
