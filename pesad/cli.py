@@ -184,7 +184,24 @@ def common(command, jobs=True):
                              help="ngspice jobs at once (default %(default)s, the CPU count)")
 
 
+# exit status of a process that SIGPIPE ended
+CUT_BY_PIPE = 141
+
+
 def main(argv=None):
+    # A reader that goes away (pesad pending | head) ends the run quietly. Python
+    # ignores SIGPIPE, so the cut shows as BrokenPipeError on a write or the last flush.
+    try:
+        try:
+            return run(argv)
+        finally:
+            sys.stdout.flush()
+    except BrokenPipeError:
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return CUT_BY_PIPE
+
+
+def run(argv):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = command_parser()
 

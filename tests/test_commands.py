@@ -2,6 +2,7 @@
 # test_commands.py   subcommand help, arcs legend, report defaults
 # ------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import sys
@@ -53,8 +54,9 @@ def test_config_and_jobs_are_described(command):
     assert re.search(r"^  --config CONFIG +run configuration \(default pesad\.toml\)$", text,
                      re.MULTILINE)
     if command in ("characterise", "converge", "effort"):
-        assert re.search(r"^  -j JOBS, --jobs JOBS +ngspice jobs at once \(default \d+, the "
-                         r"CPU count\)$", text, re.MULTILINE)
+        # Python 3.13 prints "-j, --jobs JOBS", 3.11 "-j JOBS, --jobs JOBS"
+        assert re.search(r"^  -j(?: JOBS)?, --jobs JOBS +ngspice jobs at once \(default \d+, "
+                         r"the CPU count\)$", text, re.MULTILINE)
 
 
 def test_pesad_help_lists_every_subcommand():
@@ -125,3 +127,31 @@ def test_report_arcs_default_under_reports(write_config, tmp_path, monkeypatch, 
     assert written.read_text() == capsys.readouterr().out.removesuffix("\n")
     assert written.read_text().startswith("# Functions, arcs and stacks\n")
     assert (tmp_path / "reports").exists() == (named is None)
+
+
+# ------------------------------------------------------------------
+# Output cut by a pipe
+# ------------------------------------------------------------------
+
+def cut_run(*arguments):
+    """pesad with its standard output on a pipe whose reader has already gone."""
+    reader, writer = os.pipe()
+    os.close(reader)
+    try:
+        run = subprocess.run([sys.executable, "-m", "pesad.cli", *arguments], cwd=REPOSITORY,
+                             stdout=writer, stderr=subprocess.PIPE, text=True, timeout=60)
+    finally:
+        os.close(writer)
+    return run
+
+
+@pytest.mark.parametrize("arguments, code", [(("pending", "signoff/pending"), 141),
+                                             (("arcs", "A21OI"), 141),
+                                             (("--help",), 0), (("pending", "--help"), 0)])
+def test_output_cut_by_pipe_exits_quietly(arguments, code, extracted_netlist):
+    # argparse drops a failed write of its help text itself and exits 0
+    arguments = [str(extracted_netlist("a21oi_1")) if item == "A21OI" else item
+                 for item in arguments]
+    run = cut_run(*arguments)
+    assert run.stderr == ""
+    assert run.returncode == code
