@@ -29,7 +29,7 @@ The findings of the first reading are listed in the table below.
      - A cache keyed on deck text alone returns old tables after the netlist is edited in place, so a re-sized cell or the planted fault is never seen.
      - high
      - Each deck carries the netlist text, and the key hashes the deck, the model files that its ``.lib`` section loads, the ngspice start-up settings, the ngspice version and the pesad version. ``--no-cache`` runs every job afresh.
-     - ``tests/test_flow.py::test_netlist_edit_misses_cache``, ``test_cached_job_skips_ngspice``, ``tests/test_spice.py::test_model_change_changes_key``. The fault rerun under ``signoff run`` stands in pending row ``brief:fault_stack_length``.
+     - ``tests/test_flow.py::test_netlist_edit_misses_cache``, ``test_cached_job_skips_ngspice``, ``tests/test_spice.py::test_model_change_changes_key``. The fault rerun under ``signoff run`` stands in pending row ``spec:fault_stack_length``.
    * - R2
      - The kit writes no ``when`` on timing groups, so a direct comparison of conditions fails or proves nothing.
      - high
@@ -39,12 +39,12 @@ The findings of the first reading are listed in the table below.
      - A plane in slew cannot fit where the input is much slower than the output, and training points lie outside some arcs' load limits.
      - high
      - A slew-times-load term, a domain per arc and test points at the range corners.
-     - ``pesad effort`` in ``make models``, whose unseen-point gate fails CI, runs for inv_1 and a21oi_1 at tt_025C_1v80 (``reports/effort.md``). ``tests/test_effort.py`` refuses a point just outside the domain. The other cells and corners stand in pending row ``brief:effort``.
+     - ``pesad effort`` in ``make models``, whose unseen-point gate fails CI, runs for inv_1 and a21oi_1 at tt_025C_1v80 (``reports/effort.md``). ``tests/test_effort.py`` refuses a point just outside the domain. The other cells and corners stand in pending row ``spec:effort``.
    * - R4
      - Fixed step loads exceed small cells' load limits and never reach large ones.
      - high
      - Step loads at h = 2, 4 and 8 of the larger size, within every member's limit.
-     - Not built. Pending row ``brief:steps``.
+     - Not built. Pending row ``spec:steps``.
    * - R5
      - Fingers written with drain and source swapped are not merged, so npar of buf_8 and o2bb2ai_2 comes out too high.
      - medium
@@ -64,7 +64,7 @@ The findings of the first reading are listed in the table below.
      - Distributed jobs named client-side files and the executor comparison read a shared cache.
      - medium
      - Self-contained jobs whose decks carry the netlist. The comparison runs with the cache off.
-     - The decks carry the netlist now. The Dask executor is not built: pending row ``brief:scale_out``.
+     - The decks carry the netlist now. The Dask executor is not built: pending row ``spec:scale_out``.
    * - R9
      - A locked pending list cannot take a miss found after a part was built.
      - high
@@ -119,7 +119,7 @@ The cases of the second reading were found in the plan text, and each was checke
      - A wider unseen-point bound of 10 % or 4 ps for a class of arcs would publish a fit that misses 5 % or 2 ps.
      - high
      - No wider bound. Every arc, state and edge keeps 5 % or 2 ps, and a fit that misses is left out and listed with its error.
-     - ``pesad effort`` applies the one bound to every arc state and edge, and ``tests/test_effort.py`` has a test point just past 5 % and one just past 2 ps. The cells not fitted yet stand in pending row ``brief:effort``.
+     - ``pesad effort`` applies the one bound to every arc state and edge, and ``tests/test_effort.py`` has a test point just past 5 % and one just past 2 ps. The cells not fitted yet stand in pending row ``spec:effort``.
 
 4 Later reading
 ===============
@@ -139,7 +139,7 @@ The changes made after the first build were read once more in an independent rea
      - The budget of 900 s per corner rested on no measurement. The old step was already 2 ps on six of the eight grid slews, and a ceiling of 5 ps alone gains at most about 3.7 times. That leaves 1460 to 1810 s per corner before effort points and refinement, and 61 to 75 minutes for five corners on 2 workers. The probe had no predicted transition for the new step rule, and a job bound of one eighth of the cell could not hold for cells with a single state.
      - high
      - The time step is set by truncation-error control with a charge tolerance scaled to the cell, which measured 8.5 times (a21oi_1) and 4.8 times (fa_1) fewer transient seconds on whole states within the convergence bound. With the reduced model includes and one job per output and arc state, the nine cells come near 900 s a corner. The probe uses the same settings, and effort points and refinement count in the budget. The largest job is bounded at 2 % of the five-corner total. A miss is recorded and the next design step is chosen from it (architecture, sections 8.3, 8.4 and 16).
-     - ``reports/convergence.md`` (``pesad converge`` on a21oi_1, fa_1 and buf_8) chose a step ceiling of 20 ps, reltol 5e-5, trtol 1 and chgtol 5e-19 C per um2 of gate area, with every change within its bound. ``reports/cost.md`` gives the probe and grid of the nine cells at tt_025C_1v80 as 822 s of one core (one worker, against 7189 s before) and the largest job as fa_1's probe. The effort points of the seven cells not fitted yet and the refinement pass are not built, so pending row ``brief:budget`` stays open until they are costed.
+     - ``reports/convergence.md`` (``pesad converge`` on a21oi_1, fa_1 and buf_8) chose a step ceiling of 20 ps, reltol 5e-5, trtol 1 and chgtol 5e-19 C per um2 of gate area, with every change within its bound. ``reports/cost.md`` gives the probe and grid of the nine cells at tt_025C_1v80 as 822 s of one core (one worker, against 7189 s before) and the largest job as fa_1's probe. The effort points of the seven cells not fitted yet and the refinement pass are not built, so pending row ``spec:budget`` stays open until they are costed.
    * - T2
      - A bound of 3 % on the mean fitted g of inv_1 fails a correct build. The domain drops the fall points of inv_1 at h = 1 and 2 at s_ref, and the inv_1 tables of the kit then give a mean g of 0.969 at tt and 0.964 at ff_n40C_1v95.
      - medium

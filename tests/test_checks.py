@@ -25,9 +25,9 @@ def write(tmp_path, text):
 
 def test_pending_rows(tmp_path):
     path = write(tmp_path, "pesad:liberty:ss_100C_1v60/present   corner not characterised yet\n"
-                           "\nbrief:effort     effort model not built yet\n")
+                           "\nspec:effort     effort model not built yet\n")
     rows = read_rows(path)
-    assert [key for _, key, _ in rows] == ["pesad:liberty:ss_100C_1v60/present", "brief:effort"]
+    assert [key for _, key, _ in rows] == ["pesad:liberty:ss_100C_1v60/present", "spec:effort"]
     assert accuracy_rows(rows) == []
     assert main_pending([str(path)]) == 0
 
@@ -35,16 +35,16 @@ def test_pending_rows(tmp_path):
 @pytest.mark.parametrize("key", ["pesad:reference", "pesad:arcs:sky130_fd_sc_hd__inv_1/*",
                                  "miss:unseen:a21oi_1/A1/rise", "miss:paths:adder"])
 def test_accuracy_row_fails(tmp_path, key):
-    path = write(tmp_path, f"brief:effort   not built yet\n{key}   7.1 % median\n")
+    path = write(tmp_path, f"spec:effort   not built yet\n{key}   7.1 % median\n")
     assert [row[1] for row in accuracy_rows(read_rows(path))] == [key]
     assert main_pending([str(path)]) == 1
 
 
 def test_pending_garbled_and_missing(tmp_path):
     with pytest.raises(PendingError, match="pending:2"):
-        read_rows(write(tmp_path, "brief:effort   not built yet\nlonelykey\n"))
+        read_rows(write(tmp_path, "spec:effort   not built yet\nlonelykey\n"))
     with pytest.raises(PendingError, match="NAME:CHECK"):
-        read_rows(write(tmp_path, "brief   no check named\n"))
+        read_rows(write(tmp_path, "spec   no check named\n"))
     with pytest.raises(PendingError, match="not found"):
         read_rows(tmp_path / "absent")
     assert main_pending([str(tmp_path / "absent")]) == 2
@@ -55,7 +55,7 @@ def test_pending_help_and_two_files(tmp_path, capsys):
         main_pending(["--help"])
     assert stop.value.code == 0
     assert capsys.readouterr().out.startswith("usage: pesad pending [-h] [FILE]")
-    path = write(tmp_path, "brief:effort   not built yet\n")
+    path = write(tmp_path, "spec:effort   not built yet\n")
     with pytest.raises(SystemExit) as stop:
         main_pending([str(path), str(path)])
     assert stop.value.code == 2
