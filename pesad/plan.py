@@ -319,7 +319,9 @@ SIDE_LOAD = 5e-15
 
 
 def fmt(value):
-    return f"{value:.6e}"
+    # Sixteen digits, because ngspice's netlist parser holds 1.800000e+00 one bit
+    # below 1.8, and a supply one bit off moves every later time step.
+    return f"{value:.15e}"
 
 
 def pwl(*corners):

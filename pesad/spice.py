@@ -69,10 +69,6 @@ def render(**context):
     return _environment.get_template("phase.sp").render(**context)
 
 
-def number(value):
-    return f"{value:.6e}"
-
-
 # ------------------------------------------------------------------
 # Output parsing
 # ------------------------------------------------------------------

@@ -132,6 +132,13 @@ def test_a21oi_deck_options_line(write_config, extracted_netlist):
     assert lines == [".options chgtol=3.7125e-19 trtol=1 reltol=5e-05"]
 
 
+@pytest.mark.parametrize("vdd", [1.8, 1.6, 1.95])
+def test_deck_levels_keep_every_digit(vdd):
+    # ngspice reads 1.800000e+00 one bit below 1.8
+    assert float(plan.fmt(vdd)) == vdd
+    assert plan.fmt(1.8) == "1.800000000000000e+00"
+
+
 def test_cell_without_gate_area_fails():
     with pytest.raises(ConfigError, match="cell.spice: cell cell has no gate area"):
         plan.gate_area(device_cell())

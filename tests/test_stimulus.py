@@ -213,7 +213,9 @@ def reset_point(point):
     return dict(point, params=params)
 
 
-def test_same_values_as_reset_deck(cells, tmp_path, tool):
+# the default setting, and one 1e-22 C below it where the decks once disagreed
+@pytest.mark.parametrize("chgtol", [None, "3.712e-19"])
+def test_same_values_as_reset_deck(cells, tmp_path, tool, chgtol):
     tool("ngspice")
     config, loaded = cells
     corner = config.corners[0]
@@ -224,6 +226,10 @@ def test_same_values_as_reset_deck(cells, tmp_path, tool):
     states = plan.all_states(logic, "Y")
     chosen = [states[0], next(s for s in states if s.pin != states[0].pin)]
     context = plan.deck_context(config, corner, cell, logic, "alter")
+    if chgtol is None:
+        assert context["options"]["chgtol"] == "3.7125e-19"
+    else:
+        context["options"] = dict(context["options"], chgtol=chgtol)
     expected = []
     for index, state in enumerate(chosen):
         for number in (0, 4):
