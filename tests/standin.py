@@ -58,12 +58,14 @@ class StandIn:
 
     A job chosen by (corner, cell, phase) aborts its last transient on each of its first
     runs, as ngspice 45 does: it exits 0, and the last measure fails.
-    `figures` overrides single values by name.
+    `figures` overrides single values by name, and `kinds` by name in the jobs of one
+    cell and job kind, keyed (cell, kind), so that main and main_fine can differ.
     """
 
     def __init__(self):
         self.aborts = {}
         self.figures = {}
+        self.kinds = {}
         self.runs = []
 
     def fail(self, corner, cell, phase, times=2):
@@ -82,6 +84,7 @@ class StandIn:
         windows = {name: (float(start), float(stop)) for name, start, stop in WINDOW.findall(deck)}
         names = MEASURE.findall(deck) + PRINTED.findall(deck)
         slews = input_slews(deck)
+        figures = {**self.figures, **self.kinds.get((cell, phase.split("/")[0]), {})}
 
         lines = ["Using SPARSE 1.3 as Direct Linear Solver"]
         left = self.aborts.get((corner, cell, phase), 0)
@@ -91,7 +94,7 @@ class StandIn:
                       "tran simulation(s) aborted"]
             names = names[:-1]
         for name in names:
-            figure = self.figures.get(name, slews[name] if name in slews else value(name))
+            figure = figures.get(name, slews[name] if name in slews else value(name))
             line = f"{name:<20}=  {figure:e}"
             if name in windows:
                 line += f" from=  {windows[name][0]:e} to=  {windows[name][1]:e}"

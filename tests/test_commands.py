@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_commands.py   subcommand help, arcs legend, report defaults
+# test_commands.py   subcommand help, arcs legend, reports, verdicts
 # ------------------------------------------------------------------
 
 import re
@@ -8,8 +8,10 @@ import sys
 
 import pytest
 
-from conftest import REPOSITORY
+from conftest import LIBRARY, REPOSITORY
 from pesad.cli import main
+from pesad.converge import RELATIVE
+from pesad.plan import Grid
 
 COMMANDS = ("arcs", "characterise", "converge", "effort", "check", "report", "pending")
 GRID = "[grid]\npoints = 4\n"
@@ -125,3 +127,45 @@ def test_report_arcs_default_under_reports(write_config, tmp_path, monkeypatch, 
     assert written.read_text() == capsys.readouterr().out.removesuffix("\n")
     assert written.read_text().startswith("# Functions, arcs and stacks\n")
     assert (tmp_path / "reports").exists() == (named is None)
+
+
+# ------------------------------------------------------------------
+# Convergence verdict
+# ------------------------------------------------------------------
+
+def delay_rows(text):
+    """Cell, share of bound, arc state, edge and slew of each delay row of the results."""
+    rows = [[cell.strip() for cell in line.split("|")[1:-1]] for line in text.splitlines()
+            if line.startswith(f"| {LIBRARY}__")]
+    return {row[0].removeprefix(f"{LIBRARY}__"): (row[5], row[6], row[7], row[8])
+            for row in rows if row[3] == "delay"}
+
+
+@pytest.mark.parametrize("share, code", [(1.01, 1), (0.99, 0)])
+@pytest.mark.parametrize("worst", ["inv_1", "nand2_1"])
+@pytest.mark.parametrize("cells", [("inv_1", "nand2_1"), ("nand2_1", "inv_1")])
+def test_converge_verdict_takes_worst_change(standin, write_config, extracted_netlist, tmp_path,
+                                             capsys, share, code, worst, cells):
+    for short in cells:
+        extracted_netlist(short)
+    other = cells[1] if worst == cells[0] else cells[0]
+
+    # the tightened run moves one 100 ps delay of each cell, the other by half its bound
+    delay = 0.1e-9
+    standin.kinds[(f"{LIBRARY}__{worst}", "main_fine")] = {
+        "y_s0_1_2_d1": delay / (1 + share * RELATIVE)}
+    standin.kinds[(f"{LIBRARY}__{other}", "main_fine")] = {
+        "y_s0_2_1_d1": delay / (1 + 0.5 * RELATIVE)}
+    config = write_config(cells, grid=GRID)
+    report = tmp_path / "convergence.md"
+    assert main(["converge", "--config", str(config), "-j", "1", "--report", str(report)]) == code
+
+    text = report.read_text()
+    assert capsys.readouterr().out == text + "\n"
+    slews = [f"{slew * 1e12:.1f}" for slew in Grid(points=4).slews()]
+    states = {"inv_1": "A->Y", "nand2_1": "A->Y B=1"}
+    assert delay_rows(text) == {worst: (f"{share:.2f}", states[worst], "fall", slews[1]),
+                                other: ("0.50", states[other], "fall", slews[2])}
+    verdict = ("A change exceeds its bound, so the step settings must be refined." if code
+               else "Every change is within its bound, so the step settings stand.")
+    assert text.endswith(f"## 3 Verdict\n\n{verdict}\n")
