@@ -148,6 +148,29 @@ def test_worst_change_in_both_orders():
     assert worst.state.startswith("B")
 
 
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_fall_edge_alone_moves(share):
+    # rise tables equal; the fall delay at (1, 0) is 300 ps
+    fine = state(100e-12)
+    moved = state(100e-12)
+    moved.delay["fall"][1][0] *= 1 + share * RELATIVE
+    worst = compare("c", "tt", [moved], [fine], SLEWS, LOADS)[0]
+    assert (worst.what, worst.edge, worst.slew, worst.load) == ("delay", "fall", 100e-12, 1e-15)
+    assert worst.ratio == pytest.approx(share, rel=1e-9)
+
+
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_transition_alone_moves(share):
+    # delays equal; the rise transition at (0, 1) is 100 ps, half its delay
+    fine = state(100e-12, transition=50e-12)
+    moved = state(100e-12, transition=50e-12)
+    moved.transition["rise"][0][1] *= 1 + share * RELATIVE
+    worst = compare("c", "tt", [moved], [fine], SLEWS, LOADS)[0]
+    assert (worst.what, worst.edge, worst.slew, worst.load) == ("transition", "rise", 10e-12,
+                                                                10e-15)
+    assert worst.ratio == pytest.approx(share, rel=1e-9)
+
+
 def test_missing_or_mismatched_values_fail():
     broken = state(100e-12)
     broken.delay["rise"][1][0] = None
