@@ -1,17 +1,20 @@
 # ------------------------------------------------------------------
-# test_flow.py   job cache keys and window prediction
+# test_flow.py   main jobs, merge, cache keys and windows
 # ------------------------------------------------------------------
 
 import json
+import re
 import shutil
 
 import pytest
 
 from pesad import plan, spice, tables
+from pesad.converge import tightened
 from pesad.logic import analyse
 from pesad.netlist import read_netlist
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
+FA = "sky130_fd_sc_hd__fa_1"
 INV = "sky130_fd_sc_hd__inv_1"
 
 
@@ -20,20 +23,23 @@ def read_cell(config, name):
     return cell, analyse(cell)
 
 
-def stand_in_probe(config, corner, name, limit=70e-15):
+def stand_in_probe(config, corner, name, limit=70e-15, outputs=("Y",)):
     grid = config.grid
     windows = ([grid.slew_min, grid.slew_max], [grid.load_min, limit],
                [[40e-12, 1.5e-9], [0.5e-9, 2.5e-9]])
-    return tables.Probe(cell=name, corner=corner, limits={"Y": limit}, windows={"Y": windows})
+    return tables.Probe(cell=name, corner=corner, limits=dict.fromkeys(outputs, limit),
+                        windows=dict.fromkeys(outputs, windows))
 
 
-def plan_jobs(config):
+def plan_jobs(config, name=A21OI, grid=None, kind="main"):
     corner = config.corners[0]
-    cell, logic = read_cell(config, A21OI)
-    probe = stand_in_probe(config, corner, A21OI)
-    parts = plan.main_parts(logic, config.grid)
+    grid = grid or config.grid
+    cell, logic = read_cell(config, name)
+    probe = stand_in_probe(config, corner, name, outputs=logic.outputs)
+    parts = plan.main_parts(logic, grid)
     return [plan.probe_job(config, corner, cell, logic)] + [
-        plan.main_job(config, corner, cell, logic, probe, part) for part in parts]
+        plan.main_job(config, corner, cell, logic, probe, part, grid=grid, kind=kind)
+        for part in parts]
 
 
 @pytest.mark.parametrize("points", [4, 12, 16])
@@ -45,9 +51,9 @@ def test_measure_names_unique(tmp_path, write_config, extracted_netlist, points)
     assert len(set(expected)) == len(expected)
 
 
-def merge_input(config, drop=None, twice=None):
-    cell, logic = read_cell(config, A21OI)
-    jobs = plan_jobs(config)[1:]
+def merge_input(config, drop=None, twice=None, cell_name=A21OI):
+    cell, logic = read_cell(config, cell_name)
+    jobs = plan_jobs(config, cell_name)[1:]
     parts = [(job, {name: float(number) for number, name in enumerate(job.expected)})
              for job in jobs]
     if twice is not None:
@@ -94,6 +100,22 @@ def test_main_merge_refuses_missing_or_repeated_part(write_config, extracted_net
     parts, logic = merge_input(config, drop, twice)
     with pytest.raises(plan.PlanError, match=message):
         plan.merge_main(parts, logic, config.grid)
+
+
+def test_merge_two_outputs_in_either_order(write_config, extracted_netlist):
+    extracted_netlist("fa_1")
+    config = plan.load_config(write_config(["fa_1"], grid="[grid]\npoints = 4\n"))
+    parts, logic = merge_input(config, cell_name=FA)
+    assert logic.outputs == ["COUT", "SUM"]
+    forward, _ = plan.merge_main(parts, logic, config.grid)
+    backward, _ = plan.merge_main(parts[::-1], logic, config.grid)
+
+    # every COUT state ahead of every SUM state, then states, rows and loads in order
+    points = [(where["output"], where["state"], where["slew"], where["load"])
+              for where in forward.layout["points"].values()]
+    assert [output for output, *_ in points] == ["COUT"] * 6 * 16 + ["SUM"] * 12 * 16
+    assert points == sorted(points)
+    assert list(backward.layout["points"]) == list(forward.layout["points"])
 
 
 def keys(jobs):
@@ -161,6 +183,30 @@ def test_cached_job_skips_ngspice(copied_config, tmp_path, monkeypatch):
     result = spice.run_job(edited, cache=cache)
     assert not result.cached
     assert len(runs) == 1
+
+
+# ------------------------------------------------------------------
+# Tightened deck
+# ------------------------------------------------------------------
+
+def test_tightened_deck_settings(write_config, extracted_netlist):
+    extracted_netlist("a21oi_1")
+    config = plan.load_config(write_config(["a21oi_1"]))
+
+    # 0.7425 um2 of gate at 5e-19 C per um2, tightened to 5e-20
+    runs = {"main":      (config.grid, ".options chgtol=3.712e-19 trtol=1 reltol=5e-05",
+                          "2.000000e-11"),
+            "main_fine": (tightened(config.grid),
+                          ".options chgtol=3.712e-20 trtol=1 reltol=5e-06", "1.000000e-11")}
+
+    for kind, (grid, options, ceiling) in runs.items():
+        job = plan_jobs(config, grid=grid, kind=kind)[1]
+        assert job.phase == f"{kind}/Y/s0"
+        assert re.findall(r"^\.options .*$", job.deck, re.MULTILINE) == [options]
+        steps = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", job.deck, re.MULTILINE)
+        assert len(steps) == 2 * 64
+        assert {top for _, top in steps} == {ceiling}
+        assert all(float(first) <= float(top) for first, top in steps)
 
 
 # ------------------------------------------------------------------
