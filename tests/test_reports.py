@@ -260,6 +260,41 @@ def test_failed_job_is_no_pass():
     assert "meets the budget" not in text
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_budget_per_corner(order):
+    jobs = [job("ss/a/main", 500.0), job("ss/a/effort", 20.0), job("tt/a/main", 300.0),
+            job("tt/a/effort", 10.0)][::order]
+    lines = [line for line in budget(*jobs).splitlines() if line.startswith("At ")]
+    totals = {"ss": "took 520 s, which meets the budget with 380 s to spare.",
+              "tt": "took 310 s, which meets the budget with 590 s to spare."}
+    corners = ["ss", "tt"][::order]
+    assert len(lines) == 2
+    for line, corner in zip(lines, corners):
+        assert line.startswith(f"At {corner} the 1 cells of the run {totals[corner]}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_of_equal_jobs_is_the_first(order):
+    jobs = [job("tt/a/main/Y/s0", 30.0), job("tt/a/main/Y/s1", 30.0),
+            job("tt/a/effort", 5.0)][::order]
+    first = next(entry for entry in jobs if entry["seconds"] == 30.0)
+    assert f"The largest job, {first['job']}, took 30.0 s" in budget(*jobs)
+
+
+def test_failed_job_is_not_counted_as_finished():
+    run = cost(job("tt/a/probe", 4.0), job("tt/a/main", 6.0), job("tt/a/effort", 2.0),
+               job("tt/b/main", 50.0, ok=False))
+    text = reports.cost_text(SimpleNamespace(path=Path("pesad.toml")), run,
+                             ("sky130_fd_sc_hd__inv_1", 0.2, 0.3), [], CORNER)
+    assert "(3 jobs, 100 s wall)" in text
+    assert [row[0] for row in table_rows(text, "## 2 Jobs")] == ["tt/a/probe", "tt/a/main",
+                                                                "tt/a/effort"]
+    assert "The jobs took 12 s of CPU in all." in text
+    assert table_rows(text, "## 3 Cost per cell and job kind") == [
+        ["tt", "a", "4.0", "6.0", "2.0", "12.0"]]
+    assert "because 1 job failed (tt/b/main). The finished jobs took 12 s." in text
+
+
 # ------------------------------------------------------------------
 # Before and after
 # ------------------------------------------------------------------
@@ -280,6 +315,19 @@ def test_before_and_after(tmp_path):
         ["cell_d", "not surveyed", "5", "-"]]
     assert "took 240 s before and 60 s after, so the cost fell by a factor of 4.0" in text
     assert "## 6 CI wall time" in text
+
+
+def test_unfinished_before_cell_is_not_reduced():
+    # cell_c is unfinished in the earlier survey and finished now
+    run = cost(job("tt/cell_a/probe", 60.0), job("tt/cell_c/probe", 100.0))
+    before = ("`cost_before.md`", reports.read_before(BEFORE))
+    text = reports.cost_text(SimpleNamespace(path=Path("pesad.toml")), run,
+                             ("sky130_fd_sc_hd__inv_1", 0.2, 0.3), [], CORNER, before=before)
+    assert table_rows(text, "## 5 Before and after") == [
+        ["cell_a", "240", "60", "4.0"],
+        ["cell_b", "136", "not run", "-"],
+        ["cell_c", "3593, unfinished", "100", "-"]]
+    assert "took 240 s before and 60 s after, so the cost fell by a factor of 4.0" in text
 
 
 def test_cost_command_missing_before(write_config, tmp_path, capsys):
