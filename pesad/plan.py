@@ -109,8 +109,12 @@ class Grid:
 
 
 def written(value):
-    """The decimal that a float read from a netlist or a setting was written as."""
-    return Decimal(repr(float(value)))
+    """The decimal that a float read from a netlist or a setting was written as.
+
+    Fifteen digits recover any such decimal, and drop the last-bit noise of a
+    derived setting (5e-19 / 10 is 5.000000000000001e-20 as a float).
+    """
+    return Decimal(f"{float(value):.15g}")
 
 
 def gate_area(cell):

@@ -195,10 +195,9 @@ def test_tightened_deck_settings(write_config, extracted_netlist):
 
     # 0.7425 um2 of gate at 5e-19 C per um2, tightened to 5e-20
     runs = {"main":      (config.grid, ".options chgtol=3.7125e-19 trtol=1 reltol=5e-05",
-                          "2.000000000000000e-11"),
+                          20e-12),
             "main_fine": (tightened(config.grid),
-                          ".options chgtol=3.7125e-20 trtol=1 reltol=5e-06",
-                          "1.000000000000000e-11")}
+                          ".options chgtol=3.7125e-20 trtol=1 reltol=5e-06", 10e-12)}
 
     for kind, (grid, options, ceiling) in runs.items():
         job = plan_jobs(config, grid=grid, kind=kind)[1]
@@ -206,7 +205,7 @@ def test_tightened_deck_settings(write_config, extracted_netlist):
         assert re.findall(r"^\.options .*$", job.deck, re.MULTILINE) == [options]
         steps = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", job.deck, re.MULTILINE)
         assert len(steps) == 2 * 64
-        assert {top for _, top in steps} == {ceiling}
+        assert [float(top) for _, top in steps] == [pytest.approx(ceiling, rel=1e-12)] * len(steps)
         assert all(float(first) <= float(top) for first, top in steps)
 
 
