@@ -149,7 +149,7 @@ The changes made after the first build were read once more in an independent rea
      - The plan still set the sources with ``alterparam``, which ngspice applies only after a ``reset``. With ``alter`` and no ``reset``, every slew row after the first would rerun the 10 ps ramp, and every check would pass on eight identical rows.
      - medium
      - Each source is set as a whole PWL vector with ``alter``. Each point measures the 20 % to 80 % time of its input and fails its job when that time is more than 1 % off the slew asked for (architecture, section 8.2).
-     - ``tests/test_stimulus.py`` runs inv_1 decks whose ramp is 1.2 % long and 1.2 % short, and one whose point lost its ``alter`` and kept the earlier 200 ps ramp, and requires each job to fail; 0.8 % off passes. ``tests/test_spice.py`` holds the cases just inside and past 1 % in both directions. ``tests/test_stimulus.py::test_same_values_as_reset_deck`` runs two a21oi_1 arc states at two slews and one pin capacitance point with ``alter`` and with the ``reset`` deck, and requires all 26 printed values to be identical.
+     - ``tests/test_stimulus.py`` runs inv_1 decks whose ramp is 1.2 % long and 1.2 % short, and one whose point lost its ``alter`` and kept the earlier 200 ps ramp, and requires each job to fail; 0.8 % off passes. ``tests/test_spice.py`` holds the cases just inside and past 1 % in both directions. ``tests/test_stimulus.py::test_same_values_as_reset_deck`` runs two a21oi_1 arc states at two slews and one pin capacitance point with ``alter`` and with the ``reset`` deck, at the default chgtol (3.7125e-19 C) and at 3.712e-19 C, and requires all 26 printed values to be identical at both. They are. Before deck numbers carried sixteen digits, the two decks agreed at 3.713e-19 C by chance only. ngspice's netlist parser holds ``1.800000e+00`` one bit below 1.8, while the reset deck's parameters held the nearest value, and the supply one bit apart moved the later time steps. Three values then differed in the seventh digit, by at most 2.96e-6 of their value at 3.7125e-19 C and 1.97e-6 at 3.712e-19 C, and a sweep of the alter and reset decks over 31 chgtol values from 3.700e-19 to 3.730e-19 C agreed at two of them. The same deck moved up to 5.2e-4 of a value between 3.712e-19 and 3.713e-19 C, so the disagreement was about a hundred times below the deck's own step noise.
    * - T4
      - When a cell failed at one corner, the removal of its outputs deleted its Verilog model, which signoff reads at every corner. A cell that was correct at tt then failed there on a missing file.
      - medium

@@ -90,6 +90,8 @@ A cell at a corner runs in two phases. The probe phase measures leakage per inpu
 
 A run stopped with Ctrl-C (SIGINT) or `kill` (SIGTERM) stops every ngspice process of the run, prints one line that names the stopped jobs' folders and exits with 130 or 143. It writes no Liberty, tables, Verilog or cost file. Jobs that finished before the signal stay in build/cache/, so the next run with the same configuration takes them from the cache and runs only the stopped jobs again. The progress bar counts a cell's main jobs once its probe has finished, so the number left can rise during a run. `pesad effort` shows one bar for its probes and one for its effort points, titled so, with a line for the s_ref runs of inv_1 between them.
 
+Deck numbers carry sixteen significant digits, because ngspice's netlist parser holds a shorter `1.800000e+00` one bit below 1.8, and a supply one bit off moves every later time step. A deck's text therefore depends on the netlist and the settings only, under any Python 3.11 or later.
+
 The grid and thresholds are given below.
 
 | Figure | Value |
@@ -99,7 +101,7 @@ The grid and thresholds are given below.
 | Output load | 0.5 fF to the load limit, geometric steps |
 | Load limit | load at which the slowest arc state reaches 1.5 ns at 0.01 ns input, confirmed within 5 % |
 | Delay | 50 % of the input to 50 % of the output |
-| Time step | ngspice's truncation-error control with trtol 1, reltol 5e-5 and chgtol 5e-19 C per um2 of the cell's gate area (3.7e-19 C for a21oi_1), never more than 20 ps, chosen by `pesad converge` (reports/convergence.md) |
+| Time step | ngspice's truncation-error control with trtol 1, reltol 5e-5 and chgtol 5e-19 C per um2 of the cell's gate area, written as the exact decimal product (3.7125e-19 C for a21oi_1), never more than 20 ps, chosen by `pesad converge` (reports/convergence.md) |
 | Worst-state reduction | slowest state of one sense at each grid point, with that state's transition |
 | Pin capacitance | input charge of one edge divided by VDD, per input edge, at 0.12 ns with 5 fF on the outputs, largest over states |
 | Internal energy | VPWR charge over each edge's window, less leakage, less C VDD squared for every output that rises (5 fF on an output that is not measured), shared equally between the outputs that switch, mean over the states of one arc group and written with that group's `when` |
