@@ -90,7 +90,7 @@ A cell at a corner runs in two phases. The probe phase measures leakage per inpu
 
 A run stopped with Ctrl-C (SIGINT) or `kill` (SIGTERM) stops every ngspice process of the run, prints one line that names the stopped jobs' folders and exits with 130 or 143. It writes no Liberty, tables, Verilog or cost file. Jobs that finished before the signal stay in build/cache/, so the next run with the same configuration takes them from the cache and runs only the stopped jobs again. The progress bar counts a cell's main jobs once its probe has finished, so the number left can rise during a run. `pesad effort` shows one bar for its probes and one for its effort points, titled so, with a line for the s_ref runs of inv_1 between them.
 
-Deck numbers carry sixteen significant digits, because ngspice's netlist parser holds a shorter `1.800000e+00` one bit below 1.8, and a supply one bit off moves every later time step. A deck's text therefore depends on the netlist and the settings only, under any Python 3.11 or later.
+Deck numbers carry sixteen significant digits, because ngspice's netlist parser holds a shorter `1.800000e+00` one bit below 1.8, and a supply one bit off moves every later time step. A deck's text therefore depends on the netlist, the settings and the probe's ngspice results only, under any Python 3.11 or later.
 
 The grid and thresholds are given below.
 
