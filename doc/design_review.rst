@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -185,3 +185,23 @@ A random check of the committed tables against plain ngspice decks found that th
      - low
      - A deck part that changes an option restores it itself: the leakage part sets gmin back to 1e-12 at its end (architecture, section 8.4).
      - ``tests/test_operating_point.py::test_transients_after_leakage_part_match_fresh_process`` runs the pin capacitance and quiet-edge energy parts of a21oi_1's probe after the leakage part and alone, in a fresh process, and requires identical printed values.
+
+6 Review of the effort domain
+=============================
+
+A random draw of effort points against plain ngspice decks of the extracted netlists found a point that the written domain of a fit claimed to cover and that missed the unseen-point bound. The finding is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The domain written beside each effort fit was the box of the kept points' h and s ranges, and the kept set is not a box. inv_1 fall was written as h 2 to 12 and s 42.07 to 168.3 ps, while at h = 3.92 and s = 153.7 ps the input is slower than twice the output transition (67.0 ps). There the model gave 97.77 ps against 92.83 ps from a plain deck, +5.32 % and beyond the bound, at a point that a reader of the written domain would take as covered.
+     - medium
+     - The written domain is a box whose sides pass through kept points, which holds no refused point and whose four corners are kept points. Of the qualifying boxes the one holding the most kept training and test points is written. A corner where no point lies is run as a domain corner point in a further pass of the same pool, at most 4 passes, and a corner that the rule refuses rules out every box around it. Every domain corner point and every training point at a corner of the box is held to the same 5 % or 2 ps bound as the test points, and a fit whose box is not closed misses (architecture, section 10.2).
+     - ``tests/test_effort.py::test_domain_excludes_corner_past_rule`` feeds stand-in values shaped like inv_1's fall edge, whose kept points span h 2 to 12 and s 0.5 to 2 s_ref, and requires the written box to exclude the corner at h = 2 and 2 s_ref and the point at h = 3.92 and 153.7 ps. ``test_domain_binding_corner`` puts the first box's binding corner just inside and just past the rule, ``test_domain_pass_limit`` stops one pass short of closing, ``test_largest_box_holds_most_points`` and ``test_equal_boxes_take_smaller_h_min`` give the candidates in both orders, ``test_unseen_checks_box_corners`` and ``test_domain_corner_points_checked`` hold the corners to the bound, ``test_domain_corner_values_missing_or_garbled``, ``test_domain_corner_not_run_fails`` and ``test_failed_domain_pass_writes_no_report`` fail on a missing, garbled or failed corner, and ``test_damaged_result`` covers the written domain columns. ``pesad effort`` on inv_1 and a21oi_1 at tt_025C_1v80 (``reports/effort.md``) writes inv_1 fall as h 3 to 12 and s 42.07 to 84.14 ps after 43 domain corner points in 3 corner passes, and every fit passes.

@@ -9,6 +9,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
+from itertools import combinations
 from pathlib import Path
 
 import numpy
@@ -35,6 +36,9 @@ SREF_START = 50e-12
 DOMAIN_RATIO = 2.0
 BOUND_FRACTION = 0.05
 BOUND_FLOOR = 2e-12
+
+# corner passes that may run before a written domain is closed
+DOMAIN_PASSES = 4
 
 # inv_1 mean fitted g; a tau stored at half its value doubles g
 INV_G = (0.8, 1.25)
@@ -103,6 +107,25 @@ class Point:
         return self.delay is not None and not self.reason
 
 
+@dataclass(frozen=True)
+class Box:
+    """Written domain of a fit, h over [h_min, h_max] and input slew over [s_min, s_max]."""
+    h_min: float
+    h_max: float
+    s_min: float
+    s_max: float
+
+    def holds(self, point):
+        return self.h_min <= point.h <= self.h_max and self.s_min <= point.slew <= self.s_max
+
+    def corners(self):
+        return [(h, s) for h in (self.h_min, self.h_max) for s in (self.s_min, self.s_max)]
+
+    def text(self):
+        return (f"h {self.h_min:g} to {self.h_max:g}, s {self.s_min * 1e12:.2f} to "
+                f"{self.s_max * 1e12:.2f} ps")
+
+
 @dataclass
 class Arc:
     """One arc state and output edge."""
@@ -117,10 +140,16 @@ class Arc:
     c_in: float
     limit: float
     points: list = field(default_factory=list)
+    box: Box = None
+    domain_note: str = ""
 
     @property
     def name(self):
         return f"{self.cell}/{self.pin}/{self.output}/s{self.state}/{self.edge}"
+
+    @property
+    def prefix(self):
+        return f"{self.output.lower()}_s{self.state}_{self.edge[0]}"
 
 
 def side_text(side):
@@ -141,11 +170,73 @@ def plan_arcs(cell_name, logic, probe, s_ref, sets):
                           edge, pin_edge, c_in, limit)
                 for number, (role, h, ratio) in enumerate(sets):
                     point = Point(role, h, ratio, ratio * s_ref, h * c_in,
-                                  key=f"{output.lower()}_s{index}_{edge[0]}{number}")
+                                  key=f"{arc.prefix}{number}")
                     point.reason = outside_domain(point.slew, None, point.load, limit)
                     arc.points.append(point)
                 arcs.append(arc)
     return arcs
+
+
+# ------------------------------------------------------------------
+# Written domain
+# ------------------------------------------------------------------
+
+def domain_boxes(points):
+    """Boxes with sides through kept points that hold no refused point, largest first.
+
+    A box is larger when it holds more kept training and test points. Of two that hold as
+    many, the one with the smaller h_min is larger, then the larger h_max, the smaller s_min
+    and the larger s_max.
+    """
+    kept = [point for point in points if point.kept]
+    refused = [point for point in points if point.reason]
+    counted = [point for point in kept if point.role != "corner"]
+    ranked = []
+    for h_min, h_max in combinations(sorted({point.h for point in kept}), 2):
+        for s_min, s_max in combinations(sorted({point.slew for point in kept}), 2):
+            box = Box(h_min, h_max, s_min, s_max)
+            if any(box.holds(point) for point in refused):
+                continue
+            count = sum(box.holds(point) for point in counted)
+            ranked.append(((-count, h_min, -h_max, s_min, -s_max), box))
+    ranked.sort(key=lambda item: item[0])
+    return [box for _, box in ranked]
+
+
+def close_domain(arc, last):
+    """Sets the arc's written box once its four corners are kept points.
+
+    Returns the corner points that the largest box still needs, to run in the next pass. A
+    corner that the rule refuses there rules out every box around it. With last set no pass
+    follows, so a box with a corner not run leaves the arc without a domain.
+    """
+    arc.box = None
+    boxes = domain_boxes(arc.points)
+    if not boxes:
+        arc.domain_note = "no box of two loads and two slews lies inside the domain"
+        return []
+    box = boxes[0]
+    found = {(point.h, point.slew): point for point in arc.points}
+    missing = [corner for corner in box.corners() if corner not in found]
+    if not missing:
+        if not all(found[corner].kept for corner in box.corners()):
+            raise EffortError(f"{arc.name}: a corner of {box.text()} was not run")
+        arc.box = box
+        arc.domain_note = ""
+        return []
+    if last:
+        arc.domain_note = (f"domain not closed at the limit of {DOMAIN_PASSES} corner "
+                           f"passes, {len(missing)} corners of {box.text()} not run")
+        return []
+
+    ratios = {point.slew: point.ratio for point in arc.points}
+    added = []
+    for h, slew in missing:
+        point = Point("corner", h, ratios[slew], slew, h * arc.c_in,
+                      key=f"{arc.prefix}{len(arc.points)}")
+        arc.points.append(point)
+        added.append(point)
+    return added
 
 
 # ------------------------------------------------------------------
@@ -169,14 +260,14 @@ def edge_job(config, corner, cell, logic, probe, arcs, phase, stop_scale=1.0):
     expected = []
     for arc in arcs:
         for point in arc.points:
-            if point.reason:
+            if point.reason or point.delay is not None:
                 continue
             window = 4 * probe.predict(arc.output, point.slew, point.load) * stop_scale
             entry = edge_point(logic, corner, grid, arc, point, window)
             context["effort"].append(entry)
             expected += [f"{point.key}_d", f"{point.key}_t", plan.slew_name(entry)]
     if not expected:
-        raise EffortError(f"{corner.name}/{cell.name}: no point inside the load limit")
+        raise EffortError(f"{corner.name}/{cell.name}/{phase}: no point inside the load limit")
     context["parts"] = ["effort.sp"]
     deck = spice.render(**context)
     return plan.Job(cell=cell.name, corner=corner, phase=phase, deck=deck, expected=expected,
@@ -185,11 +276,31 @@ def edge_job(config, corner, cell, logic, probe, arcs, phase, stop_scale=1.0):
                     slews=plan.asked_slews(context["effort"]))
 
 
+@dataclass
+class CellPoints:
+    """Effort points of one cell at one corner, over the point sets and the corner passes."""
+    corner: object
+    cell: object
+    logic: object
+    probe: object
+    arcs: list
+    passes: int = 0
+    ok: bool = True
+
+    def job(self, config):
+        """The points not run yet: the point sets first, then the domain corners."""
+        phase = f"domain{self.passes}" if self.passes else "effort"
+        arguments = (config, self.corner, self.cell, self.logic, self.probe, self.arcs, phase)
+        job = edge_job(*arguments)
+        job.rerun = lambda: edge_job(*arguments, 2.0)
+        return job
+
+
 def read_points(arcs, values, label):
-    """Delay and transition of every simulated point, then the domain rule."""
+    """Delay and transition of every point that the job ran, then the domain rule."""
     for arc in arcs:
         for point in arc.points:
-            if point.reason:
+            if point.reason or point.delay is not None:
                 continue
             point.delay = values[f"{point.key}_d"]
             point.transition = values[f"{point.key}_t"]
@@ -306,15 +417,23 @@ def worst(pairs):
     return best
 
 
-def check_unseen(points, fit, tau, s_ref):
-    """Worst test error within 5 % or 2 ps, whichever is larger."""
-    tests = [point for point in points if point.role == "test" and point.kept]
+def checked_points(points, box):
+    """Kept test and corner points, and the training points at a corner of the box."""
+    corners = set(box.corners()) if box is not None else set()
+    return [point for point in points if point.kept and (
+        point.role in ("test", "corner") or (point.h, point.slew) in corners)]
+
+
+def check_unseen(points, fit, tau, s_ref, box):
+    """Worst error of the checked points within 5 % or 2 ps, whichever is larger; a fit with
+    no written box misses."""
+    tests = checked_points(points, box)
     if not tests:
         return Check(False, 0, note="no test point inside the domain")
     score, point, predicted = worst([(p, model(fit, tau, s_ref, p.h, p.slew)) for p in tests])
     error = predicted - point.delay
-    return Check(score <= 1.0, len(tests), error, error / point.delay, score, point.h,
-                 point.ratio)
+    return Check(score <= 1.0 and box is not None, len(tests), error, error / point.delay,
+                 score, point.h, point.ratio, "" if box is not None else "no written domain")
 
 
 def slope(points):
@@ -384,12 +503,14 @@ def thesis_g(logic, inverter, pin, output, edge):
 COLUMNS = ("cell", "pin", "output", "sense", "state", "side", "edge", "input_edge", "c_in_ff",
            "status", "g", "p", "eta", "kappa", "g_thesis", "train_points", "train_rms_ps",
            "test_points", "worst_error_ps", "worst_error_pct", "worst_h", "worst_s_ratio",
-           "h_min", "h_max", "s_min_ps", "s_max_ps", "note")
+           "h_min", "h_max", "s_min_ps", "s_max_ps", "corner_points", "note")
 NUMBERS = ("c_in_ff", "g", "p", "eta", "kappa", "g_thesis", "train_rms_ps", "worst_error_ps",
            "worst_error_pct", "worst_h", "worst_s_ratio", "h_min", "h_max", "s_min_ps",
            "s_max_ps")
-WHOLE = ("state", "train_points", "test_points")
-REFERENCE = ("corner", "tau_ps", "s_ref_ps", "p_inv", "inv_mean_g", "sref_runs")
+DOMAIN = ("h_min", "h_max", "s_min_ps", "s_max_ps")
+WHOLE = ("state", "train_points", "test_points", "corner_points")
+REFERENCE = ("corner", "tau_ps", "s_ref_ps", "p_inv", "inv_mean_g", "sref_runs",
+             "corner_passes")
 
 
 @dataclass
@@ -411,14 +532,15 @@ def number_text(value, digits=4):
 
 def row(outcome):
     arc, fit, check = outcome.arc, outcome.fit, outcome.check
-    kept = [p for p in arc.points if p.kept]
     passed = outcome.passed
     values = dict(cell=arc.cell, pin=arc.pin, output=arc.output, sense=arc.sense,
                   state=arc.state, side=side_text(arc.side), edge=arc.edge,
                   input_edge=arc.input_edge, c_in_ff=number_text(arc.c_in * 1e15, 5),
                   status="pass" if passed else "miss", g_thesis=number_text(outcome.g_thesis),
                   train_points=fit.count if fit else 0,
-                  test_points=check.count if check else 0, note=outcome.note)
+                  test_points=check.count if check else 0,
+                  corner_points=sum(point.role == "corner" for point in arc.points),
+                  note=outcome.note)
     if passed:
         values.update(g=number_text(fit.g, 5), p=number_text(fit.p, 5),
                       eta=number_text(fit.eta, 5), kappa=number_text(fit.kappa, 5))
@@ -428,11 +550,10 @@ def row(outcome):
         values.update(worst_error_ps=number_text(check.error * 1e12),
                       worst_error_pct=number_text(check.relative * 100),
                       worst_h=number_text(check.h), worst_s_ratio=number_text(check.ratio))
-    if kept:
-        values.update(h_min=number_text(min(p.h for p in kept)),
-                      h_max=number_text(max(p.h for p in kept)),
-                      s_min_ps=number_text(min(p.slew for p in kept) * 1e12),
-                      s_max_ps=number_text(max(p.slew for p in kept) * 1e12))
+    if arc.box is not None:
+        values.update(h_min=number_text(arc.box.h_min), h_max=number_text(arc.box.h_max),
+                      s_min_ps=number_text(arc.box.s_min * 1e12),
+                      s_max_ps=number_text(arc.box.s_max * 1e12))
     return [values.get(column, "") for column in COLUMNS]
 
 
@@ -496,10 +617,15 @@ def read_result(path):
                 entry[key] = int(entry[key])
             except ValueError:
                 raise EffortError(f"{path}:{number}: {key} is '{entry[key]}'") from None
-        wanted = ("g", "p", "eta", "kappa", "worst_error_ps") if entry["status"] == "pass" else ()
-        absent = [key for key in wanted if entry[key] is None]
-        if absent:
-            raise EffortError(f"{path}:{number}: a passing row lacks {', '.join(absent)}")
+        if entry["status"] == "pass":
+            wanted = ("g", "p", "eta", "kappa", "worst_error_ps") + DOMAIN
+            absent = [key for key in wanted if entry[key] is None]
+            if absent:
+                raise EffortError(f"{path}:{number}: a passing row lacks {', '.join(absent)}")
+        for low, high in (("h_min", "h_max"), ("s_min_ps", "s_max_ps")):
+            if None not in (entry[low], entry[high]) and not entry[low] < entry[high]:
+                raise EffortError(f"{path}:{number}: {low} {entry[low]:g} is not below "
+                                  f"{high} {entry[high]:g}")
         rows.append(entry)
     if not rows:
         raise EffortError(f"{path}: no rows")
@@ -527,19 +653,21 @@ class CornerResult:
     inv_mean_g: float
     sref_runs: list
     outcomes: list
+    corner_passes: int = 0
 
     @property
     def reference(self):
         return dict(corner=self.corner.name, tau_ps=f"{self.tau * 1e12:.5g}",
                     s_ref_ps=f"{self.s_ref * 1e12:.5g}", p_inv=f"{self.p_inv:.5g}",
-                    inv_mean_g=f"{self.inv_mean_g:.5g}", sref_runs=len(self.sref_runs))
+                    inv_mean_g=f"{self.inv_mean_g:.5g}", sref_runs=len(self.sref_runs),
+                    corner_passes=self.corner_passes)
 
     @property
     def misses(self):
         return [outcome for outcome in self.outcomes if not outcome.passed]
 
 
-def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs):
+def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs, corner_passes=0):
     """tau from inv_1, then every arc state and edge fitted and checked."""
     inverter = arcs_by_cell[REFERENCE_CELL]
     tau = reference_tau(inverter)
@@ -554,12 +682,13 @@ def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs):
                                                      arc.pin, arc.output, arc.edge))
             try:
                 outcome.fit = fit_points(arc.points, tau, s_ref)
-                outcome.check = check_unseen(arc.points, outcome.fit, tau, s_ref)
-                outcome.note = outcome.check.note
+                outcome.check = check_unseen(arc.points, outcome.fit, tau, s_ref, arc.box)
+                outcome.note = arc.domain_note or outcome.check.note
             except EffortError as error:
                 outcome.note = str(error)
             outcomes.append(outcome)
-    return CornerResult(corner, tau, s_ref, p_inv, inv_mean_g, sref_runs, outcomes)
+    return CornerResult(corner, tau, s_ref, p_inv, inv_mean_g, sref_runs, outcomes,
+                        corner_passes)
 
 
 def pending_row(outcome):
@@ -567,6 +696,8 @@ def pending_row(outcome):
     if check is not None and check.error is not None:
         what = (f"worst unseen error {check.error * 1e12:+.2f} ps "
                 f"({check.relative * 100:+.1f} %) at h={check.h:g}, s={check.ratio:g} s_ref")
+        if outcome.note:
+            what += f", {outcome.note}"
     else:
         what = outcome.note
     return f"miss:unseen:{outcome.arc.name}  {what}"
@@ -618,6 +749,7 @@ def run(config, workers, stream=None):
 
     # effort points of every cell
     jobs = []
+    planned = {}
     for corner in config.corners:
         if corner.name not in references:
             continue
@@ -628,31 +760,42 @@ def run(config, workers, stream=None):
                 continue
             cell, logic = cells[name]
             try:
-                arcs = plan_arcs(name, logic, probe, s_ref, point_sets())
-                job = edge_job(config, corner, cell, logic, probe, arcs, "effort")
+                points = CellPoints(corner, cell, logic, probe,
+                                    plan_arcs(name, logic, probe, s_ref, point_sets()))
+                jobs.append(points.job(config))
             except (EffortError, tables.TableError) as error:
                 failures.append((f"{corner.name}/{name}/effort", str(error), ""))
                 continue
-            job.rerun = (lambda c=corner, ce=cell, lo=logic, pr=probe, a=arcs:
-                         edge_job(config, c, ce, lo, pr, a, "effort", 2.0))
-            jobs.append(job)
-    results = (spice.run_pool(jobs, workers, cache=cache, stream=stream, title="effort points")
-               if jobs else [])
+            planned[corner.name, name] = points
+
+    # Each finished job reads its points and queues the corners that the cell's written
+    # domains still need, in the same pool, so a cell's corner passes run one after another.
+    def follow(result):
+        job = result.job
+        points = planned[job.corner.name, job.cell]
+        try:
+            if not result.ok:
+                raise EffortError(result.error)
+            read_points(points.arcs, result.values, job.label)
+            last = points.passes == DOMAIN_PASSES
+            if not [added for arc in points.arcs for added in close_domain(arc, last)]:
+                return []
+            points.passes += 1
+            return [points.job(config)]
+        except (EffortError, tables.TableError, KeyError) as error:
+            failures.append((job.label, str(error), str(result.log)))
+            points.ok = False
+            return []
+
+    results = (spice.run_pool(jobs, workers, cache=cache, follow=follow, stream=stream,
+                              title="effort points") if jobs else [])
     ran += results
 
     # fits per corner
     done = {}
-    for result in results:
-        job = result.job
-        if not result.ok:
-            failures.append((job.label, result.error, str(result.log)))
-            continue
-        try:
-            arcs = read_points(job.layout["arcs"], result.values, job.label)
-        except (EffortError, KeyError) as error:
-            failures.append((job.label, str(error), str(result.log)))
-            continue
-        done.setdefault(job.corner.name, {})[job.cell] = arcs
+    for (corner_name, name), points in planned.items():
+        if points.ok:
+            done.setdefault(corner_name, {})[name] = points
 
     corner_results = []
     for corner in config.corners:
@@ -661,16 +804,21 @@ def run(config, workers, stream=None):
         if REFERENCE_CELL not in found:
             characterise.remove(path)
             continue
-        arcs_by_cell = {name: found[name] for name in config.cells if name in found}
+        arcs_by_cell = {name: found[name].arcs for name in config.cells if name in found}
+        corner_passes = max(points.passes for points in found.values())
         s_ref, runs = references[corner.name]
         try:
-            outcome = fit_corner(corner, arcs_by_cell, logics, s_ref, runs)
+            outcome = fit_corner(corner, arcs_by_cell, logics, s_ref, runs, corner_passes)
         except EffortError as error:
             failures.append((f"{corner.name}/{REFERENCE_CELL}/effort", str(error), ""))
             characterise.remove(path)
             continue
         liberty.write_atomic(path, result_text(outcome.reference, outcome.outcomes))
         corner_results.append(outcome)
+        added = sum(point.role == "corner" for arcs in arcs_by_cell.values() for arc in arcs
+                    for point in arc.points)
+        stream.write(f"pesad: {corner.name}: {added} domain corner points in "
+                     f"{corner_passes} corner {'pass' if corner_passes == 1 else 'passes'}\n")
 
     characterise.record_cost(config, ran, time.monotonic() - started, workers, "effort_cost.json")
     for label, error, log in failures:

@@ -73,11 +73,15 @@ def draw_arc(axis, outcome, result):
         sorted({p.ratio for p in arc.points}), ("C0", "C1", "C2", "C3", "C4", "C5", "C6", "C7",
                                                 "C8", "C9"))}
     top = max(p.h for p in arc.points)
+    if arc.box is not None:
+        axis.axvspan(arc.box.h_min, arc.box.h_max, color="0.94", zorder=0,
+                     label="written h range")
+    markers = dict(train="o", test="s", corner="D")
     for point in arc.points:
         if point.delay is None:
             continue
         colour = colours[point.ratio] if point.kept else "0.6"
-        marker = "o" if point.role == "train" else "s"
+        marker = markers[point.role]
         face = colour if point.role == "train" and point.kept else "none"
         axis.plot(point.h, point.delay * 1e12, marker=marker, markerfacecolor=face,
                   markeredgecolor=colour, linestyle="none")
@@ -89,6 +93,7 @@ def draw_arc(axis, outcome, result):
             axis.plot(hs, delays, color=colours.get(ratio, "k"), linewidth=1,
                       label=f"s = {ratio:g} s_ref")
     for marker, face, colour, label in (("o", "k", "k", "training"), ("s", "none", "k", "test"),
+                                        ("D", "none", "k", "domain corner"),
                                         ("o", "none", "0.6", "outside the domain")):
         axis.plot([], [], marker=marker, markerfacecolor=face, markeredgecolor=colour,
                   linestyle="none", label=label)
@@ -138,8 +143,11 @@ def report_text(paths, command, config, cost=None):
            "The test points, which the fit does not use, are h of 1.5, 3, 6 and 12 at 0.75 and "
            "1.5 s_ref, and the range corners h = 1.2 at 1.8 s_ref and h = 12 at 0.6 s_ref. A "
            "point is kept when its input slew is at most twice the arc's own output transition "
-           "there and its load is at most the output's load limit. A fit passes when its worst "
-           f"test error is at most {effort.BOUND_FRACTION * 100:g} % or "
+           "there and its load is at most the output's load limit. The written domain of a fit "
+           "is a box of h and s that holds no refused point and whose four corners are kept "
+           "points, run as domain corner points where no point lay. A fit passes when its "
+           "worst error over the kept test points, the domain corner points and the training "
+           f"points at a corner of its box is at most {effort.BOUND_FRACTION * 100:g} % or "
            f"{effort.BOUND_FLOOR * 1e12:g} ps, whichever is larger.", ""]
 
     out += ["## 1 Reference", "",
@@ -158,13 +166,18 @@ def report_text(paths, command, config, cost=None):
         name = reference["corner"]
         passed = [row for row in rows if row["status"] == "pass"]
         misses += [(name, row) for row in rows if row["status"] == "miss"]
+        added = sum(row["corner_points"] for row in rows)
+        passes = int(reference["corner_passes"])
         out += [f"## {section} Fits at {name}", "",
                 f"The fits that pass at {name} are listed below, {len(passed)} of {len(rows)} "
                 "arc states and edges. g thesis is the thesis's prediction from the effective "
                 "widths, and a dash marks an input that does not drive the output stage. C_in is "
                 "the related pin's capacitance for the input edge named beside the output edge. The "
-                "h and s ranges are those of the kept training and test points. The worst error "
-                "is the model less the direct run at the test point nearest its bound.", "",
+                f"h and s ranges are the written domain. Closing the domains at {name} added "
+                f"{added} domain corner {'point' if added == 1 else 'points'}, run in "
+                f"{passes} corner {'pass' if passes == 1 else 'passes'}. Tests counts the "
+                "checked points, and the worst error is the model less the direct run at the "
+                "checked point nearest its bound.", "",
                 table(("Cell", "Arc", "State", "Output edge", "C_in (fF)", "g", "g thesis", "p", "eta",
                        "kappa", "h range", "s range (ps)", "Train RMS (ps)", "Tests",
                        "Worst (ps)", "Worst (%)"),

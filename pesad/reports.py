@@ -21,7 +21,7 @@ BUDGET_SECONDS = 900
 LARGEST_SHARE  = 0.02
 CORNER_COUNT   = 5
 WRITTEN_CELLS  = 9
-KIND_ORDER     = ("probe", "main", "sref", "effort")
+KIND_ORDER     = ("probe", "main", "sref", "effort", "domain")
 
 CI_LINE       = re.compile(r"^ci: \.ci/run took (\d+) s with JOBS=(\d+)\s*$")
 KIND          = re.compile(r"([a-z_]+?)\d*")
@@ -390,7 +390,8 @@ def kind_lines(jobs, number, source, note=""):
              f"The finished jobs of {source} are summed below by cell and job kind, in seconds "
              f"of one core.{note} The kind is the first part of the job's phase, less a run "
              f"number: probe, main (the timing grid), sref (the reference slew runs of section "
-             f"10.1 of the architecture) and effort (the effort points).",
+             f"10.1 of the architecture), effort (the effort points) and domain (the corner "
+             f"points of the written effort domains).",
              "",
              "| Corner | Cell | " + " | ".join(kinds) + " | Total |",
              "|---|---|" + "---|" * len(kinds) + "---|"]

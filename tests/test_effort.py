@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import pytest
 
 from pesad import effort, effort_report, plan
-from pesad.effort import Arc, Check, EffortError, Fit, Outcome, Point
+from pesad.effort import Arc, Box, Check, EffortError, Fit, Outcome, Point
 
 PS    = 1e-12
 FF    = 1e-15
@@ -20,9 +20,10 @@ S_REF = 84e-12
 KNOWN = Fit(g=3.1, p=7.5, eta=0.4, kappa=-0.002, rms=0.0, count=0)
 UNIT  = Fit(g=1.0, p=0.0, eta=0.0, kappa=0.0, rms=0.0, count=12)
 LIMIT = 40e-15
+BOX   = Box(1.0, 12.0, 0.5 * S_REF, 2.0 * S_REF)
 
 REFERENCE = dict(corner="tt_025C_1v80", tau_ps="12.9", s_ref_ps="84", p_inv="1.1",
-                 inv_mean_g="1.02", sref_runs=3)
+                 inv_mean_g="1.02", sref_runs=3, corner_passes=1)
 
 
 def points_from(fit, sets=None):
@@ -34,9 +35,9 @@ def points_from(fit, sets=None):
     return points
 
 
-def arc_of(edge, points=()):
+def arc_of(edge, points=(), box=None):
     return Arc(INV, "A", "Y", "negative_unate", 0, {}, edge,
-               effort.input_edge("negative_unate", edge), 2 * FF, LIMIT, list(points))
+               effort.input_edge("negative_unate", edge), 2 * FF, LIMIT, list(points), box)
 
 
 class Probe:
@@ -135,7 +136,7 @@ def unseen_point(direct, error):
 ])
 def test_unseen_bound(direct_ps, error_ps, passed):
     point = unseen_point(direct_ps * PS, error_ps * PS)
-    check = effort.check_unseen([point], UNIT, TAU, S_REF)
+    check = effort.check_unseen([point], UNIT, TAU, S_REF, BOX)
     assert check.passed is passed
     assert check.count == 1
     assert check.error == pytest.approx(error_ps * PS, rel=1e-9)
@@ -148,10 +149,37 @@ def test_unseen_without_kept_points():
     training = unseen_point(100 * PS, 0.0)
     training.role = "train"
     unrun = Point("test", 3.0, 1.0, S_REF, 3 * FF)
-    check = effort.check_unseen([refused, training, unrun], UNIT, TAU, S_REF)
+    check = effort.check_unseen([refused, training, unrun], UNIT, TAU, S_REF, BOX)
     assert check.passed is False
     assert check.count == 0
     assert "no test point" in check.note
+
+
+def test_unseen_checks_box_corners():
+    # training points off the error bound: one at a corner of the box, one inside it
+    corner = Point("train", 1.0, 0.5, 0.5 * S_REF, FF, delay=80 * PS)
+    inside = Point("train", 4.0, 1.0, S_REF, 4 * FF, delay=90 * PS)
+    test = unseen_point(100 * PS, 1.0 * PS)
+    check = effort.check_unseen([inside, corner, test], UNIT, TAU, S_REF, BOX)
+    assert check.passed is False
+    assert check.count == 2
+    assert (check.h, check.ratio) == (1.0, 0.5)
+
+    check = effort.check_unseen([inside, test], UNIT, TAU, S_REF, BOX)
+    assert check.passed is True and check.count == 1
+
+    # a domain corner point off the bound misses wherever it lies
+    corner.role, corner.h, corner.delay = "corner", 6.0, 90 * PS
+    check = effort.check_unseen([inside, corner, test], UNIT, TAU, S_REF, BOX)
+    assert check.passed is False
+    assert (check.count, check.h) == (2, 6.0)
+
+
+def test_unseen_without_box():
+    check = effort.check_unseen([unseen_point(100 * PS, 1.0 * PS)], UNIT, TAU, S_REF, None)
+    assert check.passed is False
+    assert check.count == 1
+    assert check.note == "no written domain"
 
 
 def pair(direct_ps, error_ps):
@@ -373,11 +401,175 @@ def test_deck_edges(inverter):
 
 
 # ------------------------------------------------------------------
+# Written domain
+# ------------------------------------------------------------------
+
+def fall_transition(h, slew):
+    """Stand-in output transition that grows with h and s, shaped like inv_1's fall edge."""
+    return 5 * PS + 10.2 * PS * h + 0.2 * (slew - 0.5 * S_REF)
+
+
+def domain_arc():
+    arc = arc_of("fall")
+    for number, (role, h, ratio) in enumerate(effort.point_sets()):
+        arc.points.append(Point(role, h, ratio, ratio * S_REF, h * arc.c_in,
+                                key=f"{arc.prefix}{number}"))
+    return arc
+
+
+def stand_in_values(arc, transition):
+    values = {}
+    for point in arc.points:
+        if point.reason or point.delay is not None:
+            continue
+        values[f"{point.key}_d"] = effort.model(UNIT, TAU, S_REF, point.h, point.slew)
+        values[f"{point.key}_t"] = transition(point.h, point.slew)
+    return values
+
+
+def close(arc, transition):
+    """The passes of effort.run on one arc, with stand-in values; returns the corner passes."""
+    effort.read_points([arc], stand_in_values(arc, transition), "stand-in")
+    passes = 0
+    while effort.close_domain(arc, passes == effort.DOMAIN_PASSES):
+        passes += 1
+        effort.read_points([arc], stand_in_values(arc, transition), "stand-in")
+    return passes
+
+
+def written(arc):
+    values = dict(zip(effort.COLUMNS, effort.row(Outcome(arc))))
+    return [values[key] for key in effort.DOMAIN + ("corner_points",)]
+
+
+def test_domain_excludes_corner_past_rule():
+    # the kept points span h 2 to 12 and s 0.5 to 2 s_ref, but at h = 2 and 2 s_ref, and at
+    # h = 3.92 and 1.83 s_ref, the input is slower than twice the output transition
+    arc = domain_arc()
+    assert close(arc, fall_transition) == 2
+    kept = [point for point in arc.points if point.kept]
+    assert (min(p.h for p in kept), max(p.slew for p in kept)) == (2.0, 2.0 * S_REF)
+    assert effort.outside_domain(2.0 * S_REF, fall_transition(2.0, 2.0 * S_REF), FF, LIMIT)
+    assert effort.outside_domain(153.7 * PS, fall_transition(3.92, 153.7 * PS), FF, LIMIT)
+
+    box = arc.box
+    assert box == Box(3.0, 12.0, 0.5 * S_REF, S_REF)
+    assert written(arc) == ["3", "12", "42", "84", 5]
+    assert not box.holds(Point("test", 3.92, 1.83, 153.7 * PS, FF))
+    assert all(point.kept for point in arc.points if box.holds(point))
+    found = {(point.h, point.slew): point for point in arc.points}
+    assert all(found[corner].kept for corner in box.corners())
+
+    # the first box's corner at h = 4 and 1.5 s_ref broke the rule and stays refused
+    corners = [(p.h, p.ratio, p.kept) for p in arc.points if p.role == "corner"]
+    assert corners == [(4.0, 1.5, False), (12.0, 0.5, True), (3.0, 0.5, True),
+                       (3.0, 1.0, True), (12.0, 1.0, True)]
+
+
+def binding_corner(margin):
+    """fall_transition, with h = 4 at 1.5 s_ref set to slew / 2 times the margin."""
+    def transition(h, slew):
+        if (h, slew) == (4.0, 1.5 * S_REF):
+            return slew / 2 * margin
+        return fall_transition(h, slew)
+    return transition
+
+
+@pytest.mark.parametrize("margin, passes, box", [
+    (1.0001, 1, Box(4.0, 12.0, 0.5 * S_REF, 1.5 * S_REF)),
+    (0.9999, 2, Box(3.0, 12.0, 0.5 * S_REF, S_REF)),
+], ids=["just inside", "just past"])
+def test_domain_binding_corner(margin, passes, box):
+    arc = domain_arc()
+    assert close(arc, binding_corner(margin)) == passes
+    assert arc.box == box
+    assert arc.domain_note == ""
+
+
+@pytest.mark.parametrize("limit, closed", [(1, False), (2, True)])
+def test_domain_pass_limit(monkeypatch, limit, closed):
+    monkeypatch.setattr(effort, "DOMAIN_PASSES", limit)
+    arc = domain_arc()
+    assert close(arc, fall_transition) == limit
+    if closed:
+        assert arc.box == Box(3.0, 12.0, 0.5 * S_REF, S_REF)
+        return
+    assert arc.box is None
+    assert arc.domain_note == ("domain not closed at the limit of 1 corner passes, 3 corners "
+                               "of h 3 to 12, s 42.00 to 84.00 ps not run")
+    assert written(arc) == ["", "", "", "", 2]
+    check = effort.check_unseen(arc.points, UNIT, TAU, S_REF, arc.box)
+    assert check.passed is False
+
+
+def box_points(hs, ratios, refused=()):
+    points = [Point("train", h, ratio, ratio * S_REF, h * FF, delay=PS, transition=PS)
+              for h in hs for ratio in ratios]
+    for point in points:
+        if (point.h, point.ratio) in refused:
+            point.reason = "input slew"
+    return points
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_largest_box_holds_most_points(order):
+    # h 1 to 4 at 0.5 to 1 s_ref holds six points, h 2 to 4 at 0.5 to 2 s_ref holds five
+    points = box_points((1.0, 2.0, 4.0), (0.5, 1.0, 2.0), refused={(1.0, 2.0)})
+    points.remove(next(p for p in points if (p.h, p.ratio) == (2.0, 2.0)))
+    boxes = effort.domain_boxes(points[::order])
+    assert boxes[:2] == [Box(1.0, 4.0, 0.5 * S_REF, S_REF), Box(2.0, 4.0, 0.5 * S_REF, 2 * S_REF)]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_equal_boxes_take_smaller_h_min(order):
+    # h 1 to 4 at 0.5 to 1 s_ref and h 2 to 4 at 0.5 to 2 s_ref both hold six points
+    points = box_points((1.0, 2.0, 4.0), (0.5, 1.0, 2.0), refused={(1.0, 2.0)})
+    boxes = effort.domain_boxes(points[::order])
+    assert boxes[:2] == [Box(1.0, 4.0, 0.5 * S_REF, S_REF), Box(2.0, 4.0, 0.5 * S_REF, 2 * S_REF)]
+
+
+def test_no_box_inside_domain():
+    # every kept point lies at one slew
+    arc = arc_of("fall", box_points((1.0, 2.0, 4.0), (1.0, 2.0),
+                                    refused={(1.0, 2.0), (2.0, 2.0), (4.0, 2.0)}))
+    assert effort.domain_boxes(arc.points) == []
+    assert effort.close_domain(arc, False) == []
+    assert arc.box is None
+    assert "no box of two loads and two slews" in arc.domain_note
+
+
+def test_domain_corner_values_missing_or_garbled():
+    arc = domain_arc()
+    effort.read_points([arc], stand_in_values(arc, fall_transition), "stand-in")
+    added = effort.close_domain(arc, False)
+    values = stand_in_values(arc, fall_transition)
+    missing = dict(values)
+    del missing[f"{added[-1].key}_t"]
+    with pytest.raises(KeyError, match=f"{added[-1].key}_t"):
+        effort.read_points([arc], missing, "stand-in")
+
+    arc = domain_arc()
+    effort.read_points([arc], stand_in_values(arc, fall_transition), "stand-in")
+    added = effort.close_domain(arc, False)
+    values = stand_in_values(arc, fall_transition)
+    values[f"{added[0].key}_t"] = float("nan")
+    with pytest.raises(EffortError, match="transition nan s at h=4 is not positive"):
+        effort.read_points([arc], values, "stand-in")
+
+
+def test_domain_corner_not_run_fails():
+    arc = arc_of("fall", box_points((1.0, 2.0), (0.5, 1.0)))
+    arc.points[-1].delay = None
+    with pytest.raises(EffortError, match="a corner of h 1 to 2, s 42.00 to 84.00 ps was not run"):
+        effort.close_domain(arc, False)
+
+
+# ------------------------------------------------------------------
 # Result file
 # ------------------------------------------------------------------
 
 def write_result(folder):
-    passing = Outcome(arc_of("rise", points_from(KNOWN)),
+    passing = Outcome(arc_of("rise", points_from(KNOWN), BOX),
                       fit=Fit(3.1, 7.5, 0.4, -0.002, 0.1 * PS, 12),
                       check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), g_thesis=1.0)
     missing = Outcome(arc_of("fall", points_from(KNOWN)),
@@ -401,30 +593,11 @@ def test_result_round_trip(tmp_path):
     assert (passing["h_min"], passing["h_max"]) == (1.0, 12.0)
     assert passing["s_max_ps"] == pytest.approx(2 * 84)
     assert passing["c_in_ff"] == pytest.approx(2.0)
+    assert (passing["corner_points"], reference["corner_passes"]) == (0, 1)
     assert (missing["status"], missing["g"]) == ("miss", None)
+    assert (missing["h_min"], missing["s_max_ps"]) == (None, None)
     assert missing["worst_error_ps"] == pytest.approx(-9.5)
     assert missing["worst_error_pct"] == pytest.approx(-9.5)
-
-
-# refused, unrun and out-of-order points around the kept ones: h 2 to 12, s 0.75 to 2 s_ref
-SCATTERED = [
-    Point("train", 1.0,  0.5,  0.5 * S_REF,  1 * FF, delay=40 * PS, reason="input slew"),
-    Point("train", 4.0,  1.5,  1.5 * S_REF,  4 * FF, delay=90 * PS),
-    Point("test",  0.5,  0.25, 0.25 * S_REF, 0.5 * FF),
-    Point("train", 2.0,  2.0,  2.0 * S_REF,  2 * FF, delay=80 * PS),
-    Point("test",  12.0, 0.75, 0.75 * S_REF, 12 * FF, delay=200 * PS),
-    Point("train", 6.0,  1.0,  1.0 * S_REF,  6 * FF, delay=110 * PS),
-    Point("train", 16.0, 3.0,  3.0 * S_REF, 16 * FF, delay=300 * PS, reason="load limit"),
-]
-
-
-@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
-def test_domain_of_kept_points(order):
-    outcome = Outcome(arc_of("fall", SCATTERED[::order]), fit=Fit(1.0, 2.0, 0.3, 0.0, PS, 4),
-                      check=Check(True, 1, PS, 0.005, 0.5, 12.0, 0.75))
-    values = dict(zip(effort.COLUMNS, effort.row(outcome)))
-    domain = [float(values[key]) for key in ("h_min", "h_max", "s_min_ps", "s_max_ps")]
-    assert domain == pytest.approx([2.0, 12.0, 0.75 * S_REF / PS, 2.0 * S_REF / PS], rel=1e-3)
 
 
 def set_field(column, value):
@@ -454,11 +627,24 @@ DAMAGES = [
                  id="bad input edge"),
     pytest.param(set_field("state", "s0"), ":3: state is 's0'", id="garbled state"),
     pytest.param(lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:],
-                 ":3: 26 fields", id="field missing"),
+                 ":3: 27 fields", id="field missing"),
     pytest.param(set_field("status", "passed"), ":3: status 'passed'", id="bad status"),
     pytest.param(set_field("g", ""), ":3: a passing row lacks g", id="pass without g"),
     pytest.param(set_field("worst_error_ps", ""), ":3: a passing row lacks worst_error_ps",
                  id="pass without worst error"),
+    pytest.param(set_field("h_min", ""), ":3: a passing row lacks h_min", id="pass without domain"),
+    pytest.param(set_field("s_max_ps", ""), ":3: a passing row lacks s_max_ps",
+                 id="pass without s_max_ps"),
+    pytest.param(set_field("h_min", "12"), ":3: h_min 12 is not below h_max 12",
+                 id="empty h range"),
+    pytest.param(set_field("s_min_ps", "168.01"), ":3: s_min_ps 168.01 is not below s_max_ps 168",
+                 id="s range reversed"),
+    pytest.param(set_field("corner_points", "2.5"), ":3: corner_points is '2.5'",
+                 id="garbled corner_points"),
+    pytest.param(lambda lines: [lines[0].replace("corner_passes=1", "corner_passes=one")]
+                 + lines[1:], ":1: corner_passes is 'one'", id="garbled corner_passes"),
+    pytest.param(lambda lines: [lines[0].replace(" corner_passes=1", "")] + lines[1:],
+                 ":1: reference line holds", id="no corner_passes"),
     pytest.param(lambda lines: [lines[0], lines[1].replace("g_thesis", "g_hand")] + lines[2:],
                  ":2: header", id="wrong header"),
     pytest.param(lambda lines: lines[:2], ": no rows", id="no rows"),
@@ -536,6 +722,33 @@ def test_failed_effort_job_writes_no_report(standin, write_config, capsys):
     assert not report.exists()
 
 
+@pytest.mark.parametrize("off", [None, ("rise", "corner", 12.0, 2.0)], ids=["fits", "corner off"])
+def test_domain_corner_points_checked(standin, write_config, capsys, off):
+    linear_figures(standin, off)
+    path = write_config(["inv_1"])
+    assert effort_cli(path, path.parent / "effort.md") == (1 if off else 0)
+    assert standin.runs.count(("tt_025C_1v80", INV, "domain1")) == 1
+    _, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
+    assert [(row["edge"], row["status"], row["corner_points"]) for row in rows] == [
+        ("rise", "miss" if off else "pass", 2), ("fall", "pass", 2)]
+    for row in rows:
+        assert [row[key] for key in effort.DOMAIN] == pytest.approx([1.0, 12.0, 50.0, 200.0])
+
+
+def test_failed_domain_pass_writes_no_report(standin, write_config, capsys):
+    # the figures fit, so only the failed corner pass leaves the result out
+    linear_figures(standin)
+    path = write_config(["inv_1"])
+    report = path.parent / "effort.md"
+    standin.fail("tt_025C_1v80", INV, "domain1")
+    assert effort_cli(path, report) == 1
+    assert standin.runs.count(("tt_025C_1v80", INV, "domain1")) == 2
+    assert ("tt_025C_1v80", INV, "domain2") not in standin.runs
+    assert f"failed tt_025C_1v80/{INV}/domain1" in capsys.readouterr().err
+    assert not (path.parent / "build" / "effort" / "tt_025C_1v80.csv").exists()
+    assert not report.exists()
+
+
 def test_flat_delays_give_no_tau(standin, write_config, capsys):
     # every stand-in delay is 0.1 ns whatever the load, so inv_1 has no slope against h
     path = write_config(["inv_1"])
@@ -546,20 +759,27 @@ def test_flat_delays_give_no_tau(standin, write_config, capsys):
     assert not report.exists()
 
 
-def test_unseen_miss_fails_the_run(standin, write_config, capsys):
-    # inv_1 delays of (10 h + 20 + 10 (s / s_ref - 1)) ps, so both edges fit g 1 and p 2
-    # exactly, and one fall test point lies 10 ps above its model
-    for number, (role, h, ratio) in enumerate(effort.point_sets()):
+def linear_figures(standin, off=None):
+    """inv_1 delays of (10 h + 20 + 10 (s / s_ref - 1)) ps, so both edges fit g 1 and p 2
+    exactly, with the point off (edge, role, h, ratio) 10 ps above its model. Every point is
+    kept, so the box is h 1 to 12 at 0.5 to 2 s_ref, and its corners at h = 12 follow the
+    sets."""
+    corners = [("corner", 12.0, 0.5), ("corner", 12.0, 2.0)]
+    for number, (role, h, ratio) in enumerate(effort.point_sets() + corners):
         for edge in effort.EDGES:
             key = f"y_s0_{edge[0]}{number}"
             delay = 10 * h + 20 + 10 * (ratio - 1)
-            if (edge, role, h, ratio) == ("fall", "test", 6.0, 1.5):
+            if (edge, role, h, ratio) == off:
                 delay += 10
             standin.figures[f"{key}_d"] = delay * PS
 
             # the first key is also the s_ref run's, whose transitions set s_ref
             if number:
                 standin.figures[f"{key}_t"] = 300 * PS
+
+
+def test_unseen_miss_fails_the_run(standin, write_config, capsys):
+    linear_figures(standin, ("fall", "test", 6.0, 1.5))
     path = write_config(["inv_1"])
     report = path.parent / "effort.md"
     assert effort_cli(path, report) == 1

@@ -116,8 +116,13 @@ Each point is one transient in which the related pin makes one edge from a stead
 | Training | 1, 2, 4, 8 | 0.5, 1, 2 |
 | Test, never fitted | 1.5, 3, 6, 12 | 0.75, 1.5 |
 | Test, range corners | 1.2 and 12 | 1.8 and 0.6 |
+| Domain corners, run where no point lies | h_min and h_max of the written domain | s_min and s_max of the written domain |
 
-A point is kept when its input slew is at most twice the arc's own output transition there and its load is at most the output's load limit. A point above the load limit is not simulated. g, p, eta and kappa come from least squares over the kept training points, and a fit needs four of them that fix all four. A fit passes when every kept test point lies within 5 % or 2 ps of its direct run, whichever is larger, and a fit with no kept test point misses. A miss is left out of the effort report, printed as a `miss:unseen` row and makes `pesad effort` exit 1. Beside each fitted g the report gives the thesis's prediction from the effective widths: the input's gate width over its path's effective width, over the same ratio for inv_1.
+A point is kept when its input slew is at most twice the arc's own output transition there and its load is at most the output's load limit. A point above the load limit is not simulated. g, p, eta and kappa come from least squares over the kept training points, and a fit needs four of them that fix all four.
+
+The kept points do not fill a box, because the output transition grows with h (inv_1's fall edge keeps no point at h = 1 and only 0.5 s_ref at h = 2). The domain written beside each fit, h_min to h_max and s_min to s_max in build/effort/CORNER.csv and in the report, is therefore a box whose sides pass through the h and s of kept points, which holds no refused point and whose four corners are kept points. The output transition grows with h and by less than half as fast as the input slew, so the rule binds at the corner of smallest h and largest s. Of the boxes that qualify, the one that holds the most kept training and test points is written, and of equal ones the one with the smaller h_min, then the larger h_max, the smaller s_min and the larger s_max. A corner where no point lies is run as a domain corner point, in one job per cell through the same pool and cache as the point sets. A corner that the rule refuses rules out every box around it, and the next box is tried in a further pass. At most 4 corner passes run, and a fit whose box is not closed then misses.
+
+A fit passes when every kept test point, every kept domain corner point and every training point at a corner of its box lies within 5 % or 2 ps of its direct run, whichever is larger. A fit with no such point or no written domain misses. A miss is left out of the effort report, printed as a `miss:unseen` row and makes `pesad effort` exit 1. Beside each fitted g the report gives the thesis's prediction from the effective widths: the input's gate width over its path's effective width, over the same ratio for inv_1.
 
 ## 5 Equivalence with the kit's Liberty
 
