@@ -348,7 +348,7 @@ def fo4_transition(config, corner, cell, logic, probe, cache, number, slew, ran)
     for arc in arcs:
         if arc.points[0].transition is None:
             raise EffortError(f"{job.label}: {arc.name} {arc.points[0].reason}")
-    return sum(arc.points[0].transition for arc in arcs) / len(arcs)
+    return math.fsum(arc.points[0].transition for arc in arcs) / len(arcs)
 
 
 # ------------------------------------------------------------------
@@ -441,10 +441,10 @@ def slope(points):
     hs = [point.h for point in points]
     if len(set(hs)) < 2:
         raise EffortError(f"a slope needs two loads, found h {sorted(set(hs))}")
-    mean_h = sum(hs) / len(hs)
-    mean_d = sum(point.delay for point in points) / len(points)
-    return (sum((p.h - mean_h) * (p.delay - mean_d) for p in points)
-            / sum((h - mean_h) ** 2 for h in hs))
+    mean_h = math.fsum(hs) / len(hs)
+    mean_d = math.fsum(point.delay for point in points) / len(points)
+    return (math.fsum((p.h - mean_h) * (p.delay - mean_d) for p in points)
+            / math.fsum((h - mean_h) ** 2 for h in hs))
 
 
 def reference_tau(inverter_arcs):
@@ -457,14 +457,14 @@ def reference_tau(inverter_arcs):
         points = [p for p in arcs[0].points
                   if p.role == "train" and p.kept and math.isclose(p.ratio, 1.0)]
         slopes.append(slope(points))
-    tau = sum(slopes) / len(slopes)
+    tau = math.fsum(slopes) / len(slopes)
     if not tau > 0:
         raise EffortError(f"{REFERENCE_CELL}: slope of delay against h is {tau:.3e} s")
     return tau
 
 
 def check_inverter_g(fits):
-    mean = sum(fit.g for fit in fits) / len(fits)
+    mean = math.fsum(fit.g for fit in fits) / len(fits)
     if not INV_G[0] <= mean <= INV_G[1]:
         raise EffortError(f"{REFERENCE_CELL}: mean fitted g {mean:.3f} is outside "
                           f"{INV_G[0]} to {INV_G[1]}, so tau is not the inverter's slope")
@@ -476,7 +476,7 @@ def check_inverter_g(fits):
 # ------------------------------------------------------------------
 
 def gate_width(logic, pin):
-    return sum(t.width for stage in logic.stages for t in stage.devices if t.gate == pin)
+    return math.fsum(t.width for stage in logic.stages for t in stage.devices if t.gate == pin)
 
 
 def path_width(logic, pin, output, edge):
@@ -673,7 +673,7 @@ def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs, corner_passes=0):
     tau = reference_tau(inverter)
     inverter_fits = [fit_points(arc.points, tau, s_ref) for arc in inverter]
     inv_mean_g = check_inverter_g(inverter_fits)
-    p_inv = sum(fit.p for fit in inverter_fits) / len(inverter_fits)
+    p_inv = math.fsum(fit.p for fit in inverter_fits) / len(inverter_fits)
 
     outcomes = []
     for name, arcs in arcs_by_cell.items():
