@@ -135,28 +135,35 @@ def test_report_arcs_default_under_reports(write_config, tmp_path, monkeypatch, 
 # Output cut by a pipe
 # ------------------------------------------------------------------
 
-def cut_run(*arguments):
+def cut_run(arguments, buffered):
     """pesad with its standard output on a pipe whose reader has already gone."""
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONUNBUFFERED"}
+    if not buffered:
+        environment["PYTHONUNBUFFERED"] = "1"
     reader, writer = os.pipe()
     os.close(reader)
     try:
         run = subprocess.run([sys.executable, "-m", "pesad.cli", *arguments], cwd=REPOSITORY,
-                             stdout=writer, stderr=subprocess.PIPE, text=True, timeout=60)
+                             stdout=writer, stderr=subprocess.PIPE, text=True, timeout=60,
+                             env=environment)
     finally:
         os.close(writer)
     return run
 
 
-@pytest.mark.parametrize("arguments, code", [(("pending", "signoff/pending"), 141),
-                                             (("arcs", "A21OI"), 141),
-                                             (("--help",), 0), (("pending", "--help"), 0)])
-def test_output_cut_by_pipe_exits_quietly(arguments, code, extracted_netlist):
-    # argparse drops a failed write of its help text itself and exits 0
+# argparse drops a failed write of its help text itself, so unbuffered help exits 0
+@pytest.mark.parametrize("buffered", [True, False])
+@pytest.mark.parametrize("arguments, buffered_code, unbuffered_code",
+                         [(("pending", "signoff/pending"), 141, 141),
+                          (("arcs", "A21OI"), 141, 141),
+                          (("--help",), 141, 0), (("pending", "--help"), 141, 0)])
+def test_output_cut_by_pipe_exits_quietly(arguments, buffered_code, unbuffered_code, buffered,
+                                          extracted_netlist):
     arguments = [str(extracted_netlist("a21oi_1")) if item == "A21OI" else item
                  for item in arguments]
-    run = cut_run(*arguments)
+    run = cut_run(arguments, buffered)
     assert run.stderr == ""
-    assert run.returncode == code
+    assert run.returncode == (buffered_code if buffered else unbuffered_code)
 
 
 # ------------------------------------------------------------------
