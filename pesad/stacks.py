@@ -61,6 +61,40 @@ def merge_fingers(devices):
 
 
 # ------------------------------------------------------------------
+# Lone nodes
+# ------------------------------------------------------------------
+
+TERMINALS = (("d", "drain"), ("g", "gate"), ("s", "source"))
+
+
+def lone_nodes(cell):
+    """(net, device, terminal) of every net, neither rail nor port, that one terminal touches.
+
+    Drains, sources and gates are counted, bulks are not. Such a net is misspelt or
+    misconnected, and the switch-level evaluation would only report the output it
+    leaves floating.
+    """
+    touches = {}
+    for device in cell.devices:
+        for attribute, terminal in TERMINALS:
+            touches.setdefault(getattr(device, attribute), []).append((device, terminal))
+
+    fixed = cell.rails | set(cell.ports)
+    found = [(net, *touched[0]) for net, touched in touches.items()
+             if len(touched) == 1 and net not in fixed]
+    return sorted(found, key=lambda item: item[1].line)
+
+
+def check_nodes(cell):
+    """The first lone net by line fails the cell."""
+    lone = lone_nodes(cell)
+    if lone:
+        net, device, terminal = lone[0]
+        raise StackError(f"{cell.path}:{device.line}: {cell.name}: node {net} touches only the "
+                         f"{terminal} of {device.name}, so it is misspelt or misconnected")
+
+
+# ------------------------------------------------------------------
 # Series-parallel trees
 # ------------------------------------------------------------------
 
@@ -404,7 +438,10 @@ def build_stages(cell):
     # a channel shorted on itself conducts nothing
     transistors = [t for t in merge_fingers(cell.devices) if t.ends[0] != t.ends[1]]
     components = channel_components(transistors, rails)
+
+    # order_stages refuses a lone gate net first, as a floating gate naming its reader
     order = order_stages(components, cell, rails)
+    check_nodes(cell)
 
     gate_readers = {}
     for number, devices in enumerate(components):

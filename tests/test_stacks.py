@@ -2,10 +2,13 @@
 # test_stacks.py   stages, finger merging and stack counts
 # ------------------------------------------------------------------
 
+import re
+
 import pytest
 
-from pesad.netlist import read_netlist
-from pesad.stacks import StackError, build_stages, find_output, merge_fingers
+from pesad.logic import analyse
+from pesad.netlist import NetlistError, read_netlist
+from pesad.stacks import StackError, build_stages, find_output, lone_nodes, merge_fingers
 
 FORMS = ["kit", "extracted"]
 
@@ -126,6 +129,7 @@ def test_buf_8_output_fingers(load_cell, form):
     ("bridge.spice",        6, "not series-parallel (bridge through X0, X1, X2, X3, X4)"),
     ("loop.spice",          6, "loop between stages"),
     ("floating_gate.spice", 7, "floating gate n2 is driven by nothing (X1, X2)"),
+    ("o22ai_1_misspelt_node.spice", 15, "node a_27_74# touches only the source of X7"),
 ])
 def test_refused_structures(case_netlist, name, line, reason):
     path = case_netlist(name)
@@ -140,3 +144,39 @@ def test_refused_structures(case_netlist, name, line, reason):
 def test_loop_names_devices(case_netlist):
     with pytest.raises(StackError, match=r"X0, X1, X2, X3.*X4, X5, X6, X7"):
         build_stages(read_netlist(case_netlist("loop.spice")))
+
+
+# ------------------------------------------------------------------
+# Lone nodes
+# ------------------------------------------------------------------
+
+def test_misspelt_node_stops_before_evaluation(case_netlist):
+    path = case_netlist("o22ai_1_misspelt_node.spice")
+    with pytest.raises(StackError) as caught:
+        analyse(read_netlist(path))
+    assert str(caught.value) == (f"{path}:15: sky130_fd_sc_hd__o22ai_1: node a_27_74# touches "
+                                 f"only the source of X7, so it is misspelt or misconnected")
+
+
+def test_no_lone_node_in_the_library(kit_netlist, extracted_dir, tmp_path):
+    # one file per kit cell, since reading a cell by name parses the whole kit netlist
+    kit = []
+    for block in re.finditer(r"^\.subckt (\S+).*?^\.ends\b.*?$", kit_netlist.read_text(),
+                             re.MULTILINE | re.DOTALL):
+        path = tmp_path / f"{block.group(1)}.spice"
+        path.write_text(block.group(0) + "\n")
+        kit.append(path)
+    extracted = sorted(extracted_dir.glob("*.spice"))
+    assert len(kit) > 400 and extracted
+
+    # sequential and hierarchical kit cells fail the reader for other reasons
+    checked = []
+    for path in kit + extracted:
+        try:
+            cell = read_netlist(path)
+        except NetlistError as error:
+            assert path in kit, str(error)
+            continue
+        assert lone_nodes(cell) == [], path.name
+        checked.append(path)
+    assert len(checked) > 300 and set(extracted) <= set(checked)
