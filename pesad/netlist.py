@@ -155,20 +155,35 @@ def split_fields(text):
 # Elements
 # ------------------------------------------------------------------
 
+def model_position(positional):
+    """Index of the last token that names a FET or special model, or None."""
+    for index in range(len(positional) - 1, 0, -1):
+        if FET_MODEL.fullmatch(positional[index]) or SPECIAL_MODEL.fullmatch(positional[index]):
+            return index
+    return None
+
+
 def read_device(statement, path):
     positional, params = split_fields(statement.text)
     name = positional[0]
     if len(positional) < 2:
         raise NetlistError(path, statement.first, f"{name} has no model")
-    model = positional[-1]
+
+    # model, and the parameters written after it without '='
+    position = model_position(positional)
+    if position is None:
+        raise NetlistError(path, statement.first, f"{name}: unknown device model {positional[-1]}")
+    model = positional[position]
     if SPECIAL_MODEL.fullmatch(model):
         raise NetlistError(path, statement.first,
                            f"{name}: sequential cells are not supported, and {model} is a special "
                            f"device of the kit's latches, flip-flops and pass-gate muxes")
+    if position < len(positional) - 1:
+        raise NetlistError(path, statement.first,
+                           f"{name}: parameter {positional[position + 1]} has no '='")
+
     match = FET_MODEL.fullmatch(model)
-    if not match:
-        raise NetlistError(path, statement.first, f"{name}: unknown device model {model}")
-    nodes = positional[1:-1]
+    nodes = positional[1:position]
     if len(nodes) != 4:
         raise NetlistError(path, statement.first,
                            f"{name}: {model} needs 4 nodes (d g s b), found {len(nodes)}")

@@ -122,6 +122,7 @@ def test_supplies_can_be_renamed(case_netlist):
     ("bad_number.spice",     7,  "unreadable number w=0.6.5u"),
     ("pass_gate.spice",      6,  "port A touches both gates and channels"),
     ("special_device.spice", 8,  "X2: sequential cells are not supported"),
+    ("missing_equals.spice", 7,  "X1: parameter l0.15 has no '='"),
 ])
 def test_bad_netlists(case_netlist, name, line, reason):
     path = case_netlist(name)

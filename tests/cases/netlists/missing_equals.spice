@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------
+* missing_equals.spice   inverter with a length written without '='
+* ------------------------------------------------------------------
+
+.subckt case_missing_equals A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l0.15
+.ends
