@@ -9,6 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from pesad import kit
 from pesad.logic import analyse
 from pesad.netlist import NetlistError, read_netlist
 from pesad.stacks import AnalysisError, leaves
@@ -180,6 +181,10 @@ def write_json(data, path):
         raise
 
 
+# pesad arcs has no run configuration, so it checks the models of the typical section
+MODEL_SECTION = "tt"
+
+
 def main_arcs(argv=None):
     parser = argparse.ArgumentParser(prog="pesad arcs",
                                      description="Function, arcs, states, senses and stacks of one cell.")
@@ -189,7 +194,9 @@ def main_arcs(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        cell_logic = analyse(read_netlist(options.netlist, cell=options.cell))
+        cell = read_netlist(options.netlist, cell=options.cell)
+        kit.check_section(cell, kit.kit_models(), MODEL_SECTION)
+        cell_logic = analyse(cell)
         data = report(cell_logic)
         if options.json:
             write_json(data, options.json)

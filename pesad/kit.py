@@ -2,6 +2,7 @@
 # kit.py   device models and reduced includes of each corner
 # ------------------------------------------------------------------
 
+import os
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -28,6 +29,8 @@ class Statement:
         Every one is kept, because the device models read them."""
         return not self.names
 
+
+KIT_MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 _sections = {}
 
@@ -192,3 +195,24 @@ def check_models(cell, defined, models):
         raise NetlistError(cell.path, device.line,
                            f"{device.name}: device model {device.model} is not defined in "
                            f"{models} at corner{plural} {places}")
+
+
+def check_section(cell, models, section):
+    """Every device model of the cell must be defined in one section of the models."""
+    defined = defined_models(models, section)
+    for device in cell.devices:
+        if device.model.lower() not in defined:
+            raise NetlistError(cell.path, device.line,
+                               f"{device.name}: device model {device.model} is not defined in "
+                               f"section {section} of {models}")
+
+
+def kit_models():
+    """The combined models of the kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT", None, "not set, so the kit's device models cannot be found")
+    models = Path(root) / KIT_MODELS
+    if not models.is_file():
+        raise KitError(models, None, "device models not found")
+    return models

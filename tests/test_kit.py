@@ -7,6 +7,7 @@ import re
 import pytest
 
 from pesad import characterise, kit
+from pesad.arcs import main_arcs
 from pesad.cli import main
 from pesad.netlist import NetlistError, read_netlist
 from pesad.plan import Corner, load_config
@@ -85,6 +86,33 @@ def test_typo_stops_command(standin, write_config, case_netlist, tmp_path, capsy
     for folder in ("lib", "tables", "effort", "runs"):
         assert not (tmp_path / "build" / folder).exists()
     assert not (tmp_path / "report.md").exists()
+
+
+def test_typo_stops_arcs(case_netlist, kit_models, capsys):
+    path = case_netlist("model_typo.spice")
+    assert main_arcs([str(path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == (f"pesad arcs: {path}:6: X0: device model sky130_fd_pr__nfet_01v8_typo "
+                            f"is not defined in section tt of {kit_models}\n")
+
+
+def test_arcs_needs_the_kit_models(case_netlist, tmp_path, monkeypatch, capsys):
+    path = str(case_netlist("scale.spice"))
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main_arcs([path]) == 2
+    assert capsys.readouterr().err == ("pesad arcs: PDK_ROOT: not set, so the kit's device "
+                                       "models cannot be found\n")
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert main_arcs([path]) == 2
+    models = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert capsys.readouterr().err == f"pesad arcs: {models}: device models not found\n"
+
+    write_kit(tmp_path, {"tt": NFET + ".subckt\n"})
+    assert main_arcs([path]) == 2
+    assert f"{models.parent / 'models_tt.spice'}:5: .subckt without a name" in \
+           capsys.readouterr().err
 
 
 # ------------------------------------------------------------------
