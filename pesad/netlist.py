@@ -27,9 +27,11 @@ SUFFIXES = {
 }
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-FET_MODEL = re.compile(r"sky130_fd_pr__([np])fet_\w+")
-SPECIAL_MODEL = re.compile(r"sky130_fd_pr__special_\w+")
 TAIL = re.compile(r"(?:^|\s)[$;].*$")
+
+# ngspice folds model names to lower case, so a kit model matches in any case
+FET_MODEL     = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.IGNORECASE)
+SPECIAL_MODEL = re.compile(r"sky130_fd_pr__special_\w+", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -202,7 +204,7 @@ def read_device(statement, path):
     # already in um once its suffix is applied (650000u and 0.65 both give 0.65).
     return Device(
         name=name,
-        kind=match.group(1),
+        kind=match.group(1).lower(),
         model=model,
         d=nodes[0], g=nodes[1], s=nodes[2], b=nodes[3],
         w=values["w"],

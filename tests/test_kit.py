@@ -116,6 +116,22 @@ def test_arcs_needs_the_kit_models(case_netlist, tmp_path, monkeypatch, capsys):
 
 
 # ------------------------------------------------------------------
+# Model names in any case
+# ------------------------------------------------------------------
+
+def test_upper_case_models_pass_the_kit(case_netlist, load_cell, kit_models, capsys):
+    path = case_netlist("upper_case_models.spice")
+    cell = read_netlist(path, cell="case_upper_inverter")
+    kit.check_models(cell, kit.corner_models(kit_models, [corner("tt"), corner("ss")]), kit_models)
+    kit.check_section(cell, kit_models, "tt")
+    assert kit.includes(kit_models, "tt", cell) == kit.includes(kit_models, "tt",
+                                                                load_cell("kit", "inv_1"))
+
+    assert main_arcs([str(path), "--cell", "case_upper_inverter"]) == 0
+    assert "Y  =  (!A)" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------
 # Cells of the written libraries
 # ------------------------------------------------------------------
 

@@ -103,6 +103,19 @@ def test_multi_cell_file_needs_a_name(kit_netlist):
         read_netlist(kit_netlist, cell="sky130_fd_sc_hd__none_1")
 
 
+def test_model_names_in_any_case(case_netlist):
+    path = case_netlist("upper_case_models.spice")
+    cell = read_netlist(path, cell="case_upper_inverter")
+    assert [(d.kind, d.model) for d in cell.devices] == [
+        ("n", "SKY130_FD_PR__NFET_01V8"), ("p", "Sky130_Fd_Pr__Pfet_01v8_Hvt")]
+    assert analyse(cell).functions == {"Y": "(!A)"}
+
+    with pytest.raises(NetlistError) as caught:
+        read_netlist(path, cell="case_upper_latch")
+    assert str(caught.value).startswith(f"{path}:13: X2: sequential cells are not supported, "
+                                        f"and SKY130_FD_PR__SPECIAL_NFET_LATCH is a special")
+
+
 def test_supplies_can_be_renamed(case_netlist):
     path = case_netlist("supplies.spice")
     with pytest.raises(NetlistError, match="VPWR is not a port"):
