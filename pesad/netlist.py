@@ -27,9 +27,11 @@ SUFFIXES = {
 }
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-FET_MODEL = re.compile(r"sky130_fd_pr__([np])fet_\w+")
-SPECIAL_MODEL = re.compile(r"sky130_fd_pr__special_\w+")
 TAIL = re.compile(r"(?:^|\s)[$;].*$")
+
+# ngspice folds model names to lower case, so a kit model matches in any case
+FET_MODEL     = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.IGNORECASE)
+SPECIAL_MODEL = re.compile(r"sky130_fd_pr__special_\w+", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -155,20 +157,35 @@ def split_fields(text):
 # Elements
 # ------------------------------------------------------------------
 
+def model_position(positional):
+    """Index of the last token that names a FET or special model, or None."""
+    for index in range(len(positional) - 1, 0, -1):
+        if FET_MODEL.fullmatch(positional[index]) or SPECIAL_MODEL.fullmatch(positional[index]):
+            return index
+    return None
+
+
 def read_device(statement, path):
     positional, params = split_fields(statement.text)
     name = positional[0]
     if len(positional) < 2:
         raise NetlistError(path, statement.first, f"{name} has no model")
-    model = positional[-1]
+
+    # model, and the parameters written after it without '='
+    position = model_position(positional)
+    if position is None:
+        raise NetlistError(path, statement.first, f"{name}: unknown device model {positional[-1]}")
+    model = positional[position]
     if SPECIAL_MODEL.fullmatch(model):
         raise NetlistError(path, statement.first,
                            f"{name}: sequential cells are not supported, and {model} is a special "
                            f"device of the kit's latches, flip-flops and pass-gate muxes")
+    if position < len(positional) - 1:
+        raise NetlistError(path, statement.first,
+                           f"{name}: parameter {positional[position + 1]} has no '='")
+
     match = FET_MODEL.fullmatch(model)
-    if not match:
-        raise NetlistError(path, statement.first, f"{name}: unknown device model {model}")
-    nodes = positional[1:-1]
+    nodes = positional[1:position]
     if len(nodes) != 4:
         raise NetlistError(path, statement.first,
                            f"{name}: {model} needs 4 nodes (d g s b), found {len(nodes)}")
@@ -187,7 +204,7 @@ def read_device(statement, path):
     # already in um once its suffix is applied (650000u and 0.65 both give 0.65).
     return Device(
         name=name,
-        kind=match.group(1),
+        kind=match.group(1).lower(),
         model=model,
         d=nodes[0], g=nodes[1], s=nodes[2], b=nodes[3],
         w=values["w"],
