@@ -5,6 +5,7 @@
 import math
 import os
 import re
+from decimal import Decimal
 from pathlib import Path
 
 
@@ -41,8 +42,22 @@ def lef_areas(path):
 # Formatting
 # ------------------------------------------------------------------
 
+# significant figures of every number written, whatever its size
+FIGURES = 7
+
+
+def number(value):
+    """A value to FIGURES significant figures, in plain decimals, which every reader takes."""
+    return format(Decimal(f"{value:.{FIGURES - 1}e}"), "f")
+
+
+def mean(values):
+    values = list(values)
+    return math.fsum(values) / len(values)
+
+
 def row(values, scale):
-    return ", ".join(f"{value * scale:.7f}" for value in values)
+    return ", ".join(number(value * scale) for value in values)
 
 
 def table_lines(name, template, slews, loads, values, scale, indent):
@@ -93,19 +108,19 @@ library ("pesad_{name}") {{
     slew_upper_threshold_pct_rise : 80.0;
     slew_upper_threshold_pct_fall : 80.0;
     slew_derate_from_library : 1.0;
-    default_max_transition : {max_transition:.4f};
+    default_max_transition : {max_transition};
     nom_process : 1.0;
-    nom_voltage : {vdd:.4f};
-    nom_temperature : {temp:.4f};
+    nom_voltage : {voltage};
+    nom_temperature : {temperature};
     default_operating_conditions : "{name}";
     operating_conditions ("{name}") {{
         process : 1.0;
-        voltage : {vdd:.4f};
-        temperature : {temp:.4f};
+        voltage : {voltage};
+        temperature : {temperature};
         tree_type : "balanced_tree";
     }}
-    voltage_map ("VPWR", {vdd:.4f});
-    voltage_map ("VPB", {vdd:.4f});
+    voltage_map ("VPWR", {voltage});
+    voltage_map ("VPB", {voltage});
     voltage_map ("VGND", 0.0);
     voltage_map ("VNB", 0.0);
     lu_table_template ("pesad_delay_{points}x{points}") {{
@@ -153,11 +168,11 @@ def cell_lines(cell, points):
     delay_template = f"pesad_delay_{points}x{points}"
     energy_template = f"pesad_energy_{points}x{points}"
     lines = [f'    cell ("{cell["name"]}") {{',
-             f'        area : {cell["area"]:.4f};',
-             f'        cell_leakage_power : {math.fsum(cell["leakage"].values()) / len(cell["leakage"]) * 1e9:.7f};']
+             f'        area : {number(cell["area"])};',
+             f'        cell_leakage_power : {number(mean(cell["leakage"].values()) * 1e9)};']
     for when, power in cell["leakage"].items():
         lines += ["        leakage_power () {",
-                  f'            value : {power * 1e9:.7f};',
+                  f'            value : {number(power * 1e9)};',
                   f'            when : "{when}";',
                   "        }"]
     lines += PG_PINS.rstrip("\n").split("\n")
@@ -165,10 +180,10 @@ def cell_lines(cell, points):
     for pin in cell["inputs"]:
         lines += [f'        pin ("{pin["name"]}") {{',
                   '            direction : "input";',
-                  f'            capacitance : {(pin["rise"] + pin["fall"]) / 2 * 1e12:.7f};',
-                  f'            rise_capacitance : {pin["rise"] * 1e12:.7f};',
-                  f'            fall_capacitance : {pin["fall"] * 1e12:.7f};',
-                  f'            max_transition : {cell["max_transition"] * 1e9:.4f};',
+                  f'            capacitance : {number((pin["rise"] + pin["fall"]) / 2 * 1e12)};',
+                  f'            rise_capacitance : {number(pin["rise"] * 1e12)};',
+                  f'            fall_capacitance : {number(pin["fall"] * 1e12)};',
+                  f'            max_transition : {number(cell["max_transition"] * 1e9)};',
                   '            related_power_pin : "VPWR";',
                   '            related_ground_pin : "VGND";']
         if pin.get("energy"):
@@ -185,8 +200,8 @@ def cell_lines(cell, points):
         lines += [f'        pin ("{output["name"]}") {{',
                   '            direction : "output";',
                   f'            function : "{output["function"]}";',
-                  f'            max_capacitance : {output["limit"] * 1e12:.7f};',
-                  f'            max_transition : {cell["max_transition"] * 1e9:.4f};',
+                  f'            max_capacitance : {number(output["limit"] * 1e12)};',
+                  f'            max_transition : {number(cell["max_transition"] * 1e9)};',
                   '            related_power_pin : "VPWR";',
                   '            related_ground_pin : "VGND";']
         loads = output["loads"]
@@ -223,7 +238,8 @@ def library_text(corner, cells, points, max_transition, version, note=""):
     index = ", ".join(str(number) for number in range(1, points + 1))
     text = HEADER.format(version=version, name=corner.name, process=corner.process,
                          vdd=corner.vdd, temp=corner.temp, note=note, points=points,
-                         index=index, max_transition=max_transition * 1e9)
+                         index=index, max_transition=number(max_transition * 1e9),
+                         voltage=number(corner.vdd), temperature=number(corner.temp))
     lines = text.rstrip("\n").split("\n")
     for cell in cells:
         lines += cell_lines(cell, points)

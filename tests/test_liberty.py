@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from pesad.liberty import LibertyError, lef_areas, library_text, verilog_expression, write_atomic
+from pesad.liberty import (LibertyError, lef_areas, library_text, number, verilog_expression,
+                           write_atomic)
 from pesad.plan import Corner
 from pesad.tables import GroupTable
 
@@ -166,11 +167,36 @@ def test_input_energy(liberty):
 
 
 def test_cell_figures(liberty):
-    assert "area : 3.7536;" in liberty
-    assert "cell_leakage_power : 0.0046500;" in liberty
-    assert "rise_capacitance : 0.0024000;" in liberty
-    assert "capacitance : 0.0023500;" in liberty
+    assert "area : 3.753600;" in liberty
+    assert "cell_leakage_power : 0.004650000;" in liberty
+    assert "rise_capacitance : 0.002400000;" in liberty
+    assert "capacitance : 0.002350000;" in liberty
     assert "max_capacitance : 0.1400000;" in liberty
+    assert "max_transition : 1.500000;" in liberty
+    assert "nom_voltage : 1.800000;" in liberty
+
+
+@pytest.mark.parametrize("value, text", [(1.2345678, "1.234568"),
+                                         (4.2234567e-5, "0.00004223457"),
+                                         (-6.5e-8, "-0.00000006500000"),
+                                         (12345.678, "12345.68"),
+                                         (0.0, "0.000000")])
+def test_number_keeps_its_figures(value, text):
+    assert number(value) == text
+
+
+def test_small_values_keep_seven_figures():
+    # leakage of 42.2345678 fW is 4.2e-5 of the unit nW, a delay of 0.0123 ps 1.2e-5 ns
+    cell = fake_cell()
+    cell["leakage"] = {"!A": 4.22345678e-14, "A": 5.9e-12}
+    group = cell["outputs"][0]["groups"][0]
+    group.delay["rise"][0][0] = 1.23456789e-14
+    text = library_text(TT, [cell], 3, 1.5e-9, "0.1.0")
+    values = re.findall(r"value : ([-\d.]+);", text)
+    assert values[0] == "0.00004223457"
+    assert float(values[0]) == pytest.approx(4.22345678e-5, rel=1e-6)
+    first = TABLE.findall(text)[0][4]
+    assert re.findall(r'"([^"]*)"', first)[0].split(", ")[0] == "0.00001234568"
 
 
 INTERNAL_POWER = re.compile(r'internal_power \(\) \{\s*related_pin : "(\w+)";'
