@@ -214,8 +214,7 @@ def patched_copy(folder, patch):
     for part in ("pesad", "tests", "signoff"):
         shutil.copytree(REPOSITORY / part, copy / part,
                         ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
-    for name in ("pyproject.toml", "pesad.toml"):
-        shutil.copy(REPOSITORY / name, copy)
+    shutil.copy(REPOSITORY / "pyproject.toml", copy)
     (copy / "build").mkdir()
     (copy / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
     applied = subprocess.run(["git", "apply", str(patch)], cwd=copy, capture_output=True,

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------
 
 import copy
+import os
 import re
+import shutil
 import subprocess
 import sys
 from itertools import product
@@ -476,12 +478,32 @@ def run_check(config, report, *extra):
 
 def test_nine_cells_against_kit(tmp_path):
     report = tmp_path / "equivalence.md"
-    run = run_check(REPOSITORY / "pesad.toml", report)
+    run = run_check(CASES / "nine_cells.toml", report)
     assert run.returncode == 0, run.stderr
     text = report.read_text()
     assert "The kit writes no `when` on any of these 90 timing groups" in text
     assert text.count(" | equal | equal |") == 9
     assert "No difference was found, and none is accepted." in text
+
+
+def test_tests_ignore_the_working_config(tmp_path):
+    # a user's pesad.toml that names a cell not yet extracted, as README section 1 allows
+    clone = tmp_path / "copy"
+    for part in ("pesad", "tests", "signoff"):
+        shutil.copytree(REPOSITORY / part, clone / part,
+                        ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    shutil.copy(REPOSITORY / "pyproject.toml", clone)
+    (clone / "build").mkdir()
+    (clone / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
+    (clone / "pesad.toml").write_text('[run]\ncells = ["sky130_fd_sc_hd__o22ai_1"]\n')
+
+    environment = dict(os.environ, PYTHONPATH=str(clone))
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                          "tests/test_equivalence.py::test_nine_cells_against_kit",
+                          "tests/test_equivalence_fault.py"],
+                         cwd=clone, capture_output=True, text=True, env=environment, timeout=1200)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "2 passed" in run.stdout
 
 
 def test_missing_kit_corner_writes_nothing(write_config, tmp_path):
