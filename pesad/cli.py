@@ -23,7 +23,9 @@ def characterise(arguments):
         return 2
     for corner, entries in written.items():
         names = ", ".join(entry["name"] for entry in entries)
-        print(f"pesad: {corner}: wrote {len(entries)} cells ({names})")
+        saved = sum(entry["name"] not in config.cells for entry in entries)
+        tail = f", {saved} from current tables" if saved else ""
+        print(f"pesad: {corner}: wrote {len(entries)} cells ({names}){tail}")
     return 1 if failures else 0
 
 
@@ -128,11 +130,19 @@ def command_parser():
 
     run = commands.add_parser("characterise", help="run the decks, write Liberty and Verilog")
     common(run)
-    run.add_argument("--cell", action="append", help="only this cell (repeatable)")
-    run.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    run.add_argument("--cell", action="append",
+                     help="simulate only this [run] cell (repeatable); the Liberty still holds "
+                     "every [run] cell with current tables")
+    run.add_argument("--corner", action="append",
+                     help="simulate and write only this corner (repeatable)")
     run.add_argument("--no-cache", action="store_true", help="run every job afresh")
 
-    check = commands.add_parser("converge", help="halve the time step and compare the grid")
+    check = commands.add_parser("converge", help="rerun the timing grid with every step "
+                                "setting tightened and compare",
+                                description="Rerun the timing grid with every time-step setting "
+                                "tightened (the step ceiling halved, reltol and chgtol divided "
+                                "by ten) and compare every delay, transition and energy with "
+                                "the run at the configured settings.")
     common(check)
     check.add_argument("--cell", action="append", help="only this cell (repeatable)")
     check.add_argument("--corner", action="append", help="only this corner (repeatable)")

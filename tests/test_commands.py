@@ -50,6 +50,13 @@ def test_every_subcommand_answers_help(command):
     assert undescribed(text) == []
 
 
+def test_converge_help_says_what_is_tightened():
+    text = " ".join(help_text("converge", "--help").split())
+    assert ("Rerun the timing grid with every time-step setting tightened (the step ceiling "
+            "halved, reltol and chgtol divided by ten)") in text
+    assert "halve the time step" not in " ".join(help_text("--help").split())
+
+
 @pytest.mark.parametrize("command", ["characterise", "converge", "effort", "check", "report"])
 def test_config_and_jobs_are_described(command):
     text = help_text(command, "-h")
