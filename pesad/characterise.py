@@ -2,24 +2,26 @@
 # characterise.py   probe and main phases to Liberty and Verilog
 # ------------------------------------------------------------------
 
+import hashlib
 import json
 import sys
 import time
 from dataclasses import asdict
+from types import SimpleNamespace
 
 from pesad import __version__, kit, liberty, plan, spice, tables
 from pesad.logic import analyse
-from pesad.netlist import read_netlist
 
 REFERENCE_CORNER = "tt_025C_1v80"
+TABLE_UNITS = dict(time="s", capacitance="F", energy="J", power="W")
 
 
-def load_cells(config):
-    """Netlist and logic of every configured cell; bad input stops the run."""
+def load_cells(config, names=None):
+    """Netlist and logic of every named cell; bad input stops the run."""
     defined = kit.corner_models(config.models, config.corners)
     cells = {}
-    for name in config.cells:
-        cell = read_netlist(config.netlist(name), cell=name, supplies=config.supplies)
+    for name in config.cells if names is None else names:
+        cell = plan.cell_netlist(config, name)
         kit.check_models(cell, defined, config.models)
         cells[name] = (cell, analyse(cell))
     return cells
@@ -82,34 +84,59 @@ def run_phases(config, cells, workers, cache, variants, title="", stream=None):
 
 
 def run(config, workers, use_cache=True, stream=None):
+    """Simulate the selected cells and corners, then write each corner's outputs as one set.
+
+    The Liberty of a simulated corner holds every [run] cell, those left out of the
+    simulation taken from their tables where these are current.
+    """
     started = time.monotonic()
     stream = stream or sys.stderr
-    cells = load_cells(config)
+    cells = load_cells(config, config.run_cells)
     cache = config.build / "cache" if use_cache else None
     probes, results, failures = run_phases(config, cells, workers, cache,
                                            [("main", config.grid)])
+    with spice.signals_held():
+        written = write_outputs(config, cells, probes, results, failures, stream)
+        record_cost(config, results, time.monotonic() - started, workers)
+        report_failures(config, failures, stream)
+    return written, failures
 
-    # tables and Liberty per corner
+
+def write_outputs(config, cells, probes, results, failures, stream):
+    """Tables and Liberty of each simulated corner, then the Verilog of every written cell."""
     mains = merged_mains(config, cells, results, "main", config.grid, failures)
     areas = liberty.lef_areas(config.lef)
     written = {}
     removed = []
+    notes = []
     for corner in config.corners:
         entries = []
-        for name in config.cells:
-            result = mains.get((corner.name, name))
-            entry = None
-            if result is not None:
-                cell, logic = cells[name]
-                probe = probes[(corner.name, name)]
-                try:
-                    entry, per_state = cell_entry(config, corner, name, cell, logic, probe,
-                                                  result, areas)
-                except (tables.TableError, KeyError) as error:
-                    failures.append((result.job.label, str(error), str(result.log)))
-            if entry is None:
+        for name in config.run_cells:
+            cell, logic = cells[name]
+            if name not in config.cells:
+                entry, reason = saved_entry(config, corner, name, cell, logic, areas)
+                if entry is None:
+                    notes.append(f"{name} left out of the Liberty of {corner.name}: {reason}, "
+                                 f"and `pesad characterise --cell {name}` simulates it")
+                else:
+                    entries.append(entry)
                 continue
-            save_states(config, corner, name, per_state, probe)
+
+            result = mains.get((corner.name, name))
+            if result is None:
+                continue
+            probe = probes[(corner.name, name)]
+            layout = result.job.layout
+            try:
+                per_state = tables.read_main(result.job, result.values, states_by_output(logic),
+                                             probe, logic)
+                entry = cell_entry(config, name, logic, probe, per_state, layout["loads"],
+                                   layout["slews"], areas)
+            except (tables.TableError, KeyError) as error:
+                failures.append((result.job.label, str(error), str(result.log)))
+                continue
+            save_states(config, corner, name, per_state, probe, layout,
+                        tables_stamp(config, corner, cell, logic))
             entries.append(entry)
 
         path = library_path(config, corner)
@@ -121,14 +148,18 @@ def run(config, workers, use_cache=True, stream=None):
             written[corner.name] = entries
         elif remove(path):
             removed.append((path, f"no cell written at {corner.name}"))
-        removed += stale_tables(config, corner, [entry["name"] for entry in entries])
 
-    removed += write_verilog(config, cells, written)
-    record_cost(config, results, time.monotonic() - started, workers)
-    report_failures(config, failures, stream)
+        # tables of cells left out of this simulation stay, current or not
+        kept = [entry["name"] for entry in entries]
+        kept += [name for name in config.run_cells if name not in config.cells]
+        removed += stale_tables(config, corner, kept)
+
+    removed += write_verilog(config, cells, written, areas)
+    for note in notes:
+        stream.write(f"pesad: {note}\n")
     for path, reason in removed:
         stream.write(f"pesad: removed {path}: {reason}\n")
-    return written, failures
+    return written
 
 
 def merged_mains(config, cells, results, kind, grid, failures):
@@ -181,37 +212,46 @@ def stale_tables(config, corner, names):
     return removed
 
 
-def write_verilog(config, cells, written):
+def write_verilog(config, cells, written, areas):
     """Verilog of each written cell, delays from the reference corner, else the first written.
 
-    A cell that fails here, or that this run leaves out, keeps the Verilog of an earlier
-    run while its tables stand at another corner, because signoff reads that Verilog at
-    every corner. Returns the Verilog files removed.
+    A corner simulated in this run gives its new entries, any other [run] corner the
+    entries of its current tables. A cell that fails here, or that this run leaves out,
+    keeps the Verilog of an earlier run while its tables stand at another corner, because
+    signoff reads that Verilog at every corner. Returns the Verilog files removed.
     """
-    reference = {}
-    for corner_name, entries in written.items():
-        for entry in entries:
-            if entry["name"] not in reference or corner_name == REFERENCE_CORNER:
-                reference[entry["name"]] = entry
+    order = [corner for corner in config.run_corners if corner.name == REFERENCE_CORNER]
+    order += [corner for corner in config.run_corners + config.corners if corner not in order]
     earlier = [path.stem for path in sorted((config.build / "verilog").glob("*.v"))]
     removed = []
-    for name in dict.fromkeys(list(config.cells) + earlier):
+    for name in dict.fromkeys(list(config.run_cells) + earlier):
         path = verilog_path(config, name)
-        if name in reference:
-            cell, logic = cells[name]
-            delays = liberty.specify_delays(reference[name], config.grid.points)
-            liberty.write_atomic(path, liberty.verilog_text(name, logic.inputs, logic.functions,
-                                                            __version__, delays))
+        entry = None
+        for corner in order if name in config.run_cells else []:
+            if corner in config.corners:
+                entry = next((item for item in written.get(corner.name, [])
+                              if item["name"] == name), None)
+            else:
+                cell, logic = cells[name]
+                entry, _ = saved_entry(config, corner, name, cell, logic, areas)
+            if entry is not None:
+                break
+
+        if entry is not None:
+            logic = cells[name][1]
+            delays = liberty.specify_delays(entry, config.grid.points)
+            text = liberty.verilog_text(name, logic.inputs, logic.functions, __version__, delays)
+            if not path.is_file() or path.read_text() != text:
+                liberty.write_atomic(path, text)
         elif not list((config.build / "tables").glob(f"*/{name}.json")) and remove(path):
             removed.append((path, "cell written at no corner"))
     return removed
 
 
-def cell_entry(config, corner, name, cell, logic, probe, result, areas):
+def cell_entry(config, name, logic, probe, per_state, loads, slews, areas):
+    """Liberty entry of a cell from its per-state tables and its probe figures."""
     if name not in areas:
         raise tables.TableError(f"{name}: no MACRO in {config.lef}")
-    states = states_by_output(logic)
-    per_state = tables.read_main(result.job, result.values, states, probe, logic)
 
     outputs = []
     for output in logic.outputs:
@@ -231,21 +271,60 @@ def cell_entry(config, corner, name, cell, logic, probe, result, areas):
             when = None if group.condition == "1" else group.condition
             energy.append(dict(pin=group.pin, when=when, table=tables.mean_energy(members)))
         outputs.append(dict(name=output, function=logic.functions[output],
-                            limit=probe.limits[output], loads=result.job.layout["loads"][output],
-                            slews=result.job.layout["slews"], groups=groups, energy=energy))
+                            limit=probe.limits[output], loads=loads[output], slews=slews,
+                            groups=groups, energy=energy))
 
     inputs = [dict(name=pin, rise=probe.capacitance[pin]["rise"],
                    fall=probe.capacitance[pin]["fall"], energy=probe.pin_energy.get(pin),
                    slews=config.grid.power_slews()) for pin in logic.inputs]
     entry = dict(name=name, area=areas[name], leakage=probe.leakage, inputs=inputs,
                  outputs=outputs, max_transition=config.grid.max_transition)
-    return entry, per_state
+    return entry
 
 
-def save_states(config, corner, name, per_state, probe):
-    data = dict(cell=name, corner=corner.name, limits=probe.limits, confirm=probe.confirm,
-                capacitance=probe.capacitance, leakage=probe.leakage, pin_energy=probe.pin_energy,
-                states=[asdict(table) for table in per_state])
+def tables_stamp(config, corner, cell, logic):
+    """Hash of what a cell's tables at a corner follow from.
+
+    The probe deck carries the netlist and the corner, and its cache key the models, the
+    start-up settings and both versions. The main decks follow from the probe's results
+    and the grid.
+    """
+    job = plan.probe_job(config, corner, cell, logic)
+    digest = hashlib.sha256()
+    for part in (spice.cache_key(job.deck), repr(config.grid)):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def saved_entry(config, corner, name, cell, logic, areas):
+    """Liberty entry from the cell's current tables, else None with the reason."""
+    path = tables_path(config, corner, name)
+    if not path.is_file():
+        return None, f"it has no tables at {corner.name}"
+    try:
+        data = json.loads(path.read_text())
+        stamp = data["stamp"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return None, f"its tables {path} are unreadable"
+    if stamp != tables_stamp(config, corner, cell, logic):
+        return None, (f"its tables at {corner.name} were made from another netlist, other "
+                      f"settings or another version")
+    try:
+        per_state = [tables.StateTable(**state) for state in data["states"]]
+        probe = SimpleNamespace(limits=data["limits"], capacitance=data["capacitance"],
+                                leakage=data["leakage"], pin_energy=data["pin_energy"])
+        return cell_entry(config, name, logic, probe, per_state, data["loads"], data["slews"],
+                          areas), None
+    except (KeyError, TypeError, AttributeError, tables.TableError):
+        return None, f"its tables {path} are unreadable"
+
+
+def save_states(config, corner, name, per_state, probe, layout, stamp):
+    data = dict(cell=name, corner=corner.name, units=TABLE_UNITS, stamp=stamp,
+                limits=probe.limits, confirm=probe.confirm, capacitance=probe.capacitance,
+                leakage=probe.leakage, pin_energy=probe.pin_energy, slews=layout["slews"],
+                loads=layout["loads"], states=[asdict(table) for table in per_state])
     liberty.write_atomic(tables_path(config, corner, name), json.dumps(data, indent=1))
 
 

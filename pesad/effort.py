@@ -707,9 +707,10 @@ def pending_row(outcome):
 # Run
 # ------------------------------------------------------------------
 
-def run(config, workers, stream=None):
+def run(config, workers, stream=None, after=None):
     """Probes, s_ref, effort points and fits of every corner; writes the result files.
 
+    after(results, failures, ran) writes the caller's own files in the same held block.
     Returns the corner results, the failures, the misses and every job result that ran.
     """
     stream = stream or sys.stderr
@@ -791,40 +792,45 @@ def run(config, workers, stream=None):
                               title="effort points") if jobs else [])
     ran += results
 
-    # fits per corner
-    done = {}
-    for (corner_name, name), points in planned.items():
-        if points.ok:
-            done.setdefault(corner_name, {})[name] = points
+    # fits, cost and the caller's files as one set, a signal held until all are written
+    with spice.signals_held():
+        done = {}
+        for (corner_name, name), points in planned.items():
+            if points.ok:
+                done.setdefault(corner_name, {})[name] = points
 
-    corner_results = []
-    for corner in config.corners:
-        found = done.get(corner.name, {})
-        path = result_path(config, corner)
-        if REFERENCE_CELL not in found:
-            characterise.remove(path)
-            continue
-        arcs_by_cell = {name: found[name].arcs for name in config.cells if name in found}
-        corner_passes = max(points.passes for points in found.values())
-        s_ref, runs = references[corner.name]
-        try:
-            outcome = fit_corner(corner, arcs_by_cell, logics, s_ref, runs, corner_passes)
-        except EffortError as error:
-            failures.append((f"{corner.name}/{REFERENCE_CELL}/effort", str(error), ""))
-            characterise.remove(path)
-            continue
-        liberty.write_atomic(path, result_text(outcome.reference, outcome.outcomes))
-        corner_results.append(outcome)
-        added = sum(point.role == "corner" for arcs in arcs_by_cell.values() for arc in arcs
-                    for point in arc.points)
-        stream.write(f"pesad: {corner.name}: {added} domain corner points in "
-                     f"{corner_passes} corner {'pass' if corner_passes == 1 else 'passes'}\n")
+        corner_results = []
+        for corner in config.corners:
+            found = done.get(corner.name, {})
+            path = result_path(config, corner)
+            if REFERENCE_CELL not in found:
+                characterise.remove(path)
+                continue
+            arcs_by_cell = {name: found[name].arcs for name in config.cells if name in found}
+            corner_passes = max(points.passes for points in found.values())
+            s_ref, runs = references[corner.name]
+            try:
+                outcome = fit_corner(corner, arcs_by_cell, logics, s_ref, runs, corner_passes)
+            except EffortError as error:
+                failures.append((f"{corner.name}/{REFERENCE_CELL}/effort", str(error), ""))
+                characterise.remove(path)
+                continue
+            liberty.write_atomic(path, result_text(outcome.reference, outcome.outcomes))
+            corner_results.append(outcome)
+            added = sum(point.role == "corner" for arcs in arcs_by_cell.values() for arc in arcs
+                        for point in arc.points)
+            stream.write(f"pesad: {corner.name}: {added} domain corner points in "
+                         f"{corner_passes} corner {'pass' if corner_passes == 1 else 'passes'}\n")
 
-    characterise.record_cost(config, ran, time.monotonic() - started, workers, "effort_cost.json")
-    for label, error, log in failures:
-        stream.write(f"pesad: failed {label}: {error}" + (f" (log {log})" if log else "") + "\n")
-    misses = [outcome for result in corner_results for outcome in result.misses]
-    for outcome in misses:
-        stream.write(f"pesad: {pending_row(outcome)}\n")
+        characterise.record_cost(config, ran, time.monotonic() - started, workers,
+                                 "effort_cost.json")
+        for label, error, log in failures:
+            shown = f" (log {log})" if log else ""
+            stream.write(f"pesad: failed {label}: {error}{shown}\n")
+        misses = [outcome for result in corner_results for outcome in result.misses]
+        for outcome in misses:
+            stream.write(f"pesad: {pending_row(outcome)}\n")
 
+        if after is not None:
+            after(corner_results, failures, ran)
     return corner_results, failures, misses, ran

@@ -19,17 +19,21 @@ def run(config, workers, report=None, command="pesad effort", stream=None):
     A run with a failed job or corner writes no report, which would leave it out unseen.
     """
     stream = stream or sys.stderr
-    results, failures, misses, ran = effort.run(config, workers, stream)
-    for result in results:
-        plot_corner(effort.plot_folder(config, result.corner), result)
-    if report is not None:
+
+    def write(results, failures, ran):
+        for result in results:
+            plot_corner(effort.plot_folder(config, result.corner), result)
+        if report is None:
+            return
         if failures:
             stream.write(f"pesad: {report} not written, because the run failed\n")
-        else:
-            paths = [effort.result_path(config, result.corner) for result in results]
-            seconds = sum(result.seconds for result in ran)
-            text = report_text(paths, command, config, (len(ran), seconds))
-            liberty.write_atomic(Path(report), text)
+            return
+        paths = [effort.result_path(config, result.corner) for result in results]
+        seconds = sum(result.seconds for result in ran)
+        text = report_text(paths, command, config, (len(ran), seconds))
+        liberty.write_atomic(Path(report), text)
+
+    results, failures, misses, _ = effort.run(config, workers, stream, after=write)
     return results, failures, misses
 
 

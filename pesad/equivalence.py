@@ -9,9 +9,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from pesad import __version__
+from pesad import __version__, plan
 from pesad.logic import analyse, vector_index, vector_text
-from pesad.netlist import read_netlist
 from pesad.liberty import write_atomic
 
 SENSES = ("negative_unate", "positive_unate", "non_unate")
@@ -474,8 +473,7 @@ def check(config, cells=None):
     names = list(sources)
     logic = {}
     for name in names:
-        logic[name] = analyse(read_netlist(config.netlist(name), cell=name,
-                                           supplies=config.supplies))
+        logic[name] = analyse(plan.cell_netlist(config, name))
 
     differences = []
     summaries = {}

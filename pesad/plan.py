@@ -11,6 +11,8 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from pesad import kit, spice
+from pesad.kit import KIT_MODELS
+from pesad.netlist import NetlistError, read_netlist
 
 
 class ConfigError(Exception):
@@ -145,9 +147,26 @@ class Config:
     lef: Path = None
     equivalence: dict = field(default_factory=dict)
     effort_cells: list = field(default_factory=list)
+    run_cells: list = field(default_factory=list)
+    run_corners: list = field(default_factory=list)
 
     def netlist(self, cell):
         return self.root / self.netlists.format(cell=cell)
+
+
+NETLISTS = "build/extracted/{cell}.spice"
+
+
+def cell_netlist(config, name):
+    """The cell's netlist; a missing one says how it is written."""
+    path = Path(config.netlist(name))
+    if not path.is_file():
+        if config.netlists == NETLISTS:
+            how = f"write it with `signoff extract signoff/pesad.toml {name}`"
+        else:
+            how = f'[run] netlists = "{config.netlists}" of {config.path} names it'
+        raise NetlistError(path, None, f"no netlist of {name}, {how}")
+    return read_netlist(path, cell=name, supplies=config.supplies)
 
 
 def geometric(low, high, count):
@@ -188,25 +207,44 @@ def load_config(path, only_cells=None, only_corners=None):
     if kit != "sky130A":
         raise ConfigError(f"{path}: kit '{kit}' is not installed (only sky130A is supported)")
     kit_root = pdk_root() / kit
-    models = kit_root / "libs.tech" / "combined" / "sky130.lib.spice"
+    models = pdk_root() / KIT_MODELS
     if not models.is_file():
         raise ConfigError(f"{models}: device models not found")
 
     corner_file = root / run.get("corner_file", "signoff/pesad.limits.toml")
     corners_all = read_corners(corner_file)
-    wanted = only_corners or run.get("corners") or list(corners_all)
-    asked = "--corner" if only_corners else f"[run] corners of {path}"
-    corners = []
-    for name in wanted:
-        if name not in corners_all:
-            raise ConfigError(f"{corner_file}: corner '{name}' (asked for by {asked}) is not "
-                              f"defined. Its corners are: {', '.join(corners_all)}")
-        check_process(corners_all[name], models)
-        corners.append(corners_all[name])
+    listed = run.get("corners", list(corners_all))
+    if (not isinstance(listed, list) or not listed
+            or not all(isinstance(item, str) for item in listed)):
+        raise ConfigError(f"{path}: [run] corners is {listed!r}, not a list of corner names")
 
-    cells = list(only_cells or run.get("cells", []))
-    if not cells:
-        raise ConfigError(f"{path}: no cells")
+    # the [run] corners are checked even where --corner narrows them
+    def chosen(names, asked):
+        found = []
+        for name in names:
+            if name not in corners_all:
+                raise ConfigError(f"{corner_file}: corner '{name}' (asked for by {asked}) is "
+                                  f"not defined. Its corners are: {', '.join(corners_all)}")
+            check_process(corners_all[name], models)
+            found.append(corners_all[name])
+        return found
+    run_corners = chosen(listed, f"[run] corners of {path}")
+    corners = chosen(dict.fromkeys(only_corners), "--corner") if only_corners else run_corners
+
+    run_cells = run.get("cells", [])
+    if (not isinstance(run_cells, list) or not run_cells
+            or not all(isinstance(item, str) and item for item in run_cells)):
+        raise ConfigError(f"{path}: [run] cells is {run_cells!r}, not a list of cell names")
+    twice = sorted({name for name in run_cells if run_cells.count(name) > 1})
+    if twice:
+        raise ConfigError(f"{path}: [run] cells names {', '.join(twice)} more than once")
+
+    # --cell narrows what is simulated, and the Liberty still holds every [run] cell
+    cells = list(dict.fromkeys(only_cells or run_cells))
+    outside = [name for name in cells if name not in run_cells]
+    if outside:
+        raise ConfigError(f"{path}: --cell {', '.join(outside)} is not among the [run] cells, "
+                          f"which the Liberty holds; add it to [run] cells first")
 
     grid = Grid()
     table = data.get("grid", {})
@@ -228,14 +266,30 @@ def load_config(path, only_cells=None, only_corners=None):
             setattr(grid, name, float(value) * scale)
         else:
             raise ConfigError(f"{path}: [grid] {key} is {value!r}, not a positive number")
+    check_slew_range(path, table)
 
     return Config(path=path, root=root, cells=cells, corners=corners,
-                  netlists=run.get("netlists", "build/extracted/{cell}.spice"),
+                  run_cells=list(run_cells), run_corners=run_corners,
+                  netlists=run.get("netlists", NETLISTS),
                   build=root / run.get("build", "build"), models=models, grid=grid,
                   lef=kit_root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef",
-                  equivalence=equivalence_settings(path, data.get("equivalence", {}), cells,
-                                                   kit_root),
-                  effort_cells=effort_cells(path, data.get("effort", {}), cells))
+                  equivalence=equivalence_settings(path, data.get("equivalence", {}),
+                                                   run_cells, kit_root),
+                  effort_cells=effort_cells(path, data.get("effort", {}), run_cells))
+
+
+def check_slew_range(path, table):
+    """The input transition axis needs its first point below its last."""
+    defaults = Grid()
+    low = table.get("slew_min_ns", defaults.slew_min / 1e-9)
+    high = table.get("slew_max_ns", defaults.slew_max / 1e-9)
+    if low < high:
+        return
+
+    def shown(key, value):
+        return f"{key} = {value:g}" + ("" if key in table else " (the default)")
+    raise ConfigError(f"{path}: [grid] {shown('slew_min_ns', low)} is not below "
+                      f"{shown('slew_max_ns', high)}")
 
 
 def effort_cells(path, table, cells):

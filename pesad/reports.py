@@ -7,9 +7,9 @@ import re
 from datetime import datetime, timezone
 from pathlib import Path
 
-from pesad import __version__, arcs, equivalence, kit, liberty, spice
+from pesad import __version__, arcs, equivalence, kit, liberty, plan, spice
 from pesad.logic import analyse
-from pesad.netlist import NetlistError, read_netlist
+from pesad.netlist import NetlistError
 from pesad.stacks import AnalysisError
 
 
@@ -53,7 +53,7 @@ def cell_reports(config):
     for name in equivalence.checked_cells(config):
         path = config.netlist(name)
         try:
-            logic = analyse(read_netlist(path, cell=name, supplies=config.supplies))
+            logic = analyse(plan.cell_netlist(config, name))
         except NetlistError as error:
             raise ReportError(str(error)) from None
         except AnalysisError as error:
@@ -179,7 +179,7 @@ def ci_walls(paths):
 def load_seconds(config, corner, repeats=3):
     """Seconds of ngspice that loads a job's model includes and its cell, then quits."""
     name = config.cells[0]
-    cell = read_netlist(config.netlist(name), cell=name, supplies=config.supplies)
+    cell = plan.cell_netlist(config, name)
     folder = config.build / "runs" / corner.name / "model_load"
     deck = "\n".join([f"* model load for {name} at {corner.name}",
                       *kit.includes(config.models, corner.process, cell),

@@ -346,11 +346,12 @@ class Stopped(BaseException):
 
 
 class Interrupted(BaseException):
-    def __init__(self, number, folders=(), left=()):
+    def __init__(self, number, folders=(), left=(), held=False):
         super().__init__(number)
         self.number = number
         self.folders = list(folders)
         self.left = list(left)
+        self.held = held
 
     @property
     def code(self):
@@ -358,6 +359,9 @@ class Interrupted(BaseException):
 
     def __str__(self):
         name = signal.Signals(self.number).name
+        if self.held:
+            return (f"{name} received while the outputs were written, held until the set was "
+                    f"whole, finished jobs stay in the cache")
         if self.folders:
             count = len(self.folders)
             shown = ", ".join(shown_path(folder) for folder in self.folders)
@@ -385,6 +389,7 @@ class Halt:
         self.children = {}
         self.stopped = []
         self.depth = 0
+        self.held = False
         self.lock = threading.Lock()
 
 
@@ -476,6 +481,7 @@ def stop_on_signals():
     if outermost:
         _halt.number = None
         _halt.stopped = []
+        _halt.held = False
         previous = {number: signal.signal(number, on_signal) for number in STOP_SIGNALS}
     _halt.depth += 1
     try:
@@ -483,12 +489,35 @@ def stop_on_signals():
     except (Interrupted, Stopped) as error:
         left = list(getattr(error, "left", []))
         left += [folder for folder in stop_children() if folder not in left]
-        raise Interrupted(_halt.number, _halt.stopped, left) from None
+        raise Interrupted(_halt.number, _halt.stopped, left, _halt.held) from None
     finally:
         _halt.depth -= 1
         if outermost:
             for number, handler in previous.items():
                 signal.signal(number, handler)
+
+
+@contextmanager
+def signals_held():
+    """SIGINT and SIGTERM wait until the block ends, then reach their own handlers.
+
+    A corner's Liberty, tables, Verilog and cost file are written in such a block, so
+    that a stop never leaves new files beside those of an earlier run.
+    """
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    held = []
+    previous = {number: signal.signal(number, lambda number, frame: held.append(number))
+                for number in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+        if held:
+            _halt.held = True
+            signal.raise_signal(held[0])
 
 
 # ------------------------------------------------------------------

@@ -117,6 +117,9 @@ def read_probe(job, values, grid):
         limit = values[f"{tag}_lim1"]
         if not limit > 0:
             raise TableError(f"{job.label}: load limit of {output} is {limit:.3e} F")
+        if not limit > grid.load_min:
+            raise TableError(f"{job.label}: load limit of {output} ({limit * 1e12:g} pF) is not "
+                             f"above [grid] load_min_pf = {grid.load_min * 1e12:g}")
         worst = max(values[f"{tag}_ws{k}_t{e}"] for k in range(count) for e in (1, 2))
         error = worst / grid.max_transition - 1
         probe.confirm[output] = dict(limit=limit, transition=worst, error=error)

@@ -2,9 +2,14 @@
 # test_characterise.py   failed jobs, reruns and stale outputs
 # ------------------------------------------------------------------
 
+import json
+import os
+import signal
+
 import pytest
 
-from pesad import characterise, plan, spice, tables
+import standin as stand_in
+from pesad import characterise, liberty, plan, spice, tables
 from pesad.cli import main
 from standin import LEAKAGE
 
@@ -79,6 +84,18 @@ def test_window_guard_fails_one_cell(standin, two_cells):
     assert "window prediction" in error and "not positive" in error
 
 
+@pytest.mark.parametrize("load_min, failed", [("0.04", True), ("0.0399", False)])
+def test_load_limit_at_least_smallest_load(standin, write_config, extracted_netlist, capsys,
+                                           load_min, failed):
+    # the stand-in's load limit is 40 fF
+    extracted_netlist("inv_1")
+    path = write_config(["inv_1"], grid=f"{GRID}load_min_pf = {load_min}\n")
+    assert characterise_run(path) == (1 if failed else 0)
+    message = (f"{TT}/{INV}/probe: load limit of Y (0.04 pF) is not above [grid] load_min_pf "
+               f"= {load_min}")
+    assert (message in capsys.readouterr().err) == failed
+
+
 # ------------------------------------------------------------------
 # Stale outputs
 # ------------------------------------------------------------------
@@ -127,9 +144,32 @@ def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
     assert characterise_run(two_cells) == 0
     capsys.readouterr()
 
-    # one corner without nor2_1: its tables there go, the other corner keeps the Verilog
-    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV,
-                 "--corner", TT]) == 0
+    # nor2_1 no longer a [run] cell: nothing of it is left at the corners run
+    text = two_cells.read_text()
+    two_cells.write_text(text.replace(f', "{NOR}"', ""))
+    assert characterise_run(two_cells) == 0
+    assert cells_in(files["lib"][TT]) == [INV]
+    assert cells_in(files["lib"][SS]) == [INV]
+    assert not files["tables"][(TT, NOR)].exists()
+    assert not files["tables"][(SS, NOR)].exists()
+    assert not files["verilog"][NOR].exists()
+    assert all(files[group][key].is_file() for group, key in
+               (("tables", (TT, INV)), ("tables", (SS, INV)), ("verilog", INV)))
+    assert removals(capsys) == [
+        f"pesad: removed {files['tables'][(TT, NOR)]}: not in the Liberty of {TT}",
+        f"pesad: removed {files['tables'][(SS, NOR)]}: not in the Liberty of {SS}",
+        f"pesad: removed {files['verilog'][NOR]}: cell written at no corner"]
+
+
+def test_shorter_cell_list_at_one_corner_keeps_the_other(standin, two_cells, capsys):
+    files = outputs(two_cells)
+    assert characterise_run(two_cells) == 0
+    capsys.readouterr()
+
+    # the corner not run keeps nor2_1 and with it the Verilog
+    text = two_cells.read_text()
+    two_cells.write_text(text.replace(f', "{NOR}"', ""))
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--corner", TT]) == 0
     assert cells_in(files["lib"][TT]) == [INV]
     assert cells_in(files["lib"][SS]) == [INV, NOR]
     assert not files["tables"][(TT, NOR)].exists()
@@ -138,16 +178,77 @@ def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
     assert removals(capsys) == [
         f"pesad: removed {files['tables'][(TT, NOR)]}: not in the Liberty of {TT}"]
 
-    # every corner without nor2_1: nothing of it is left
+
+def test_cell_option_narrows_simulation_not_library(standin, two_cells, capsys):
+    files = outputs(two_cells)
+    assert characterise_run(two_cells) == 0
+    before = {path: path.read_text() for group in ("lib", "tables", "verilog")
+              for path in files[group].values()}
+    capsys.readouterr()
+
+    # only inv_1 simulated, both cells stay in both Liberty files, unchanged
+    runs = len(standin.runs)
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--no-cache",
+                 "--cell", INV]) == 0
+    assert {cell for _, cell, _ in standin.runs[runs:]} == {INV}
+    assert {path: path.read_text() for path in before} == before
+    out, err = capsys.readouterr()
+    assert f"pesad: {TT}: wrote 2 cells ({INV}, {NOR}), 1 from current tables" in out
+    assert "removed" not in err and "left out" not in err
+
+    # a corner left out of the run is not rewritten
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", NOR,
+                 "--corner", SS]) == 0
+    assert cells_in(files["lib"][SS]) == [INV, NOR]
+    assert {path: path.read_text() for path in before} == before
+
+
+def test_tables_state_their_units(standin, two_cells):
+    files = outputs(two_cells)
+    assert characterise_run(two_cells) == 0
+    data = json.loads(files["tables"][(TT, INV)].read_text())
+    assert data["units"] == dict(time="s", capacitance="F", energy="J", power="W")
+
+    # the stand-in's 2 fC input charge at 1.8 V, in F, and its 0.1 ns delay, in s
+    assert data["capacitance"]["A"]["rise"] == pytest.approx(2e-15 / 1.8, rel=1e-9)
+    assert data["states"][0]["delay"]["rise"][0][0] == pytest.approx(0.1e-9, rel=1e-9)
+    assert "rise_capacitance : 0.001111111;" in files["lib"][TT].read_text()
+
+
+def test_cell_left_out_without_current_tables(standin, two_cells, capsys):
+    files = outputs(two_cells)
+    assert characterise_run(two_cells) == 0
+    capsys.readouterr()
+
+    # tables from other inputs, and no tables at all
+    stale = files["tables"][(TT, NOR)]
+    stale.write_text(stale.read_text().replace('"stamp": "', '"stamp": "0', 1))
+    files["tables"][(SS, NOR)].unlink()
     assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV]) == 0
+    assert cells_in(files["lib"][TT]) == [INV]
     assert cells_in(files["lib"][SS]) == [INV]
-    assert not files["tables"][(SS, NOR)].exists()
-    assert not files["verilog"][NOR].exists()
-    assert all(files[group][key].is_file() for group, key in
-               (("tables", (TT, INV)), ("tables", (SS, INV)), ("verilog", INV)))
-    assert removals(capsys) == [
-        f"pesad: removed {files['tables'][(SS, NOR)]}: not in the Liberty of {SS}",
-        f"pesad: removed {files['verilog'][NOR]}: cell written at no corner"]
+    assert stale.is_file() and files["verilog"][NOR].is_file()
+    notes = [line for line in capsys.readouterr().err.splitlines() if "left out" in line]
+    assert notes == [
+        f"pesad: {NOR} left out of the Liberty of {TT}: its tables at {TT} were made from "
+        f"another netlist, other settings or another version, and `pesad characterise --cell "
+        f"{NOR}` simulates it",
+        f"pesad: {NOR} left out of the Liberty of {SS}: it has no tables at {SS}, and `pesad "
+        f"characterise --cell {NOR}` simulates it"]
+
+    # simulating it brings it back
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", NOR]) == 0
+    assert cells_in(files["lib"][TT]) == [INV, NOR]
+    assert cells_in(files["lib"][SS]) == [INV, NOR]
+
+
+def test_cell_option_outside_run_cells_refused(two_cells, capsys):
+    other = "sky130_fd_sc_hd__nand2_1"
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", other]) == 2
+    err = capsys.readouterr().err
+    assert err == (f"pesad: {two_cells}: --cell {other} is not among the [run] cells, which the "
+                   f"Liberty holds; add it to [run] cells first\n")
+    assert not (two_cells.parent / "build" / "lib").exists()
 
 
 def test_removal_printed_for_failed_cell(standin, two_cells, capsys):
@@ -163,6 +264,45 @@ def test_removal_printed_for_failed_cell(standin, two_cells, capsys):
                        f"pesad: removed {files['tables'][(SS, INV)]}: not in the Liberty of {SS}",
                        f"pesad: removed {files['tables'][(SS, NOR)]}: not in the Liberty of {SS}"]
     assert all(path.is_file() for path in files["verilog"].values())
+
+
+# ------------------------------------------------------------------
+# Signal while the outputs are written
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def test_signal_while_writing_leaves_one_set(standin, two_cells, monkeypatch, capsys, number):
+    files = outputs(two_cells)
+    written = [path for group in ("lib", "tables", "verilog") for path in files[group].values()]
+    cost = two_cells.parent / "build" / "runs" / "cost.json"
+    assert characterise_run(two_cells) == 0
+    before = {path: path.read_text() for path in written + [cost]}
+    capsys.readouterr()
+
+    # slower delays, and the signal right after the first file of the new set
+    slower = tuple((ending, 0.2e-9 if ending in ("_d1", "_d2") else figure)
+                   for ending, figure in stand_in.VALUES)
+    monkeypatch.setattr(stand_in, "VALUES", slower)
+    calls = []
+
+    def write_then_signal(path, text):
+        real_write(path, text)
+        calls.append(path)
+        if len(calls) == 1:
+            os.kill(os.getpid(), number)
+    real_write = liberty.write_atomic
+    monkeypatch.setattr(liberty, "write_atomic", write_then_signal)
+    monkeypatch.setattr(spice, "_halt", spice.Halt())
+
+    assert characterise_run(two_cells) == 128 + number
+    assert len(calls) > 1
+    assert all(path.read_text() != before[path] for path in written + [cost])
+    assert all("0.2000000" in files["lib"][corner].read_text() for corner in (TT, SS))
+    assert all("(0.2000, 0.2000)" in files["verilog"][cell].read_text() for cell in (INV, NOR))
+    name = signal.Signals(number).name
+    assert capsys.readouterr().err.endswith(
+        f"pesad: {name} received while the outputs were written, held until the set was "
+        f"whole, finished jobs stay in the cache\n")
 
 
 # ------------------------------------------------------------------

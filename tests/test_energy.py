@@ -221,9 +221,11 @@ def entry_of(logic, job, values, leakage):
                   limits={output: job.layout["loads"][output][-1] for output in logic.outputs},
                   capacitance={pin: {"rise": 2 * FF, "fall": 2 * FF} for pin in logic.inputs})
     config = SimpleNamespace(grid=Grid(), lef="small.lef")
-    result = SimpleNamespace(job=job, values=values)
-    return characterise.cell_entry(config, TT, logic.cell.name, logic.cell, logic, probe, result,
-                                   {logic.cell.name: 1.0})
+    per_state = read_main(job, values, characterise.states_by_output(logic), probe, logic)
+    entry = characterise.cell_entry(config, logic.cell.name, logic, probe, per_state,
+                                    job.layout["loads"], job.layout["slews"],
+                                    {logic.cell.name: 1.0})
+    return entry, per_state
 
 
 def all_leakage(logic):

@@ -8,10 +8,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import CORNER_FILE
+from conftest import CORNER_FILE, REPOSITORY
 from pesad import plan, spice
 from pesad.characterise import load_cells
 from pesad.cli import main
+from pesad.netlist import NetlistError
 from pesad.plan import ConfigError, Grid, geometric, load_config
 
 BAD_PROCESS = """\
@@ -174,6 +175,76 @@ def test_effort_cells(write_config):
 def test_bad_effort_cells_fail(write_config, text, message):
     with pytest.raises(ConfigError, match=message):
         plan.load_config(write_config(["inv_1"], grid=text))
+
+
+@pytest.mark.parametrize("lines, shown", [
+    ("slew_min_ns = 2.0", "slew_min_ns = 2 is not below slew_max_ns = 1.5 (the default)"),
+    ("slew_min_ns = 0.5\nslew_max_ns = 0.5", "slew_min_ns = 0.5 is not below slew_max_ns = 0.5"),
+    ("slew_max_ns = 0.005", "slew_min_ns = 0.01 (the default) is not below slew_max_ns = 0.005")])
+def test_slew_range_upside_down_fails(write_config, lines, shown):
+    path = write_config(["inv_1"], grid=f"[grid]\n{lines}\n")
+    with pytest.raises(ConfigError) as error:
+        load_config(path)
+    assert str(error.value) == f"{path}: [grid] {shown}"
+
+
+def test_slew_range_just_open_loads(write_config):
+    config = load_config(write_config(["inv_1"], grid="[grid]\nslew_min_ns = 0.5\n"
+                                      "slew_max_ns = 0.5000001\n"))
+    assert config.grid.slews()[0] < config.grid.slews()[-1]
+
+
+@pytest.mark.parametrize("command", [["check"], ["characterise", "-j", "1"], ["effort", "-j", "1"],
+                                     ["converge", "-j", "1"], ["report", "arcs"]])
+def test_every_command_refuses_upside_down_slews(write_config, tmp_path, capsys, command):
+    path = write_config(["inv_1"], grid="[grid]\nslew_min_ns = 2.0\n")
+    arguments = [command[0], *command[1:], "--config", str(path)]
+    if command[0] in ("check", "report"):
+        arguments += ["--report" if command[0] == "check" else "--out", str(tmp_path / "out.md")]
+    assert main(arguments) == 2
+    assert capsys.readouterr().err == (f"pesad: {path}: [grid] slew_min_ns = 2 is not below "
+                                       f"slew_max_ns = 1.5 (the default)\n")
+    assert not (tmp_path / "out.md").exists() and not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corners = []", r"\[run\] corners is \[\], not a list of corner names"),
+    ('corners = "tt_025C_1v80"', r"\[run\] corners is 'tt_025C_1v80', not a list"),
+    ('corners = ["tt_025C_1v80", "nokit_025C"]', r"corner 'nokit_025C' \(asked for by \[run\] "
+                                                 r"corners of .*\) is not defined"),
+    ('cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_1"]',
+     r"\[run\] cells names sky130_fd_sc_hd__inv_1 more than once"),
+    ("cells = []", r"\[run\] cells is \[\], not a list of cell names")])
+def test_bad_run_lists_fail(write_config, text, message):
+    path = write_config(["inv_1"])
+    key = text.split()[0]
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(key)]
+    lines.insert(1, text)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ConfigError, match=message):
+        load_config(path)
+    with pytest.raises(ConfigError, match=message):
+        load_config(path, only_corners=["tt_025C_1v80"], only_cells=["sky130_fd_sc_hd__inv_1"])
+
+
+def test_missing_netlist_says_how_to_extract(write_config, tmp_path, capsys):
+    name = "sky130_fd_sc_hd__o22ai_1"
+    path = write_config(["inv_1"])
+    path.write_text(path.read_text().replace(f'netlists    = "{REPOSITORY}/build/extracted/'
+                                             '{cell}.spice"\n', "")
+                    .replace('"sky130_fd_sc_hd__inv_1"', f'"{name}"'))
+    assert main(["check", "--config", str(path), "--report", str(tmp_path / "out.md")]) == 2
+    netlist = tmp_path / "build" / "extracted" / f"{name}.spice"
+    assert capsys.readouterr().err == (f"pesad: {netlist}: no netlist of {name}, write it with "
+                                       f"`signoff extract signoff/pesad.toml {name}`\n")
+
+    # another netlist folder names the setting instead
+    config = load_config(write_config(["o22ai_1"], netlists=tmp_path / "cells" / "{cell}.spice"))
+    with pytest.raises(NetlistError) as error:
+        plan.cell_netlist(config, name)
+    assert str(error.value) == (f"{tmp_path}/cells/{name}.spice: no netlist of {name}, [run] "
+                                f'netlists = "{tmp_path}/cells/{{cell}}.spice" of {config.path} '
+                                f"names it")
 
 
 # ------------------------------------------------------------------

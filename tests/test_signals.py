@@ -354,3 +354,38 @@ def test_interrupted_line():
          "build/runs/tt_025C_1v80/cell/main), ngspice in build/runs/tt_025C_1v80/cell/main "
          "did not end after SIGKILL, finished jobs stay in the cache")
     assert spice.Interrupted(signal.SIGINT).code == 130
+
+
+# ------------------------------------------------------------------
+# Signals held while outputs are written
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def test_held_signal_waits_for_block(halt, number):
+    done = []
+    with pytest.raises(spice.Interrupted) as stop:
+        with spice.stop_on_signals():
+            with spice.signals_held():
+                os.kill(os.getpid(), number)
+                time.sleep(INTERVAL)
+                done.append("first")
+                done.append("second")
+            done.append("after")
+    assert done == ["first", "second"]
+    assert stop.value.held and stop.value.code == 128 + number
+    assert str(stop.value) == (f"{signal.Signals(number).name} received while the outputs were "
+                               f"written, held until the set was whole, finished jobs stay in "
+                               f"the cache")
+
+
+def test_held_block_restores_handlers(halt):
+    before = {number: signal.getsignal(number) for number in spice.STOP_SIGNALS}
+    with spice.signals_held():
+        pass
+    assert {number: signal.getsignal(number) for number in spice.STOP_SIGNALS} == before
+
+    # with no handler of pesad's, the held Ctrl-C is Python's own afterwards
+    with pytest.raises(KeyboardInterrupt):
+        with spice.signals_held():
+            os.kill(os.getpid(), signal.SIGINT)
+            time.sleep(INTERVAL)
