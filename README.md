@@ -24,9 +24,9 @@ A fresh machine then needs two commands. Both create `.venv`, install pesad into
 
 Every Python package is installed at the version pinned in `constraints.txt`, which the Makefile passes to pip for the packages and for the build backend, so Python 3.11 and Debian's Python 3.13 install the same versions and write the same decks. `make PYTHON=/usr/bin/python3 test` chooses the interpreter, and `.ci/run` uses Debian's own. To move a pin, change its line in `constraints.txt`, run `make clean-venv test` under both interpreters, and compare `.venv/bin/pip freeze` between them. A package that a new version adds gets its own pinned line.
 
-`make models JOBS=N` sets the number of ngspice processes that run at once, which defaults to the core count, and `.ci/run` passes its own `JOBS` on. The command itself is installed as `.venv/bin/pesad`, so call it by that path or activate the environment with `. .venv/bin/activate`. A cell that is not yet extracted is added with `signoff extract signoff/pesad.toml CELL`, which writes build/extracted/CELL.spice, and its name is then added to `[run] cells`.
+`make models JOBS=N` sets the number of ngspice processes that run at once, which defaults to the core count, and `.ci/run` passes its own `JOBS` on. The command itself is installed as `.venv/bin/pesad`, so call it by that path or activate the environment with `. .venv/bin/activate`. A cell that is not yet extracted is added with `signoff extract signoff/pesad.toml CELL`, which writes build/extracted/CELL.spice, and its name is then added to `[run] cells`. `pesad characterise --cell CELL` then simulates that cell alone and writes it into each corner's Liberty beside the cells already there. A command that finds no netlist for a configured cell names the file and, for the default `[run] netlists`, the `signoff extract` command that writes it.
 
-The run configuration is a TOML file, `pesad.toml` by default, selected with `--config`. Relative paths in it resolve against the folder of that file, not against the working folder. Its keys are listed below.
+The run configuration is a TOML file, `pesad.toml` by default, selected with `--config`. Relative paths in it resolve against the folder of that file, not against the working folder. Every command reads and checks the whole file alike before it does anything, and an error names the file, the key and its value in the file's units (for example `[grid] slew_min_ns = 2 is not below slew_max_ns = 1.5 (the default)`). The tests never read this file, and take their configurations from tests/cases/ or write their own, so adding a cell to it leaves `make test` as it was. Its keys are listed below.
 
 | Key | Default | Meaning |
 |---|---|---|
@@ -35,7 +35,7 @@ The run configuration is a TOML file, `pesad.toml` by default, selected with `--
 | `[run] corners` | every corner of the corner file | corners to characterise |
 | `[run] netlists` | "build/extracted/{cell}.spice" | netlist of each cell, `{cell}` standing for the cell's name |
 | `[run] build` | "build" | folder of every output |
-| `[run] cells` | none, required | cells to characterise |
+| `[run] cells` | none, required | cells to characterise and write, each named once; `--cell` must name one of them |
 | `[grid] points` | 8 | grid points per axis, 4 to 16 |
 | `[grid] slew_min_ns`, `slew_max_ns` | 0.01, 1.5 | input transition range |
 | `[grid] load_min_pf` | 0.0005 | smallest output load |
@@ -52,8 +52,8 @@ The `pesad` command has the subcommands below.
 
 | Subcommand | Does |
 |---|---|
-| `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation |
-| `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog |
+| `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation; exits 2 on a netlist fault or a device model that section tt of the kit's models does not define |
+| `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog (section 3 says what `--cell` and `--corner` narrow) |
 | `pesad effort [--config F] [-j N] [--corner K] [--report F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss |
 | `pesad check [--config F] [--cell C] [--report F]` | compares functions, arc groups, senses and conditions with the kit's Liberty; exits 1 on a difference that is not accepted |
 | `pesad converge [--config F] [-j N] [--cell C] [--corner K] [--report F]` | reruns the timing grid with every time-step setting tightened and compares every delay, transition and energy |
@@ -71,7 +71,7 @@ Everything under `build/` is regenerated and never committed. The outputs are li
 |---|---|
 | Liberty, one file per corner | build/lib/CORNER/pesad_CORNER.lib |
 | Verilog functional model with specify delays | build/verilog/CELL.v |
-| Per-state tables, load limits and pin capacitances | build/tables/CORNER/CELL.json |
+| Per-state tables, load limits and pin capacitances, in SI units | build/tables/CORNER/CELL.json |
 | Run folders with deck, log and parsed values | build/runs/CORNER/CELL/probe/ and build/runs/CORNER/CELL/main/OUTPUT/STATE/ |
 | Job cache | build/cache/ |
 | Seconds per job of the last run | build/runs/cost.json, build/runs/effort_cost.json |
@@ -84,11 +84,15 @@ Everything under `build/` is regenerated and never committed. The outputs are li
 
 The committed reports in `reports/` name the run that made them.
 
+The tables JSON holds every figure in SI units (s, F, J and W), as its `units` entry states, while the Liberty uses ns, pF, pJ and nW. Its `stamp` is a hash of the cell's probe deck and cache key and of the grid settings, which together fix every deck of the cell at that corner, so a later run can tell whether the tables are current. The Verilog `specify` delay of each input and output is the cell_rise and cell_fall of the Liberty at the grid entry (points / 2 - 1, points / 2 - 1), counted from 0 (entry (3, 3) of the default 8 by 8 grid, at 0.0856 ns input transition and the fourth load), taken from the slowest arc group of that pin and output, at tt_025C_1v80 where that corner is written and otherwise at the first written corner. Every Liberty number is written with 7 significant figures in plain decimals, so that a leakage of a few fW keeps its figures in nW.
+
 ## 3 Method
 
-A cell at a corner runs in two phases. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state, as one job per output and arc state (build/runs/CORNER/CELL/main/OUTPUT/sN/), so that a cell with many states spreads over the workers. A state of a finer grid is split further by slew rows, so that no main job holds more than 128 transients. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty. A run with another cell list rewrites the Liberty of each of its corners, removes that corner's tables of every cell that the new Liberty does not hold, and prints each file that it removes. A misspelt device model, one that the corner's section of the combined models does not define, stops the run with the netlist's file and line before any simulation, and a special device of the kit's sequential cells is refused as out of scope.
+A cell at a corner runs in two phases. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state, as one job per output and arc state (build/runs/CORNER/CELL/main/OUTPUT/sN/), so that a cell with many states spreads over the workers. A state of a finer grid is split further by slew rows, so that no main job holds more than 128 transients. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty. The Liberty of each corner that a run simulates holds every cell of `[run] cells`. `--cell` and `--corner` narrow what is simulated, never what the library holds: a cell that `--cell` leaves out is written from its tables, when their stamp shows that they are current, and is otherwise left out of that corner's Liberty with a line that says why, while its tables stay. A corner that `--corner` leaves out keeps its files as they were. A run removes the tables of a simulated corner only for cells that `[run] cells` no longer names and for cells that failed there, and prints each file that it removes.
 
-A run stopped with Ctrl-C (SIGINT) or `kill` (SIGTERM) stops every ngspice process of the run, prints one line that names the stopped jobs' folders and exits with 130 or 143. It writes no Liberty, tables, Verilog or cost file. Jobs that finished before the signal stay in build/cache/, so the next run with the same configuration takes them from the cache and runs only the stopped jobs again. The progress bar counts a cell's main jobs once its probe has finished, so the number left can rise during a run. `pesad effort` shows one bar for its probes and one for its effort points, titled so, with a line for the s_ref runs of inv_1 between them.
+The netlist is checked before any simulation, and each fault stops the run with the netlist's file and line. A misspelt device model, one that the corner's section of the combined models does not define, is refused, and `pesad arcs` checks the models against section tt in the same way. Model names match in any case, as in ngspice. A device parameter written without `=` (`l0.15`) is reported as such. A node other than a rail or port that only one device terminal touches (drain, gate or source, the bulk not counted) is named with that device as misspelt or misconnected. A special device of the kit's sequential cells is refused as out of scope.
+
+A run stopped with Ctrl-C (SIGINT) or `kill` (SIGTERM) stops every ngspice process of the run, prints one line that names the stopped jobs' folders and exits with 130 or 143. It writes no Liberty, tables, Verilog or cost file. A signal that arrives once the simulations are over is held until the Liberty, tables, Verilog and cost file (for `pesad effort` the fits, plots, report and cost file) are all written, so that no new file stands beside an earlier run's, and the run then stops with the same line and exit code. Jobs that finished before the signal stay in build/cache/, so the next run with the same configuration takes them from the cache and runs only the stopped jobs again. The progress bar counts a cell's main jobs once its probe has finished, so the number left can rise during a run. `pesad effort` shows one bar for its probes and one for its effort points, titled so, with a line for the s_ref runs of inv_1 between them.
 
 Deck numbers carry sixteen significant digits, because ngspice's netlist parser holds a shorter `1.800000e+00` one bit below 1.8, and a supply one bit off moves every later time step. A deck's text therefore depends on the netlist, the settings and the probe's ngspice results only, under any Python 3.11 or later.
 
