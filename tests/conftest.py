@@ -207,8 +207,8 @@ def effort_run(tmp_path_factory, extracted_netlist, tool):
 # Deliberate test bugs
 # ------------------------------------------------------------------
 
-def patched_copy(folder, patch):
-    """A copy of the sources with a tests/faults patch applied, sharing the extracted netlists."""
+def source_copy(folder):
+    """A copy of the sources and tests, sharing the extracted netlists."""
     copy = folder / "copy"
     copy.mkdir()
     for part in ("pesad", "tests", "signoff"):
@@ -217,6 +217,12 @@ def patched_copy(folder, patch):
     shutil.copy(REPOSITORY / "pyproject.toml", copy)
     (copy / "build").mkdir()
     (copy / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
+    return copy
+
+
+def patched_copy(folder, patch):
+    """A copy of the sources with a tests/faults patch applied."""
+    copy = source_copy(folder)
     applied = subprocess.run(["git", "apply", str(patch)], cwd=copy, capture_output=True,
                              text=True)
     assert applied.returncode == 0, f"{patch.name} does not apply: {applied.stderr}"

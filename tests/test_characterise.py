@@ -139,14 +139,18 @@ def removals(capsys):
             if line.startswith("pesad: removed ")]
 
 
-def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
+def without_nor(two_cells, capsys):
+    """Outputs of a run of both cells, then nor2_1 dropped from [run] cells."""
     files = outputs(two_cells)
     assert characterise_run(two_cells) == 0
     capsys.readouterr()
+    two_cells.write_text(two_cells.read_text().replace(f', "{NOR}"', ""))
+    return files
 
-    # nor2_1 no longer a [run] cell: nothing of it is left at the corners run
-    text = two_cells.read_text()
-    two_cells.write_text(text.replace(f', "{NOR}"', ""))
+
+def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
+    # nothing of nor2_1 is left at the corners run
+    files = without_nor(two_cells, capsys)
     assert characterise_run(two_cells) == 0
     assert cells_in(files["lib"][TT]) == [INV]
     assert cells_in(files["lib"][SS]) == [INV]
@@ -162,13 +166,8 @@ def test_shorter_cell_list_removes_stale_outputs(standin, two_cells, capsys):
 
 
 def test_shorter_cell_list_at_one_corner_keeps_the_other(standin, two_cells, capsys):
-    files = outputs(two_cells)
-    assert characterise_run(two_cells) == 0
-    capsys.readouterr()
-
     # the corner not run keeps nor2_1 and with it the Verilog
-    text = two_cells.read_text()
-    two_cells.write_text(text.replace(f', "{NOR}"', ""))
+    files = without_nor(two_cells, capsys)
     assert main(["characterise", "--config", str(two_cells), "-j", "1", "--corner", TT]) == 0
     assert cells_in(files["lib"][TT]) == [INV]
     assert cells_in(files["lib"][SS]) == [INV, NOR]

@@ -5,7 +5,6 @@
 import copy
 import os
 import re
-import shutil
 import subprocess
 import sys
 from itertools import product
@@ -13,7 +12,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import LIBRARY, REPOSITORY
+from conftest import LIBRARY, REPOSITORY, source_copy
 from pesad import equivalence
 from pesad.equivalence import EquivalenceError, Expression, kit_condition
 from pesad.plan import ConfigError, load_config
@@ -488,13 +487,7 @@ def test_nine_cells_against_kit(tmp_path):
 
 def test_tests_ignore_the_working_config(tmp_path):
     # a user's pesad.toml that names a cell not yet extracted, as README section 1 allows
-    clone = tmp_path / "copy"
-    for part in ("pesad", "tests", "signoff"):
-        shutil.copytree(REPOSITORY / part, clone / part,
-                        ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
-    shutil.copy(REPOSITORY / "pyproject.toml", clone)
-    (clone / "build").mkdir()
-    (clone / "build" / "extracted").symlink_to(REPOSITORY / "build" / "extracted")
+    clone = source_copy(tmp_path)
     (clone / "pesad.toml").write_text('[run]\ncells = ["sky130_fd_sc_hd__o22ai_1"]\n')
 
     environment = dict(os.environ, PYTHONPATH=str(clone))
