@@ -235,6 +235,14 @@ def test_cell_left_out_without_current_tables(standin, two_cells, capsys):
         f"pesad: {NOR} left out of the Liberty of {SS}: it has no tables at {SS}, and `pesad "
         f"characterise --cell {NOR}` simulates it"]
 
+    # a garbled file is no table either
+    stale.write_text(stale.read_text()[:-20])
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV,
+                 "--corner", TT]) == 0
+    assert cells_in(files["lib"][TT]) == [INV]
+    assert (f"pesad: {NOR} left out of the Liberty of {TT}: its tables {stale} are unreadable"
+            in capsys.readouterr().err)
+
     # simulating it brings it back
     assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", NOR]) == 0
     assert cells_in(files["lib"][TT]) == [INV, NOR]
