@@ -207,7 +207,7 @@ def load_config(path, only_cells=None, only_corners=None):
     if kit != "sky130A":
         raise ConfigError(f"{path}: kit '{kit}' is not installed (only sky130A is supported)")
     kit_root = pdk_root() / kit
-    models = pdk_root() / KIT_MODELS
+    models = kit_root.parent / KIT_MODELS
     if not models.is_file():
         raise ConfigError(f"{models}: device models not found")
 
