@@ -28,7 +28,7 @@ extract:
 models: venv extract
 	$(BIN)/pesad check --config $(CONFIG)
 	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config $(CONFIG) -j $(JOBS)
-	OMP_NUM_THREADS=1 $(BIN)/pesad effort --config $(CONFIG) -j $(JOBS)
+	OMP_NUM_THREADS=1 $(BIN)/pesad effort --config $(CONFIG) -j $(JOBS) --pending signoff/pending
 
 test: venv extract
 	$(BIN)/python -m pytest -q

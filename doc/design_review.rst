@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -39,7 +39,7 @@ The findings of the first reading are listed in the table below.
      - A plane in slew cannot fit where the input is much slower than the output, and training points lie outside some arcs' load limits.
      - high
      - A slew-times-load term, a domain per arc and test points at the range corners.
-     - ``pesad effort`` in ``make models``, whose unseen-point gate fails CI, runs for inv_1 and a21oi_1 at tt_025C_1v80 (``reports/effort.md``). ``tests/test_effort.py`` refuses a point just outside the domain. The other cells and corners stand in pending row ``spec:effort``.
+     - ``pesad effort --pending signoff/pending`` in ``make models``, whose unseen-point gate fails CI on a miss that the pending list does not name with its measured error, runs for the nine written cells at tt_025C_1v80 (``reports/effort.md``). ``tests/test_effort.py`` refuses a point just outside the domain. The other corners stand in pending row ``spec:effort``, and the three fits that miss (finding E1) stand there by name.
    * - R4
      - Fixed step loads exceed small cells' load limits and never reach large ones.
      - high
@@ -204,4 +204,30 @@ A random draw of effort points against plain ngspice decks of the extracted netl
      - The domain written beside each effort fit was the box of the kept points' h and s ranges, and the kept set is not a box. inv_1 fall was written as h 2 to 12 and s 42.07 to 168.3 ps, while at h = 3.92 and s = 153.7 ps the input is slower than twice the output transition (67.0 ps). There the model gave 97.77 ps against 92.83 ps from a plain deck, +5.32 % and beyond the bound, at a point that a reader of the written domain would take as covered.
      - medium
      - The written domain is a box whose sides pass through kept points, which holds no refused point and whose four corners are kept points. Of the qualifying boxes the one holding the most kept training and test points is written. A corner where no point lies is run as a domain corner point in a further pass of the same pool, at most 4 passes, and a corner that the rule refuses rules out every box around it. Every domain corner point and every training point at a corner of the box is held to the same 5 % or 2 ps bound as the test points, and a fit whose box is not closed misses (architecture, section 10.2).
-     - ``tests/test_effort.py::test_domain_excludes_corner_past_rule`` feeds stand-in values shaped like inv_1's fall edge, whose kept points span h 2 to 12 and s 0.5 to 2 s_ref, and requires the written box to exclude the corner at h = 2 and 2 s_ref and the point at h = 3.92 and 153.7 ps. ``test_domain_binding_corner`` puts the first box's binding corner just inside and just past the rule, ``test_domain_pass_limit`` stops one pass short of closing, ``test_largest_box_holds_most_points`` and ``test_equal_boxes_take_smaller_h_min`` give the candidates in both orders, ``test_unseen_checks_box_corners`` and ``test_domain_corner_points_checked`` hold the corners to the bound, ``test_domain_corner_values_missing_or_garbled``, ``test_domain_corner_not_run_fails`` and ``test_failed_domain_pass_writes_no_report`` fail on a missing, garbled or failed corner, and ``test_damaged_result`` covers the written domain columns. ``pesad effort`` on inv_1 and a21oi_1 at tt_025C_1v80 (``reports/effort.md``) writes inv_1 fall as h 3 to 12 and s 42.07 to 84.14 ps after 43 domain corner points in 3 corner passes, and every fit passes.
+     - ``tests/test_effort.py::test_domain_excludes_corner_past_rule`` feeds stand-in values shaped like inv_1's fall edge, whose kept points span h 2 to 12 and s 0.5 to 2 s_ref, and requires the written box to exclude the corner at h = 2 and 2 s_ref and the point at h = 3.92 and 153.7 ps. ``test_domain_binding_corner`` puts the first box's binding corner just inside and just past the rule, ``test_domain_pass_limit`` stops one pass short of closing, ``test_largest_box_holds_most_points`` and ``test_equal_boxes_take_smaller_h_min`` give the candidates in both orders, ``test_unseen_checks_box_corners`` and ``test_domain_corner_points_checked`` hold the corners to the bound, ``test_domain_corner_values_missing_or_garbled``, ``test_domain_corner_not_run_fails`` and ``test_failed_domain_pass_writes_no_report`` fail on a missing, garbled or failed corner, and ``test_damaged_result`` covers the written domain columns. ``pesad effort`` on the nine written cells at tt_025C_1v80 (``reports/effort.md``) writes inv_1 fall as h 3 to 12 and s 42.06 to 84.12 ps, after 376 domain corner points in 4 corner passes over all cells.
+
+7 Effort model on the nine cells
+================================
+
+The effort model was fitted on every arc state and output edge of the nine written cells at tt_025C_1v80, 102 fits, and two cases that the first two cells did not show came up. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - fa_1's COUT is an inverter driven by the inner node a_76_199, whose rise through the carry stage's series pull-up takes about 350 ps. COUT's fall delay then bends below a line in h: on B to COUT with A=1 and CIN=0 at s_ref it rises 47 ps per unit of h between h = 1 and 2 and 24 ps between 8 and 12. The line fitted over the training loads h = 1 to 8 overshoots the test points at h = 12, by +5.4 % (B, A=1 CIN=0), +5.0 % (CIN, A=0 B=1) and +5.8 % (CIN, A=1 B=0), beyond the 5 % bound.
+     - medium
+     - None in the model yet: the bound is the same for every class of arc, and the model of section 10.2 is linear in h. The three fits are left out of the effort report and stand in ``signoff/pending`` by name with their errors, and ``pesad effort --pending`` fails when a miss is not listed with its figure or a listed one passes.
+     - ``pesad effort`` on the nine cells at tt_025C_1v80 (``reports/effort.md``, section Misses). ``tests/test_effort.py::test_unlisted_miss_fails_with_its_row``, ``test_listed_miss_with_another_figure_fails``, ``test_stale_row_fails`` and ``test_listed_miss_passes_the_run``.
+   * - E2
+     - buf_8's output is so fast that its fall edge keeps s_ref only at h = 8 and no training point at 2 s_ref, because the input is slower than twice the output transition there. The kept training points fix g, p and eta but not kappa, so the fit of all four failed with no figure to report.
+     - low
+     - Where the kept training points fix g, p and eta but not kappa, kappa is held at 0 and the fit carries a note, and the unseen points judge it like any other. buf_8 fall then passes with its written domain h 4 to 12 and s 42.06 to 63.09 ps.
+     - ``tests/test_effort.py::test_fit_holds_kappa_where_one_load_meets_s_ref`` (one slew away from s_ref holds kappa, two fix it), ``test_fit_with_kappa_held_keeps_the_error`` (a slew-load term that the points cannot see shows at an unseen point beyond the bound), ``test_fit_single_slew_fails``.
+

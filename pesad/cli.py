@@ -49,14 +49,16 @@ def effort(arguments, command):
     from pesad import effort as model
     from pesad import effort_report
     from pesad.netlist import NetlistError
+    from pesad.pending import PendingError, read_rows
     from pesad.plan import ConfigError, load_config
     from pesad.stacks import AnalysisError
 
     try:
+        rows = read_rows(arguments.pending) if arguments.pending else None
         config = load_config(arguments.config, None, arguments.corner or None)
         results, failures, misses = effort_report.run(config, arguments.jobs,
                                                        arguments.report, command)
-    except (ConfigError, NetlistError, AnalysisError, model.EffortError) as error:
+    except (ConfigError, NetlistError, AnalysisError, model.EffortError, PendingError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
     for result in results:
@@ -64,7 +66,16 @@ def effort(arguments, command):
         print(f"pesad: {result.corner.name}: tau {result.tau * 1e12:.4g} ps, s_ref "
               f"{result.s_ref * 1e12:.4g} ps, {count - len(result.misses)} of {count} "
               f"arc states and edges pass")
-    return 1 if failures or misses else 0
+    if rows is None:
+        return 1 if failures or misses else 0
+    problems = model.unlisted(misses, rows, {result.corner.name for result in results},
+                              set(config.effort_cells or config.cells), arguments.pending)
+    for problem in problems:
+        print(f"pesad: {problem}", file=sys.stderr)
+    if misses and not problems:
+        print(f"pesad: {len(misses)} {'fit misses' if len(misses) == 1 else 'fits miss'}, "
+              f"left out of the effort model and listed in {arguments.pending}")
+    return 1 if failures or problems else 0
 
 
 def check_equivalence(arguments, command):
@@ -156,6 +167,9 @@ def command_parser():
     fit.add_argument("--report", default="build/effort/effort.md",
                      help="report to write (default %(default)s, reports/effort.md for the "
                      "committed one)")
+    fit.add_argument("--pending", metavar="FILE",
+                     help="pending list (signoff/pending in CI) that must name every fit that "
+                     "misses, with its measured error; without it a miss fails the run")
 
     prove = commands.add_parser("check", help="compare functions, arcs and conditions with "
                                 "the kit's Liberty")

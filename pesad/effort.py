@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy
 
 from pesad import characterise, liberty, plan, spice, tables
-from pesad.stacks import find_output
+from pesad.logic import evaluate
+from pesad.stacks import Transistor, find_output
 
 REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
 
@@ -277,8 +278,9 @@ def edge_job(config, corner, cell, logic, probe, arcs, phase, stop_scale=1.0):
 
 
 @dataclass
-class CellPoints:
-    """Effort points of one cell at one corner, over the point sets and the corner passes."""
+class StatePoints:
+    """Effort points of one arc state of a cell at one corner, both output edges, over the
+    point sets and the corner passes."""
     corner: object
     cell: object
     logic: object
@@ -287,13 +289,26 @@ class CellPoints:
     passes: int = 0
     ok: bool = True
 
+    @property
+    def where(self):
+        return f"{self.arcs[0].output}/s{self.arcs[0].state}"
+
     def job(self, config):
         """The points not run yet: the point sets first, then the domain corners."""
-        phase = f"domain{self.passes}" if self.passes else "effort"
-        arguments = (config, self.corner, self.cell, self.logic, self.probe, self.arcs, phase)
+        kind = f"domain{self.passes}" if self.passes else "effort"
+        arguments = (config, self.corner, self.cell, self.logic, self.probe, self.arcs,
+                     f"{kind}/{self.where}")
         job = edge_job(*arguments)
         job.rerun = lambda: edge_job(*arguments, 2.0)
         return job
+
+
+def state_groups(arcs):
+    """The arcs of a cell by output and arc state, in their order."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc.output, arc.state), []).append(arc)
+    return list(groups.values())
 
 
 def read_points(arcs, values, label):
@@ -363,6 +378,7 @@ class Fit:
     kappa: float
     rms: float
     count: int
+    note: str = ""
 
 
 def model(fit, tau, s_ref, h, slew):
@@ -370,7 +386,12 @@ def model(fit, tau, s_ref, h, slew):
 
 
 def fit_points(points, tau, s_ref):
-    """Least squares of g, p, eta and kappa over the kept training points."""
+    """Least squares of g, p, eta and kappa over the kept training points.
+
+    Where the kept points fix g, p and eta but not kappa (for example when the points away
+    from s_ref share one load), kappa is held at 0 with a note; points that do not fix g, p
+    and eta fail.
+    """
     kept = [point for point in points if point.role == "train" and point.kept]
     if len(kept) < 4:
         raise EffortError(f"{len(kept)} training points inside the domain, 4 needed")
@@ -379,16 +400,23 @@ def fit_points(points, tau, s_ref):
              p.h * (p.slew - s_ref) * scale] for p in kept]
     matrix = numpy.array(rows)
     delays = numpy.array([p.delay * scale for p in kept])
+    note = ""
     if numpy.linalg.matrix_rank(matrix) < 4:
         hs = sorted({p.h for p in kept})
         ratios = sorted({p.ratio for p in kept})
-        raise EffortError(f"training points inside the domain (h {hs}, s/s_ref {ratios}) "
-                          f"do not fix g, p, eta and kappa")
-    solution = numpy.linalg.lstsq(matrix, delays, rcond=None)[0]
-    residual = matrix @ solution - delays
-    g, p, eta, kappa = (float(value) for value in solution)
+        if numpy.linalg.matrix_rank(matrix[:, :3]) < 3:
+            raise EffortError(f"training points inside the domain (h {hs}, s/s_ref {ratios}) "
+                              f"do not fix g, p and eta")
+        matrix = matrix[:, :3]
+        at = [f"{h:g}" for h in sorted({p.h for p in kept if math.isclose(p.ratio, 1.0)})]
+        away = [f"{h:g}" for h in sorted({p.h for p in kept if not math.isclose(p.ratio, 1.0)})]
+        note = (f"kappa held at 0, because the kept training points do not fix it (h "
+                f"{', '.join(at) or 'none'} at s_ref, h {', '.join(away)} away from it)")
+    solution = [float(value) for value in numpy.linalg.lstsq(matrix, delays, rcond=None)[0]]
+    residual = matrix @ numpy.array(solution) - delays
+    g, p, eta, kappa = (solution + [0.0])[:4]
     rms = float(numpy.sqrt(numpy.mean(residual ** 2))) / scale
-    return Fit(g, p, eta, kappa, rms, len(kept))
+    return Fit(g, p, eta, kappa, rms, len(kept), note)
 
 
 def allowed(direct):
@@ -475,25 +503,75 @@ def check_inverter_g(fits):
 # Thesis prediction from effective widths
 # ------------------------------------------------------------------
 
-def gate_width(logic, pin):
-    return math.fsum(t.width for stage in logic.stages for t in stage.devices if t.gate == pin)
+@dataclass(frozen=True)
+class Drive:
+    """Input of the output stage that completes the conducting path of one edge."""
+    net: str
+    g: float             # thesis g of the driving stage, seen from net
+    g_pin: float         # the same referred to the related pin by gate widths
+
+    def inner(self, pin):
+        return self.net != pin
 
 
-def path_width(logic, pin, output, edge):
-    """Effective width of the pin's path in the output's network, None if not in it."""
+def gate_width(logic, net):
+    return math.fsum(t.width for stage in logic.stages for t in stage.devices if t.gate == net)
+
+
+def conducts(tree, values):
+    """Whether a series-parallel network joins its output to its rail at these values."""
+    if tree is None:
+        return False
+    if isinstance(tree, Transistor):
+        return values[tree.gate] == (1 if tree.kind == "n" else 0)
+    parts = [conducts(part, values) for part in tree.parts]
+    return all(parts) if tree.op == "series" else any(parts)
+
+
+def producer(logic, net):
+    """Position of the stage that drives a net; a cell input comes first, as 0."""
+    for stage in logic.stages:
+        if any(output.net == net for output in stage.outputs):
+            return stage.index
+    return 0
+
+
+def driving_net(logic, pin, side, input_edge, output, edge):
+    """The input of the output's stage whose change completes the path of this edge.
+
+    Of the stage's inputs that the edge changes, those without whose new value the network
+    of the edge would not conduct are candidates; the one driven by the latest stage arrives
+    last, and a cell input counts as the earliest.
+    """
+    first, last = (0, 1) if input_edge == "rise" else (1, 0)
+    before = evaluate(logic.cell, logic.stages, {**side, pin: first})
+    after = evaluate(logic.cell, logic.stages, {**side, pin: last})
     stage_output = find_output(logic.stages, output)
     network = stage_output.pullup if edge == "rise" else stage_output.pulldown
-    path = network.paths.get(pin)
-    return path.width if path is not None else None
+    name = f"{logic.cell.name} {pin} {input_edge} to {output} {edge} at {side_text(side)}"
+    if not conducts(network.tree, after) or conducts(network.tree, before):
+        raise EffortError(f"{name}: the {edge} network of {output} does not switch on")
+    needed = [net for net in network.paths if before[net] != after[net]
+              and not conducts(network.tree, {**after, net: before[net]})]
+    if not needed:
+        raise EffortError(f"{name}: no input of the output stage completes the path")
+    return last_arriving(logic, needed), network
 
 
-def thesis_g(logic, inverter, pin, output, edge):
-    """(gate width over path width) of the input, over the same for inv_1's A."""
-    width = path_width(logic, pin, output, edge)
-    if width is None:
-        return None
-    reference = path_width(inverter, "A", "Y", edge)
-    return (gate_width(logic, pin) / width) / (gate_width(inverter, "A") / reference)
+def last_arriving(logic, nets):
+    """Of nets that an edge changes, the one driven by the latest stage; ties keep the first."""
+    return max(nets, key=lambda net: producer(logic, net))
+
+
+def thesis_drive(logic, inverter, pin, side, input_edge, output, edge):
+    """Driving net and its thesis g: (gate width over path width) of that input, over the
+    same for inv_1's A on the same edge."""
+    net, network = driving_net(logic, pin, side, input_edge, output, edge)
+    inv_output = find_output(inverter.stages, "Y")
+    inv_network = inv_output.pullup if edge == "rise" else inv_output.pulldown
+    reference = gate_width(inverter, "A") / inv_network.paths["A"].width
+    g = (gate_width(logic, net) / network.paths[net].width) / reference
+    return Drive(net, g, g * gate_width(logic, pin) / gate_width(logic, net))
 
 
 # ------------------------------------------------------------------
@@ -501,12 +579,13 @@ def thesis_g(logic, inverter, pin, output, edge):
 # ------------------------------------------------------------------
 
 COLUMNS = ("cell", "pin", "output", "sense", "state", "side", "edge", "input_edge", "c_in_ff",
-           "status", "g", "p", "eta", "kappa", "g_thesis", "train_points", "train_rms_ps",
-           "test_points", "worst_error_ps", "worst_error_pct", "worst_h", "worst_s_ratio",
-           "h_min", "h_max", "s_min_ps", "s_max_ps", "corner_points", "note")
-NUMBERS = ("c_in_ff", "g", "p", "eta", "kappa", "g_thesis", "train_rms_ps", "worst_error_ps",
-           "worst_error_pct", "worst_h", "worst_s_ratio", "h_min", "h_max", "s_min_ps",
-           "s_max_ps")
+           "status", "g", "p", "eta", "kappa", "drive", "g_thesis", "g_thesis_pin",
+           "train_points", "train_rms_ps", "test_points", "worst_error_ps", "worst_error_pct",
+           "worst_h", "worst_s_ratio", "h_min", "h_max", "s_min_ps", "s_max_ps",
+           "corner_points", "note")
+NUMBERS = ("c_in_ff", "g", "p", "eta", "kappa", "g_thesis", "g_thesis_pin", "train_rms_ps",
+           "worst_error_ps", "worst_error_pct", "worst_h", "worst_s_ratio", "h_min", "h_max",
+           "s_min_ps", "s_max_ps")
 DOMAIN = ("h_min", "h_max", "s_min_ps", "s_max_ps")
 WHOLE = ("state", "train_points", "test_points", "corner_points")
 REFERENCE = ("corner", "tau_ps", "s_ref_ps", "p_inv", "inv_mean_g", "sref_runs",
@@ -518,7 +597,7 @@ class Outcome:
     arc: Arc
     fit: Fit = None
     check: Check = None
-    g_thesis: float = None
+    drive: Drive = None
     note: str = ""
 
     @property
@@ -536,11 +615,14 @@ def row(outcome):
     values = dict(cell=arc.cell, pin=arc.pin, output=arc.output, sense=arc.sense,
                   state=arc.state, side=side_text(arc.side), edge=arc.edge,
                   input_edge=arc.input_edge, c_in_ff=number_text(arc.c_in * 1e15, 5),
-                  status="pass" if passed else "miss", g_thesis=number_text(outcome.g_thesis),
+                  status="pass" if passed else "miss",
                   train_points=fit.count if fit else 0,
                   test_points=check.count if check else 0,
                   corner_points=sum(point.role == "corner" for point in arc.points),
                   note=outcome.note)
+    if outcome.drive is not None:
+        values.update(drive=outcome.drive.net, g_thesis=number_text(outcome.drive.g),
+                      g_thesis_pin=number_text(outcome.drive.g_pin))
     if passed:
         values.update(g=number_text(fit.g, 5), p=number_text(fit.p, 5),
                       eta=number_text(fit.eta, 5), kappa=number_text(fit.kappa, 5))
@@ -609,6 +691,8 @@ def read_result(path):
         if entry["edge"] not in EDGES or entry["input_edge"] not in EDGES:
             raise EffortError(f"{path}:{number}: edge '{entry['edge']}' or "
                               f"'{entry['input_edge']}'")
+        if not entry["drive"]:
+            raise EffortError(f"{path}:{number}: no driving net")
         for key in NUMBERS:
             text = entry[key]
             entry[key] = finite(text, f"{path}:{number}: {key}") if text else None
@@ -678,12 +762,14 @@ def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs, corner_passes=0):
     outcomes = []
     for name, arcs in arcs_by_cell.items():
         for arc in arcs:
-            outcome = Outcome(arc, g_thesis=thesis_g(logics[name], logics[REFERENCE_CELL],
-                                                     arc.pin, arc.output, arc.edge))
+            outcome = Outcome(arc, drive=thesis_drive(logics[name], logics[REFERENCE_CELL],
+                                                      arc.pin, arc.side, arc.input_edge,
+                                                      arc.output, arc.edge))
             try:
                 outcome.fit = fit_points(arc.points, tau, s_ref)
                 outcome.check = check_unseen(arc.points, outcome.fit, tau, s_ref, arc.box)
-                outcome.note = arc.domain_note or outcome.check.note
+                notes = (arc.domain_note or outcome.check.note, outcome.fit.note)
+                outcome.note = "; ".join(note for note in notes if note)
             except EffortError as error:
                 outcome.note = str(error)
             outcomes.append(outcome)
@@ -691,16 +777,70 @@ def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs, corner_passes=0):
                         corner_passes)
 
 
-def pending_row(outcome):
+# A fit that misses is left out of the effort model and stands in the pending list as
+# effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE, its reason carrying the measured error.
+LEFT_OUT = "effort:"
+
+
+def miss_key(corner_name, outcome):
+    return f"{LEFT_OUT}{corner_name}/{outcome.arc.name}"
+
+
+def miss_figure(outcome):
+    """What a listed row must carry: the worst relative error, or the note of a fit that
+    has none."""
+    check = outcome.check
+    if check is not None and check.error is not None:
+        return f"({check.relative * 100:+.1f} %)"
+    return outcome.note
+
+
+def pending_row(corner_name, outcome):
     check = outcome.check
     if check is not None and check.error is not None:
         what = (f"worst unseen error {check.error * 1e12:+.2f} ps "
-                f"({check.relative * 100:+.1f} %) at h={check.h:g}, s={check.ratio:g} s_ref")
+                f"{miss_figure(outcome)} at h={check.h:g}, s={check.ratio:g} s_ref")
         if outcome.note:
             what += f", {outcome.note}"
     else:
         what = outcome.note
-    return f"miss:unseen:{outcome.arc.name}  {what}"
+    return f"{miss_key(corner_name, outcome)}  {what}"
+
+
+def unlisted(misses, rows, corners, cells, path):
+    """Disagreements between a run's misses and the effort rows of the pending list.
+
+    misses holds (corner, outcome) pairs and rows the (line, key, reason) of the list. A
+    miss must stand there with its measured figure; a row of a corner and cell that the run
+    fitted must name one of its misses, or it is stale. Rows of other corners and cells stand.
+    """
+    found = {miss_key(corner, outcome): outcome for corner, outcome in misses}
+    listed = {}
+    problems = []
+    for number, key, reason in rows:
+        if not key.startswith(LEFT_OUT):
+            continue
+        parts = key[len(LEFT_OUT):].split("/")
+        if len(parts) != 6:
+            problems.append(f"{path}:{number}: '{key}' is not "
+                            f"{LEFT_OUT}CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE")
+            continue
+        if key in listed:
+            problems.append(f"{path}:{number}: '{key}' is listed twice")
+            continue
+        listed[key] = (number, reason)
+        if parts[0] in corners and parts[1] in cells and key not in found:
+            problems.append(f"{path}:{number}: '{key}' is listed, but the run has no such "
+                            f"miss, so the row must go")
+    for key, outcome in found.items():
+        corner = key[len(LEFT_OUT):].split("/")[0]
+        if key not in listed:
+            problems.append(f"{key} misses and is not listed in {path}; its row is "
+                            f"'{pending_row(corner, outcome)}'")
+        elif miss_figure(outcome) not in listed[key][1]:
+            problems.append(f"{path}:{listed[key][0]}: '{key}' is listed without its measured "
+                            f"figure {miss_figure(outcome)}")
+    return problems
 
 
 # ------------------------------------------------------------------
@@ -711,7 +851,8 @@ def run(config, workers, stream=None, after=None):
     """Probes, s_ref, effort points and fits of every corner; writes the result files.
 
     after(results, failures, ran) writes the caller's own files in the same held block.
-    Returns the corner results, the failures, the misses and every job result that ran.
+    Returns the corner results, the failures, the misses as (corner, outcome) pairs and every
+    job result that ran.
     """
     stream = stream or sys.stderr
     started = time.monotonic()
@@ -748,9 +889,10 @@ def run(config, workers, stream=None, after=None):
         except (EffortError, tables.TableError, KeyError) as error:
             failures.append((f"{corner.name}/{REFERENCE_CELL}/sref", str(error), ""))
 
-    # effort points of every cell
+    # effort points of every cell, one job an arc state
     jobs = []
     planned = {}
+    states = {}
     for corner in config.corners:
         if corner.name not in references:
             continue
@@ -761,19 +903,20 @@ def run(config, workers, stream=None, after=None):
                 continue
             cell, logic = cells[name]
             try:
-                points = CellPoints(corner, cell, logic, probe,
-                                    plan_arcs(name, logic, probe, s_ref, point_sets()))
-                jobs.append(points.job(config))
+                groups = [StatePoints(corner, cell, logic, probe, arcs) for arcs in
+                          state_groups(plan_arcs(name, logic, probe, s_ref, point_sets()))]
+                jobs += [points.job(config) for points in groups]
             except (EffortError, tables.TableError) as error:
                 failures.append((f"{corner.name}/{name}/effort", str(error), ""))
                 continue
-            planned[corner.name, name] = points
+            planned[corner.name, name] = groups
+            states.update({(corner.name, name, points.where): points for points in groups})
 
-    # Each finished job reads its points and queues the corners that the cell's written
-    # domains still need, in the same pool, so a cell's corner passes run one after another.
+    # Each finished job reads its points and queues the corners that the state's written
+    # domains still need, in the same pool, so a state's corner passes run one after another.
     def follow(result):
         job = result.job
-        points = planned[job.corner.name, job.cell]
+        points = states[job.corner.name, job.cell, job.phase.split("/", 1)[1]]
         try:
             if not result.ok:
                 raise EffortError(result.error)
@@ -795,9 +938,9 @@ def run(config, workers, stream=None, after=None):
     # fits, cost and the caller's files as one set, a signal held until all are written
     with spice.signals_held():
         done = {}
-        for (corner_name, name), points in planned.items():
-            if points.ok:
-                done.setdefault(corner_name, {})[name] = points
+        for (corner_name, name), groups in planned.items():
+            if all(points.ok for points in groups):
+                done.setdefault(corner_name, {})[name] = groups
 
         corner_results = []
         for corner in config.corners:
@@ -806,8 +949,9 @@ def run(config, workers, stream=None, after=None):
             if REFERENCE_CELL not in found:
                 characterise.remove(path)
                 continue
-            arcs_by_cell = {name: found[name].arcs for name in config.cells if name in found}
-            corner_passes = max(points.passes for points in found.values())
+            arcs_by_cell = {name: [arc for points in found[name] for arc in points.arcs]
+                            for name in config.cells if name in found}
+            corner_passes = max(points.passes for groups in found.values() for points in groups)
             s_ref, runs = references[corner.name]
             try:
                 outcome = fit_corner(corner, arcs_by_cell, logics, s_ref, runs, corner_passes)
@@ -827,9 +971,10 @@ def run(config, workers, stream=None, after=None):
         for label, error, log in failures:
             shown = f" (log {log})" if log else ""
             stream.write(f"pesad: failed {label}: {error}{shown}\n")
-        misses = [outcome for result in corner_results for outcome in result.misses]
-        for outcome in misses:
-            stream.write(f"pesad: {pending_row(outcome)}\n")
+        misses = [(result.corner.name, outcome) for result in corner_results
+                  for outcome in result.misses]
+        for corner_name, outcome in misses:
+            stream.write(f"pesad: miss {pending_row(corner_name, outcome)}\n")
 
         if after is not None:
             after(corner_results, failures, ran)

@@ -128,6 +128,10 @@ def short(cell):
     return cell.replace("sky130_fd_sc_hd__", "")
 
 
+def arc_name(row):
+    return f"{short(row['cell'])}/{row['pin']}/{row['output']}/s{row['state']}/{row['edge']}"
+
+
 def report_text(paths, command, config, cost=None):
     """reports/effort.md from the effort results of the corners given."""
     corners = {corner.name: corner for corner in config.corners}
@@ -172,29 +176,45 @@ def report_text(paths, command, config, cost=None):
         misses += [(name, row) for row in rows if row["status"] == "miss"]
         added = sum(row["corner_points"] for row in rows)
         passes = int(reference["corner_passes"])
+        inner = [row for row in passed if row["drive"] != row["pin"]]
         out += [f"## {section} Fits at {name}", "",
                 f"The fits that pass at {name} are listed below, {len(passed)} of {len(rows)} "
-                "arc states and edges. g thesis is the thesis's prediction from the effective "
-                "widths, and a dash marks an input that does not drive the output stage. C_in is "
-                "the related pin's capacitance for the input edge named beside the output edge. The "
-                f"h and s ranges are the written domain. Closing the domains at {name} added "
-                f"{added} domain corner {'point' if added == 1 else 'points'}, run in "
-                f"{passes} corner {'pass' if passes == 1 else 'passes'}. Tests counts the "
-                "checked points, and the worst error is the model less the direct run at the "
-                "checked point nearest its bound.", "",
-                table(("Cell", "Arc", "State", "Output edge", "C_in (fF)", "g", "g thesis", "p", "eta",
-                       "kappa", "h range", "s range (ps)", "Train RMS (ps)", "Tests",
-                       "Worst (ps)", "Worst (%)"),
+                "arc states and edges. C_in is the related pin's capacitance for the input edge "
+                "named beside the output edge. Driven by names the input of the output's stage "
+                "whose change completes the conducting path of that edge: the pin itself, or an "
+                "inner node where the arc passes through an inner stage, and there p holds the "
+                "inner stages' delay, as the p column says. g thesis is the thesis's prediction "
+                "for that driving stage from the effective widths, seen from its own input, and "
+                "g thesis (pin) the same referred to the related pin by the ratio of their gate "
+                "widths, which is the figure to set beside the fitted g. The h and s ranges are "
+                f"the written domain. Closing the domains at {name} added {added} domain corner "
+                f"{'point' if added == 1 else 'points'}, run in {passes} corner "
+                f"{'pass' if passes == 1 else 'passes'}. Tests counts the checked points, and "
+                "the worst error is the model less the direct run at the checked point nearest "
+                "its bound.", "",
+                table(("Cell", "Arc", "State", "Output edge", "C_in (fF)", "g", "Driven by",
+                       "g thesis", "g thesis (pin)", "p", "eta", "kappa", "h range",
+                       "s range (ps)", "Train RMS (ps)", "Tests", "Worst (ps)", "Worst (%)"),
                       [(short(row["cell"]), f"{row['pin']} to {row['output']}",
-                        f"s{row['state']} {row['side']}", f"{row['edge']} (input {row['input_edge']})",
-                        figure(row["c_in_ff"]),
-                        figure(row["g"]), figure(row["g_thesis"]), figure(row["p"]),
+                        f"s{row['state']} {row['side']}",
+                        f"{row['edge']} (input {row['input_edge']})",
+                        figure(row["c_in_ff"]), figure(row["g"]),
+                        "pin" if row["drive"] == row["pin"] else row["drive"],
+                        figure(row["g_thesis"]), figure(row["g_thesis_pin"]),
+                        figure(row["p"]) + ("" if row["drive"] == row["pin"]
+                                            else ", inner stage included"),
                         figure(row["eta"]), figure(row["kappa"]),
                         f"{figure(row['h_min'])} to {figure(row['h_max'])}",
                         f"{figure(row['s_min_ps'])} to {figure(row['s_max_ps'])}",
                         figure(row["train_rms_ps"], 2), row["test_points"],
                         figure(row["worst_error_ps"], 2), figure(row["worst_error_pct"], 2))
                        for row in passed]), ""]
+        noted = [row for row in passed if row["note"]]
+        if noted:
+            out += ["The fits below pass with a note on how they were made.", "",
+                    table(("Arc state and edge", "Note"),
+                          [(arc_name(row), row["note"]) for row in noted]), ""]
+        out += [f"Of the passing fits at {name}, {len(inner)} pass through an inner stage.", ""]
         note = extrapolation_note(corners[name]) if name in corners else ""
         if note:
             out += [note.strip(), ""]
@@ -203,10 +223,11 @@ def report_text(paths, command, config, cost=None):
     out += [f"## {section} Misses", ""]
     if misses:
         out += ["The arc states and edges below miss the unseen-point bound and are left out of "
-                "the tables above. Each stands in signoff/pending by name.", "",
+                "the tables above. `pesad effort --pending signoff/pending`, as `make models` "
+                "runs it, fails unless each stands in that list by name with its measured error.",
+                "",
                 table(("Corner", "Arc state and edge", "Worst (ps)", "Worst (%)", "Note"),
-                      [(name, f"{short(row['cell'])}/{row['pin']}/{row['output']}/"
-                              f"s{row['state']}/{row['edge']}",
+                      [(name, arc_name(row),
                         figure(row["worst_error_ps"], 2), figure(row["worst_error_pct"], 2),
                         row["note"] or "-") for name, row in misses]), ""]
     else:

@@ -22,6 +22,7 @@ LARGEST_SHARE  = 0.02
 CORNER_COUNT   = 5
 WRITTEN_CELLS  = 9
 KIND_ORDER     = ("probe", "main", "sref", "effort", "domain")
+EFFORT_KINDS   = ("sref", "effort", "domain")
 
 CI_LINE       = re.compile(r"^ci: \.ci/run took (\d+) s with JOBS=(\d+)\s*$")
 KIND          = re.compile(r"([a-z_]+?)\d*")
@@ -442,6 +443,10 @@ def budget_lines(jobs, number):
             over = total - BUDGET_SECONDS
             text += (f"took {total:.0f} s, which exceeds the budget by {over:.0f} s "
                      f"({over / BUDGET_SECONDS * 100:.1f} %).")
+        effort_seconds = sum(job["seconds"] for job in finished if job["kind"] in EFFORT_KINDS)
+        text += (f" The effort model's jobs (s_ref runs, effort points and domain corner "
+                 f"points) took {effort_seconds:.0f} s of it, "
+                 f"{effort_seconds / total * 100:.1f} %.")
         top = largest(finished)
         share = top["seconds"] / (CORNER_COUNT * total)
         verdict = "meets" if share <= LARGEST_SHARE else "exceeds"

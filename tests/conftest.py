@@ -172,12 +172,12 @@ TEST_CACHE = Path(os.environ.get("PESAD_TEST_CACHE", REPOSITORY / "build" / "tes
 
 @pytest.fixture(scope="session")
 def effort_run(tmp_path_factory, extracted_netlist, tool):
-    """pesad effort on inv_1 and a21oi_1 at tt_025C_1v80."""
+    """pesad effort on inv_1, a21oi_1 and mux2i_4 at tt_025C_1v80."""
     from pesad import effort, effort_report
     from pesad.plan import load_config
 
     tool("ngspice")
-    for short in ("inv_1", "a21oi_1"):
+    for short in ("inv_1", "a21oi_1", "mux2i_4"):
         extracted_netlist(short)
     folder = tmp_path_factory.mktemp("effort")
     build = folder / "build"
@@ -191,7 +191,7 @@ def effort_run(tmp_path_factory, extracted_netlist, tool):
         f'corners     = ["tt_025C_1v80"]\n'
         f'netlists    = "{REPOSITORY / "build" / "extracted" / "{cell}.spice"}"\n'
         f'build       = "{build}"\n'
-        f'cells       = ["{LIBRARY}__inv_1", "{LIBRARY}__a21oi_1"]\n')
+        f'cells       = ["{LIBRARY}__inv_1", "{LIBRARY}__a21oi_1", "{LIBRARY}__mux2i_4"]\n')
     config = load_config(config_path)
     workers = int(os.environ.get("JOBS", "2"))
     results, failures, misses = effort_report.run(config, workers, report=build / "effort.md")

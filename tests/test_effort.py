@@ -115,8 +115,38 @@ def test_fit_needs_four_points():
 @pytest.mark.parametrize("ratio", [1.0, 2.0])
 def test_fit_single_slew_fails(ratio):
     points = points_from(KNOWN, [("train", h, ratio) for h in effort.TRAIN_H])
-    with pytest.raises(EffortError, match="do not fix g, p, eta and kappa"):
+    with pytest.raises(EffortError, match="do not fix g, p and eta"):
         effort.fit_points(points, TAU, S_REF)
+
+
+FLAT = Fit(g=0.36, p=9.4, eta=0.31, kappa=0.0, rms=0.0, count=0)
+
+
+@pytest.mark.parametrize("away", [(0.5,), (0.5, 2.0)], ids=["one slew", "two slews"])
+def test_fit_holds_kappa_where_one_load_meets_s_ref(away):
+    # buf_8 fall: s_ref kept at h = 8 only, the faster slews at every h
+    sets = [("train", 8.0, 1.0)] + [("train", h, ratio) for h in effort.TRAIN_H for ratio in away]
+    fit = effort.fit_points(points_from(FLAT, sets), TAU, S_REF)
+    assert (fit.g, fit.p, fit.eta) == pytest.approx((FLAT.g, FLAT.p, FLAT.eta), rel=1e-6)
+    assert fit.kappa == 0.0
+    assert fit.count == len(sets)
+    if len(away) == 1:
+        assert fit.note == ("kappa held at 0, because the kept training points do not fix it "
+                            "(h 8 at s_ref, h 1, 2, 4, 8 away from it)")
+    else:
+        # two slews away from s_ref fix kappa again
+        assert fit.note == ""
+
+
+def test_fit_with_kappa_held_keeps_the_error():
+    # a slew-load term that the points cannot see shows at the unseen points, not in the fit
+    steep = Fit(g=3.1, p=7.5, eta=0.4, kappa=0.2, rms=0.0, count=0)
+    sets = [("train", 8.0, 1.0)] + [("train", h, 0.5) for h in effort.TRAIN_H]
+    fit = effort.fit_points(points_from(steep, sets), TAU, S_REF)
+    assert fit.kappa == 0.0
+    test = points_from(steep, [("test", 12.0, 1.5)])[0]
+    predicted = effort.model(fit, TAU, S_REF, test.h, test.slew)
+    assert abs(predicted - test.delay) > effort.allowed(test.delay)
 
 
 # ------------------------------------------------------------------
@@ -320,10 +350,74 @@ def test_thesis_g(load_logic):
             ("B1", "fall"): ((0.65 + 1.0) / 0.65) / fall}
     assert hand == pytest.approx({("A1", "rise"): 2.0, ("A1", "fall"): 2.0,
                                   ("B1", "rise"): 2.0, ("B1", "fall"): 1.0})
+    sides = {"A1": {"A2": 1, "B1": 0}, "B1": {"A1": 0, "A2": 1}}
     for (pin, edge), value in hand.items():
-        assert effort.thesis_g(gate, inverter, pin, "Y", edge) == pytest.approx(value, rel=1e-6)
+        # a21oi_1 is negative unate, so the input edge is the other one
+        drive = effort.thesis_drive(gate, inverter, pin, sides[pin], effort.EDGES[edge == "rise"],
+                                    "Y", edge)
+        assert (drive.net, drive.g, drive.g_pin) == (pin, pytest.approx(value, rel=1e-6),
+                                                     pytest.approx(value, rel=1e-6))
     for edge in effort.EDGES:
-        assert effort.thesis_g(inverter, inverter, "A", "Y", edge) == pytest.approx(1.0)
+        drive = effort.thesis_drive(inverter, inverter, "A", {}, effort.EDGES[edge == "rise"],
+                                    "Y", edge)
+        assert (drive.net, drive.g) == ("A", pytest.approx(1.0))
+
+
+# Hand counts from the extracted netlists; inv_1's gate over path width is 1.65 rising and
+# 1.65 / 0.65 falling. mux2i_4: S gates 5 pfets of 1 um and 5 nfets of 0.65 um (8.25 um), its
+# inverted copy a_1191_21 4 of each (6.6 um); each branch is two groups of four fingers in
+# series, 2.0 um up and 1.3 um down. buf_8: A gates 3 + 1.95 um, a_27_47 8 + 5.2 um, one
+# device a rail. fa_1: COUT's inverter (1.0 and 0.65 um) is gated by a_76_199, which also
+# gates two 0.42 um devices of the sum stage.
+DRIVES = [
+    # S rising with A0=0, A1=1 pulls Y down through A1 and S itself
+    ("mux2i_4", "S", {"A0": 0, "A1": 1}, "rise", "fall", "S",
+     (8.25 / 1.3) / (1.65 / 0.65), 1.0),
+    ("mux2i_4", "S", {"A0": 0, "A1": 1}, "fall", "rise", "S", (8.25 / 2.0) / 1.65, 1.0),
+    # with A0=1, A1=0 the select inverter's output completes the path
+    ("mux2i_4", "S", {"A0": 1, "A1": 0}, "rise", "rise", "a_1191_21", (6.6 / 2.0) / 1.65,
+     8.25 / 6.6),
+    ("mux2i_4", "S", {"A0": 1, "A1": 0}, "fall", "fall", "a_1191_21",
+     (6.6 / 1.3) / (1.65 / 0.65), 8.25 / 6.6),
+    ("buf_8", "A", {}, "rise", "rise", "a_27_47", (13.2 / 8.0) / 1.65, 4.95 / 13.2),
+    ("buf_8", "A", {}, "fall", "fall", "a_27_47", (13.2 / 5.2) / (1.65 / 0.65), 4.95 / 13.2),
+    ("fa_1", "B", {"A": 1, "CIN": 0}, "fall", "fall", "a_76_199",
+     (2.49 / 0.65) / (1.65 / 0.65), None),
+]
+
+
+@pytest.mark.parametrize("short, pin, side, input_edge, edge, net, g, ratio", DRIVES)
+def test_thesis_drive_through_inner_stage(load_logic, short, pin, side, input_edge, edge, net, g,
+                                          ratio):
+    logic = load_logic("extracted", short)
+    output = logic.outputs[0]
+    drive = effort.thesis_drive(logic, load_logic("extracted", "inv_1"), pin, side, input_edge,
+                                output, edge)
+    assert drive.net == net
+    assert drive.inner(pin) == (net != pin)
+    assert drive.g == pytest.approx(g, rel=1e-6)
+    if ratio is not None:
+        assert drive.g_pin == pytest.approx(g * ratio, rel=1e-6)
+
+
+def test_drive_needs_a_switching_state(load_logic):
+    # B1 high holds a21oi_1's Y low whatever A1 does
+    with pytest.raises(EffortError, match="the rise network of Y does not switch on"):
+        effort.thesis_drive(load_logic("extracted", "a21oi_1"), load_logic("extracted", "inv_1"),
+                            "A1", {"A2": 1, "B1": 1}, "fall", "Y", "rise")
+
+
+def stage(index, net):
+    return SimpleNamespace(index=index, outputs=[SimpleNamespace(net=net)])
+
+
+@pytest.mark.parametrize("nets, last", [
+    (["A", "n1"], "n1"), (["n1", "A"], "n1"),
+    (["n1", "n2"], "n2"), (["n2", "n1"], "n2"),
+])
+def test_last_arriving_net(nets, last):
+    logic = SimpleNamespace(stages=[stage(1, "n1"), stage(2, "n2"), stage(3, "Y")])
+    assert effort.last_arriving(logic, nets) == last
 
 
 CAPACITANCE = {"B1": {"states": [
@@ -568,13 +662,16 @@ def test_domain_corner_not_run_fails():
 # Result file
 # ------------------------------------------------------------------
 
+DRIVE = effort.Drive("A", 1.0, 1.0)
+
+
 def write_result(folder):
     passing = Outcome(arc_of("rise", points_from(KNOWN), BOX),
                       fit=Fit(3.1, 7.5, 0.4, -0.002, 0.1 * PS, 12),
-                      check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), g_thesis=1.0)
+                      check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), drive=DRIVE)
     missing = Outcome(arc_of("fall", points_from(KNOWN)),
                       fit=Fit(1.2, 6.0, 0.3, 0.001, PS, 12),
-                      check=Check(False, 10, -9.5 * PS, -0.095, 1.9, 12.0, 0.6), g_thesis=1.0)
+                      check=Check(False, 10, -9.5 * PS, -0.095, 1.9, 12.0, 0.6), drive=DRIVE)
     path = folder / "tt_025C_1v80.csv"
     path.write_text(effort.result_text(REFERENCE, [passing, missing]))
     return path
@@ -627,7 +724,7 @@ DAMAGES = [
                  id="bad input edge"),
     pytest.param(set_field("state", "s0"), ":3: state is 's0'", id="garbled state"),
     pytest.param(lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:],
-                 ":3: 27 fields", id="field missing"),
+                 ":3: 29 fields, 30 expected", id="field missing"),
     pytest.param(set_field("status", "passed"), ":3: status 'passed'", id="bad status"),
     pytest.param(set_field("g", ""), ":3: a passing row lacks g", id="pass without g"),
     pytest.param(set_field("worst_error_ps", ""), ":3: a passing row lacks worst_error_ps",
@@ -639,6 +736,7 @@ DAMAGES = [
                  id="empty h range"),
     pytest.param(set_field("s_min_ps", "168.01"), ":3: s_min_ps 168.01 is not below s_max_ps 168",
                  id="s range reversed"),
+    pytest.param(set_field("drive", ""), ":3: no driving net", id="no driving net"),
     pytest.param(set_field("corner_points", "2.5"), ":3: corner_points is '2.5'",
                  id="garbled corner_points"),
     pytest.param(lambda lines: [lines[0].replace("corner_passes=1", "corner_passes=one")]
@@ -682,6 +780,26 @@ def test_report_lists_miss_apart(tmp_path):
     assert "s0/rise" not in misses
 
 
+def test_report_marks_inner_stage_and_notes(tmp_path):
+    inner = Outcome(arc_of("rise", points_from(KNOWN), BOX),
+                    fit=Fit(0.36, 9.4, 0.31, 0.0, 0.1 * PS, 5, "kappa held at 0, because the "
+                            "kept training points do not fix it"),
+                    check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5),
+                    drive=effort.Drive("n1", 1.0, 0.375), note="kappa held at 0, because the "
+                    "kept training points do not fix it")
+    direct = Outcome(arc_of("fall", points_from(KNOWN), BOX),
+                     fit=Fit(1.2, 6.0, 0.3, 0.001, PS, 12),
+                     check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), drive=DRIVE)
+    path = tmp_path / "tt_025C_1v80.csv"
+    path.write_text(effort.result_text(REFERENCE, [inner, direct]))
+    text = effort_report.report_text([path], "pesad effort", SimpleNamespace(corners=[]))
+    rows = [line for line in text.splitlines() if line.startswith("| inv_1 | A to Y |")]
+    assert "| n1 | 1 | 0.375 | 9.4, inner stage included |" in rows[0]
+    assert "| pin | 1 | 1 | 6 |" in rows[1]
+    assert "| inv_1/A/Y/s0/rise | kappa held at 0" in text
+    assert "1 pass through an inner stage" in text
+
+
 def test_report_needs_results():
     with pytest.raises(EffortError, match="no effort result"):
         effort_report.report_text([], "pesad effort", SimpleNamespace(corners=[]))
@@ -715,10 +833,10 @@ def effort_cli(path, report):
 def test_failed_effort_job_writes_no_report(standin, write_config, capsys):
     path = write_config(["inv_1", "a21oi_1"])
     report = path.parent / "effort.md"
-    standin.fail("tt_025C_1v80", "sky130_fd_sc_hd__a21oi_1", "effort")
+    standin.fail("tt_025C_1v80", "sky130_fd_sc_hd__a21oi_1", "effort/Y/s1")
     assert effort_cli(path, report) == 1
-    assert standin.runs.count(("tt_025C_1v80", "sky130_fd_sc_hd__a21oi_1", "effort")) == 2
-    assert "failed tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/effort" in capsys.readouterr().err
+    assert standin.runs.count(("tt_025C_1v80", "sky130_fd_sc_hd__a21oi_1", "effort/Y/s1")) == 2
+    assert "failed tt_025C_1v80/sky130_fd_sc_hd__a21oi_1/effort/Y/s1" in capsys.readouterr().err
     assert not report.exists()
 
 
@@ -727,7 +845,7 @@ def test_domain_corner_points_checked(standin, write_config, capsys, off):
     linear_figures(standin, off)
     path = write_config(["inv_1"])
     assert effort_cli(path, path.parent / "effort.md") == (1 if off else 0)
-    assert standin.runs.count(("tt_025C_1v80", INV, "domain1")) == 1
+    assert standin.runs.count(("tt_025C_1v80", INV, "domain1/Y/s0")) == 1
     _, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
     assert [(row["edge"], row["status"], row["corner_points"]) for row in rows] == [
         ("rise", "miss" if off else "pass", 2), ("fall", "pass", 2)]
@@ -740,11 +858,11 @@ def test_failed_domain_pass_writes_no_report(standin, write_config, capsys):
     linear_figures(standin)
     path = write_config(["inv_1"])
     report = path.parent / "effort.md"
-    standin.fail("tt_025C_1v80", INV, "domain1")
+    standin.fail("tt_025C_1v80", INV, "domain1/Y/s0")
     assert effort_cli(path, report) == 1
-    assert standin.runs.count(("tt_025C_1v80", INV, "domain1")) == 2
-    assert ("tt_025C_1v80", INV, "domain2") not in standin.runs
-    assert f"failed tt_025C_1v80/{INV}/domain1" in capsys.readouterr().err
+    assert standin.runs.count(("tt_025C_1v80", INV, "domain1/Y/s0")) == 2
+    assert ("tt_025C_1v80", INV, "domain2/Y/s0") not in standin.runs
+    assert f"failed tt_025C_1v80/{INV}/domain1/Y/s0" in capsys.readouterr().err
     assert not (path.parent / "build" / "effort" / "tt_025C_1v80.csv").exists()
     assert not report.exists()
 
@@ -785,15 +903,133 @@ def test_unseen_miss_fails_the_run(standin, write_config, capsys):
     assert effort_cli(path, report) == 1
 
     captured = capsys.readouterr()
-    misses = [line for line in captured.err.splitlines() if "miss:unseen:" in line]
-    assert misses == [f"pesad: miss:unseen:{INV}/A/Y/s0/fall  worst unseen error -10.00 ps "
-                      f"(-10.5 %) at h=6, s=1.5 s_ref"]
+    misses = [line for line in captured.err.splitlines() if line.startswith("pesad: miss ")]
+    assert misses == [f"pesad: miss effort:tt_025C_1v80/{INV}/A/Y/s0/fall  worst unseen error "
+                      f"-10.00 ps (-10.5 %) at h=6, s=1.5 s_ref"]
     assert "pesad: failed" not in captured.err
     assert "1 of 2 arc states and edges pass" in captured.out
     _, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
     assert [(row["edge"], row["status"], row["g"]) for row in rows] == [("rise", "pass", 1.0),
                                                                          ("fall", "miss", None)]
     assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -10 |" in report.read_text()
+
+
+# ------------------------------------------------------------------
+# Misses and the pending list
+# ------------------------------------------------------------------
+
+CORNER = "tt_025C_1v80"
+FALL = f"effort:{CORNER}/{INV}/A/Y/s0/fall"
+
+
+def missed(relative):
+    return Outcome(arc_of("fall"), check=Check(False, 10, relative * 100 * PS, relative, 1.1,
+                                               12.0, 0.75), drive=DRIVE)
+
+
+def listing(*rows):
+    return [(number, key, reason) for number, (key, reason) in enumerate(rows, 1)]
+
+
+def problems(misses, rows, corners=(CORNER,), cells=(INV,)):
+    return effort.unlisted([(CORNER, outcome) for outcome in misses], rows, set(corners),
+                           set(cells), "signoff/pending")
+
+
+def test_listed_miss_with_its_figure_stands():
+    rows = listing((FALL, "worst unseen error +5.40 ps (+5.4 %) at h=12, s=0.75 s_ref"))
+    assert problems([missed(0.054)], rows) == []
+
+
+def test_unlisted_miss_fails_with_its_row():
+    found = problems([missed(0.054)], listing(("spec:steps", "not built yet")))
+    assert found == [f"{FALL} misses and is not listed in signoff/pending; its row is "
+                     f"'{FALL}  worst unseen error +5.40 ps (+5.4 %) at h=12, s=0.75 s_ref'"]
+
+
+@pytest.mark.parametrize("listed", ["(+5.5 %)", "(+5.3 %)", "(-5.4 %)", "worst error 5.4 %"])
+def test_listed_miss_with_another_figure_fails(listed):
+    found = problems([missed(0.054)], listing((FALL, listed)))
+    assert found == [f"signoff/pending:1: '{FALL}' is listed without its measured figure "
+                     f"(+5.4 %)"]
+
+
+def test_miss_without_error_lists_its_note():
+    outcome = Outcome(arc_of("fall"), drive=DRIVE, note="3 training points inside the domain, "
+                                                        "4 needed")
+    assert problems([outcome], listing((FALL, "3 training points inside the domain, 4 "
+                                              "needed"))) == []
+    assert problems([outcome], listing((FALL, "no fit"))) == [
+        f"signoff/pending:1: '{FALL}' is listed without its measured figure 3 training points "
+        f"inside the domain, 4 needed"]
+
+
+def test_stale_row_fails():
+    rise = FALL.replace("/fall", "/rise")
+    rows = listing((FALL, "(+5.4 %)"), (rise, "(+6.0 %)"))
+    assert problems([missed(0.054)], rows) == [
+        f"signoff/pending:2: '{rise}' is listed, but the run has no such miss, so the row must go"]
+
+
+@pytest.mark.parametrize("corners, cells", [(("ff_n40C_1v95",), (INV,)), ((CORNER,), ("x",))])
+def test_row_of_a_corner_or_cell_not_run_stands(corners, cells):
+    assert problems([], listing((FALL, "(+5.4 %)")), corners, cells) == []
+
+
+@pytest.mark.parametrize("key", [f"effort:{CORNER}/{INV}/A/Y/fall", "effort:"])
+def test_garbled_effort_key_fails(key):
+    assert problems([], listing((key, "(+5.4 %)"))) == [
+        f"signoff/pending:1: '{key}' is not effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE"]
+
+
+def test_twice_listed_miss_fails():
+    rows = listing((FALL, "(+5.4 %)"), (FALL, "(+5.4 %)"))
+    assert problems([missed(0.054)], rows) == [f"signoff/pending:2: '{FALL}' is listed twice"]
+
+
+def effort_listed(path, pending):
+    from pesad.cli import main
+
+    return main(["effort", "--config", str(path), "-j", "1", "--report",
+                 str(path.parent / "effort.md"), "--pending", str(pending)])
+
+
+def test_listed_miss_passes_the_run(standin, write_config, tmp_path, capsys):
+    linear_figures(standin, ("fall", "test", 6.0, 1.5))
+    path = write_config(["inv_1"])
+    pending = tmp_path / "pending"
+    pending.write_text("# unmet figures\n"
+                       f"{FALL}  worst unseen error -10.00 ps (-10.5 %) at h=6, s=1.5 s_ref\n")
+    assert effort_listed(path, pending) == 0
+    assert f"1 fit misses, left out of the effort model and listed in {pending}" in (
+        capsys.readouterr().out)
+
+    # the same miss unlisted fails, and so does a row left after the fit passes
+    pending.write_text("spec:steps  not built yet\n")
+    assert effort_listed(path, pending) == 1
+    assert f"{FALL} misses and is not listed in {pending}" in capsys.readouterr().err
+
+
+def test_stale_row_fails_the_run(standin, write_config, tmp_path, capsys):
+    linear_figures(standin)
+    path = write_config(["inv_1"])
+    pending = tmp_path / "pending"
+    pending.write_text(f"{FALL}  worst unseen error -10.00 ps (-10.5 %)\n")
+    assert effort_listed(path, pending) == 1
+    assert "is listed, but the run has no such miss" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [None, "effort:tt_025C_1v80/x\n"], ids=["missing", "no reason"])
+def test_missing_or_garbled_pending_list(standin, write_config, tmp_path, capsys, text):
+    path = write_config(["inv_1"])
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    assert effort_listed(path, pending) == 2
+    err = capsys.readouterr().err
+    assert str(pending) in err
+    assert ("pending list not found" if text is None else "a row needs a key and a reason") in err
+    assert not (path.parent / "build" / "effort").exists()
 
 
 def test_effort_layer_below_report():

@@ -15,6 +15,7 @@ from pesad.spice import SPICEINIT
 
 INV = f"{LIBRARY}__inv_1"
 A21OI = f"{LIBRARY}__a21oi_1"
+MUX = f"{LIBRARY}__mux2i_4"
 CASES = REPOSITORY / "tests" / "cases" / "effort"
 EDGES = ("rise", "fall")
 
@@ -149,3 +150,51 @@ def test_a21oi_a1_rise_effort_above_fall(effort_run):
     rows = effort_run["rows"]
     # the pull-up through A1 is the series stack with B1
     assert row_of(rows, A21OI, "A1", "rise")["g"] > row_of(rows, A21OI, "A1", "fall")["g"]
+
+
+# ------------------------------------------------------------------
+# mux2i_4 S, through the select inverter, against two direct runs
+# ------------------------------------------------------------------
+
+def select_row(rows, edge):
+    """S to Y with A0 high and A1 low, where Y follows S through the select inverter."""
+    found = [row for row in rows if row["cell"] == MUX and row["pin"] == "S"
+             and row["side"] == "A0=1 A1=0" and row["edge"] == edge]
+    assert len(found) == 1, f"{MUX} S {edge}: {len(found)} rows"
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def select_direct(effort_run, tmp_path_factory):
+    """mux2i_4 S per output edge at s_ref, h = 2 and h = 8."""
+    config, rows = effort_run["config"], effort_run["rows"]
+    rise, fall = select_row(rows, "rise"), select_row(rows, "fall")
+    folder = tmp_path_factory.mktemp("select_direct")
+    return {h: direct_delays(folder / f"h{h}", "mux2i_direct.sp", config.models,
+                             config.netlist(MUX), effort_run["reference"]["s_ref_ps"],
+                             h * rise["c_in_ff"], h * fall["c_in_ff"])
+            for h in (2, 8)}
+
+
+def test_select_arc_is_two_stage(effort_run):
+    for edge in EDGES:
+        row = select_row(effort_run["rows"], edge)
+        assert (row["status"], row["drive"]) == ("pass", "a_1191_21")
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_select_fit_against_hand_calculation(effort_run, select_direct, edge):
+    # g is the slope through the two runs over tau, p the line's value at h = 0 over tau;
+    # p holds the inverter's delay, about 200 ps of 250 ps at h = 2 on the falling edge
+    reference = effort_run["reference"]
+    tau, s_ref = reference["tau_ps"], reference["s_ref_ps"]
+    row = select_row(effort_run["rows"], edge)
+    slope = direct_slope(select_direct, edge)
+    hand_g = slope / tau
+    hand_p = (select_direct[2][edge] - 2 * slope) / tau
+    assert hand_g == pytest.approx(row["g"], rel=0.05), (edge, hand_g, row["g"])
+    assert hand_p == pytest.approx(row["p"], rel=0.05), (edge, hand_p, row["p"])
+
+    # the fit at h = 4 and s_ref against the line through the two runs
+    hand = select_direct[2][edge] + 2 * slope
+    assert abs(effort_model(row, reference, 4, s_ref) - hand) <= max(0.05 * hand, 2.0)

@@ -254,6 +254,14 @@ def test_cells_without_effort_points_are_no_pass(order):
     assert "meets the budget" not in text
 
 
+def test_effort_share_of_the_corner():
+    # s_ref runs, effort points and domain corner points count; probe and grid do not
+    text = budget(job("tt/a/main/Y/s0", 300.0), job("tt/a/probe", 60.0), job("tt/a/sref1", 5.0),
+                  job("tt/a/effort/Y/s0", 20.0), job("tt/a/domain1/Y/s0", 15.0))
+    assert ("took 400 s, which meets the budget with 500 s to spare. The effort model's jobs "
+            "(s_ref runs, effort points and domain corner points) took 40 s of it, 10.0 %.") in text
+
+
 def test_failed_job_is_no_pass():
     text = budget(job("tt/a/main", 10.0), job("tt/a/probe", 5.0, ok=False))
     assert "are not shown to meet the budget, because 1 job failed (tt/a/probe)" in text

@@ -19,7 +19,7 @@ A fresh machine then needs two commands. Both create `.venv`, install pesad into
 
 | Command | Does |
 |---|---|
-| `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample: the nine written cells at tt_025C_1v80, with the effort model on inv_1 and a21oi_1), and fails on a difference from the kit's Liberty that is not accepted or when an effort fit misses the unseen-point bound |
+| `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample: the nine written cells at tt_025C_1v80, with the effort model on all nine), and fails on a difference from the kit's Liberty that is not accepted, or when an effort fit misses the unseen-point bound and does not stand in signoff/pending with its measured error |
 | `make test` | runs the tests with pytest |
 
 Every Python package is installed at the version pinned in `constraints.txt`, which the Makefile passes to pip for the packages and for the build backend, so Python 3.11 and Debian's Python 3.13 install the same versions and write the same decks. `make PYTHON=/usr/bin/python3 test` chooses the interpreter, and `.ci/run` uses Debian's own. To move a pin, change its line in `constraints.txt`, run `make clean-venv test` under both interpreters, and compare `.venv/bin/pip freeze` between them. A package that a new version adds gets its own pinned line.
@@ -54,7 +54,7 @@ The `pesad` command has the subcommands below.
 |---|---|
 | `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation; exits 2 on a netlist fault or a device model that section tt of the kit's models does not define |
 | `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog (section 3 says what `--cell` and `--corner` narrow) |
-| `pesad effort [--config F] [-j N] [--corner K] [--report F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss |
+| `pesad effort [--config F] [-j N] [--corner K] [--report F] [--pending F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss, or with `--pending` on a miss that the list does not name with its error and on a row that names no miss |
 | `pesad check [--config F] [--cell C] [--report F]` | compares functions, arc groups, senses and conditions with the kit's Liberty; exits 1 on a difference that is not accepted |
 | `pesad converge [--config F] [-j N] [--cell C] [--corner K] [--report F]` | reruns the timing grid with every time-step setting tightened and compares every delay, transition and energy |
 | `pesad report cost [--config F] [--out F] [--ci-log LOG ...] [--before REPORT] [--survey JSON] [--scaling-deck DECK]` | writes the cost report from build/runs, with CI wall times from .ci/run logs and the seconds per cell of an earlier report's survey table |
@@ -126,11 +126,13 @@ Each point is one transient in which the related pin makes one edge from a stead
 | Test, range corners | 1.2 and 12 | 1.8 and 0.6 |
 | Domain corners, run where no point lies | h_min and h_max of the written domain | s_min and s_max of the written domain |
 
-A point is kept when its input slew is at most twice the arc's own output transition there and its load is at most the output's load limit. A point above the load limit is not simulated. g, p, eta and kappa come from least squares over the kept training points, and a fit needs four of them that fix all four.
+A point is kept when its input slew is at most twice the arc's own output transition there and its load is at most the output's load limit. A point above the load limit is not simulated. g, p, eta and kappa come from least squares over the kept training points, and a fit needs four of them. Where the kept points fix g, p and eta but not kappa, kappa is held at 0 and the fit carries a note: buf_8's fall edge keeps s_ref only at h = 8, because its output is faster than half of every slower input. The unseen points then judge the fit like any other. Points that do not fix g, p and eta fail the fit.
 
-The kept points do not fill a box, because the output transition grows with h (inv_1's fall edge keeps no point at h = 1 and only 0.5 s_ref at h = 2). The domain written beside each fit, h_min to h_max and s_min to s_max in build/effort/CORNER.csv and in the report, is therefore a box whose sides pass through the h and s of kept points, which holds no refused point and whose four corners are kept points. The output transition grows with h and by less than half as fast as the input slew, so the rule binds at the corner of smallest h and largest s. Of the boxes that qualify, the one that holds the most kept training and test points is written, and of equal ones the one with the smaller h_min, then the larger h_max, the smaller s_min and the larger s_max. A corner where no point lies is run as a domain corner point, in one job per cell through the same pool and cache as the point sets. A corner that the rule refuses rules out every box around it, and the next box is tried in a further pass. At most 4 corner passes run, and a fit whose box is not closed then misses.
+The kept points do not fill a box, because the output transition grows with h (inv_1's fall edge keeps no point at h = 1 and only 0.5 s_ref at h = 2). The domain written beside each fit, h_min to h_max and s_min to s_max in build/effort/CORNER.csv and in the report, is therefore a box whose sides pass through the h and s of kept points, which holds no refused point and whose four corners are kept points. The output transition grows with h and by less than half as fast as the input slew, so the rule binds at the corner of smallest h and largest s. Of the boxes that qualify, the one that holds the most kept training and test points is written, and of equal ones the one with the smaller h_min, then the larger h_max, the smaller s_min and the larger s_max. A corner where no point lies is run as a domain corner point. The points of each arc state, both output edges, are one job, and its corner passes follow it through the same pool and cache. A corner that the rule refuses rules out every box around it, and the next box is tried in a further pass. At most 4 corner passes run, and a fit whose box is not closed then misses.
 
-A fit passes when every kept test point, every kept domain corner point and every training point at a corner of its box lies within 5 % or 2 ps of its direct run, whichever is larger. A fit with no such point or no written domain misses. A miss is left out of the effort report, printed as a `miss:unseen` row and makes `pesad effort` exit 1. Beside each fitted g the report gives the thesis's prediction from the effective widths: the input's gate width over its path's effective width, over the same ratio for inv_1.
+A fit passes when every kept test point, every kept domain corner point and every training point at a corner of its box lies within 5 % or 2 ps of its direct run, whichever is larger, the same bound for every class of arc. A fit with no such point or no written domain misses. A miss is left out of the effort report and printed as a row `effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE` with its worst error. Without `--pending` a miss makes `pesad effort` exit 1. With `--pending signoff/pending`, as `make models` runs it, the run exits 1 unless every miss stands in that list by its key with its measured relative error, for example `(+5.4 %)`, and unless every such row of a corner and cell that the run fitted names a miss of the run, so a row goes when its fit passes.
+
+Beside each fitted g the report names the input of the output's stage whose change completes the conducting path of that edge: the related pin, or an inner node where the arc passes through an inner stage (o2bb2ai_2's inverted inputs, mux2i_4's select inverter in one state of S, buf_8's first stage, fa_1's carry into its sum and both outputs' inner nodes, xnor2_1's first stage in one state of each pin). For such an arc p holds the inner stages' delay, and the report says so beside it. The thesis's prediction for that driving stage is its input's gate width over its path's effective width, over the same ratio for inv_1, and it is given as seen from the stage's own input and referred to the related pin by the ratio of their gate widths.
 
 ## 5 Equivalence with the kit's Liberty
 
