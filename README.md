@@ -72,7 +72,7 @@ Everything under `build/` is regenerated and never committed. The outputs are li
 | Liberty, one file per corner | build/lib/CORNER/pesad_CORNER.lib |
 | Verilog functional model with specify delays | build/verilog/CELL.v |
 | Per-state tables, load limits and pin capacitances, in SI units | build/tables/CORNER/CELL.json |
-| Run folders with deck, log and parsed values | build/runs/CORNER/CELL/probe/ and build/runs/CORNER/CELL/main/OUTPUT/STATE/ |
+| Run folders with deck, log and parsed values | build/runs/CORNER/CELL/probe/, build/runs/CORNER/CELL/main/OUTPUT/STATE/, and for the effort model build/runs/CORNER/sky130_fd_sc_hd__inv_1/srefN/ (the s_ref runs), build/runs/CORNER/CELL/effort/OUTPUT/STATE/ and build/runs/CORNER/CELL/domainN/OUTPUT/STATE/ |
 | Job cache | build/cache/ |
 | Seconds per job of the last run | build/runs/cost.json, build/runs/effort_cost.json |
 | Effort fits, one file per corner | build/effort/CORNER.csv |
