@@ -366,8 +366,8 @@ def test_thesis_g(load_logic):
 # Hand counts from the extracted netlists; inv_1's gate over path width is 1.65 rising and
 # 1.65 / 0.65 falling. mux2i_4: S gates 5 pfets of 1 um and 5 nfets of 0.65 um (8.25 um), its
 # inverted copy a_1191_21 4 of each (6.6 um); each branch is two groups of four fingers in
-# series, 2.0 um up and 1.3 um down. buf_8: A gates 3 + 1.95 um, a_27_47 8 + 5.2 um, one
-# device a rail. fa_1: COUT's inverter (1.0 and 0.65 um) is gated by a_76_199, which also
+# series, 2.0 um up and 1.3 um down. buf_8: A gates 3 + 1.95 um, a_27_47 8 + 5.2 um, each
+# stage an inverter. fa_1: COUT's inverter (1.0 and 0.65 um) is gated by a_76_199, which also
 # gates two 0.42 um devices of the sum stage.
 DRIVES = [
     # S rising with A0=0, A1=1 pulls Y down through A1 and S itself

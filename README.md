@@ -132,7 +132,7 @@ The kept points do not fill a box, because the output transition grows with h (i
 
 A fit passes when every kept test point, every kept domain corner point and every training point at a corner of its box lies within 5 % or 2 ps of its direct run, whichever is larger, the same bound for every class of arc. A fit with no such point or no written domain misses. A miss is left out of the effort report and printed as a row `effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE` with its worst error. Without `--pending` a miss makes `pesad effort` exit 1. With `--pending signoff/pending`, as `make models` runs it, the run exits 1 unless every miss stands in that list by its key with its measured relative error, for example `(+5.4 %)`, and unless every such row of a corner and cell that the run fitted names a miss of the run, so a row goes when its fit passes.
 
-Beside each fitted g the report names the input of the output's stage whose change completes the conducting path of that edge: the related pin, or an inner node where the arc passes through an inner stage (o2bb2ai_2's inverted inputs, mux2i_4's select inverter in one state of S, buf_8's first stage, fa_1's carry into its sum and both outputs' inner nodes, xnor2_1's first stage in one state of each pin). For such an arc p holds the inner stages' delay, and the report says so beside it. The thesis's prediction for that driving stage is its input's gate width over its path's effective width, over the same ratio for inv_1, and it is given as seen from the stage's own input and referred to the related pin by the ratio of their gate widths.
+Beside each fitted g the report names the input of the output's stage whose change completes the conducting path of that edge: the related pin, or an inner node where the arc passes through an inner stage (o2bb2ai_2's inverted inputs; mux2i_4's select inverter where S with A0 high and A1 low moves Y; buf_8's first stage; every arc of fa_1, whose COUT and SUM are inverters of inner nodes and whose sum stage also takes the inverted carry; xnor2_1's first stage where the other input is high). For such an arc p holds the inner stages' delay, and the report says so beside it. The thesis's prediction for that driving stage is its input's gate width over its path's effective width, over the same ratio for inv_1, and it is given as seen from the stage's own input and referred to the related pin by the ratio of their gate widths.
 
 ## 5 Equivalence with the kit's Liberty
 
