@@ -510,9 +510,6 @@ class Drive:
     g: float             # thesis g of the driving stage, seen from net
     g_pin: float         # the same referred to the related pin by gate widths
 
-    def inner(self, pin):
-        return self.net != pin
-
 
 def gate_width(logic, net):
     return math.fsum(t.width for stage in logic.stages for t in stage.devices if t.gate == net)

@@ -128,6 +128,11 @@ def short(cell):
     return cell.replace("sky130_fd_sc_hd__", "")
 
 
+def through_inner(row):
+    """An arc whose output stage is driven by an inner node, not by the pin."""
+    return row["drive"] != row["pin"]
+
+
 def arc_name(row):
     return f"{short(row['cell'])}/{row['pin']}/{row['output']}/s{row['state']}/{row['edge']}"
 
@@ -176,7 +181,7 @@ def report_text(paths, command, config, cost=None):
         misses += [(name, row) for row in rows if row["status"] == "miss"]
         added = sum(row["corner_points"] for row in rows)
         passes = int(reference["corner_passes"])
-        inner = [row for row in passed if row["drive"] != row["pin"]]
+        inner = [row for row in passed if through_inner(row)]
         out += [f"## {section} Fits at {name}", "",
                 f"The fits that pass at {name} are listed below, {len(passed)} of {len(rows)} "
                 "arc states and edges. C_in is the related pin's capacitance for the input edge "
@@ -199,10 +204,10 @@ def report_text(paths, command, config, cost=None):
                         f"s{row['state']} {row['side']}",
                         f"{row['edge']} (input {row['input_edge']})",
                         figure(row["c_in_ff"]), figure(row["g"]),
-                        "pin" if row["drive"] == row["pin"] else row["drive"],
+                        row["drive"] if through_inner(row) else "pin",
                         figure(row["g_thesis"]), figure(row["g_thesis_pin"]),
-                        figure(row["p"]) + ("" if row["drive"] == row["pin"]
-                                            else ", inner stage included"),
+                        figure(row["p"]) + (", inner stage included" if through_inner(row)
+                                            else ""),
                         figure(row["eta"]), figure(row["kappa"]),
                         f"{figure(row['h_min'])} to {figure(row['h_max'])}",
                         f"{figure(row['s_min_ps'])} to {figure(row['s_max_ps'])}",

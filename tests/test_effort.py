@@ -394,7 +394,6 @@ def test_thesis_drive_through_inner_stage(load_logic, short, pin, side, input_ed
     drive = effort.thesis_drive(logic, load_logic("extracted", "inv_1"), pin, side, input_edge,
                                 output, edge)
     assert drive.net == net
-    assert drive.inner(pin) == (net != pin)
     assert drive.g == pytest.approx(g, rel=1e-6)
     if ratio is not None:
         assert drive.g_pin == pytest.approx(g * ratio, rel=1e-6)
