@@ -42,7 +42,7 @@ def test_unknown_kit(write_config):
         load_config(write_config(["inv_1"], kit="nokit"))
 
 
-CORNERS = "tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ss_125C_1v60, ff_n55C_1v95"
+CORNERS = "tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ff_n40C_1v95, ss_125C_1v60, ff_n55C_1v95"
 
 
 @pytest.mark.parametrize("asked", ["config", "command"])
