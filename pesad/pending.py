@@ -10,7 +10,12 @@ from pathlib import Path
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 # Accuracy gates fail when missed; none of them may be excused by a row.
-ACCURACY = ("pesad:reference", "pesad:arcs", "miss:reference", "miss:unseen", "miss:paths")
+ACCURACY = ("pesad:reference", "pesad:arcs", "miss:reference", "miss:paths")
+
+# An effort row names one missed fit with its measured error, as pesad effort writes it.
+# A wildcard key or a reason without that figure would excuse the unseen-point gate.
+EFFORT = "effort:"
+MEASURED = re.compile(r"worst unseen error [+-]\d+\.\d\d ps \([+-]\d+\.\d %\)")
 
 
 class PendingError(Exception):
@@ -35,8 +40,20 @@ def read_rows(path):
     return rows
 
 
+def excuse(key, reason):
+    """Why a row excuses an accuracy gate rather than naming a miss, or '' when it does not."""
+    if key.startswith(ACCURACY):
+        return f"accuracy check '{key}' stands on the pending list"
+    if key.startswith(EFFORT) and "*" in key:
+        return f"effort row '{key}' has a wildcard, so it names no single missed fit"
+    if key.startswith(EFFORT) and not MEASURED.search(reason):
+        return (f"effort row '{key}' gives no measured error in the form "
+                f"'worst unseen error +N.NN ps (+N.N %)'")
+    return ""
+
+
 def accuracy_rows(rows):
-    return [row for row in rows if row[1].startswith(ACCURACY)]
+    return [row for row in rows if excuse(row[1], row[2])]
 
 
 def main_pending(argv):
@@ -55,7 +72,6 @@ def main_pending(argv):
     for _, key, reason in rows:
         print(f"  {key:<52} {reason}")
     offending = accuracy_rows(rows)
-    for number, key, _ in offending:
-        print(f"pesad: {path}:{number}: accuracy check '{key}' stands on the pending list",
-              file=sys.stderr)
+    for number, key, reason in offending:
+        print(f"pesad: {path}:{number}: {excuse(key, reason)}", file=sys.stderr)
     return 1 if offending else 0

@@ -33,11 +33,60 @@ def test_pending_rows(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["pesad:reference", "pesad:arcs:sky130_fd_sc_hd__inv_1/*",
-                                 "miss:unseen:a21oi_1/A1/rise", "miss:paths:adder"])
+                                 "miss:reference:a21oi_1", "miss:paths:adder"])
 def test_accuracy_row_fails(tmp_path, key):
     path = write(tmp_path, f"spec:effort   not built yet\n{key}   7.1 % median\n")
     assert [row[1] for row in accuracy_rows(read_rows(path))] == [key]
     assert main_pending([str(path)]) == 1
+
+
+def test_unseen_miss_is_not_an_accuracy_prefix(tmp_path):
+    # nothing writes miss:unseen; the effort gate lists its misses as effort: rows
+    path = write(tmp_path, "miss:unseen:a21oi_1/A1/rise   7.1 % median\n")
+    assert accuracy_rows(read_rows(path)) == []
+    assert main_pending([str(path)]) == 0
+
+
+FIT = "effort:tt_025C_1v80/sky130_fd_sc_hd__fa_1/B/COUT/s3/fall"
+ERROR = "worst unseen error +39.35 ps (+5.4 %) at h=12, s=0.5 s_ref"
+
+
+@pytest.mark.parametrize("key, reason, excused", [
+    (FIT, ERROR, False),
+    (FIT, ERROR.replace("+", "-"), False),
+    (FIT, f"{ERROR}; COUT's inverter follows the slow inner node", False),
+    ("effort:tt_025C_1v80/*/B/COUT/s3/fall", ERROR, True),
+    ("effort:*", ERROR, True),
+    (FIT, "COUT's inverter follows the slow inner node, so the line overshoots", True),
+    (FIT, "3 training points inside the domain, 4 needed", True),
+    (FIT, "worst unseen error +39.35 ps at h=12", True),
+    (FIT, "worst unseen error +39.35 ps (+5.4%) at h=12", True),
+    (FIT, "worst unseen error 39.35 ps (5.4 %) at h=12", True),
+    (FIT, "worst unseen error +39.4 ps (+5.4 %) at h=12", True),
+], ids=["error", "negative error", "error and note", "wildcard cell", "wildcard all",
+        "note only", "fit note only", "no percent", "percent unspaced", "unsigned",
+        "one decimal in ps"])
+def test_effort_row_without_its_error_excuses_the_gate(tmp_path, capsys, key, reason, excused):
+    path = write(tmp_path, f"spec:effort   not built yet\n{key}   {reason}\n")
+    assert [row[1] for row in accuracy_rows(read_rows(path))] == ([key] if excused else [])
+    assert main_pending([str(path)]) == (1 if excused else 0)
+    error = capsys.readouterr().err
+    if excused:
+        assert f"{path}:2: effort row '{key}'" in error
+    else:
+        assert error == ""
+
+
+def test_effort_miss_row_as_written_stands(tmp_path):
+    from pesad import effort
+
+    arc = effort.Arc("sky130_fd_sc_hd__fa_1", "B", "COUT", "positive_unate", 3,
+                     {"A": 1, "CIN": 0}, "fall", "fall", 2e-15, 40e-15)
+    for error, note in ((39.35e-12, ""), (-2.5e-12, "no written domain")):
+        check = effort.Check(False, 10, error, error / 730e-12, 1.1, 12.0, 0.5)
+        outcome = effort.Outcome(arc, check=check, note=note)
+        path = write(tmp_path, effort.pending_row("tt_025C_1v80", outcome) + "\n")
+        assert accuracy_rows(read_rows(path)) == []
 
 
 def test_pending_garbled_and_missing(tmp_path):

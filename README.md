@@ -59,7 +59,7 @@ The `pesad` command has the subcommands below.
 | `pesad converge [--config F] [-j N] [--cell C] [--corner K] [--report F]` | reruns the timing grid with every time-step setting tightened and compares every delay, transition and energy |
 | `pesad report cost [--config F] [--out F] [--ci-log LOG ...] [--before REPORT] [--survey JSON] [--scaling-deck DECK]` | writes the cost report from build/runs, with CI wall times from .ci/run logs and the seconds per cell of an earlier report's survey table |
 | `pesad report arcs [--config F] [--out F]` | writes reports/arcs.md, the functions, stack counts and arc groups (with their `when` and states) of every cell of `[run] cells` and `[equivalence] cells`, with no simulation |
-| `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it |
+| `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it (section 6) |
 
 Every subcommand answers `--help`. `pesad arcs` prints under its stack table what each column means: nser and pser are the longest series chain from the output to its rail, npar and ppar the most branches of one parallel group, and n and p drains the drains on the output net. Each input path gives its devices in series and its effective width in um, 1 / (sum of 1/W) over those devices, with the narrowest branch taken at a parallel group.
 
@@ -144,9 +144,11 @@ A difference fails the check unless an entry of `[equivalence] accepted` names i
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/pesad.toml` judges the written Liberty and Verilog against fresh ngspice runs and the kit's own tables. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of what is not met yet, and no release is cut while that list holds a row. `signoff/pesad.limits.toml` is a locked copy of the specification's corners and is never edited.
 
+`pesad pending`, which CI runs before signoff, fails when a row excuses an accuracy gate rather than naming a miss. Such a row is one whose key starts with `pesad:reference`, `pesad:arcs`, `miss:reference` or `miss:paths`, or an `effort:` row whose key holds a wildcard or whose reason lacks the measured error in the form that `pesad effort` prints, `worst unseen error +39.35 ps (+5.4 %)`. A fit that misses without a measured error, because too few points lie inside its domain, therefore cannot stand on the list.
+
 ## 7 Corners
 
-The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other four corners stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header and the effort report say so.
+The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other five corners, tt_100C_1v80 (the kit's anchor for temperature) among them, stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header and the effort report say so.
 
 ## 8 Documents
 
