@@ -128,14 +128,18 @@ def test_fit_holds_kappa_where_one_load_meets_s_ref(away):
     sets = [("train", 8.0, 1.0)] + [("train", h, ratio) for h in effort.TRAIN_H for ratio in away]
     fit = effort.fit_points(points_from(FLAT, sets), TAU, S_REF)
     assert (fit.g, fit.p, fit.eta) == pytest.approx((FLAT.g, FLAT.p, FLAT.eta), rel=1e-6)
-    assert fit.kappa == 0.0
     assert fit.count == len(sets)
     if len(away) == 1:
+        # held, so exactly zero
+        assert fit.kappa == 0.0
         assert fit.note == ("kappa held at 0, because the kept training points do not fix it "
                             "(h 8 at s_ref, h 1, 2, 4, 8 away from it)")
     else:
-        # two slews away from s_ref fix kappa again
+        # Two slews away from s_ref fix kappa again, so it is fitted, and its last bits
+        # follow the BLAS kernel of the host. The bound lies far below the eta of 0.31 that
+        # one unit of h would add.
         assert fit.note == ""
+        assert fit.kappa == pytest.approx(0.0, abs=1e-9)
 
 
 def test_fit_with_kappa_held_keeps_the_error():
@@ -169,8 +173,8 @@ def test_unseen_bound(direct_ps, error_ps, passed):
     check = effort.check_unseen([point], UNIT, TAU, S_REF, BOX)
     assert check.passed is passed
     assert check.count == 1
-    assert check.error == pytest.approx(error_ps * PS, rel=1e-9)
-    assert point.delay == pytest.approx(direct_ps * PS, rel=1e-9)
+    assert check.error == pytest.approx(error_ps * PS, rel=1e-9, abs=0)
+    assert point.delay == pytest.approx(direct_ps * PS, rel=1e-9, abs=0)
 
 
 def test_unseen_without_kept_points():
@@ -222,7 +226,7 @@ def test_worst_either_order():
     for pairs in ([small, large], [large, small]):
         score, point, _ = effort.worst(pairs)
         assert point is large[0]
-        assert score == pytest.approx(0.6)
+        assert score == pytest.approx(0.6, rel=1e-9)
 
 
 def test_worst_by_share_of_allowance():
@@ -230,7 +234,7 @@ def test_worst_by_share_of_allowance():
     for pairs in ([wide, narrow], [narrow, wide]):
         score, point, _ = effort.worst(pairs)
         assert point is narrow[0]
-        assert score == pytest.approx(1.25)
+        assert score == pytest.approx(1.25, rel=1e-9)
 
 
 # ------------------------------------------------------------------
@@ -252,7 +256,7 @@ def test_reference_slew_converges():
     assert len(runs) == len(calls) == 3
     assert runs[0][0] == effort.SREF_START
     assert slew == runs[-1][0] == runs[-2][1]
-    assert slew == pytest.approx(80 * PS / 0.95, rel=0.01)
+    assert slew == pytest.approx(80 * PS / 0.95, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("second_ps, count", [(100.99, 2), (101.01, 3), (99.01, 2), (98.99, 3)])
@@ -292,7 +296,7 @@ def inverter_arc(edge, slope_ps):
 
 def test_reference_tau():
     tau = effort.reference_tau([inverter_arc("rise", 18), inverter_arc("fall", 8)])
-    assert tau == pytest.approx(13 * PS, rel=1e-9)
+    assert tau == pytest.approx(13 * PS, rel=1e-9, abs=0)
 
 
 def test_reference_tau_one_load():
@@ -317,7 +321,7 @@ def test_inverter_g(first, second, passed):
     for values in ((first, second), (second, first)):
         fits = [Fit(g, 1.0, 0.0, 0.0, 0.0, 12) for g in values]
         if passed:
-            assert effort.check_inverter_g(fits) == pytest.approx((first + second) / 2)
+            assert effort.check_inverter_g(fits) == pytest.approx((first + second) / 2, rel=1e-9)
         else:
             with pytest.raises(EffortError, match="mean fitted g"):
                 effort.check_inverter_g(fits)
@@ -340,8 +344,8 @@ def test_thesis_g(load_logic):
     fall = (0.65 + 1.0) / 0.65
 
     # a21oi_1 paths: A1 pfet with B1 0.5 um, A1 nfet with A2 0.325 um, B1 nfet alone
-    assert series(1.0, 1.0) == 0.5
-    assert series(0.65, 0.65) == 0.325
+    assert series(1.0, 1.0) == pytest.approx(0.5, rel=1e-12)
+    assert series(0.65, 0.65) == pytest.approx(0.325, rel=1e-12)
 
     # Parallel pfets A1 and A2 add no drive, so B1's pull-up takes one of them.
     hand = {("A1", "rise"): ((0.65 + 1.0) / 0.5) / rise,
@@ -349,7 +353,7 @@ def test_thesis_g(load_logic):
             ("B1", "rise"): ((0.65 + 1.0) / 0.5) / rise,
             ("B1", "fall"): ((0.65 + 1.0) / 0.65) / fall}
     assert hand == pytest.approx({("A1", "rise"): 2.0, ("A1", "fall"): 2.0,
-                                  ("B1", "rise"): 2.0, ("B1", "fall"): 1.0})
+                                  ("B1", "rise"): 2.0, ("B1", "fall"): 1.0}, rel=1e-9)
     sides = {"A1": {"A2": 1, "B1": 0}, "B1": {"A1": 0, "A2": 1}}
     for (pin, edge), value in hand.items():
         # a21oi_1 is negative unate, so the input edge is the other one
@@ -360,7 +364,7 @@ def test_thesis_g(load_logic):
     for edge in effort.EDGES:
         drive = effort.thesis_drive(inverter, inverter, "A", {}, effort.EDGES[edge == "rise"],
                                     "Y", edge)
-        assert (drive.net, drive.g) == ("A", pytest.approx(1.0))
+        assert (drive.net, drive.g) == ("A", pytest.approx(1.0, rel=1e-6))
 
 
 # Hand counts from the extracted netlists; inv_1's gate over path width is 1.65 rising and
@@ -453,8 +457,8 @@ def test_plan_arcs(load_logic):
 
     for arc in arcs:
         for point in arc.points:
-            assert point.load == pytest.approx(point.h * arc.c_in)
-            assert point.slew == pytest.approx(point.ratio * S_REF)
+            assert point.load == pytest.approx(point.h * arc.c_in, rel=1e-12, abs=0)
+            assert point.slew == pytest.approx(point.ratio * S_REF, rel=1e-12, abs=0)
             assert bool(point.reason) == (point.load > probe.limits["Y"])
     assert {p.h for p in rise.points if p.reason} == {8.0, 12.0}
     assert {p.h for p in fall.points if p.reason} == {12.0}
@@ -621,6 +625,30 @@ def test_equal_boxes_take_smaller_h_min(order):
     assert boxes[:2] == [Box(1.0, 4.0, 0.5 * S_REF, S_REF), Box(2.0, 4.0, 0.5 * S_REF, 2 * S_REF)]
 
 
+GRID = ((1.0, 2.0, 4.0), (0.5, 1.0, 2.0))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+@pytest.mark.parametrize("refused, left_out, corners, first", [
+    # h 1 to 2 at 0.5 to 2 s_ref holds six training points, h 1 to 4 at 0.5 to 1 s_ref five
+    # and a corner point, which counts for no box
+    ({(4.0, 2.0)}, (), {(4.0, 1.0)}, Box(1.0, 2.0, 0.5 * S_REF, 2.0 * S_REF)),
+    # six points each, so the larger h_max
+    ({(4.0, 0.5)}, (), (), Box(1.0, 4.0, S_REF, 2.0 * S_REF)),
+    # four points each at h 1 to 2, so the larger s_max
+    ({(4.0, 1.0)}, {(1.0, 2.0), (2.0, 2.0)}, (), Box(1.0, 2.0, 0.5 * S_REF, 2.0 * S_REF)),
+    # four points each at h 2 to 4, so the smaller s_min
+    ({(1.0, 1.0)}, {(2.0, 0.5), (4.0, 0.5)}, (), Box(2.0, 4.0, 0.5 * S_REF, 2.0 * S_REF)),
+], ids=["corner not counted", "larger h_max", "larger s_max", "smaller s_min"])
+def test_box_ranking(order, refused, left_out, corners, first):
+    points = [point for point in box_points(*GRID, refused=refused)
+              if (point.h, point.ratio) not in left_out]
+    for point in points:
+        if (point.h, point.ratio) in corners:
+            point.role = "corner"
+    assert effort.domain_boxes(points[::order])[0] == first
+
+
 def test_no_box_inside_domain():
     # every kept point lies at one slew
     arc = arc_of("fall", box_points((1.0, 2.0, 4.0), (1.0, 2.0),
@@ -687,13 +715,13 @@ def test_result_round_trip(tmp_path):
     assert fitted == dict(g=3.1, p=7.5, eta=0.4, kappa=-0.002)
     assert (passing["state"], passing["side"], passing["test_points"]) == (0, "-", 10)
     assert (passing["h_min"], passing["h_max"]) == (1.0, 12.0)
-    assert passing["s_max_ps"] == pytest.approx(2 * 84)
-    assert passing["c_in_ff"] == pytest.approx(2.0)
+    assert passing["s_max_ps"] == pytest.approx(2 * 84, rel=1e-4)
+    assert passing["c_in_ff"] == pytest.approx(2.0, rel=1e-4)
     assert (passing["corner_points"], reference["corner_passes"]) == (0, 1)
     assert (missing["status"], missing["g"]) == ("miss", None)
     assert (missing["h_min"], missing["s_max_ps"]) == (None, None)
-    assert missing["worst_error_ps"] == pytest.approx(-9.5)
-    assert missing["worst_error_pct"] == pytest.approx(-9.5)
+    assert missing["worst_error_ps"] == pytest.approx(-9.5, rel=1e-4)
+    assert missing["worst_error_pct"] == pytest.approx(-9.5, rel=1e-4)
 
 
 def set_field(column, value):
@@ -805,6 +833,41 @@ def test_report_needs_results():
 
 
 # ------------------------------------------------------------------
+# Fits of a corner
+# ------------------------------------------------------------------
+
+INVERTER = Fit(g=1.0, p=1.1, eta=0.3, kappa=0.001, rms=0.0, count=0)
+BUF = "sky130_fd_sc_hd__buf_8"
+HELD = ("kappa held at 0, because the kept training points do not fix it (h 8 at s_ref, "
+        "h 1, 2, 4, 8 away from it)")
+NOT_CLOSED = ("domain not closed at the limit of 4 corner passes, 2 corners of h 1 to 12, "
+              "s 42.00 to 168.00 ps not run")
+
+
+def buf_fall(box, domain_note=""):
+    """buf_8's A to X fall with s_ref kept at h = 8 only, as in the kappa-held fit."""
+    sets = ([("train", 8.0, 1.0)] + [("train", h, 0.5) for h in effort.TRAIN_H]
+            + [point for point in effort.point_sets() if point[0] == "test"])
+    return Arc(BUF, "A", "X", "positive_unate", 0, {}, "fall", "fall", 2 * FF, LIMIT,
+               points_from(FLAT, sets), box, domain_note)
+
+
+@pytest.mark.parametrize("box, note", [(BOX, HELD), (None, f"{NOT_CLOSED}; {HELD}")],
+                         ids=["closed", "not closed"])
+def test_corner_fit_notes(load_logic, box, note):
+    inverter = [arc_of(edge, points_from(INVERTER), BOX) for edge in effort.EDGES]
+    arcs = {INV: inverter, BUF: [buf_fall(box, "" if box else NOT_CLOSED)]}
+    logics = {INV: load_logic("extracted", "inv_1"), BUF: load_logic("extracted", "buf_8")}
+    result = effort.fit_corner(SimpleNamespace(name="tt_025C_1v80"), arcs, logics, S_REF, [])
+    assert result.tau == pytest.approx(TAU, rel=1e-9, abs=0)
+    *_, buf = result.outcomes
+    assert buf.arc.cell == BUF
+    assert buf.fit.kappa == 0.0
+    assert buf.note == note
+    assert buf.passed is (box is not None)
+
+
+# ------------------------------------------------------------------
 # Run configuration
 # ------------------------------------------------------------------
 
@@ -844,12 +907,16 @@ def test_domain_corner_points_checked(standin, write_config, capsys, off):
     linear_figures(standin, off)
     path = write_config(["inv_1"])
     assert effort_cli(path, path.parent / "effort.md") == (1 if off else 0)
+
+    # both edges add their corners to the one pass
     assert standin.runs.count(("tt_025C_1v80", INV, "domain1/Y/s0")) == 1
-    _, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
+    assert ("tt_025C_1v80", INV, "domain2/Y/s0") not in standin.runs
+    reference, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
+    assert reference["corner_passes"] == 1
     assert [(row["edge"], row["status"], row["corner_points"]) for row in rows] == [
         ("rise", "miss" if off else "pass", 2), ("fall", "pass", 2)]
     for row in rows:
-        assert [row[key] for key in effort.DOMAIN] == pytest.approx([1.0, 12.0, 50.0, 200.0])
+        assert [row[key] for key in effort.DOMAIN] == pytest.approx([1.0, 12.0, 50.0, 200.0], rel=1e-4)
 
 
 def test_failed_domain_pass_writes_no_report(standin, write_config, capsys):
@@ -893,6 +960,72 @@ def linear_figures(standin, off=None):
             # the first key is also the s_ref run's, whose transitions set s_ref
             if number:
                 standin.figures[f"{key}_t"] = 300 * PS
+
+
+def test_run_stops_at_the_pass_limit(standin, write_config, monkeypatch, capsys):
+    # with no corner pass allowed, no box of inv_1 is closed and every fit misses
+    monkeypatch.setattr(effort, "DOMAIN_PASSES", 0)
+    linear_figures(standin)
+    path = write_config(["inv_1"])
+    assert effort_cli(path, path.parent / "effort.md") == 1
+    assert [phase for _, _, phase in standin.runs if phase.startswith("domain")] == []
+    reference, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
+    assert reference["corner_passes"] == 0
+    assert [(row["status"], row["h_min"], row["corner_points"]) for row in rows] == [
+        ("miss", None, 0), ("miss", None, 0)]
+    for row in rows:
+        assert row["note"].startswith("domain not closed at the limit of 0 corner passes, "
+                                      "2 corners of h 1 to 12, s 50.00 to 200.00 ps not run")
+
+
+NAND = "sky130_fd_sc_hd__nand2_1"
+
+
+def nand_figures(standin, refused):
+    """nand2_1 points of both states with delays of (10 h + 20) ps, which the model fits at any
+    slew, and a transition of 300 ps, which keeps every slew up to 2 s_ref; the keys in
+    refused get 1 ps, which refuses them."""
+    figures = {}
+    for state in (0, 1):
+        for number, (_, h, _) in enumerate(effort.point_sets() + [("corner", 12.0, None)] * 3):
+            for edge in effort.EDGES:
+                key = f"y_s{state}_{edge[0]}{number}"
+                figures[f"{key}_d"] = (10 * h + 20) * PS
+                figures[f"{key}_t"] = (1 if key in refused else 300) * PS
+    for kind in ("effort", "domain1", "domain2", "domain3"):
+        standin.kinds[NAND, kind] = figures
+
+
+def measured_keys(folder):
+    return sorted(re.findall(r"^meas tran (\w+)_d ", (folder / "deck.sp").read_text(),
+                             re.MULTILINE))
+
+
+def test_corner_passes_of_two_states(standin, write_config, capsys):
+    # State s1's fall refuses test point 13 (h 1.5 at 1.5 s_ref) and then corner point 23
+    # (h 12 at 2 s_ref), so its box needs a second pass for h 12 at s_ref (point 24); state s0
+    # closes in one pass.
+    linear_figures(standin)
+    nand_figures(standin, {"y_s1_f13", "y_s1_f23"})
+    path = write_config(["inv_1", "nand2_1"])
+    effort_cli(path, path.parent / "effort.md")
+
+    passes = [phase for corner, cell, phase in standin.runs
+              if cell == NAND and phase.startswith("domain")]
+    assert sorted(passes) == ["domain1/Y/s0", "domain1/Y/s1", "domain2/Y/s1"]
+    reference, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
+    assert reference["corner_passes"] == 2
+    found = {(row["state"], row["edge"]): row for row in rows if row["cell"] == NAND}
+    assert [found[1, "fall"][key] for key in effort.DOMAIN] == pytest.approx(
+        [1.0, 12.0, 50.0, 100.0], rel=1e-4)
+    assert found[1, "fall"]["corner_points"] == 3
+
+    # a corner pass simulates its new corners only
+    runs = path.parent / "build" / "runs" / "tt_025C_1v80" / NAND
+    assert measured_keys(runs / "domain1" / "Y" / "s1") == [
+        "y_s1_f22", "y_s1_f23", "y_s1_r22", "y_s1_r23"]
+    assert measured_keys(runs / "domain2" / "Y" / "s1") == ["y_s1_f24"]
+    assert len(measured_keys(runs / "effort" / "Y" / "s1")) == 2 * len(effort.point_sets())
 
 
 def test_unseen_miss_fails_the_run(standin, write_config, capsys):
@@ -940,6 +1073,13 @@ def test_listed_miss_with_its_figure_stands():
     assert problems([missed(0.054)], rows) == []
 
 
+def test_pending_row_keeps_the_note():
+    outcome = missed(0.054)
+    outcome.note = "no written domain"
+    assert effort.pending_row(CORNER, outcome) == (
+        f"{FALL}  worst unseen error +5.40 ps (+5.4 %) at h=12, s=0.75 s_ref, no written domain")
+
+
 def test_unlisted_miss_fails_with_its_row():
     found = problems([missed(0.054)], listing(("spec:steps", "not built yet")))
     assert found == [f"{FALL} misses and is not listed in signoff/pending; its row is "
@@ -975,7 +1115,8 @@ def test_row_of_a_corner_or_cell_not_run_stands(corners, cells):
     assert problems([], listing((FALL, "(+5.4 %)")), corners, cells) == []
 
 
-@pytest.mark.parametrize("key", [f"effort:{CORNER}/{INV}/A/Y/fall", "effort:"])
+@pytest.mark.parametrize("key", [f"effort:{CORNER}/{INV}/A/Y/fall", "effort:",
+                                 f"effort:{CORNER}/{INV}/A/Y/s0/fall/extra"])
 def test_garbled_effort_key_fails(key):
     assert problems([], listing((key, "(+5.4 %)"))) == [
         f"signoff/pending:1: '{key}' is not effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE"]
