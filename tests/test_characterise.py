@@ -209,8 +209,8 @@ def test_tables_state_their_units(standin, two_cells):
     assert data["units"] == dict(time="s", capacitance="F", energy="J", power="W")
 
     # the stand-in's 2 fC input charge at 1.8 V, in F, and its 0.1 ns delay, in s
-    assert data["capacitance"]["A"]["rise"] == pytest.approx(2e-15 / 1.8, rel=1e-9)
-    assert data["states"][0]["delay"]["rise"][0][0] == pytest.approx(0.1e-9, rel=1e-9)
+    assert data["capacitance"]["A"]["rise"] == pytest.approx(2e-15 / 1.8, rel=1e-9, abs=0)
+    assert data["states"][0]["delay"]["rise"][0][0] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
     assert "rise_capacitance : 0.001111111;" in files["lib"][TT].read_text()
 
 
@@ -336,10 +336,11 @@ def test_rerun_replaces_whole_job(standin, two_cells):
     key = "ip_a_0_0"
     start = plan.START
     rise_window = 2 * plan.PINPOWER_WINDOW + 10e-12 / 0.6
-    assert doubled.layout["pinpower"][key]["windows"][0] == pytest.approx(rise_window, rel=1e-6)
+    window = doubled.layout["pinpower"][key]["windows"][0]
+    assert window == pytest.approx(rise_window, rel=1e-6, abs=0)
     assert f"from={plan.fmt(start)} to={plan.fmt(start + rise_window)}" in doubled.deck
     energy = 3e-15 * 1.8 - LEAKAGE * rise_window
-    assert probes[(TT, NOR)].pin_energy["A"]["rise"][0] == pytest.approx(energy, rel=1e-6)
+    assert probes[(TT, NOR)].pin_energy["A"]["rise"][0] == pytest.approx(energy, rel=1e-6, abs=0)
 
 
 def test_rerun_cache_entry_keeps_layout(standin, two_cells, tmp_path):

@@ -143,7 +143,7 @@ def test_change_just_inside_and_past_absolute_bound():
     past = state(10e-12 + 1.01 * ABSOLUTE)
     assert compare("c", "tt", [inside], [fine], SLEWS, LOADS)[0].ratio <= 1.0
     worst = compare("c", "tt", [past], [fine], SLEWS, LOADS)[0]
-    assert worst.limit == ABSOLUTE
+    assert worst.limit == pytest.approx(ABSOLUTE, rel=1e-9, abs=0)
     assert worst.ratio > 1.0
 
 
@@ -164,7 +164,7 @@ def test_energy_just_inside_and_past_absolute_bound():
     past = state(100e-12, energy=0.5e-15 + 1.01 * 0.01e-15)
     assert compare("c", "tt", [inside], [fine], SLEWS, LOADS)[0].ratio <= 1.0
     worst = compare("c", "tt", [past], [fine], SLEWS, LOADS)[0]
-    assert worst.what == "energy" and worst.limit == pytest.approx(0.01e-15, rel=1e-12)
+    assert worst.what == "energy" and worst.limit == pytest.approx(0.01e-15, rel=1e-12, abs=0)
     assert worst.ratio > 1.0
 
 
@@ -180,9 +180,9 @@ def test_energy_bound_is_not_the_timing_bound():
 def test_tightened_settings():
     grid = Grid(step_ceiling=50e-12, reltol=1e-4, trtol=1.0, chgtol_per_um2=1.5e-18)
     fine = tightened(grid)
-    assert fine.step_ceiling == pytest.approx(25e-12, rel=1e-12)
-    assert fine.reltol == pytest.approx(1e-5, rel=1e-12)
-    assert fine.chgtol_per_um2 == pytest.approx(1.5e-19, rel=1e-12)
+    assert fine.step_ceiling == pytest.approx(25e-12, rel=1e-12, abs=0)
+    assert fine.reltol == pytest.approx(1e-5, rel=1e-12, abs=0)
+    assert fine.chgtol_per_um2 == pytest.approx(1.5e-19, rel=1e-12, abs=0)
     assert (fine.trtol, fine.points, fine.slew_min) == (grid.trtol, grid.points, grid.slew_min)
 
 

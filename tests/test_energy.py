@@ -233,6 +233,12 @@ def all_leakage(logic):
             for number, bits in enumerate(plan.vectors(logic.inputs))}
 
 
+def approx_table(table):
+    """An energy table with each row as pytest.approx, which takes no nested lists."""
+    return {edge: [pytest.approx(row, rel=1e-9, abs=0) for row in rows]
+            for edge, rows in table.items()}
+
+
 @pytest.mark.parametrize("short", ["inv_1", "a21oi_1"])
 def test_single_output_tables_unchanged(load_logic, short):
     """Supply energy less leakage and less C VDD^2 of a rising output, as before sharing."""
@@ -257,7 +263,8 @@ def test_single_output_tables_unchanged(load_logic, short):
             if edge == "rise":
                 energy -= loads[where["load"]] * 1.8 * 1.8
             table[edge][where["slew"]][where["load"]] = energy
-    assert [table.energy for table in tables] == [expected[index] for index in sorted(expected)]
+    assert [table.energy for table in tables] == [approx_table(expected[index])
+                                                  for index in sorted(expected)]
 
     # one group per pin, so the library tables are the old means over the pin's states
     entry, _ = entry_of(logic, job, values, leakage)
@@ -265,7 +272,7 @@ def test_single_output_tables_unchanged(load_logic, short):
     assert [power["pin"] for power in powers] == logic.inputs
     for power, group in zip(powers, logic.groups):
         members = [table for table in tables if table.pin == power["pin"]]
-        assert power["table"] == mean_energy(members)
+        assert power["table"] == approx_table(mean_energy(members))
         assert power["when"] == (None if group.condition == "1" else group.condition)
 
 
@@ -281,12 +288,12 @@ def test_fa_1_power_per_group(load_logic):
             members = [table for table in tables if table.output == group.output
                        and table.pin == group.pin and table.sense == group.sense]
             assert len(members) == len(group.states) == 2
-            assert power["table"] == mean_energy(members)
+            assert power["table"] == approx_table(mean_energy(members))
 
     # SUM's two A groups differ, because COUT takes half of one of them
     (sum_pin,) = [output for output in entry["outputs"] if output["name"] == "SUM"]
     shared, alone = [power["table"] for power in sum_pin["energy"] if power["pin"] == "A"]
-    assert shared != alone
+    assert shared != approx_table(alone)
 
 
 def test_mean_without_states_fails():
@@ -421,7 +428,7 @@ def direct_run(pesad_run, tmp_path_factory):
         assert match, f"leak{number} missing from {folder}:\n{log[-3000:]}"
         leakage[number] = float(match.group(1))
     data = numpy.loadtxt(folder / "supply.txt", skiprows=1)
-    assert data.shape[1] == 5 and data[-1, 0] == pytest.approx(stop, rel=1e-6)
+    assert data.shape[1] == 5 and data[-1, 0] == pytest.approx(stop, rel=1e-6, abs=0)
 
     # each instance starts in the state that its partner ends in
     partner = {1: 2, 2: 1, 3: 4, 4: 3}

@@ -205,7 +205,8 @@ def test_tightened_deck_settings(write_config, extracted_netlist):
         assert re.findall(r"^\.options .*$", job.deck, re.MULTILINE) == [options]
         steps = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", job.deck, re.MULTILINE)
         assert len(steps) == 2 * 64
-        assert [float(top) for _, top in steps] == [pytest.approx(ceiling, rel=1e-12)] * len(steps)
+        tops = [float(top) for _, top in steps]
+        assert tops == [pytest.approx(ceiling, rel=1e-12, abs=0)] * len(steps)
         assert all(float(first) <= float(top) for first, top in steps)
 
 

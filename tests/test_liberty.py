@@ -150,20 +150,20 @@ def test_table_shapes(liberty):
 
 def test_table_orientation(liberty):
     name, _, index_1, index_2, body = TABLE.findall(liberty)[0]
-    assert numbers(index_1) == pytest.approx([0.01, 0.12, 1.5])
-    assert numbers(index_2) == pytest.approx([0.0005, 0.008, 0.14])
+    assert numbers(index_1) == pytest.approx([0.01, 0.12, 1.5], rel=1e-6)
+    assert numbers(index_2) == pytest.approx([0.0005, 0.008, 0.14], rel=1e-6)
     rows = [numbers(row) for row in re.findall(r'"([^"]*)"', body)]
-    assert rows[2][0] == pytest.approx(0.22)
-    assert rows[0][2] == pytest.approx(0.022)
+    assert rows[2][0] == pytest.approx(0.22, rel=1e-6)
+    assert rows[0][2] == pytest.approx(0.022, rel=1e-6)
 
 
 def test_input_energy(liberty):
     found = re.findall(r'(rise|fall)_power \("pesad_input_energy_3"\) \{\s*index_1\("([^"]*)"\);'
                        r'\s*values\("([^"]*)"\);', liberty)
     assert [edge for edge, *_ in found] == ["rise", "fall"]
-    assert numbers(found[0][1]) == pytest.approx([0.01, 0.12, 1.5])
-    assert numbers(found[0][2]) == pytest.approx([0.001, 0.0011, 0.0012])
-    assert numbers(found[1][2]) == pytest.approx([-0.0004, -0.0005, -0.0006])
+    assert numbers(found[0][1]) == pytest.approx([0.01, 0.12, 1.5], rel=1e-6)
+    assert numbers(found[0][2]) == pytest.approx([0.001, 0.0011, 0.0012], rel=1e-6)
+    assert numbers(found[1][2]) == pytest.approx([-0.0004, -0.0005, -0.0006], rel=1e-6)
 
 
 def test_cell_figures(liberty):
@@ -215,7 +215,8 @@ def test_internal_power_per_group(two_cells):
     found = internal_powers(two_cells, XNOR)
     assert [(pin, when) for pin, when, _ in found] == [(pin, when) for pin, _, when in XNOR_GROUPS]
     for number, (_, _, first_row) in enumerate(found, 1):
-        assert first_row == pytest.approx([number * 1e-3 * (1 + 0.01 * j) for j in range(3)])
+        assert first_row == pytest.approx([number * 1e-3 * (1 + 0.01 * j) for j in range(3)],
+                                          rel=1e-6)
 
 
 def test_internal_power_always_sensitised_has_no_when(two_cells):

@@ -46,7 +46,7 @@ PORTS = {
     (".5",        0.5),
 ])
 def test_number_suffixes(text, value):
-    assert parse_number(text) == pytest.approx(value, rel=1e-12)
+    assert parse_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["0.6.5u", "abc", "1x", "", "u"])

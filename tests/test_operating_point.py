@@ -47,8 +47,8 @@ def test_main_deck_agrees_with_effort_deck(effort_run):
     sets = [("test", GRID_LOAD / c_in, GRID_SLEW / s_ref), ("test", 4.0, 1.0)]
     (arc,) = [a for a in effort.plan_arcs(A21OI, logic, probe, s_ref, sets)
               if a.pin == "A1" and a.edge == "rise" and a.side == SIDE]
-    assert arc.points[0].load == pytest.approx(GRID_LOAD, rel=1e-12)
-    assert arc.points[0].slew == pytest.approx(GRID_SLEW, rel=1e-12)
+    assert arc.points[0].load == pytest.approx(GRID_LOAD, rel=1e-12, abs=0)
+    assert arc.points[0].slew == pytest.approx(GRID_SLEW, rel=1e-12, abs=0)
     effort_values = run(config, effort.edge_job(config, corner, cell, logic, probe, [arc],
                                                 "op_effort"))
 

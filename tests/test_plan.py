@@ -158,7 +158,7 @@ def test_step_settings_read(write_config):
                                            "reltol = 1e-5\ntrtol = 2\nchgtol_per_um2 = 3e-19\n"))
     grid = config.grid
     assert (grid.step_ceiling, grid.reltol, grid.trtol, grid.chgtol_per_um2) == \
-        (pytest.approx(25e-12, rel=1e-12), 1e-5, 2.0, 3e-19)
+        (pytest.approx(25e-12, rel=1e-12, abs=0), 1e-5, 2.0, 3e-19)
 
 
 def test_effort_cells(write_config):
@@ -337,9 +337,9 @@ def test_point_is_two_single_edge_transients(write_config, load_cell, load_logic
         assert sources["A1"][1::2] == [start, start, end]
         assert float(sources["A1"][0]) == 0.0
         assert float(sources["A1"][2]) == float(point["t1"]) == plan.START
-        assert float(sources["A1"][4]) - plan.START == pytest.approx(slew / 0.6, rel=1e-6)
+        assert float(sources["A1"][4]) - plan.START == pytest.approx(slew / 0.6, rel=1e-6, abs=0)
         assert point["slew"] == slew
-        assert plan.span(point) == pytest.approx(slew / 0.6 + window, rel=1e-6)
+        assert plan.span(point) == pytest.approx(slew / 0.6 + window, rel=1e-6, abs=0)
         assert (sources["A2"][1::2], sources["B1"][1::2]) == ([vdd] * 3, [zero] * 3)
         assert point["loads"] == {"Y": plan.fmt(load)}
 

@@ -98,7 +98,7 @@ def test_asked_windows():
     deck = (CASES / "aborted.sp").read_text()
     assert spice.asked_windows(deck) == {"q_cut": (1e-11, 9e-10), "q_after": (3e-9, 3.5e-9)}
     assert spice.asked_windows("meas tran q integ i(v1) from=0.1n to=2p\n") == \
-        {"q": (pytest.approx(1e-10, rel=1e-12), pytest.approx(2e-12, rel=1e-12))}
+        {"q": (pytest.approx(1e-10, rel=1e-12, abs=0), pytest.approx(2e-12, rel=1e-12, abs=0))}
     with pytest.raises(MeasureError, match="'q'"):
         spice.asked_windows("meas tran q integ i(v1) from={t1} to=2n\n")
 
@@ -299,7 +299,7 @@ def test_input_slew_checked_after_run(tmp_path, tool, slew, passes):
     assert result.runs == 1 and not reruns
     if passes:
         assert result.ok, result.error
-        assert result.values["p_i1"] == pytest.approx(slew, rel=1e-5)
+        assert result.values["p_i1"] == pytest.approx(slew, rel=1e-5, abs=0)
     else:
         assert not result.ok and result.values == {}
         assert result.error.startswith(f"{LABEL}: input slew 'p_i1' measured ")

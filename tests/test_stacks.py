@@ -79,13 +79,17 @@ def test_stage_order(load_cell, form):
 # Effective widths and drains
 # ------------------------------------------------------------------
 
+def width(um):
+    return pytest.approx(um, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("form", FORMS)
 def test_a21oi_paths(load_cell, form):
     output = find_output(build_stages(load_cell(form, "a21oi_1")), "Y")
     down = {gate: (path.depth, path.width) for gate, path in output.pulldown.paths.items()}
     up = {gate: (path.depth, path.width) for gate, path in output.pullup.paths.items()}
-    assert down == {"A1": (2, 0.325), "A2": (2, 0.325), "B1": (1, 0.65)}
-    assert up == {"A1": (2, 0.5), "A2": (2, 0.5), "B1": (2, 0.5)}
+    assert down == {"A1": (2, width(0.325)), "A2": (2, width(0.325)), "B1": (1, width(0.65))}
+    assert up == {"A1": (2, width(0.5)), "A2": (2, width(0.5)), "B1": (2, width(0.5))}
     assert (output.pulldown.drains, output.pulldown.diffusion) == (2, 1)
     assert (output.pullup.drains, output.pullup.diffusion) == (1, 1)
 
@@ -104,7 +108,8 @@ def test_drain_diffusion(load_cell, short, drains, diffusion):
 def test_fingers_in_both_orders(case_netlist):
     cell = read_netlist(case_netlist("fingers.spice"))
     merged = merge_fingers(cell.devices)
-    assert sorted((t.names, t.width) for t in merged) == [(("X0", "X1"), 1.3), (("X2", "X3"), 2.0)]
+    assert sorted((t.names, t.width) for t in merged) == [(("X0", "X1"), width(1.3)),
+                                                          (("X2", "X3"), width(2.0))]
     assert [(d.name, d.d, d.s, d.w) for d in cell.devices] == [
         ("X0", "Y", "VGND", 0.65), ("X1", "VGND", "Y", 0.65),
         ("X2", "Y", "VPWR", 1.0), ("X3", "VPWR", "Y", 1.0)]
@@ -115,8 +120,8 @@ def test_fingers_in_both_orders(case_netlist):
 def test_buf_8_output_fingers(load_cell, form):
     cell = load_cell(form, "buf_8")
     output = find_output(build_stages(cell), "X")
-    assert output.pulldown.tree.width == pytest.approx(8 * 0.65)
-    assert output.pullup.tree.width == pytest.approx(8 * 1.0)
+    assert output.pulldown.tree.width == width(8 * 0.65)
+    assert output.pullup.tree.width == width(8 * 1.0)
     if form == "kit":
         assert {"X0", "X5"} <= set(output.pulldown.tree.names)
 

@@ -96,7 +96,7 @@ def test_asked_slew_is_the_vector_ramp(cells):
         for point in plan.arc_point(logic, corner, config.grid, "y_p", state, slew, 2e-15, 1e-9):
             times = [float(word) for word in point["sources"]["A1"].split()[0::2]]
             assert point["slew"] == slew
-            assert 0.6 * (times[2] - times[1]) == pytest.approx(slew, rel=1e-6)
+            assert 0.6 * (times[2] - times[1]) == pytest.approx(slew, rel=1e-6, abs=0)
             assert plan.asked_slews([point]) == {f"y_p_i{point['n']}": slew}
 
 
@@ -155,7 +155,7 @@ def test_input_slew_off_fails_job(cells, tmp_path, tool, key, slew, factor, show
                            rf"{slew:.6e} s asked \({re.escape(shown)}\), more than 1 % off",
                            result.error)
     assert message, result.error
-    assert float(message.group(1)) == pytest.approx(factor * slew, rel=1e-5)
+    assert float(message.group(1)) == pytest.approx(factor * slew, rel=1e-5, abs=0)
     assert not (tmp_path / "run" / "values.json").exists()
 
 
@@ -166,8 +166,8 @@ def test_input_slew_just_inside_passes(cells, tmp_path, tool):
     job.deck = stretched(stretched(job.deck, "y_slow", 1.008), "y_fast", 0.992)
     result = spice.run_job(job, cache=None)
     assert result.ok, result.error
-    assert result.values["y_slow_i1"] == pytest.approx(1.008 * SLOW, rel=1e-5)
-    assert result.values["y_fast_i1"] == pytest.approx(0.992 * FAST, rel=1e-5)
+    assert result.values["y_slow_i1"] == pytest.approx(1.008 * SLOW, rel=1e-5, abs=0)
+    assert result.values["y_fast_i1"] == pytest.approx(0.992 * FAST, rel=1e-5, abs=0)
 
 
 def test_missing_slew_measure_fails(cells, tmp_path, tool):

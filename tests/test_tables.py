@@ -27,7 +27,8 @@ TABLE   = [[ 3.0,  13.0,  91.0],
 
 
 def test_table_is_curved():
-    assert TABLE == [[x * y + x * x + y * y for y in COLUMNS] for x in ROWS]
+    assert TABLE == [pytest.approx([x * y + x * x + y * y for y in COLUMNS], rel=1e-12)
+                     for x in ROWS]
     assert len({value for line in TABLE for value in line}) == 9
 
 
@@ -48,14 +49,15 @@ def test_interval_needs_two_points():
 def test_bilinear_nodes():
     for i, row in enumerate(ROWS):
         for j, column in enumerate(COLUMNS):
-            assert bilinear(ROWS, COLUMNS, TABLE, row, column) == TABLE[i][j]
+            value = bilinear(ROWS, COLUMNS, TABLE, row, column)
+            assert value == pytest.approx(TABLE[i][j], rel=1e-12)
 
 
 def test_bilinear_first_interval():
     # x = 1.25, y = 2.5: u = 0.25 along rows, v = 0.75 along columns
     expected = (0.75 * 0.25 * 3.0 + 0.25 * 0.25 * 7.0
                 + 0.75 * 0.75 * 13.0 + 0.25 * 0.75 * 19.0)
-    assert expected == 11.875
+    assert expected == pytest.approx(11.875, rel=1e-12)
     assert bilinear(ROWS, COLUMNS, TABLE, 1.25, 2.5) == pytest.approx(11.875, rel=1e-12)
 
 
@@ -63,7 +65,7 @@ def test_bilinear_last_interval():
     # x = 3.5, y = 4.5: u = 0.75 along rows, v = 0.25 along columns
     expected = (0.25 * 0.75 * 19.0 + 0.75 * 0.75 * 37.0
                 + 0.25 * 0.25 * 103.0 + 0.75 * 0.25 * 133.0)
-    assert expected == 55.75
+    assert expected == pytest.approx(55.75, rel=1e-12)
     assert bilinear(ROWS, COLUMNS, TABLE, 3.5, 4.5) == pytest.approx(55.75, rel=1e-12)
 
 
@@ -142,7 +144,7 @@ def test_quiet_input_energy():
 @pytest.mark.parametrize("error", [0.049, -0.049])
 def test_confirm_within_tolerance(error):
     probe = read_probe(probe_job(), probe_values(TARGET * (1 + error)), Grid())
-    assert probe.confirm["Y"]["error"] == pytest.approx(error)
+    assert probe.confirm["Y"]["error"] == pytest.approx(error, rel=1e-9)
 
 
 @pytest.mark.parametrize("error", [0.051, -0.051])
