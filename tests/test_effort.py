@@ -136,8 +136,8 @@ def test_fit_holds_kappa_where_one_load_meets_s_ref(away):
                             "(h 8 at s_ref, h 1, 2, 4, 8 away from it)")
     else:
         # Two slews away from s_ref fix kappa again, so it is fitted, and its last bits
-        # follow the BLAS kernel of the host. The bound lies far below the eta of 0.31 that
-        # one unit of h would add.
+        # follow the BLAS kernel of the host. The bound of 1e-9 lies far below any fitted
+        # coefficient (eta is 0.31).
         assert fit.note == ""
         assert fit.kappa == pytest.approx(0.0, abs=1e-9)
 
@@ -1008,7 +1008,7 @@ def test_corner_passes_of_two_states(standin, write_config, capsys):
     linear_figures(standin)
     nand_figures(standin, {"y_s1_f13", "y_s1_f23"})
     path = write_config(["inv_1", "nand2_1"])
-    effort_cli(path, path.parent / "effort.md")
+    assert effort_cli(path, path.parent / "effort.md") == 0
 
     passes = [phase for corner, cell, phase in standin.runs
               if cell == NAND and phase.startswith("domain")]
