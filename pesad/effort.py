@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from pesad import characterise, liberty, plan, spice, tables
+from pesad import characterise, liberty, pending, plan, spice, tables
 from pesad.logic import evaluate
 from pesad.stacks import Transistor, find_output
 
@@ -776,7 +776,7 @@ def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs, corner_passes=0):
 
 # A fit that misses is left out of the effort model and stands in the pending list as
 # effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE, its reason carrying the measured error.
-LEFT_OUT = "effort:"
+LEFT_OUT = pending.EFFORT
 
 
 def miss_key(corner_name, outcome):

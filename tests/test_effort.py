@@ -992,7 +992,7 @@ def nand_figures(standin, refused):
                 key = f"y_s{state}_{edge[0]}{number}"
                 figures[f"{key}_d"] = (10 * h + 20) * PS
                 figures[f"{key}_t"] = (1 if key in refused else 300) * PS
-    for kind in ("effort", "domain1", "domain2", "domain3"):
+    for kind in ("effort", "domain1", "domain2"):
         standin.kinds[NAND, kind] = figures
 
 
