@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -39,7 +39,7 @@ The findings of the first reading are listed in the table below.
      - A plane in slew cannot fit where the input is much slower than the output, and training points lie outside some arcs' load limits.
      - high
      - A slew-times-load term, a domain per arc and test points at the range corners.
-     - ``pesad effort --pending signoff/pending`` in ``make models``, whose unseen-point gate fails CI on a miss that the pending list does not name with its measured error, runs for the nine written cells at tt_025C_1v80 (``reports/effort.md``). ``tests/test_effort.py`` refuses a point just outside the domain. The other corners stand in pending row ``spec:effort``, and the three fits that miss (finding E1) stand there by name.
+     - ``pesad effort --pending signoff/pending`` in ``make models``, whose unseen-point gate fails CI on a miss that the pending list does not name with its measured error, runs for the nine written cells at tt_025C_1v80 (``reports/effort.md``). ``tests/test_effort.py`` refuses a point just outside the domain. The other corners stand in pending row ``spec:effort``. The three fits that missed there (finding E1) pass with the full model of section 10.2.
    * - R4
      - Fixed step loads exceed small cells' load limits and never reach large ones.
      - high
@@ -119,7 +119,7 @@ The cases of the second reading were found in the plan text, and each was checke
      - A wider unseen-point bound of 10 % or 4 ps for a class of arcs would publish a fit that misses 5 % or 2 ps.
      - high
      - No wider bound. Every arc, state and edge keeps 5 % or 2 ps, and a fit that misses is left out and listed with its error.
-     - ``pesad effort`` applies the one bound to every arc state and edge, and ``tests/test_effort.py`` has a test point just past 5 % and one just past 2 ps. The cells not fitted yet stand in pending row ``spec:effort``.
+     - ``pesad effort`` applies the one bound to every arc state and edge, and ``tests/test_effort_fit.py::test_unseen_bound`` has a test point just past 5 % and one just past 2 ps. The cells not fitted yet stand in pending row ``spec:effort``.
 
 4 Later reading
 ===============
@@ -204,7 +204,7 @@ A random draw of effort points against plain ngspice decks of the extracted netl
      - The domain written beside each effort fit was the box of the kept points' h and s ranges, and the kept set is not a box. inv_1 fall was written as h 2 to 12 and s 42.07 to 168.3 ps, while at h = 3.92 and s = 153.7 ps the input is slower than twice the output transition (67.0 ps). There the model gave 97.77 ps against 92.83 ps from a plain deck, +5.32 % and beyond the bound, at a point that a reader of the written domain would take as covered.
      - medium
      - The written domain is a box whose sides pass through kept points, which holds no refused point and whose four corners are kept points. Of the qualifying boxes the one holding the most kept training and test points is written. A corner where no point lies is run as a domain corner point in a further pass of the same pool, at most 4 passes, and a corner that the rule refuses rules out every box around it. Every domain corner point and every training point at a corner of the box is held to the same 5 % or 2 ps bound as the test points, and a fit whose box is not closed misses (architecture, section 10.2).
-     - ``tests/test_effort.py::test_domain_excludes_corner_past_rule`` feeds stand-in values shaped like inv_1's fall edge, whose kept points span h 2 to 12 and s 0.5 to 2 s_ref, and requires the written box to exclude the corner at h = 2 and 2 s_ref and the point at h = 3.92 and 153.7 ps. ``test_domain_binding_corner`` puts the first box's binding corner just inside and just past the rule, ``test_domain_pass_limit`` stops one pass short of closing, ``test_largest_box_holds_most_points`` and ``test_equal_boxes_take_smaller_h_min`` give the candidates in both orders, ``test_unseen_checks_box_corners`` and ``test_domain_corner_points_checked`` hold the corners to the bound, ``test_domain_corner_values_missing_or_garbled``, ``test_domain_corner_not_run_fails`` and ``test_failed_domain_pass_writes_no_report`` fail on a missing, garbled or failed corner, and ``test_damaged_result`` covers the written domain columns. ``pesad effort`` on the nine written cells at tt_025C_1v80 (``reports/effort.md``) writes inv_1 fall as h 3 to 12 and s 42.06 to 84.12 ps, after 376 domain corner points in 4 corner passes over all cells.
+     - ``tests/test_effort.py::test_domain_excludes_corner_past_rule`` feeds stand-in values shaped like inv_1's fall edge, whose kept points span h 2 to 12 and s 0.5 to 2 s_ref, and requires the written box to exclude the corner at h = 2 and 2 s_ref and the point at h = 3.92 and 153.7 ps. ``test_domain_binding_corner`` puts the first box's binding corner just inside and just past the rule, ``test_domain_pass_limit`` stops one pass short of closing, ``test_largest_box_holds_most_points`` and ``test_equal_boxes_take_smaller_h_min`` give the candidates in both orders, ``tests/test_effort_fit.py::test_training_points_at_box_corners_apart`` and ``test_unseen_counts_domain_corner_points`` and ``tests/test_effort.py::test_domain_corner_points_checked`` hold the corners to the bound, ``test_domain_corner_values_missing_or_garbled``, ``test_domain_corner_not_run_fails`` and ``test_failed_domain_pass_writes_no_report`` fail on a missing, garbled or failed corner, and ``test_damaged_result`` covers the written domain columns. ``pesad effort`` on the nine written cells at tt_025C_1v80 (``reports/effort.md``) writes inv_1 fall as h 3 to 12 and s 42.06 to 84.12 ps, after 376 domain corner points in 4 corner passes over all cells.
 
 7 Effort model on the nine cells
 ================================
@@ -221,13 +221,17 @@ The effort model was fitted on every arc state and output edge of the nine writt
      - Fix
      - Test or run
    * - E1
-     - fa_1's COUT is an inverter driven by the inner node a_76_199, whose rise through the carry stage's series pull-up takes about 350 ps. COUT's fall delay then bends below a line in h: on B to COUT with A=1 and CIN=0 at s_ref it rises 47 ps per unit of h between h = 1 and 2 and 24 ps between 8 and 12. The line fitted over the training loads h = 1 to 8 overshoots the test points at h = 12, by +5.4 % (B, A=1 CIN=0), +5.0 % (CIN, A=0 B=1) and +5.8 % (CIN, A=1 B=0), beyond the 5 % bound.
+     - fa_1's COUT is an inverter driven by the inner node a_76_199, whose rise through the carry stage's series pull-up takes about 350 ps. COUT's fall delay then bends below a line in h: on B to COUT with A=1 and CIN=0 at s_ref it rises 47 ps per unit of h between h = 1 and 2 and 24 ps between 8 and 12. The line fitted over the training loads h = 1 to 8 overshoots the test points at h = 12, by +5.4 % (B, A=1 CIN=0), +5.0 % (CIN, A=0 B=1) and +5.8 % (CIN, A=1 B=0), beyond the 5 % bound. Until the fix below the three fits were left out of the effort report and stood in ``signoff/pending`` by name with their errors.
      - medium
-     - None in the model yet: the bound is the same for every class of arc, and the model of section 10.2 is linear in h. The three fits are left out of the effort report and stand in ``signoff/pending`` by name with their errors, and ``pesad effort --pending`` fails when a miss is not listed with its figure or a listed one passes.
-     - ``pesad effort`` on the nine cells at tt_025C_1v80 (``reports/effort.md``, section Misses). ``tests/test_effort.py::test_unlisted_miss_fails_with_its_row``, ``test_listed_miss_with_another_figure_fails``, ``test_stale_row_fails`` and ``test_listed_miss_passes_the_run``.
+     - An arc whose output stage is driven by an inner node gets a second fit on the same kept training points, the full model with lambda / (h + h0), where h0 comes from the arc's own output transition at s_ref written as a line a (h + h0). The gate judges the full model, and the bound stays the same for every class of arc (architecture, section 10.2). The three fits pass at +0.41 % (B, A=1 CIN=0), +0.39 % (CIN, A=0 B=1) and +0.53 % (CIN, A=1 B=0), and their rows left ``signoff/pending``. Of the 56 fits through an inner stage, 55 fit lambda, and no fit of the 102 has a larger error over its unseen points and training points at box corners than it had with the straight line alone.
+     - ``pesad effort --pending signoff/pending`` on the nine cells at tt_025C_1v80 (``reports/effort.md``, 102 of 102 passing). ``tests/test_effort_sources.py::test_carry_model_against_direct_run`` and ``test_carry_offset_against_two_direct_runs`` (finding E3). The pending coupling that held the misses stays covered by ``tests/test_effort.py::test_unlisted_miss_fails_with_its_row``, ``test_listed_miss_with_another_figure_fails``, ``test_stale_row_fails`` and ``test_listed_miss_passes_the_run``.
    * - E2
      - buf_8's output is so fast that its fall edge keeps s_ref only at h = 8 and no training point at 2 s_ref, because the input is slower than twice the output transition there. The kept training points fix g, p and eta but not kappa, so the fit of all four failed with no figure to report.
      - low
      - Where the kept training points fix g, p and eta but not kappa, kappa is held at 0 and the fit carries a note, and the unseen points judge it like any other. buf_8 fall then passes with its written domain h 4 to 12 and s 42.06 to 63.09 ps.
-     - ``tests/test_effort.py::test_fit_holds_kappa_where_one_load_meets_s_ref`` (one slew away from s_ref holds kappa, two fix it), ``test_fit_with_kappa_held_keeps_the_error`` (a slew-load term that the points cannot see shows at an unseen point beyond the bound), ``test_fit_single_slew_fails``.
-
+     - ``tests/test_effort_fit.py::test_fit_holds_kappa_where_one_load_meets_s_ref`` (one slew away from s_ref holds kappa, two fix it), ``test_fit_with_kappa_held_keeps_the_error`` (a slew-load term that the points cannot see shows at an unseen point beyond the bound), ``test_fit_single_slew_fails``.
+   * - E3
+     - With lambda / (h + h0) fitted together with g, p, eta and kappa, fa_1 B to COUT fall (A = 1, CIN = 0) takes h0 = 2.81 and lambda = -467 ps, and g falls from 2.52 to 1.69 while p rises from 30.2 to 39.7. tau (g h + p) alone is then +29.7 % at h = 1, so a sizer or the scaling of section 12 that reads g and p would be wrong. The report's unseen error also held the training points at the corners of the written domain, which the fit has seen.
+     - medium
+     - Two fits on the same kept points: the straight-line fit, whose g, p, eta and kappa a sizer reads, and the full model, which the gate judges. Both are written in ``build/effort/CORNER.csv`` and the report with lambda and h0, the full model's unseen error and beside it the straight line's worst error over the same points. lambda is held at 0 with a note where h0 is not positive, where fewer than two loads at s_ref are kept or where fewer than three loads fix it, and the two fits are then the same (buf_8 fall, with s_ref kept at h = 8 only). The unseen error is taken over test and domain corner points only, and the training points at a corner of the box are held to the same bound and reported apart (architecture, sections 10.2 and 11.3).
+     - ``tests/test_effort_sources.py`` runs the points of fa_1 B to COUT (A = 1, CIN = 0) as ``pesad effort`` does: the full model at h = 10 and s_ref lies 0.19 % from a plain deck of the extracted netlist (``tests/cases/effort/fa_direct.sp``) against a 1 % tolerance, which half the lambda term exceeds twice over, and h0 (2.81) lies 8 % from the line through the deck's COUT fall transitions at h = 2 and 8 (3.05) against 15 %. The tests failed on copies with lambda doubled, halved and of the wrong sign. ``test_carry_straight_fit_has_lambda_held`` and ``tests/test_effort_fit.py::test_straight_fit_of_inner_arc_is_the_fit_with_lambda_held`` hold the straight line to a least-squares fit made with numpy. ``test_lambda_held_where_h0_not_positive``, ``test_lambda_held_where_h0_has_one_load`` and ``test_lambda_held_where_points_do_not_fix_it`` put each limit just past and just inside, and ``test_training_points_at_box_corners_apart`` holds those points to the bound.

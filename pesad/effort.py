@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# effort.py   logical-effort reference, fit and unseen-point check
+# effort.py   logical-effort reference, effort points and corner fits
 # ------------------------------------------------------------------
 
 import csv
@@ -9,12 +9,11 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
-from itertools import combinations
 from pathlib import Path
 
-import numpy
-
-from pesad import characterise, liberty, pending, plan, spice, tables
+from pesad import characterise, effort_domain, liberty, pending, plan, spice, tables
+from pesad.effort_domain import Box, EffortError, Point, close_domain, outside_domain
+from pesad.effort_fit import Check, Fit, check_unseen, fit_points, full_fit, line
 from pesad.logic import evaluate
 from pesad.stacks import Transistor, find_output
 
@@ -33,26 +32,14 @@ SREF_TOLERANCE = 0.01
 SREF_RUNS = 8
 SREF_START = 50e-12
 
-# domain and unseen-point bound
-DOMAIN_RATIO = 2.0
-BOUND_FRACTION = 0.05
-BOUND_FLOOR = 2e-12
-
-# corner passes that may run before a written domain is closed
-DOMAIN_PASSES = 4
-
 # inv_1 mean fitted g; a tau stored at half its value doubles g
 INV_G = (0.8, 1.25)
 
 EDGES = ("rise", "fall")
 
 
-class EffortError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------
-# Point sets and domain
+# Point sets
 # ------------------------------------------------------------------
 
 def point_sets():
@@ -69,16 +56,6 @@ def input_edge(sense, edge):
     return "rise" if first == edge else "fall"
 
 
-def outside_domain(slew, transition, load, limit):
-    """Why a point lies outside the fit's domain, or '' when it lies inside."""
-    if load > limit:
-        return f"load {load * 1e15:.3f} fF above the load limit {limit * 1e15:.3f} fF"
-    if transition is not None and slew > DOMAIN_RATIO * transition:
-        return (f"input slew {slew * 1e12:.2f} ps above {DOMAIN_RATIO:g} times the output "
-                f"transition {transition * 1e12:.2f} ps")
-    return ""
-
-
 def pin_capacitance(capacitance, cell, pin, side, edge):
     """C_in of the related pin in one side state for one input edge."""
     for state in capacitance.get(pin, {}).get("states", []):
@@ -90,42 +67,6 @@ def pin_capacitance(capacitance, cell, pin, side, edge):
 # ------------------------------------------------------------------
 # Arcs and points
 # ------------------------------------------------------------------
-
-@dataclass
-class Point:
-    role: str
-    h: float
-    ratio: float
-    slew: float
-    load: float
-    key: str = ""
-    delay: float = None
-    transition: float = None
-    reason: str = ""
-
-    @property
-    def kept(self):
-        return self.delay is not None and not self.reason
-
-
-@dataclass(frozen=True)
-class Box:
-    """Written domain of a fit, h over [h_min, h_max] and input slew over [s_min, s_max]."""
-    h_min: float
-    h_max: float
-    s_min: float
-    s_max: float
-
-    def holds(self, point):
-        return self.h_min <= point.h <= self.h_max and self.s_min <= point.slew <= self.s_max
-
-    def corners(self):
-        return [(h, s) for h in (self.h_min, self.h_max) for s in (self.s_min, self.s_max)]
-
-    def text(self):
-        return (f"h {self.h_min:g} to {self.h_max:g}, s {self.s_min * 1e12:.2f} to "
-                f"{self.s_max * 1e12:.2f} ps")
-
 
 @dataclass
 class Arc:
@@ -176,68 +117,6 @@ def plan_arcs(cell_name, logic, probe, s_ref, sets):
                     arc.points.append(point)
                 arcs.append(arc)
     return arcs
-
-
-# ------------------------------------------------------------------
-# Written domain
-# ------------------------------------------------------------------
-
-def domain_boxes(points):
-    """Boxes with sides through kept points that hold no refused point, largest first.
-
-    A box is larger when it holds more kept training and test points. Of two that hold as
-    many, the one with the smaller h_min is larger, then the larger h_max, the smaller s_min
-    and the larger s_max.
-    """
-    kept = [point for point in points if point.kept]
-    refused = [point for point in points if point.reason]
-    counted = [point for point in kept if point.role != "corner"]
-    ranked = []
-    for h_min, h_max in combinations(sorted({point.h for point in kept}), 2):
-        for s_min, s_max in combinations(sorted({point.slew for point in kept}), 2):
-            box = Box(h_min, h_max, s_min, s_max)
-            if any(box.holds(point) for point in refused):
-                continue
-            count = sum(box.holds(point) for point in counted)
-            ranked.append(((-count, h_min, -h_max, s_min, -s_max), box))
-    ranked.sort(key=lambda item: item[0])
-    return [box for _, box in ranked]
-
-
-def close_domain(arc, last):
-    """Sets the arc's written box once its four corners are kept points.
-
-    Returns the corner points that the largest box still needs, to run in the next pass. A
-    corner that the rule refuses there rules out every box around it. With last set no pass
-    follows, so a box with a corner not run leaves the arc without a domain.
-    """
-    arc.box = None
-    boxes = domain_boxes(arc.points)
-    if not boxes:
-        arc.domain_note = "no box of two loads and two slews lies inside the domain"
-        return []
-    box = boxes[0]
-    found = {(point.h, point.slew): point for point in arc.points}
-    missing = [corner for corner in box.corners() if corner not in found]
-    if not missing:
-        if not all(found[corner].kept for corner in box.corners()):
-            raise EffortError(f"{arc.name}: a corner of {box.text()} was not run")
-        arc.box = box
-        arc.domain_note = ""
-        return []
-    if last:
-        arc.domain_note = (f"domain not closed at the limit of {DOMAIN_PASSES} corner "
-                           f"passes, {len(missing)} corners of {box.text()} not run")
-        return []
-
-    ratios = {point.slew: point.ratio for point in arc.points}
-    added = []
-    for h, slew in missing:
-        point = Point("corner", h, ratios[slew], slew, h * arc.c_in,
-                      key=f"{arc.prefix}{len(arc.points)}")
-        arc.points.append(point)
-        added.append(point)
-    return added
 
 
 # ------------------------------------------------------------------
@@ -367,113 +246,8 @@ def fo4_transition(config, corner, cell, logic, probe, cache, number, slew, ran)
 
 
 # ------------------------------------------------------------------
-# Fit and check
+# tau and the inverter's g
 # ------------------------------------------------------------------
-
-@dataclass
-class Fit:
-    g: float
-    p: float
-    eta: float
-    kappa: float
-    rms: float
-    count: int
-    note: str = ""
-
-
-def model(fit, tau, s_ref, h, slew):
-    return tau * (fit.g * h + fit.p) + (fit.eta + fit.kappa * h) * (slew - s_ref)
-
-
-def fit_points(points, tau, s_ref):
-    """Least squares of g, p, eta and kappa over the kept training points.
-
-    Where the kept points fix g, p and eta but not kappa (for example when the points away
-    from s_ref share one load), kappa is held at 0 with a note; points that do not fix g, p
-    and eta fail.
-    """
-    kept = [point for point in points if point.role == "train" and point.kept]
-    if len(kept) < 4:
-        raise EffortError(f"{len(kept)} training points inside the domain, 4 needed")
-    scale = 1e12
-    rows = [[tau * scale * p.h, tau * scale, (p.slew - s_ref) * scale,
-             p.h * (p.slew - s_ref) * scale] for p in kept]
-    matrix = numpy.array(rows)
-    delays = numpy.array([p.delay * scale for p in kept])
-    note = ""
-    if numpy.linalg.matrix_rank(matrix) < 4:
-        hs = sorted({p.h for p in kept})
-        ratios = sorted({p.ratio for p in kept})
-        if numpy.linalg.matrix_rank(matrix[:, :3]) < 3:
-            raise EffortError(f"training points inside the domain (h {hs}, s/s_ref {ratios}) "
-                              f"do not fix g, p and eta")
-        matrix = matrix[:, :3]
-        at = [f"{h:g}" for h in sorted({p.h for p in kept if math.isclose(p.ratio, 1.0)})]
-        away = [f"{h:g}" for h in sorted({p.h for p in kept if not math.isclose(p.ratio, 1.0)})]
-        note = (f"kappa held at 0, because the kept training points do not fix it (h "
-                f"{', '.join(at) or 'none'} at s_ref, h {', '.join(away)} away from it)")
-    solution = [float(value) for value in numpy.linalg.lstsq(matrix, delays, rcond=None)[0]]
-    residual = matrix @ numpy.array(solution) - delays
-    g, p, eta, kappa = (solution + [0.0])[:4]
-    rms = float(numpy.sqrt(numpy.mean(residual ** 2))) / scale
-    return Fit(g, p, eta, kappa, rms, len(kept), note)
-
-
-def allowed(direct):
-    return max(BOUND_FRACTION * abs(direct), BOUND_FLOOR)
-
-
-@dataclass
-class Check:
-    passed: bool
-    count: int
-    error: float = None      # model minus direct at the worst point, s
-    relative: float = None   # of the direct delay
-    score: float = None      # error over the allowed error
-    h: float = None
-    ratio: float = None
-    note: str = ""
-
-
-def worst(pairs):
-    """The (point, model) pair whose error takes the largest share of its allowance."""
-    best = None
-    for point, predicted in pairs:
-        score = abs(predicted - point.delay) / allowed(point.delay)
-        if best is None or score > best[0]:
-            best = (score, point, predicted)
-    return best
-
-
-def checked_points(points, box):
-    """Kept test and corner points, and the training points at a corner of the box."""
-    corners = set(box.corners()) if box is not None else set()
-    return [point for point in points if point.kept and (
-        point.role in ("test", "corner") or (point.h, point.slew) in corners)]
-
-
-def check_unseen(points, fit, tau, s_ref, box):
-    """Worst error of the checked points within 5 % or 2 ps, whichever is larger; a fit with
-    no written box misses."""
-    tests = checked_points(points, box)
-    if not tests:
-        return Check(False, 0, note="no test point inside the domain")
-    score, point, predicted = worst([(p, model(fit, tau, s_ref, p.h, p.slew)) for p in tests])
-    error = predicted - point.delay
-    return Check(score <= 1.0 and box is not None, len(tests), error, error / point.delay,
-                 score, point.h, point.ratio, "" if box is not None else "no written domain")
-
-
-def slope(points):
-    """Least-squares slope of delay against h."""
-    hs = [point.h for point in points]
-    if len(set(hs)) < 2:
-        raise EffortError(f"a slope needs two loads, found h {sorted(set(hs))}")
-    mean_h = math.fsum(hs) / len(hs)
-    mean_d = math.fsum(point.delay for point in points) / len(points)
-    return (math.fsum((p.h - mean_h) * (p.delay - mean_d) for p in points)
-            / math.fsum((h - mean_h) ** 2 for h in hs))
-
 
 def reference_tau(inverter_arcs):
     """Mean of the rise and fall slopes of inv_1 against h at s_ref, kept training points."""
@@ -484,7 +258,7 @@ def reference_tau(inverter_arcs):
             raise EffortError(f"{REFERENCE_CELL}: {len(arcs)} arcs with a {edge} output")
         points = [p for p in arcs[0].points
                   if p.role == "train" and p.kept and math.isclose(p.ratio, 1.0)]
-        slopes.append(slope(points))
+        slopes.append(line([p.h for p in points], [p.delay for p in points])[0])
     tau = math.fsum(slopes) / len(slopes)
     if not tau > 0:
         raise EffortError(f"{REFERENCE_CELL}: slope of delay against h is {tau:.3e} s")
@@ -576,24 +350,35 @@ def thesis_drive(logic, inverter, pin, side, input_edge, output, edge):
 # ------------------------------------------------------------------
 
 COLUMNS = ("cell", "pin", "output", "sense", "state", "side", "edge", "input_edge", "c_in_ff",
-           "status", "g", "p", "eta", "kappa", "drive", "g_thesis", "g_thesis_pin",
-           "train_points", "train_rms_ps", "test_points", "worst_error_ps", "worst_error_pct",
-           "worst_h", "worst_s_ratio", "h_min", "h_max", "s_min_ps", "s_max_ps",
-           "corner_points", "note")
-NUMBERS = ("c_in_ff", "g", "p", "eta", "kappa", "g_thesis", "g_thesis_pin", "train_rms_ps",
-           "worst_error_ps", "worst_error_pct", "worst_h", "worst_s_ratio", "h_min", "h_max",
-           "s_min_ps", "s_max_ps")
+           "status", "g", "p", "eta", "kappa", "drive", "g_thesis", "g_thesis_pin", "h0",
+           "lambda_ps", "g_full", "p_full", "eta_full", "kappa_full", "train_points",
+           "train_rms_ps", "test_points", "worst_error_ps", "worst_error_pct", "worst_h",
+           "worst_s_ratio", "straight_error_ps", "straight_error_pct", "corner_train_points",
+           "corner_train_error_ps", "corner_train_error_pct", "h_min", "h_max", "s_min_ps",
+           "s_max_ps", "corner_points", "note")
+NUMBERS = ("c_in_ff", "g", "p", "eta", "kappa", "g_thesis", "g_thesis_pin", "h0", "lambda_ps",
+           "g_full", "p_full", "eta_full", "kappa_full", "train_rms_ps", "worst_error_ps",
+           "worst_error_pct", "worst_h", "worst_s_ratio", "straight_error_ps",
+           "straight_error_pct", "corner_train_error_ps", "corner_train_error_pct", "h_min",
+           "h_max", "s_min_ps", "s_max_ps")
+COEFFICIENTS = ("g", "p", "eta", "kappa", "lambda_ps", "g_full", "p_full", "eta_full",
+                "kappa_full")
 DOMAIN = ("h_min", "h_max", "s_min_ps", "s_max_ps")
-WHOLE = ("state", "train_points", "test_points", "corner_points")
+WHOLE = ("state", "train_points", "test_points", "corner_train_points", "corner_points")
 REFERENCE = ("corner", "tau_ps", "s_ref_ps", "p_inv", "inv_mean_g", "sref_runs",
              "corner_passes")
 
 
 @dataclass
 class Outcome:
+    """Fits of one arc state and edge: the straight line that a sizer reads, the full model
+    that the gate judges (the same fit where the arc is driven from its pin or lambda is
+    held), the check of the full model and the straight line's error at the same points."""
     arc: Arc
     fit: Fit = None
+    full: Fit = None
     check: Check = None
+    straight: Check = None
     drive: Drive = None
     note: str = ""
 
@@ -601,13 +386,17 @@ class Outcome:
     def passed(self):
         return self.check is not None and self.check.passed
 
+    @property
+    def inner(self):
+        return self.drive is not None and self.drive.net != self.arc.pin
+
 
 def number_text(value, digits=4):
     return "" if value is None else f"{value:.{digits}g}"
 
 
 def row(outcome):
-    arc, fit, check = outcome.arc, outcome.fit, outcome.check
+    arc, fit, full, check = outcome.arc, outcome.fit, outcome.full, outcome.check
     passed = outcome.passed
     values = dict(cell=arc.cell, pin=arc.pin, output=arc.output, sense=arc.sense,
                   state=arc.state, side=side_text(arc.side), edge=arc.edge,
@@ -615,6 +404,7 @@ def row(outcome):
                   status="pass" if passed else "miss",
                   train_points=fit.count if fit else 0,
                   test_points=check.count if check else 0,
+                  corner_train_points=check.train.count if check and check.train else 0,
                   corner_points=sum(point.role == "corner" for point in arc.points),
                   note=outcome.note)
     if outcome.drive is not None:
@@ -622,13 +412,24 @@ def row(outcome):
                       g_thesis_pin=number_text(outcome.drive.g_pin))
     if passed:
         values.update(g=number_text(fit.g, 5), p=number_text(fit.p, 5),
-                      eta=number_text(fit.eta, 5), kappa=number_text(fit.kappa, 5))
+                      eta=number_text(fit.eta, 5), kappa=number_text(fit.kappa, 5),
+                      lambda_ps=number_text(full.lam * 1e12, 5),
+                      g_full=number_text(full.g, 5), p_full=number_text(full.p, 5),
+                      eta_full=number_text(full.eta, 5), kappa_full=number_text(full.kappa, 5))
+    if full is not None and full.h0 is not None:
+        values["h0"] = number_text(full.h0, 5)
     if fit is not None:
         values["train_rms_ps"] = number_text(fit.rms * 1e12)
     if check is not None and check.error is not None:
         values.update(worst_error_ps=number_text(check.error * 1e12),
                       worst_error_pct=number_text(check.relative * 100),
                       worst_h=number_text(check.h), worst_s_ratio=number_text(check.ratio))
+    if outcome.straight is not None and outcome.straight.error is not None:
+        values.update(straight_error_ps=number_text(outcome.straight.error * 1e12),
+                      straight_error_pct=number_text(outcome.straight.relative * 100))
+    if check is not None and check.train is not None:
+        values.update(corner_train_error_ps=number_text(check.train.error * 1e12),
+                      corner_train_error_pct=number_text(check.train.relative * 100))
     if arc.box is not None:
         values.update(h_min=number_text(arc.box.h_min), h_max=number_text(arc.box.h_max),
                       s_min_ps=number_text(arc.box.s_min * 1e12),
@@ -699,7 +500,7 @@ def read_result(path):
             except ValueError:
                 raise EffortError(f"{path}:{number}: {key} is '{entry[key]}'") from None
         if entry["status"] == "pass":
-            wanted = ("g", "p", "eta", "kappa", "worst_error_ps") + DOMAIN
+            wanted = COEFFICIENTS + ("worst_error_ps", "straight_error_ps") + DOMAIN
             absent = [key for key in wanted if entry[key] is None]
             if absent:
                 raise EffortError(f"{path}:{number}: a passing row lacks {', '.join(absent)}")
@@ -748,6 +549,22 @@ class CornerResult:
         return [outcome for outcome in self.outcomes if not outcome.passed]
 
 
+def fit_arc(arc, tau, s_ref, drive):
+    """The fits of one arc state and edge and the check of its full model."""
+    outcome = Outcome(arc, drive=drive)
+    try:
+        outcome.fit = fit_points(arc.points, tau, s_ref)
+        outcome.full = (full_fit(arc.points, tau, s_ref, outcome.fit) if outcome.inner
+                        else outcome.fit)
+        outcome.check = check_unseen(arc.points, outcome.full, tau, s_ref, arc.box)
+        outcome.straight = check_unseen(arc.points, outcome.fit, tau, s_ref, arc.box)
+        notes = (arc.domain_note or outcome.check.note, outcome.full.note)
+        outcome.note = "; ".join(note for note in notes if note)
+    except EffortError as error:
+        outcome.note = str(error)
+    return outcome
+
+
 def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs, corner_passes=0):
     """tau from inv_1, then every arc state and edge fitted and checked."""
     inverter = arcs_by_cell[REFERENCE_CELL]
@@ -759,17 +576,9 @@ def fit_corner(corner, arcs_by_cell, logics, s_ref, sref_runs, corner_passes=0):
     outcomes = []
     for name, arcs in arcs_by_cell.items():
         for arc in arcs:
-            outcome = Outcome(arc, drive=thesis_drive(logics[name], logics[REFERENCE_CELL],
-                                                      arc.pin, arc.side, arc.input_edge,
-                                                      arc.output, arc.edge))
-            try:
-                outcome.fit = fit_points(arc.points, tau, s_ref)
-                outcome.check = check_unseen(arc.points, outcome.fit, tau, s_ref, arc.box)
-                notes = (arc.domain_note or outcome.check.note, outcome.fit.note)
-                outcome.note = "; ".join(note for note in notes if note)
-            except EffortError as error:
-                outcome.note = str(error)
-            outcomes.append(outcome)
+            drive = thesis_drive(logics[name], logics[REFERENCE_CELL], arc.pin, arc.side,
+                                 arc.input_edge, arc.output, arc.edge)
+            outcomes.append(fit_arc(arc, tau, s_ref, drive))
     return CornerResult(corner, tau, s_ref, p_inv, inv_mean_g, sref_runs, outcomes,
                         corner_passes)
 
@@ -783,11 +592,22 @@ def miss_key(corner_name, outcome):
     return f"{LEFT_OUT}{corner_name}/{outcome.arc.name}"
 
 
-def miss_figure(outcome):
-    """What a listed row must carry: the worst relative error, or the note of a fit that
-    has none."""
+def missed_check(outcome):
+    """The figure that misses: the unseen points', or else that of the training points at a
+    corner of the box."""
     check = outcome.check
-    if check is not None and check.error is not None:
+    if check is None or check.error is None:
+        return None
+    if check.score > 1.0 or check.train is None or check.train.passed:
+        return check
+    return check.train
+
+
+def miss_figure(outcome):
+    """What a listed row must carry: the relative error of the figure that misses, or the
+    note of a fit that has none."""
+    check = missed_check(outcome)
+    if check is not None:
         return f"({check.relative * 100:+.1f} %)"
     return outcome.note
 
@@ -796,7 +616,11 @@ def pending_row(corner_name, outcome):
     check = outcome.check
     if check is not None and check.error is not None:
         what = (f"worst unseen error {check.error * 1e12:+.2f} ps "
-                f"{miss_figure(outcome)} at h={check.h:g}, s={check.ratio:g} s_ref")
+                f"({check.relative * 100:+.1f} %) at h={check.h:g}, s={check.ratio:g} s_ref")
+        train = check.train
+        if train is not None and not train.passed:
+            what += (f", training point at a domain corner {train.error * 1e12:+.2f} ps "
+                     f"({train.relative * 100:+.1f} %) at h={train.h:g}, s={train.ratio:g} s_ref")
         if outcome.note:
             what += f", {outcome.note}"
     else:
@@ -844,6 +668,44 @@ def unlisted(misses, rows, corners, cells, path):
 # Run
 # ------------------------------------------------------------------
 
+def run_points(config, groups, workers, cache, failures, stream):
+    """The effort points of each StatePoints, then the corner passes that its written
+    domains need; a failed job marks its state and joins failures. Returns the job results."""
+    states = {(points.corner.name, points.cell.name, points.where): points for points in groups}
+    jobs = []
+    for points in groups:
+        try:
+            jobs.append(points.job(config))
+        except (EffortError, tables.TableError) as error:
+            failures.append((f"{points.corner.name}/{points.cell.name}/effort/{points.where}",
+                             str(error), ""))
+            points.ok = False
+
+    # Each finished job reads its points and queues the corners that the state's written
+    # domains still need, in the same pool, so a state's corner passes run one after another.
+    def follow(result):
+        job = result.job
+        points = states[job.corner.name, job.cell, job.phase.split("/", 1)[1]]
+        try:
+            if not result.ok:
+                raise EffortError(result.error)
+            read_points(points.arcs, result.values, job.label)
+            last = points.passes == effort_domain.DOMAIN_PASSES
+            if not [added for arc in points.arcs for added in close_domain(arc, last)]:
+                return []
+            points.passes += 1
+            return [points.job(config)]
+        except (EffortError, tables.TableError, KeyError) as error:
+            failures.append((job.label, str(error), str(result.log)))
+            points.ok = False
+            return []
+
+    if not jobs:
+        return []
+    return spice.run_pool(jobs, workers, cache=cache, follow=follow, stream=stream,
+                          title="effort points")
+
+
 def run(config, workers, stream=None, after=None):
     """Probes, s_ref, effort points and fits of every corner; writes the result files.
 
@@ -887,9 +749,7 @@ def run(config, workers, stream=None, after=None):
             failures.append((f"{corner.name}/{REFERENCE_CELL}/sref", str(error), ""))
 
     # effort points of every cell, one job an arc state
-    jobs = []
     planned = {}
-    states = {}
     for corner in config.corners:
         if corner.name not in references:
             continue
@@ -902,34 +762,13 @@ def run(config, workers, stream=None, after=None):
             try:
                 groups = [StatePoints(corner, cell, logic, probe, arcs) for arcs in
                           state_groups(plan_arcs(name, logic, probe, s_ref, point_sets()))]
-                jobs += [points.job(config) for points in groups]
             except (EffortError, tables.TableError) as error:
                 failures.append((f"{corner.name}/{name}/effort", str(error), ""))
                 continue
             planned[corner.name, name] = groups
-            states.update({(corner.name, name, points.where): points for points in groups})
 
-    # Each finished job reads its points and queues the corners that the state's written
-    # domains still need, in the same pool, so a state's corner passes run one after another.
-    def follow(result):
-        job = result.job
-        points = states[job.corner.name, job.cell, job.phase.split("/", 1)[1]]
-        try:
-            if not result.ok:
-                raise EffortError(result.error)
-            read_points(points.arcs, result.values, job.label)
-            last = points.passes == DOMAIN_PASSES
-            if not [added for arc in points.arcs for added in close_domain(arc, last)]:
-                return []
-            points.passes += 1
-            return [points.job(config)]
-        except (EffortError, tables.TableError, KeyError) as error:
-            failures.append((job.label, str(error), str(result.log)))
-            points.ok = False
-            return []
-
-    results = (spice.run_pool(jobs, workers, cache=cache, follow=follow, stream=stream,
-                              title="effort points") if jobs else [])
+    results = run_points(config, [points for groups in planned.values() for points in groups],
+                         workers, cache, failures, stream)
     ran += results
 
     # fits, cost and the caller's files as one set, a signal held until all are written

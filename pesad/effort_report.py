@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from pesad import effort, liberty
+from pesad import effort, effort_fit, liberty
 from pesad.characterise import extrapolation_note
 
 
@@ -89,13 +89,21 @@ def draw_arc(axis, outcome, result):
         face = colour if point.role == "train" and point.kept else "none"
         axis.plot(point.h, point.delay * 1e12, marker=marker, markerfacecolor=face,
                   markeredgecolor=colour, linestyle="none")
+    # the full model solid, the straight line dashed where the two differ
     if fit is not None:
-        hs = [top * index / 40 for index in range(41)]
+        hs = [top * index / 40 for index in range(1, 41)]
         for ratio in effort.TRAIN_S:
             slew = ratio * result.s_ref
-            delays = [effort.model(fit, result.tau, result.s_ref, h, slew) * 1e12 for h in hs]
-            axis.plot(hs, delays, color=colours.get(ratio, "k"), linewidth=1,
-                      label=f"s = {ratio:g} s_ref")
+            colour = colours.get(ratio, "k")
+            delays = [effort_fit.model(outcome.full, result.tau, result.s_ref, h, slew) * 1e12
+                      for h in hs]
+            axis.plot(hs, delays, color=colour, linewidth=1, label=f"s = {ratio:g} s_ref")
+            if outcome.full is not fit and outcome.full.lam:
+                delays = [effort_fit.model(fit, result.tau, result.s_ref, h, slew) * 1e12
+                          for h in hs]
+                axis.plot(hs, delays, color=colour, linewidth=0.8, linestyle="--")
+    if outcome.full is not None and outcome.full.lam:
+        axis.plot([], [], color="k", linewidth=0.8, linestyle="--", label="straight line")
     for marker, face, colour, label in (("o", "k", "k", "training"), ("s", "none", "k", "test"),
                                         ("D", "none", "k", "domain corner"),
                                         ("o", "none", "0.6", "outside the domain")):
@@ -158,10 +166,21 @@ def report_text(paths, command, config, cost=None):
            "point is kept when its input slew is at most twice the arc's own output transition "
            "there and its load is at most the output's load limit. The written domain of a fit "
            "is a box of h and s that holds no refused point and whose four corners are kept "
-           "points, run as domain corner points where no point lay. A fit passes when its "
-           "worst error over the kept test points, the domain corner points and the training "
-           f"points at a corner of its box is at most {effort.BOUND_FRACTION * 100:g} % or "
-           f"{effort.BOUND_FLOOR * 1e12:g} ps, whichever is larger.", ""]
+           "points, run as domain corner points where no point lay.", "",
+           "This straight-line fit gives the g and p that a sizer reads. An arc whose output "
+           "stage is driven by an inner node gets a second fit on the same training points, the "
+           "full model", "",
+           "    d = tau (g h + p) + (eta + kappa h) (s - s_ref) + lambda / (h + h0)", "",
+           "whose g, p, eta and kappa are fitted together with lambda. h0 comes from the arc's "
+           "output transition at s_ref, written as a line a (h + h0) through its kept training "
+           "points. lambda is held at 0 with a note where h0 is not positive or the points do "
+           "not fix it, and the two fits are then the same. For an arc driven from its pin the "
+           "full model is the straight-line fit. The gate judges the full model: a fit passes "
+           "when its worst error over the kept test points and domain corner points, called the "
+           "unseen error here, is at most "
+           f"{effort_fit.BOUND_FRACTION * 100:g} % or {effort_fit.BOUND_FLOOR * 1e12:g} ps, "
+           "whichever is larger, and the training points at a corner of its box meet the same "
+           "bound. Those training points are reported apart, because the fit has seen them.", ""]
 
     out += ["## 1 Reference", "",
             "tau is the mean of the rise and fall slopes of sky130_fd_sc_hd__inv_1's delay "
@@ -191,15 +210,18 @@ def report_text(paths, command, config, cost=None):
                 "inner stages' delay, as the p column says. g thesis is the thesis's prediction "
                 "for that driving stage from the effective widths, seen from its own input, and "
                 "g thesis (pin) the same referred to the related pin by the ratio of their gate "
-                "widths, which is the figure to set beside the fitted g. The h and s ranges are "
-                f"the written domain. Closing the domains at {name} added {added} domain corner "
+                "widths, which is the figure to set beside the fitted g. g, p, eta and kappa are "
+                "those of the straight-line fit. The h and s ranges are the written domain. "
+                f"Closing the domains at {name} added {added} domain corner "
                 f"{'point' if added == 1 else 'points'}, run in {passes} corner "
-                f"{'pass' if passes == 1 else 'passes'}. Tests counts the checked points, and "
-                "the worst error is the model less the direct run at the checked point nearest "
-                "its bound.", "",
+                f"{'pass' if passes == 1 else 'passes'}. Tests counts the unseen points, and "
+                "the worst error is the full model less the direct run at the unseen point "
+                "nearest its bound. Corner training gives the same for the training points at a "
+                "corner of the box, or a dash where none lies there.", "",
                 table(("Cell", "Arc", "State", "Output edge", "C_in (fF)", "g", "Driven by",
                        "g thesis", "g thesis (pin)", "p", "eta", "kappa", "h range",
-                       "s range (ps)", "Train RMS (ps)", "Tests", "Worst (ps)", "Worst (%)"),
+                       "s range (ps)", "Train RMS (ps)", "Tests", "Worst (ps)", "Worst (%)",
+                       "Corner training (%)"),
                       [(short(row["cell"]), f"{row['pin']} to {row['output']}",
                         f"s{row['state']} {row['side']}",
                         f"{row['edge']} (input {row['input_edge']})",
@@ -212,8 +234,23 @@ def report_text(paths, command, config, cost=None):
                         f"{figure(row['h_min'])} to {figure(row['h_max'])}",
                         f"{figure(row['s_min_ps'])} to {figure(row['s_max_ps'])}",
                         figure(row["train_rms_ps"], 2), row["test_points"],
-                        figure(row["worst_error_ps"], 2), figure(row["worst_error_pct"], 2))
+                        figure(row["worst_error_ps"], 2), figure(row["worst_error_pct"], 2),
+                        figure(row["corner_train_error_pct"], 2))
                        for row in passed]), ""]
+        if inner:
+            bent = sum(row["lambda_ps"] != 0 for row in inner)
+            out += [f"The passing fits through an inner stage are listed below with their full "
+                    f"model, {bent} of {len(inner)} with lambda fitted. Beside the full model's "
+                    "unseen error, which the gate judges, stands the straight-line fit's worst "
+                    "error over the same points, which is what a sizer that reads g and p alone "
+                    "will see.", "",
+                    table(("Arc state and edge", "Driven by", "h0", "lambda (ps)", "g", "p",
+                           "eta", "kappa", "Worst (%)", "Straight line worst (%)"),
+                          [(arc_name(row), row["drive"], figure(row["h0"]),
+                            figure(row["lambda_ps"], 4), figure(row["g_full"]),
+                            figure(row["p_full"]), figure(row["eta_full"]),
+                            figure(row["kappa_full"]), figure(row["worst_error_pct"], 2),
+                            figure(row["straight_error_pct"], 2)) for row in inner]), ""]
         noted = [row for row in passed if row["note"]]
         if noted:
             out += ["The fits below pass with a note on how they were made.", "",
@@ -231,10 +268,12 @@ def report_text(paths, command, config, cost=None):
                 "the tables above. `pesad effort --pending signoff/pending`, as `make models` "
                 "runs it, fails unless each stands in that list by name with its measured error.",
                 "",
-                table(("Corner", "Arc state and edge", "Worst (ps)", "Worst (%)", "Note"),
+                table(("Corner", "Arc state and edge", "Worst (ps)", "Worst (%)",
+                       "Corner training (%)", "Note"),
                       [(name, arc_name(row),
                         figure(row["worst_error_ps"], 2), figure(row["worst_error_pct"], 2),
-                        row["note"] or "-") for name, row in misses]), ""]
+                        figure(row["corner_train_error_pct"], 2), row["note"] or "-")
+                       for name, row in misses]), ""]
     else:
         out += ["Every arc state and edge of this run passed the unseen-point bound.", ""]
     return "\n".join(out)

@@ -78,12 +78,12 @@ def test_effort_row_without_its_error_excuses_the_gate(tmp_path, capsys, key, re
 
 
 def test_effort_miss_row_as_written_stands(tmp_path):
-    from pesad import effort
+    from pesad import effort, effort_fit
 
     arc = effort.Arc("sky130_fd_sc_hd__fa_1", "B", "COUT", "positive_unate", 3,
                      {"A": 1, "CIN": 0}, "fall", "fall", 2e-15, 40e-15)
     for error, note in ((39.35e-12, ""), (-2.5e-12, "no written domain")):
-        check = effort.Check(False, 10, error, error / 730e-12, 1.1, 12.0, 0.5)
+        check = effort_fit.Check(False, 10, error, error / 730e-12, 1.1, 12.0, 0.5)
         outcome = effort.Outcome(arc, check=check, note=note)
         path = write(tmp_path, effort.pending_row("tt_025C_1v80", outcome) + "\n")
         assert accuracy_rows(read_rows(path)) == []

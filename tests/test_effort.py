@@ -9,30 +9,17 @@ from types import SimpleNamespace
 
 import pytest
 
-from pesad import effort, effort_report, plan
-from pesad.effort import Arc, Box, Check, EffortError, Fit, Outcome, Point
+from pesad import effort, effort_domain, effort_fit, effort_report, pending, plan
+from pesad.effort import Arc, Outcome
+from pesad.effort_domain import Box, EffortError, Point
+from pesad.effort_fit import Check, Fit
+from test_effort_fit import BOX, FF, FLAT, KNOWN, PS, S_REF, TAU, UNIT, points_from
 
-PS    = 1e-12
-FF    = 1e-15
 INV   = effort.REFERENCE_CELL
-TAU   = 12.9e-12
-S_REF = 84e-12
-KNOWN = Fit(g=3.1, p=7.5, eta=0.4, kappa=-0.002, rms=0.0, count=0)
-UNIT  = Fit(g=1.0, p=0.0, eta=0.0, kappa=0.0, rms=0.0, count=12)
 LIMIT = 40e-15
-BOX   = Box(1.0, 12.0, 0.5 * S_REF, 2.0 * S_REF)
 
 REFERENCE = dict(corner="tt_025C_1v80", tau_ps="12.9", s_ref_ps="84", p_inv="1.1",
                  inv_mean_g="1.02", sref_runs=3, corner_passes=1)
-
-
-def points_from(fit, sets=None):
-    points = []
-    for role, h, ratio in sets or effort.point_sets():
-        slew = ratio * S_REF
-        points.append(Point(role, h, ratio, slew, h * FF,
-                            delay=effort.model(fit, TAU, S_REF, h, slew)))
-    return points
 
 
 def arc_of(edge, points=(), box=None):
@@ -55,7 +42,7 @@ class Probe:
 
 @pytest.mark.parametrize("slew_ps, refused", [(100.001, True), (99.999, False), (100.0, False)])
 def test_slew_domain(slew_ps, refused):
-    reason = effort.outside_domain(slew_ps * PS, 50 * PS, 10 * FF, LIMIT)
+    reason = effort_domain.outside_domain(slew_ps * PS, 50 * PS, 10 * FF, LIMIT)
     if refused:
         assert "input slew 100.00 ps" in reason
     else:
@@ -65,8 +52,8 @@ def test_slew_domain(slew_ps, refused):
 # without a transition a slew far above the domain still passes
 @pytest.mark.parametrize("slew, transition", [(10 * PS, 50 * PS), (1e-9, None)])
 def test_load_domain(slew, transition):
-    assert "load limit" in effort.outside_domain(slew, transition, LIMIT * 1.0001, LIMIT)
-    assert effort.outside_domain(slew, transition, LIMIT, LIMIT) == ""
+    assert "load limit" in effort_domain.outside_domain(slew, transition, LIMIT * 1.0001, LIMIT)
+    assert effort_domain.outside_domain(slew, transition, LIMIT, LIMIT) == ""
 
 
 @pytest.mark.parametrize("sense, edge, pin_edge", [
@@ -77,164 +64,6 @@ def test_load_domain(slew, transition):
 ])
 def test_input_edge(sense, edge, pin_edge):
     assert effort.input_edge(sense, edge) == pin_edge
-
-
-# ------------------------------------------------------------------
-# Fit
-# ------------------------------------------------------------------
-
-def test_fit_recovers_model():
-    fit = effort.fit_points(points_from(KNOWN), TAU, S_REF)
-    for name in ("g", "p", "eta", "kappa"):
-        assert getattr(fit, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6)
-    assert fit.count == len(effort.TRAIN_H) * len(effort.TRAIN_S)
-    assert fit.rms < 1e-3 * PS
-
-
-def test_fit_ignores_refused_and_test_points():
-    points = points_from(KNOWN)
-    for point in points:
-        if point.role == "test" or point.h == 8.0:
-            point.delay *= 3
-        if point.role == "train" and point.h == 8.0:
-            point.reason = "load above the load limit"
-    fit = effort.fit_points(points, TAU, S_REF)
-    assert fit.g == pytest.approx(KNOWN.g, rel=1e-6)
-    assert fit.kappa == pytest.approx(KNOWN.kappa, rel=1e-6)
-    assert fit.count == 9
-
-
-def test_fit_needs_four_points():
-    points = points_from(KNOWN)
-    for point in [p for p in points if p.role == "train"][3:]:
-        point.reason = "load above the load limit"
-    with pytest.raises(EffortError, match="3 training points"):
-        effort.fit_points(points, TAU, S_REF)
-
-
-@pytest.mark.parametrize("ratio", [1.0, 2.0])
-def test_fit_single_slew_fails(ratio):
-    points = points_from(KNOWN, [("train", h, ratio) for h in effort.TRAIN_H])
-    with pytest.raises(EffortError, match="do not fix g, p and eta"):
-        effort.fit_points(points, TAU, S_REF)
-
-
-FLAT = Fit(g=0.36, p=9.4, eta=0.31, kappa=0.0, rms=0.0, count=0)
-
-
-@pytest.mark.parametrize("away", [(0.5,), (0.5, 2.0)], ids=["one slew", "two slews"])
-def test_fit_holds_kappa_where_one_load_meets_s_ref(away):
-    # buf_8 fall: s_ref kept at h = 8 only, the faster slews at every h
-    sets = [("train", 8.0, 1.0)] + [("train", h, ratio) for h in effort.TRAIN_H for ratio in away]
-    fit = effort.fit_points(points_from(FLAT, sets), TAU, S_REF)
-    assert (fit.g, fit.p, fit.eta) == pytest.approx((FLAT.g, FLAT.p, FLAT.eta), rel=1e-6)
-    assert fit.count == len(sets)
-    if len(away) == 1:
-        # held, so exactly zero
-        assert fit.kappa == 0.0
-        assert fit.note == ("kappa held at 0, because the kept training points do not fix it "
-                            "(h 8 at s_ref, h 1, 2, 4, 8 away from it)")
-    else:
-        # Two slews away from s_ref fix kappa again, so it is fitted, and its last bits
-        # follow the BLAS kernel of the host. The bound of 1e-9 lies far below any fitted
-        # coefficient (eta is 0.31).
-        assert fit.note == ""
-        assert fit.kappa == pytest.approx(0.0, abs=1e-9)
-
-
-def test_fit_with_kappa_held_keeps_the_error():
-    # a slew-load term that the points cannot see shows at the unseen points, not in the fit
-    steep = Fit(g=3.1, p=7.5, eta=0.4, kappa=0.2, rms=0.0, count=0)
-    sets = [("train", 8.0, 1.0)] + [("train", h, 0.5) for h in effort.TRAIN_H]
-    fit = effort.fit_points(points_from(steep, sets), TAU, S_REF)
-    assert fit.kappa == 0.0
-    test = points_from(steep, [("test", 12.0, 1.5)])[0]
-    predicted = effort.model(fit, TAU, S_REF, test.h, test.slew)
-    assert abs(predicted - test.delay) > effort.allowed(test.delay)
-
-
-# ------------------------------------------------------------------
-# Unseen-point bound
-# ------------------------------------------------------------------
-
-def unseen_point(direct, error):
-    h = (direct + error) / TAU
-    point = Point("test", h, 1.0, S_REF, h * FF)
-    point.delay = effort.model(UNIT, TAU, S_REF, h, S_REF) - error
-    return point
-
-
-@pytest.mark.parametrize("direct_ps, error_ps, passed", [
-    (100,  5.01, False), (100,  4.99, True), (100, -5.01, False), (100, -4.99, True),
-    (20,   2.01, False), (20,   1.99, True), (20,  -2.01, False), (20,  -1.99, True),
-])
-def test_unseen_bound(direct_ps, error_ps, passed):
-    point = unseen_point(direct_ps * PS, error_ps * PS)
-    check = effort.check_unseen([point], UNIT, TAU, S_REF, BOX)
-    assert check.passed is passed
-    assert check.count == 1
-    assert check.error == pytest.approx(error_ps * PS, rel=1e-9, abs=0)
-    assert point.delay == pytest.approx(direct_ps * PS, rel=1e-9, abs=0)
-
-
-def test_unseen_without_kept_points():
-    refused = unseen_point(100 * PS, 0.0)
-    refused.reason = "load above the load limit"
-    training = unseen_point(100 * PS, 0.0)
-    training.role = "train"
-    unrun = Point("test", 3.0, 1.0, S_REF, 3 * FF)
-    check = effort.check_unseen([refused, training, unrun], UNIT, TAU, S_REF, BOX)
-    assert check.passed is False
-    assert check.count == 0
-    assert "no test point" in check.note
-
-
-def test_unseen_checks_box_corners():
-    # training points off the error bound: one at a corner of the box, one inside it
-    corner = Point("train", 1.0, 0.5, 0.5 * S_REF, FF, delay=80 * PS)
-    inside = Point("train", 4.0, 1.0, S_REF, 4 * FF, delay=90 * PS)
-    test = unseen_point(100 * PS, 1.0 * PS)
-    check = effort.check_unseen([inside, corner, test], UNIT, TAU, S_REF, BOX)
-    assert check.passed is False
-    assert check.count == 2
-    assert (check.h, check.ratio) == (1.0, 0.5)
-
-    check = effort.check_unseen([inside, test], UNIT, TAU, S_REF, BOX)
-    assert check.passed is True and check.count == 1
-
-    # a domain corner point off the bound misses wherever it lies
-    corner.role, corner.h, corner.delay = "corner", 6.0, 90 * PS
-    check = effort.check_unseen([inside, corner, test], UNIT, TAU, S_REF, BOX)
-    assert check.passed is False
-    assert (check.count, check.h) == (2, 6.0)
-
-
-def test_unseen_without_box():
-    check = effort.check_unseen([unseen_point(100 * PS, 1.0 * PS)], UNIT, TAU, S_REF, None)
-    assert check.passed is False
-    assert check.count == 1
-    assert check.note == "no written domain"
-
-
-def pair(direct_ps, error_ps):
-    point = Point("test", 1.0, 1.0, S_REF, FF, delay=direct_ps * PS)
-    return point, (direct_ps + error_ps) * PS
-
-
-def test_worst_either_order():
-    small, large = pair(100, 1.0), pair(100, -3.0)
-    for pairs in ([small, large], [large, small]):
-        score, point, _ = effort.worst(pairs)
-        assert point is large[0]
-        assert score == pytest.approx(0.6, rel=1e-9)
-
-
-def test_worst_by_share_of_allowance():
-    wide, narrow = pair(200, 3.0), pair(20, 2.5)
-    for pairs in ([wide, narrow], [narrow, wide]):
-        score, point, _ = effort.worst(pairs)
-        assert point is narrow[0]
-        assert score == pytest.approx(1.25, rel=1e-9)
 
 
 # ------------------------------------------------------------------
@@ -519,7 +348,7 @@ def stand_in_values(arc, transition):
     for point in arc.points:
         if point.reason or point.delay is not None:
             continue
-        values[f"{point.key}_d"] = effort.model(UNIT, TAU, S_REF, point.h, point.slew)
+        values[f"{point.key}_d"] = effort_fit.model(UNIT, TAU, S_REF, point.h, point.slew)
         values[f"{point.key}_t"] = transition(point.h, point.slew)
     return values
 
@@ -528,7 +357,7 @@ def close(arc, transition):
     """The passes of effort.run on one arc, with stand-in values; returns the corner passes."""
     effort.read_points([arc], stand_in_values(arc, transition), "stand-in")
     passes = 0
-    while effort.close_domain(arc, passes == effort.DOMAIN_PASSES):
+    while effort_domain.close_domain(arc, passes == effort_domain.DOMAIN_PASSES):
         passes += 1
         effort.read_points([arc], stand_in_values(arc, transition), "stand-in")
     return passes
@@ -546,8 +375,8 @@ def test_domain_excludes_corner_past_rule():
     assert close(arc, fall_transition) == 2
     kept = [point for point in arc.points if point.kept]
     assert (min(p.h for p in kept), max(p.slew for p in kept)) == (2.0, 2.0 * S_REF)
-    assert effort.outside_domain(2.0 * S_REF, fall_transition(2.0, 2.0 * S_REF), FF, LIMIT)
-    assert effort.outside_domain(153.7 * PS, fall_transition(3.92, 153.7 * PS), FF, LIMIT)
+    assert effort_domain.outside_domain(2.0 * S_REF, fall_transition(2.0, 2.0 * S_REF), FF, LIMIT)
+    assert effort_domain.outside_domain(153.7 * PS, fall_transition(3.92, 153.7 * PS), FF, LIMIT)
 
     box = arc.box
     assert box == Box(3.0, 12.0, 0.5 * S_REF, S_REF)
@@ -585,7 +414,7 @@ def test_domain_binding_corner(margin, passes, box):
 
 @pytest.mark.parametrize("limit, closed", [(1, False), (2, True)])
 def test_domain_pass_limit(monkeypatch, limit, closed):
-    monkeypatch.setattr(effort, "DOMAIN_PASSES", limit)
+    monkeypatch.setattr(effort_domain, "DOMAIN_PASSES", limit)
     arc = domain_arc()
     assert close(arc, fall_transition) == limit
     if closed:
@@ -595,7 +424,7 @@ def test_domain_pass_limit(monkeypatch, limit, closed):
     assert arc.domain_note == ("domain not closed at the limit of 1 corner passes, 3 corners "
                                "of h 3 to 12, s 42.00 to 84.00 ps not run")
     assert written(arc) == ["", "", "", "", 2]
-    check = effort.check_unseen(arc.points, UNIT, TAU, S_REF, arc.box)
+    check = effort_fit.check_unseen(arc.points, UNIT, TAU, S_REF, arc.box)
     assert check.passed is False
 
 
@@ -613,7 +442,7 @@ def test_largest_box_holds_most_points(order):
     # h 1 to 4 at 0.5 to 1 s_ref holds six points, h 2 to 4 at 0.5 to 2 s_ref holds five
     points = box_points((1.0, 2.0, 4.0), (0.5, 1.0, 2.0), refused={(1.0, 2.0)})
     points.remove(next(p for p in points if (p.h, p.ratio) == (2.0, 2.0)))
-    boxes = effort.domain_boxes(points[::order])
+    boxes = effort_domain.domain_boxes(points[::order])
     assert boxes[:2] == [Box(1.0, 4.0, 0.5 * S_REF, S_REF), Box(2.0, 4.0, 0.5 * S_REF, 2 * S_REF)]
 
 
@@ -621,7 +450,7 @@ def test_largest_box_holds_most_points(order):
 def test_equal_boxes_take_smaller_h_min(order):
     # h 1 to 4 at 0.5 to 1 s_ref and h 2 to 4 at 0.5 to 2 s_ref both hold six points
     points = box_points((1.0, 2.0, 4.0), (0.5, 1.0, 2.0), refused={(1.0, 2.0)})
-    boxes = effort.domain_boxes(points[::order])
+    boxes = effort_domain.domain_boxes(points[::order])
     assert boxes[:2] == [Box(1.0, 4.0, 0.5 * S_REF, S_REF), Box(2.0, 4.0, 0.5 * S_REF, 2 * S_REF)]
 
 
@@ -646,15 +475,15 @@ def test_box_ranking(order, refused, left_out, corners, first):
     for point in points:
         if (point.h, point.ratio) in corners:
             point.role = "corner"
-    assert effort.domain_boxes(points[::order])[0] == first
+    assert effort_domain.domain_boxes(points[::order])[0] == first
 
 
 def test_no_box_inside_domain():
     # every kept point lies at one slew
     arc = arc_of("fall", box_points((1.0, 2.0, 4.0), (1.0, 2.0),
                                     refused={(1.0, 2.0), (2.0, 2.0), (4.0, 2.0)}))
-    assert effort.domain_boxes(arc.points) == []
-    assert effort.close_domain(arc, False) == []
+    assert effort_domain.domain_boxes(arc.points) == []
+    assert effort_domain.close_domain(arc, False) == []
     assert arc.box is None
     assert "no box of two loads and two slews" in arc.domain_note
 
@@ -662,7 +491,7 @@ def test_no_box_inside_domain():
 def test_domain_corner_values_missing_or_garbled():
     arc = domain_arc()
     effort.read_points([arc], stand_in_values(arc, fall_transition), "stand-in")
-    added = effort.close_domain(arc, False)
+    added = effort_domain.close_domain(arc, False)
     values = stand_in_values(arc, fall_transition)
     missing = dict(values)
     del missing[f"{added[-1].key}_t"]
@@ -671,7 +500,7 @@ def test_domain_corner_values_missing_or_garbled():
 
     arc = domain_arc()
     effort.read_points([arc], stand_in_values(arc, fall_transition), "stand-in")
-    added = effort.close_domain(arc, False)
+    added = effort_domain.close_domain(arc, False)
     values = stand_in_values(arc, fall_transition)
     values[f"{added[0].key}_t"] = float("nan")
     with pytest.raises(EffortError, match="transition nan s at h=4 is not positive"):
@@ -682,7 +511,7 @@ def test_domain_corner_not_run_fails():
     arc = arc_of("fall", box_points((1.0, 2.0), (0.5, 1.0)))
     arc.points[-1].delay = None
     with pytest.raises(EffortError, match="a corner of h 1 to 2, s 42.00 to 84.00 ps was not run"):
-        effort.close_domain(arc, False)
+        effort_domain.close_domain(arc, False)
 
 
 # ------------------------------------------------------------------
@@ -693,12 +522,17 @@ DRIVE = effort.Drive("A", 1.0, 1.0)
 
 
 def write_result(folder):
-    passing = Outcome(arc_of("rise", points_from(KNOWN), BOX),
-                      fit=Fit(3.1, 7.5, 0.4, -0.002, 0.1 * PS, 12),
-                      check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), drive=DRIVE)
-    missing = Outcome(arc_of("fall", points_from(KNOWN)),
-                      fit=Fit(1.2, 6.0, 0.3, 0.001, PS, 12),
-                      check=Check(False, 10, -9.5 * PS, -0.095, 1.9, 12.0, 0.6), drive=DRIVE)
+    straight = Fit(3.1, 7.5, 0.4, -0.002, 0.1 * PS, 12)
+    passing = Outcome(arc_of("rise", points_from(KNOWN), BOX), fit=straight,
+                      full=Fit(2.2, 9.5, 0.41, -0.001, 0.05 * PS, 12, lam=-250 * PS, h0=2.5),
+                      check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5,
+                                  train=Check(True, 2, -0.5 * PS, -0.004, 0.1, 1.0, 0.5)),
+                      straight=Check(False, 10, 7.5 * PS, 0.061, 1.2, 12.0, 0.6),
+                      drive=effort.Drive("n1", 1.0, 0.375))
+    fit = Fit(1.2, 6.0, 0.3, 0.001, PS, 12)
+    missing = Outcome(arc_of("fall", points_from(KNOWN)), fit=fit, full=fit,
+                      check=Check(False, 10, -9.5 * PS, -0.095, 1.9, 12.0, 0.6),
+                      straight=Check(False, 10, -9.5 * PS, -0.095, 1.9, 12.0, 0.6), drive=DRIVE)
     path = folder / "tt_025C_1v80.csv"
     path.write_text(effort.result_text(REFERENCE, [passing, missing]))
     return path
@@ -713,12 +547,22 @@ def test_result_round_trip(tmp_path):
     assert (passing["status"], passing["edge"], passing["input_edge"]) == ("pass", "rise", "fall")
     fitted = {key: passing[key] for key in ("g", "p", "eta", "kappa")}
     assert fitted == dict(g=3.1, p=7.5, eta=0.4, kappa=-0.002)
+    full = {key: passing[key] for key in ("g_full", "p_full", "eta_full", "kappa_full",
+                                          "lambda_ps", "h0")}
+    assert full == dict(g_full=2.2, p_full=9.5, eta_full=0.41, kappa_full=-0.001,
+                        lambda_ps=-250, h0=2.5)
+    assert (passing["straight_error_ps"], passing["straight_error_pct"]) == (7.5, 6.1)
+    assert passing["corner_train_points"] == 2
+    assert passing["corner_train_error_ps"] == pytest.approx(-0.5, rel=1e-9)
+    assert passing["corner_train_error_pct"] == pytest.approx(-0.4, rel=1e-9)
+    assert passing["drive"] == "n1"
     assert (passing["state"], passing["side"], passing["test_points"]) == (0, "-", 10)
     assert (passing["h_min"], passing["h_max"]) == (1.0, 12.0)
     assert passing["s_max_ps"] == pytest.approx(2 * 84, rel=1e-4)
     assert passing["c_in_ff"] == pytest.approx(2.0, rel=1e-4)
     assert (passing["corner_points"], reference["corner_passes"]) == (0, 1)
-    assert (missing["status"], missing["g"]) == ("miss", None)
+    assert (missing["status"], missing["g"], missing["lambda_ps"]) == ("miss", None, None)
+    assert (missing["h0"], missing["corner_train_points"]) == (None, 0)
     assert (missing["h_min"], missing["s_max_ps"]) == (None, None)
     assert missing["worst_error_ps"] == pytest.approx(-9.5, rel=1e-4)
     assert missing["worst_error_pct"] == pytest.approx(-9.5, rel=1e-4)
@@ -751,11 +595,20 @@ DAMAGES = [
                  id="bad input edge"),
     pytest.param(set_field("state", "s0"), ":3: state is 's0'", id="garbled state"),
     pytest.param(lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:],
-                 ":3: 29 fields, 30 expected", id="field missing"),
+                 ":3: 40 fields, 41 expected", id="field missing"),
     pytest.param(set_field("status", "passed"), ":3: status 'passed'", id="bad status"),
     pytest.param(set_field("g", ""), ":3: a passing row lacks g", id="pass without g"),
     pytest.param(set_field("worst_error_ps", ""), ":3: a passing row lacks worst_error_ps",
                  id="pass without worst error"),
+    pytest.param(set_field("lambda_ps", ""), ":3: a passing row lacks lambda_ps",
+                 id="pass without lambda"),
+    pytest.param(set_field("p_full", ""), ":3: a passing row lacks p_full",
+                 id="pass without the full model"),
+    pytest.param(set_field("straight_error_ps", ""),
+                 ":3: a passing row lacks straight_error_ps", id="pass without straight error"),
+    pytest.param(set_field("h0", "2.5.1"), ":3: h0 is '2.5.1'", id="garbled h0"),
+    pytest.param(set_field("corner_train_points", "two"), ":3: corner_train_points is 'two'",
+                 id="garbled corner_train_points"),
     pytest.param(set_field("h_min", ""), ":3: a passing row lacks h_min", id="pass without domain"),
     pytest.param(set_field("s_max_ps", ""), ":3: a passing row lacks s_max_ps",
                  id="pass without s_max_ps"),
@@ -808,23 +661,31 @@ def test_report_lists_miss_apart(tmp_path):
 
 
 def test_report_marks_inner_stage_and_notes(tmp_path):
-    inner = Outcome(arc_of("rise", points_from(KNOWN), BOX),
-                    fit=Fit(0.36, 9.4, 0.31, 0.0, 0.1 * PS, 5, "kappa held at 0, because the "
-                            "kept training points do not fix it"),
+    held = "kappa held at 0, because the kept training points do not fix it"
+    straight = Fit(0.36, 9.4, 0.31, 0.0, 0.1 * PS, 5, held)
+    inner = Outcome(arc_of("rise", points_from(KNOWN), BOX), fit=straight,
+                    full=Fit(0.3, 10.2, 0.3, 0.0, 0.05 * PS, 5, held, lam=-120 * PS, h0=1.5),
                     check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5),
-                    drive=effort.Drive("n1", 1.0, 0.375), note="kappa held at 0, because the "
-                    "kept training points do not fix it")
-    direct = Outcome(arc_of("fall", points_from(KNOWN), BOX),
-                     fit=Fit(1.2, 6.0, 0.3, 0.001, PS, 12),
-                     check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), drive=DRIVE)
+                    straight=Check(False, 10, 6.2 * PS, 0.062, 1.24, 12.0, 0.6),
+                    drive=effort.Drive("n1", 1.0, 0.375), note=held)
+    fit = Fit(1.2, 6.0, 0.3, 0.001, PS, 12)
+    direct = Outcome(arc_of("fall", points_from(KNOWN), BOX), fit=fit, full=fit,
+                     check=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5,
+                                 train=Check(True, 1, 0.9 * PS, 0.012, 0.2, 1.0, 0.5)),
+                     straight=Check(True, 10, 1.5 * PS, 0.015, 0.3, 3.0, 1.5), drive=DRIVE)
     path = tmp_path / "tt_025C_1v80.csv"
     path.write_text(effort.result_text(REFERENCE, [inner, direct]))
     text = effort_report.report_text([path], "pesad effort", SimpleNamespace(corners=[]))
     rows = [line for line in text.splitlines() if line.startswith("| inv_1 | A to Y |")]
     assert "| n1 | 1 | 0.375 | 9.4, inner stage included |" in rows[0]
+    assert rows[0].endswith("| 10 | 1.5 | 1.5 | - |")
     assert "| pin | 1 | 1 | 6 |" in rows[1]
+    assert rows[1].endswith("| 10 | 1.5 | 1.5 | 1.2 |")
     assert "| inv_1/A/Y/s0/rise | kappa held at 0" in text
     assert "1 pass through an inner stage" in text
+    assert "full model, 1 of 1 with lambda fitted" in text
+    assert "| inv_1/A/Y/s0/rise | n1 | 1.5 | -120 | 0.3 | 10.2 | 0.3 | 0 | 1.5 | 6.2 |" in text
+    assert "inv_1/A/Y/s0/fall | A |" not in text
 
 
 def test_report_needs_results():
@@ -839,7 +700,8 @@ def test_report_needs_results():
 INVERTER = Fit(g=1.0, p=1.1, eta=0.3, kappa=0.001, rms=0.0, count=0)
 BUF = "sky130_fd_sc_hd__buf_8"
 HELD = ("kappa held at 0, because the kept training points do not fix it (h 8 at s_ref, "
-        "h 1, 2, 4, 8 away from it)")
+        "h 1, 2, 4, 8 away from it); lambda held at 0, because the kept training points at "
+        "s_ref have 1 load (h 8), and h0 needs 2")
 NOT_CLOSED = ("domain not closed at the limit of 4 corner passes, 2 corners of h 1 to 12, "
               "s 42.00 to 168.00 ps not run")
 
@@ -863,6 +725,8 @@ def test_corner_fit_notes(load_logic, box, note):
     *_, buf = result.outcomes
     assert buf.arc.cell == BUF
     assert buf.fit.kappa == 0.0
+    assert (buf.full.lam, buf.full.h0) == (0.0, None)
+    assert (buf.full.g, buf.full.p) == (buf.fit.g, buf.fit.p)
     assert buf.note == note
     assert buf.passed is (box is not None)
 
@@ -964,7 +828,7 @@ def linear_figures(standin, off=None):
 
 def test_run_stops_at_the_pass_limit(standin, write_config, monkeypatch, capsys):
     # with no corner pass allowed, no box of inv_1 is closed and every fit misses
-    monkeypatch.setattr(effort, "DOMAIN_PASSES", 0)
+    monkeypatch.setattr(effort_domain, "DOMAIN_PASSES", 0)
     linear_figures(standin)
     path = write_config(["inv_1"])
     assert effort_cli(path, path.parent / "effort.md") == 1
@@ -1078,6 +942,27 @@ def test_pending_row_keeps_the_note():
     outcome.note = "no written domain"
     assert effort.pending_row(CORNER, outcome) == (
         f"{FALL}  worst unseen error +5.40 ps (+5.4 %) at h=12, s=0.75 s_ref, no written domain")
+
+
+def corner_missed(unseen_score, train_score):
+    train = Check(train_score <= 1.0, 1, -6.1 * PS, -0.061, train_score, 1.0, 0.5)
+    return Outcome(arc_of("fall"), check=Check(False, 10, 2.0 * PS, 0.02, unseen_score, 12.0,
+                                               0.75, train=train), drive=DRIVE)
+
+
+@pytest.mark.parametrize("unseen_score, train_score, figure", [
+    (0.4, 1.2, "(-6.1 %)"), (1.2, 0.4, "(+2.0 %)"), (1.2, 1.3, "(+2.0 %)")],
+    ids=["training corner", "unseen", "both"])
+def test_miss_figure_of_training_point_at_a_corner(unseen_score, train_score, figure):
+    outcome = corner_missed(unseen_score, train_score)
+    assert effort.miss_figure(outcome) == figure
+    row = effort.pending_row(CORNER, outcome)
+    assert row.startswith(f"{FALL}  worst unseen error +2.00 ps (+2.0 %) at h=12, s=0.75 s_ref")
+    assert ("training point at a domain corner -6.10 ps (-6.1 %) at h=1, s=0.5 s_ref"
+            in row) is (train_score > 1.0)
+    key, reason = row.split("  ", 1)
+    assert problems([outcome], listing((key, reason))) == []
+    assert pending.excuse(key, reason) == ""
 
 
 def test_unlisted_miss_fails_with_its_row():

@@ -2,20 +2,25 @@
 # test_effort_sources.py   effort figures against direct ngspice runs
 # ------------------------------------------------------------------
 
+import io
+import os
 import re
 import subprocess
+from dataclasses import replace
 from string import Template
 
+import numpy
 import pytest
 
 from conftest import LIBRARY, REPOSITORY
-from pesad import plan, spice
+from pesad import characterise, effort, effort_fit, plan, spice
 from pesad.characterise import load_cells
 from pesad.spice import SPICEINIT
 
 INV = f"{LIBRARY}__inv_1"
 A21OI = f"{LIBRARY}__a21oi_1"
 MUX = f"{LIBRARY}__mux2i_4"
+FA = f"{LIBRARY}__fa_1"
 CASES = REPOSITORY / "tests" / "cases" / "effort"
 EDGES = ("rise", "fall")
 
@@ -37,23 +42,30 @@ def effort_model(row, reference, h, slew_ps):
 # inv_1 against two direct runs
 # ------------------------------------------------------------------
 
-def direct_delays(folder, deck, models, netlist, slew_ps, rise_load_ff, fall_load_ff):
-    """Delay per output edge, in ps, from a plain deck of tests/cases/effort."""
+def direct_run(folder, deck, names, models, netlist, slew_ps, **loads_ff):
+    """Measured values in ps from a plain deck of tests/cases/effort, loads given in fF."""
     folder.mkdir(parents=True)
     text = Template((CASES / deck).read_text()).substitute(
         models=models, netlist=netlist, ramp_end=f"{20 + slew_ps / 0.6:.4f}p",
-        rise_load=f"{rise_load_ff:.5f}f", fall_load=f"{fall_load_ff:.5f}f")
+        **{key: f"{value:.5f}f" for key, value in loads_ff.items()})
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL, timeout=300)
     text = result.stdout + result.stderr
     values = {}
-    for edge in EDGES:
-        match = re.search(rf"^d{edge}\s*=\s*(\S+)", text, re.MULTILINE)
-        assert match, f"d{edge} missing from the direct run in {folder}:\n{text[-2000:]}"
-        values[edge] = float(match.group(1)) * 1e12
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        assert match, f"{name} missing from the direct run in {folder}:\n{text[-2000:]}"
+        values[name] = float(match.group(1)) * 1e12
     return values
+
+
+def direct_delays(folder, deck, models, netlist, slew_ps, rise_load_ff, fall_load_ff):
+    """Delay per output edge, in ps."""
+    values = direct_run(folder, deck, [f"d{edge}" for edge in EDGES], models, netlist, slew_ps,
+                        rise_load=rise_load_ff, fall_load=fall_load_ff)
+    return {edge: values[f"d{edge}"] for edge in EDGES}
 
 
 @pytest.fixture(scope="module")
@@ -198,3 +210,99 @@ def test_select_fit_against_hand_calculation(effort_run, select_direct, edge):
     # the fit at h = 4 and s_ref against the line through the two runs
     hand = select_direct[2][edge] + 2 * slope
     assert abs(effort_model(row, reference, 4, s_ref) - hand) <= max(0.05 * hand, 2.0)
+
+
+# ------------------------------------------------------------------
+# fa_1 B to COUT fall, through the carry stage, against direct runs
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def carry(effort_run, extracted_netlist):
+    """The effort points and fits of fa_1 B to COUT with A high and CIN low, at the tau and
+    s_ref of effort_run, both output edges as pesad effort runs them."""
+    extracted_netlist("fa_1")
+    config = replace(effort_run["config"], cells=[INV, FA], effort_cells=None)
+    workers = int(os.environ.get("JOBS", "2"))
+    cache = config.build / "cache"
+    cells = characterise.load_cells(config)
+    stream = io.StringIO()
+    probes, _, failures = characterise.run_phases(config, cells, workers, cache, [],
+                                                  stream=stream)
+    assert not failures, failures
+    result = effort_run["results"][0]
+    cell, logic = cells[FA]
+    probe = probes[result.corner.name, FA]
+    groups = [arcs for arcs in effort.state_groups(
+        effort.plan_arcs(FA, logic, probe, result.s_ref, effort.point_sets()))
+        if (arcs[0].pin, arcs[0].output, arcs[0].side) == ("B", "COUT", {"A": 1, "CIN": 0})]
+    assert len(groups) == 1
+    points = effort.StatePoints(result.corner, cell, logic, probe, groups[0])
+    effort.run_points(config, [points], workers, cache, failures, stream)
+    assert not failures, failures
+    arc, = [arc for arc in points.arcs if arc.edge == "fall"]
+    drive = effort.thesis_drive(logic, cells[INV][1], arc.pin, arc.side, arc.input_edge,
+                                arc.output, arc.edge)
+    return dict(config=config, tau=result.tau, s_ref=result.s_ref, arc=arc,
+                outcome=effort.fit_arc(arc, result.tau, result.s_ref, drive))
+
+
+def carry_direct(carry, folder, h):
+    config, arc = carry["config"], carry["arc"]
+    values = direct_run(folder, "fa_direct.sp", ("dfall", "tfall"), config.models,
+                        config.netlist(FA), carry["s_ref"] * 1e12, load=h * arc.c_in * 1e15)
+    return values["dfall"], values["tfall"]
+
+
+def by_hand(fit, tau, s_ref, h, slew):
+    """The full model written out, in s."""
+    return (tau * (fit.g * h + fit.p) + (fit.eta + fit.kappa * h) * (slew - s_ref)
+            + fit.lam / (h + fit.h0))
+
+
+def test_carry_arc_bends_through_inner_stage(carry):
+    outcome = carry["outcome"]
+    assert outcome.passed, outcome.note
+    assert outcome.inner and outcome.drive.net == "a_76_199"
+    assert outcome.full.lam < 0 and outcome.full.h0 > 0
+    assert outcome.full.note == ""
+
+
+def test_carry_model_against_direct_run(carry, tmp_path):
+    # h = 10 at s_ref is no training or test point. The full model must lie within 1 % of
+    # the direct run there, and half the lambda term exceeds twice that, so lambda halved,
+    # doubled or of the wrong sign misses.
+    outcome, tau, s_ref = carry["outcome"], carry["tau"], carry["s_ref"]
+    h = 10.0
+    measured, _ = carry_direct(carry, tmp_path / "h10", h)
+    predicted = effort_fit.model(outcome.full, tau, s_ref, h, s_ref) * 1e12
+    assert predicted == pytest.approx(by_hand(outcome.full, tau, s_ref, h, s_ref) * 1e12,
+                                      rel=1e-12)
+    tolerance = 0.01 * measured
+    assert abs(predicted - measured) <= tolerance, (predicted, measured)
+    term = outcome.full.lam / (h + outcome.full.h0) * 1e12
+    assert abs(term) / 2 > 2 * tolerance, (term, tolerance)
+
+
+def test_carry_offset_against_two_direct_runs(carry, tmp_path):
+    # t = a (h + h0) through the COUT fall transitions at h = 2 and h = 8; the fit's line
+    # runs through h = 1, 2, 4 and 8, whose bend moves h0 by about a tenth, while h0 halved
+    # or doubled is off by a half or more
+    t2 = carry_direct(carry, tmp_path / "h2", 2.0)[1]
+    t8 = carry_direct(carry, tmp_path / "h8", 8.0)[1]
+    hand = (8 * t2 - 2 * t8) / (t8 - t2)
+    assert carry["outcome"].full.h0 == pytest.approx(hand, rel=0.15)
+
+
+def test_carry_straight_fit_has_lambda_held(carry):
+    # the straight line of the same kept training points, worked here with numpy
+    outcome, tau, s_ref = carry["outcome"], carry["tau"], carry["s_ref"]
+    kept = [p for p in carry["arc"].points if p.role == "train" and p.kept]
+    matrix = numpy.array([[tau * p.h, tau, p.slew - s_ref, p.h * (p.slew - s_ref)]
+                          for p in kept]) * 1e12
+    delays = numpy.array([p.delay for p in kept]) * 1e12
+    held = numpy.linalg.lstsq(matrix, delays, rcond=None)[0]
+    fit = outcome.fit
+    assert (fit.g, fit.p, fit.eta, fit.kappa) == pytest.approx(tuple(held), rel=1e-6, abs=1e-9)
+    assert fit.lam == 0.0
+    # a bend below the line: the straight g is the steeper
+    assert fit.g > outcome.full.g

@@ -130,9 +130,11 @@ A point is kept when its input slew is at most twice the arc's own output transi
 
 The kept points do not fill a box, because the output transition grows with h (inv_1's fall edge keeps no point at h = 1 and only 0.5 s_ref at h = 2). The domain written beside each fit, h_min to h_max and s_min to s_max in build/effort/CORNER.csv and in the report, is therefore a box whose sides pass through the h and s of kept points, which holds no refused point and whose four corners are kept points. The output transition grows with h and by less than half as fast as the input slew, so the rule binds at the corner of smallest h and largest s. Of the boxes that qualify, the one that holds the most kept training and test points is written, and of equal ones the one with the smaller h_min, then the larger h_max, the smaller s_min and the larger s_max. A corner where no point lies is run as a domain corner point. The points of each arc state, both output edges, are one job, and its corner passes follow it through the same pool and cache. A corner that the rule refuses rules out every box around it, and the next box is tried in a further pass. At most 4 corner passes run, and a fit whose box is not closed then misses.
 
-A fit passes when every kept test point, every kept domain corner point and every training point at a corner of its box lies within 5 % or 2 ps of its direct run, whichever is larger, the same bound for every class of arc. A fit with no such point or no written domain misses. A miss is left out of the effort report and printed as a row `effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE` with its worst error. Without `--pending` a miss makes `pesad effort` exit 1. With `--pending signoff/pending`, as `make models` runs it, the run exits 1 unless every miss stands in that list by its key with its measured relative error, for example `(+5.4 %)`, and unless every such row of a corner and cell that the run fitted names a miss of the run, so a row goes when its fit passes.
+A fit passes when every kept test point and every kept domain corner point lies within 5 % or 2 ps of its direct run, whichever is larger, the same bound for every class of arc, and every training point at a corner of its box meets the same bound. The worst of the first two kinds is the unseen error of the report, and the training points at box corners, which the fit has seen, are reported apart. A fit with no test point or no written domain misses. A miss is left out of the effort report and printed as a row `effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE` with its worst error. Without `--pending` a miss makes `pesad effort` exit 1. With `--pending signoff/pending`, as `make models` runs it, the run exits 1 unless every miss stands in that list by its key with its measured relative error, for example `(+5.4 %)`, and unless every such row of a corner and cell that the run fitted names a miss of the run, so a row goes when its fit passes.
 
-Beside each fitted g the report names the input of the output's stage whose change completes the conducting path of that edge: the related pin, or an inner node where the arc passes through an inner stage (o2bb2ai_2's inverted inputs; mux2i_4's select inverter where S with A0 high and A1 low moves Y; buf_8's first stage; every arc of fa_1, whose COUT and SUM are inverters of inner nodes and whose sum stage also takes the inverted carry; xnor2_1's first stage where the other input is high). For such an arc p holds the inner stages' delay, and the report says so beside it. The thesis's prediction for that driving stage is its input's gate width over its path's effective width, over the same ratio for inv_1, and it is given as seen from the stage's own input and referred to the related pin by the ratio of their gate widths.
+Beside each fitted g the report names the input of the output's stage whose change completes the conducting path of that edge: the related pin, or an inner node where the arc passes through an inner stage (o2bb2ai_2's inverted inputs; mux2i_4's select inverter where S with A0 high and A1 low moves Y; buf_8's first stage; every arc of fa_1, whose COUT and SUM are inverters of inner nodes and whose sum stage also takes the inverted carry; xnor2_1's first stage where the other input is high). For such an arc p holds the inner stages' delay, and the report says so beside it.
+
+An arc driven through an inner stage gets two fits on the same kept training points. Its output stage sees the inner node's transition, which the pin's slew hardly moves, so the delay bends below a line in h (fa_1 B to COUT fall at tt_025C_1v80 rises 47 ps per unit of h near h = 1 and 24 ps near h = 12). The straight-line fit above gives the g, p, eta and kappa that a sizer reads. The full model adds lambda / (h + h0) and fits g, p, eta and kappa together with lambda, where h0 comes from the arc's output transition at s_ref written as a line a (h + h0) through its kept training points, so no run is added. The gate judges the full model. lambda is held at 0 with a note, and the two fits are then the same, where h0 is not positive, where fewer than two loads at s_ref are kept for h0 or where the kept points hold fewer than three loads, on which the term is a line in h. build/effort/CORNER.csv gives the straight line as `g`, `p`, `eta` and `kappa`, the full model as `g_full`, `p_full`, `eta_full`, `kappa_full`, `lambda_ps` and `h0`, the full model's unseen error as `worst_error_ps` and `worst_error_pct`, the straight line's worst error over the same points as `straight_error_ps` and `straight_error_pct`, and the training points at box corners as `corner_train_points`, `corner_train_error_ps` and `corner_train_error_pct`. An arc driven from its pin has one fit, written in both sets with `lambda_ps` 0 and no `h0`. The thesis's prediction for that driving stage is its input's gate width over its path's effective width, over the same ratio for inv_1, and it is given as seen from the stage's own input and referred to the related pin by the ratio of their gate widths.
 
 ## 5 Equivalence with the kit's Liberty
 
