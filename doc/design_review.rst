@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -235,3 +235,23 @@ The effort model was fitted on every arc state and output edge of the nine writt
      - medium
      - Two fits on the same kept points: the straight-line fit, whose g, p, eta and kappa a sizer reads, and the full model, which the gate judges. Both are written in ``build/effort/CORNER.csv`` and the report with lambda and h0, the full model's unseen error and beside it the straight line's worst error over the same points. lambda is held at 0 with a note where h0 is not positive, where fewer than two loads at s_ref are kept or where fewer than three loads fix it, and the two fits are then the same (buf_8 fall, with s_ref kept at h = 8 only). The unseen error is taken over test and domain corner points only, and the training points at a corner of the box are held to the same bound and reported apart (architecture, sections 10.2 and 11.3).
      - ``tests/test_effort_sources.py`` runs the points of fa_1 B to COUT (A = 1, CIN = 0) as ``pesad effort`` does: the full model at h = 10 and s_ref lies 0.19 % from a plain deck of the extracted netlist (``tests/cases/effort/fa_direct.sp``) against a 1 % tolerance, which half the lambda term exceeds twice over, and h0 (2.81) lies 8 % from the line through the deck's COUT fall transitions at h = 2 and 8 (3.05) against 15 %. The tests failed on copies with lambda doubled, halved and of the wrong sign. ``test_carry_straight_fit_has_lambda_held`` and ``tests/test_effort_fit.py::test_straight_fit_of_inner_arc_is_the_fit_with_lambda_held`` hold the straight line to a least-squares fit made with numpy. ``test_lambda_held_where_h0_not_positive``, ``test_lambda_held_where_h0_has_one_load`` and ``test_lambda_held_where_points_do_not_fix_it`` put each limit just past and just inside, and ``test_training_points_at_box_corners_apart`` holds those points to the bound.
+
+8 Step count of a transient
+===========================
+
+A third trial of pesad as a new user accepted a grid whose slew and transition ranges ran away (``points = 16``, ``slew_max_ns = 1e6``, ``max_transition_ns = 1e3``), and inv_1's probe ran for 74 s with no progress until it was stopped. The plan's review had found why a limit on the count of steps could not work as first written. The finding is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W2
+     - The step-count row could not run before any simulation, because a transient's window comes from the probe's predictions, and window over the minimum step never stops a run.
+     - medium-high
+     - The count is the transient's stop time over the step ceiling, checked as each transient is planned, so before its deck runs: the probe's from the configured grid, the main and effort transients from the probe's predictions. A transient beyond 20000 is refused with the corner, cell, measure key and count, and exit 2. The longest transient of the default grid at tt_025C_1v80 runs 859 (fa_1 SUM, CI run of main at 769080a) (architecture, section 14).
+     - ``tests/test_plan.py::test_step_limit`` puts the longest transient of a probe deck and of a main deck just past and just inside the limit, and ``test_runaway_slew_stops_before_any_simulation`` runs the trial's grid through ``pesad characterise``, which stops with exit 2 before the stand-in ngspice runs anything.

@@ -125,7 +125,8 @@ def format_text(report_dict):
 
     # arc groups
     counts = data["counts"]
-    lines += ["", f"Arcs ({counts['groups']} groups, {counts['states']} states)"]
+    lines += ["", f"Arcs ({counted(counts['groups'], 'group')}, "
+                  f"{counted(counts['states'], 'state')})"]
     rows = [("pin", "output", "sense", "when")]
     for group in data["groups"]:
         rows.append((group["pin"], group["output"], group["sense"], group["condition"]))
@@ -183,6 +184,10 @@ def write_json(data, path):
 
 # pesad arcs has no run configuration, so it checks the models of the typical section
 MODEL_SECTION = "tt"
+
+
+def counted(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
 
 
 def main_arcs(argv=None):

@@ -18,11 +18,9 @@ TABLE_UNITS = dict(time="s", capacitance="F", energy="J", power="W")
 
 def load_cells(config, names=None):
     """Netlist and logic of every named cell; bad input stops the run."""
-    defined = kit.corner_models(config.models, config.corners)
     cells = {}
     for name in config.cells if names is None else names:
         cell = plan.cell_netlist(config, name)
-        kit.check_models(cell, defined, config.models)
         cells[name] = (cell, analyse(cell))
     return cells
 
@@ -108,7 +106,6 @@ def write_outputs(config, cells, probes, results, failures, stream):
     areas = liberty.lef_areas(config.lef)
     written = {}
     removed = []
-    notes = []
     for corner in config.corners:
         entries = []
         for name in config.run_cells:
@@ -116,8 +113,10 @@ def write_outputs(config, cells, probes, results, failures, stream):
             if name not in config.cells:
                 entry, reason = saved_entry(config, corner, name, cell, logic, areas)
                 if entry is None:
-                    notes.append(f"{name} left out of the Liberty of {corner.name}: {reason}, "
-                                 f"and `pesad characterise --cell {name}` simulates it")
+                    # a configured cell missing from the library fails the run like a job
+                    failures.append((f"{corner.name}/{name}",
+                                     f"left out of the Liberty of {corner.name}: {reason}, "
+                                     f"and `pesad characterise --cell {name}` simulates it", ""))
                 else:
                     entries.append(entry)
                 continue
@@ -155,8 +154,6 @@ def write_outputs(config, cells, probes, results, failures, stream):
         removed += stale_tables(config, corner, kept)
 
     removed += write_verilog(config, cells, written, areas)
-    for note in notes:
-        stream.write(f"pesad: {note}\n")
     for path, reason in removed:
         stream.write(f"pesad: removed {path}: {reason}\n")
     return written
@@ -342,7 +339,8 @@ def report_failures(config, failures, stream):
         if path.exists():
             path.unlink()
         return
-    lines = [f"{label}: {error} (log {log})" for label, error, log in failures]
+    lines = [f"{label}: {error}" + (f" (log {log})" if log else "")
+             for label, error, log in failures]
     liberty.write_atomic(path, "\n".join(lines) + "\n")
     for line in lines:
         stream.write(f"pesad: failed {line}\n")

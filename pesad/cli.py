@@ -17,6 +17,7 @@ def characterise(arguments):
 
     try:
         config = load_config(arguments.config, arguments.cell or None, arguments.corner or None)
+        writable(config, ("runs", "cache", "lib", "tables", "verilog"))
         written, failures = flow.run(config, arguments.jobs, use_cache=not arguments.no_cache)
     except (ConfigError, NetlistError, AnalysisError) as error:
         print(f"pesad: {error}", file=sys.stderr)
@@ -37,7 +38,9 @@ def converge(arguments, command):
 
     try:
         config = load_config(arguments.config, arguments.cell or None, arguments.corner or None)
-        passed, text = convergence.run(config, arguments.jobs, arguments.report, command)
+        report = report_path(arguments, config, "converge/convergence.md")
+        writable(config, ("runs", "cache"), report)
+        passed, text = convergence.run(config, arguments.jobs, report, command)
     except (ConfigError, NetlistError, AnalysisError, convergence.ConvergeError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
@@ -56,8 +59,11 @@ def effort(arguments, command):
     try:
         rows = read_rows(arguments.pending) if arguments.pending else None
         config = load_config(arguments.config, None, arguments.corner or None)
-        results, failures, misses = effort_report.run(config, arguments.jobs,
-                                                       arguments.report, command)
+        report = report_path(arguments, config, "effort/effort.md")
+        writable(config, ("runs", "cache", "effort", "plots"), report)
+        _, fitted = model.fitted_cells(config, arguments.cell)
+        results, failures, misses = effort_report.run(config, arguments.jobs, report, command,
+                                                       only=arguments.cell)
     except (ConfigError, NetlistError, AnalysisError, model.EffortError, PendingError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
@@ -69,7 +75,7 @@ def effort(arguments, command):
     if rows is None:
         return 1 if failures or misses else 0
     problems = model.unlisted(misses, rows, {result.corner.name for result in results},
-                              set(config.effort_cells or config.cells), arguments.pending)
+                              set(fitted), arguments.pending)
     for problem in problems:
         print(f"pesad: {problem}", file=sys.stderr)
     if misses and not problems:
@@ -86,7 +92,9 @@ def check_equivalence(arguments, command):
 
     try:
         config = load_config(arguments.config)
-        outcome, _ = equivalence.run(config, arguments.cell or None, arguments.report, command)
+        report = report_path(arguments, config, "equivalence/equivalence.md")
+        writable(config, (), report)
+        outcome, _ = equivalence.run(config, arguments.cell or None, report, command)
     except (ConfigError, NetlistError, AnalysisError, equivalence.EquivalenceError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
@@ -99,7 +107,7 @@ def check_equivalence(arguments, command):
     files = ", ".join(path.name for path, _, _ in outcome.kit_files)
     checked = equivalence.selection_text(outcome.sources).replace("`", "")
     print(f"pesad: checked {checked} against {files}: {len(outcome.unlisted)} differences not "
-          f"accepted, {len(outcome.accepted)} accepted; report {arguments.report}")
+          f"accepted, {len(outcome.accepted)} accepted; report {report}")
     return 0 if outcome.passed else 1
 
 
@@ -111,21 +119,31 @@ def report(arguments, command):
     try:
         config = load_config(arguments.config)
         if arguments.kind == "arcs":
-            extra = [option for option, value in (("--ci-log", arguments.ci_log),
-                                                  ("--survey", arguments.survey),
-                                                  ("--scaling-deck", arguments.scaling_deck),
-                                                  ("--before", arguments.before)) if value]
-            if extra:
-                raise reports.ReportError(f"{', '.join(extra)}: only for the cost report")
-            text = reports.arcs_report(config, out, command)
+            reports.arcs_report(config, out, command)
         else:
-            text = reports.cost_report(config, out, arguments.ci_log or [], arguments.survey,
-                                       arguments.scaling_deck, arguments.before, command)
+            reports.cost_report(config, out, arguments.ci_log or [], arguments.survey,
+                                arguments.scaling_deck, arguments.before, command)
     except (ConfigError, reports.ReportError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
-    print(text)
+    print(f"pesad: wrote {out}")
     return 0
+
+
+def report_path(arguments, config, default):
+    """The report named with --report, else DEFAULT under the configured build folder."""
+    from pathlib import Path
+
+    return Path(arguments.report) if arguments.report else config.build / default
+
+
+def writable(config, folders, report=None):
+    """Every folder of the build that the command writes, and the report's, or a
+    ConfigError naming the first that cannot be written."""
+    from pesad.plan import writable as folder_writable
+
+    parents = [report.parent] if report is not None else []
+    folder_writable(*[config.build / name for name in folders], *parents)
 
 
 def command_parser():
@@ -139,7 +157,10 @@ def command_parser():
                                add_help=False)
     arcs.add_argument("rest", nargs=argparse.REMAINDER)
 
-    run = commands.add_parser("characterise", help="run the decks, write Liberty and Verilog")
+    run = commands.add_parser("characterise", help="run the decks, write Liberty and Verilog",
+                              description="Probe every cell and corner, run the timing grid "
+                              "in ngspice and write Liberty, tables and Verilog to the build "
+                              "folder.")
     common(run)
     run.add_argument("--cell", action="append",
                      help="simulate only this [run] cell (repeatable); the Liberty still holds "
@@ -157,42 +178,59 @@ def command_parser():
     common(check)
     check.add_argument("--cell", action="append", help="only this cell (repeatable)")
     check.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    check.add_argument("--report", default="build/converge/convergence.md",
-                       help="report to write (default %(default)s, reports/convergence.md "
+    check.add_argument("--report", help="report to write (default BUILD/converge/"
+                       "convergence.md in the configured build folder, reports/convergence.md "
                        "for the committed one)")
 
-    fit = commands.add_parser("effort", help="fit and check the logical-effort model")
+    fit = commands.add_parser("effort", help="fit and check the logical-effort model",
+                              description="Run the effort points, fit the logical-effort model "
+                              "of every arc state and edge and check it at unseen points.")
     common(fit)
+    fit.add_argument("--cell", action="append",
+                     help="simulate and fit only this effort cell, with inv_1 (repeatable); the "
+                     "result keeps the other cells' rows where their reference figures are the "
+                     "run's")
     fit.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    fit.add_argument("--report", default="build/effort/effort.md",
-                     help="report to write (default %(default)s, reports/effort.md for the "
-                     "committed one)")
+    fit.add_argument("--report", help="report to write (default BUILD/effort/effort.md in the "
+                     "configured build folder, reports/effort.md for the committed one)")
     fit.add_argument("--pending", metavar="FILE",
                      help="pending list (signoff/pending in CI) that must name every fit that "
                      "misses, with its measured error; without it a miss fails the run")
 
     prove = commands.add_parser("check", help="compare functions, arcs and conditions with "
-                                "the kit's Liberty")
+                                "the kit's Liberty",
+                                description="Compare the functions, arc groups, senses and "
+                                "conditions found in each netlist with the kit's Liberty, by "
+                                "truth table, with no simulation.")
     common(prove, jobs=False)
     prove.add_argument("--cell", action="append",
                        help="only this cell (repeatable), instead of the [equivalence] and "
                        "[run] cells")
-    prove.add_argument("--report", default="build/equivalence/equivalence.md",
-                       help="report to write (default %(default)s, reports/equivalence.md for "
-                       "the committed one)")
+    prove.add_argument("--report", help="report to write (default BUILD/equivalence/"
+                       "equivalence.md in the configured build folder, reports/equivalence.md "
+                       "for the committed one)")
 
-    write = commands.add_parser("report", help="write a committed report from build/")
-    write.add_argument("kind", choices=["cost", "arcs"],
-                       help="report to write: cost from build/runs, or arcs from the netlists")
-    common(write, jobs=False)
-    write.add_argument("--ci-log", action="append", help="log of a .ci/run (repeatable, cost)")
-    write.add_argument("--survey", help="cost.json of a wider run, to size later samples (cost)")
-    write.add_argument("--scaling-deck",
-                       help="deck to run 1, 2, 4 and 8 copies of at once (cost)")
-    write.add_argument("--before", metavar="PATH",
-                       help="earlier cost report whose survey table gives the seconds per cell "
-                       "before (cost)")
-    write.add_argument("--out", help="report to write (default reports/KIND.md)")
+    write = commands.add_parser("report", help="write a committed report",
+                                description="Write a committed report: cost from build/runs, "
+                                "or arcs from the netlists.")
+    kinds = write.add_subparsers(dest="kind", required=True, metavar="KIND",
+                                 help="report to write")
+    cost = kinds.add_parser("cost", help="seconds per job, cell and corner from build/runs",
+                            description="Write the cost report from the seconds of the last "
+                            "run in build/runs, with CI wall times from .ci/run logs.")
+    common(cost, jobs=False)
+    cost.add_argument("--ci-log", action="append", help="log of a .ci/run (repeatable)")
+    cost.add_argument("--survey", help="cost.json of a wider run, to size later samples")
+    cost.add_argument("--scaling-deck", help="deck to run 1, 2, 4 and 8 copies of at once")
+    cost.add_argument("--before", metavar="PATH",
+                      help="earlier cost report whose survey table gives the seconds per cell "
+                      "before")
+    cost.add_argument("--out", help="report to write (default reports/cost.md)")
+    arcs_report = kinds.add_parser("arcs", help="functions, stacks and arc groups, no simulation",
+                                   description="Write the functions, stack counts and arc "
+                                   "groups of every configured cell, with no simulation.")
+    common(arcs_report, jobs=False)
+    arcs_report.add_argument("--out", help="report to write (default reports/arcs.md)")
 
     pending = commands.add_parser("pending", help="print signoff/pending, fail on an accuracy row",
                                   add_help=False)
@@ -204,8 +242,30 @@ def common(command, jobs=True):
     command.add_argument("--config", default="pesad.toml",
                          help="run configuration (default %(default)s)")
     if jobs:
-        command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
-                             help="ngspice jobs at once (default %(default)s, the CPU count)")
+        command.add_argument("-j", "--jobs", type=positive, default=None,
+                             help="ngspice jobs at once (default JOBS from the environment, "
+                             f"else the CPU count, {os.cpu_count() or 1})")
+
+
+def positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a positive whole number")
+    return value
+
+
+def default_jobs():
+    """JOBS from the environment, else the CPU count."""
+    text = os.environ.get("JOBS", "").strip()
+    if not text:
+        return os.cpu_count() or 1
+    try:
+        return positive(text)
+    except argparse.ArgumentTypeError as error:
+        raise ValueError(f"JOBS={error}") from None
 
 
 # exit status of a process that SIGPIPE ended
@@ -253,6 +313,12 @@ def stop_on_signals(arguments, argv):
 
 
 def dispatch(arguments, argv):
+    if getattr(arguments, "jobs", 0) is None:
+        try:
+            arguments.jobs = default_jobs()
+        except ValueError as error:
+            print(f"pesad: {error}", file=sys.stderr)
+            return 2
     if arguments.command == "characterise":
         return characterise(arguments)
     if arguments.command == "converge":

@@ -13,7 +13,8 @@ from pathlib import Path
 
 from pesad import characterise, effort_domain, liberty, pending, plan, spice, tables
 from pesad.effort_domain import Box, EffortError, Point, close_domain, outside_domain
-from pesad.effort_fit import Check, Fit, check_unseen, fit_points, full_fit, line
+from pesad.effort_fit import (Check, Fit, check_unseen, error_texts, fit_points, full_fit,
+                              line)
 from pesad.logic import evaluate
 from pesad.stacks import Transistor, find_output
 
@@ -367,6 +368,10 @@ DOMAIN = ("h_min", "h_max", "s_min_ps", "s_max_ps")
 WHOLE = ("state", "train_points", "test_points", "corner_train_points", "corner_points")
 REFERENCE = ("corner", "tau_ps", "s_ref_ps", "p_inv", "inv_mean_g", "sref_runs",
              "corner_passes")
+HEADER = REFERENCE + COLUMNS
+
+# reference figures that rows kept from an earlier result must share
+SHARED = ("tau_ps", "s_ref_ps", "p_inv", "inv_mean_g")
 
 
 @dataclass
@@ -421,15 +426,15 @@ def row(outcome):
     if fit is not None:
         values["train_rms_ps"] = number_text(fit.rms * 1e12)
     if check is not None and check.error is not None:
-        values.update(worst_error_ps=number_text(check.error * 1e12),
-                      worst_error_pct=number_text(check.relative * 100),
+        values.update(worst_error_ps=number_text(check.error * 1e12, 6),
+                      worst_error_pct=number_text(check.relative * 100, 6),
                       worst_h=number_text(check.h), worst_s_ratio=number_text(check.ratio))
     if outcome.straight is not None and outcome.straight.error is not None:
-        values.update(straight_error_ps=number_text(outcome.straight.error * 1e12),
-                      straight_error_pct=number_text(outcome.straight.relative * 100))
+        values.update(straight_error_ps=number_text(outcome.straight.error * 1e12, 6),
+                      straight_error_pct=number_text(outcome.straight.relative * 100, 6))
     if check is not None and check.train is not None:
-        values.update(corner_train_error_ps=number_text(check.train.error * 1e12),
-                      corner_train_error_pct=number_text(check.train.relative * 100))
+        values.update(corner_train_error_ps=number_text(check.train.error * 1e12, 6),
+                      corner_train_error_pct=number_text(check.train.relative * 100, 6))
     if arc.box is not None:
         values.update(h_min=number_text(arc.box.h_min), h_max=number_text(arc.box.h_max),
                       s_min_ps=number_text(arc.box.s_min * 1e12),
@@ -437,14 +442,18 @@ def row(outcome):
     return [values.get(column, "") for column in COLUMNS]
 
 
-def result_text(reference, outcomes):
-    """The effort result of one corner: one reference line, then one row per arc state and edge."""
+def result_text(reference, outcomes, kept=()):
+    """The effort result of one corner: a header, then one row per arc state and edge that
+    carries the corner's reference figures in its first columns. kept holds rows read from
+    an earlier result, written after the new ones as they were read."""
     out = io.StringIO()
-    out.write("# " + " ".join(f"{key}={reference[key]}" for key in REFERENCE) + "\n")
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(COLUMNS)
+    writer.writerow(HEADER)
+    figures = [reference[key] for key in REFERENCE]
     for outcome in outcomes:
-        writer.writerow(row(outcome))
+        writer.writerow(figures + row(outcome))
+    for entry in kept:
+        writer.writerow(figures + [entry["text"][column] for column in COLUMNS])
     return out.getvalue()
 
 
@@ -465,25 +474,25 @@ def read_result(path):
     if not path.is_file():
         raise EffortError(f"{path}: effort result not found")
     lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# "):
-        raise EffortError(f"{path}:1: no reference line")
-    reference = {}
-    for word in lines[0][2:].split():
-        key, _, value = word.partition("=")
-        reference[key] = value
-    if set(reference) != set(REFERENCE):
-        raise EffortError(f"{path}:1: reference line holds {sorted(reference)}, "
-                          f"not {sorted(REFERENCE)}")
-    for key in REFERENCE[1:]:
-        reference[key] = finite(reference[key], f"{path}:1: {key}")
-    if len(lines) < 2 or next(csv.reader([lines[1]])) != list(COLUMNS):
-        raise EffortError(f"{path}:2: header is not {','.join(COLUMNS)}")
+    if not lines or next(csv.reader([lines[0]]), None) != list(HEADER):
+        raise EffortError(f"{path}:1: header is not {','.join(HEADER)}")
 
+    reference = None
     rows = []
-    for number, fields in enumerate(csv.reader(lines[2:]), 3):
-        if len(fields) != len(COLUMNS):
-            raise EffortError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
-        entry = dict(zip(COLUMNS, fields))
+    for number, fields in enumerate(csv.reader(lines[1:]), 2):
+        if len(fields) != len(HEADER):
+            raise EffortError(f"{path}:{number}: {len(fields)} fields, {len(HEADER)} expected")
+        figures = dict(zip(REFERENCE, fields))
+        for key in REFERENCE[1:]:
+            figures[key] = finite(figures[key], f"{path}:{number}: {key}")
+        if reference is None:
+            reference = figures
+        differing = [key for key in REFERENCE if figures[key] != reference[key]]
+        if differing:
+            raise EffortError(f"{path}:{number}: {', '.join(differing)} differs from line 2, "
+                              f"so the file holds more than one run")
+        entry = dict(zip(COLUMNS, fields[len(REFERENCE):]))
+        entry["text"] = dict(entry)
         if entry["status"] not in ("pass", "miss"):
             raise EffortError(f"{path}:{number}: status '{entry['status']}'")
         if entry["edge"] not in EDGES or entry["input_edge"] not in EDGES:
@@ -608,19 +617,21 @@ def miss_figure(outcome):
     note of a fit that has none."""
     check = missed_check(outcome)
     if check is not None:
-        return f"({check.relative * 100:+.1f} %)"
+        return f"({error_texts(check)[1]} %)"
     return outcome.note
 
 
 def pending_row(corner_name, outcome):
     check = outcome.check
     if check is not None and check.error is not None:
-        what = (f"worst unseen error {check.error * 1e12:+.2f} ps "
-                f"({check.relative * 100:+.1f} %) at h={check.h:g}, s={check.ratio:g} s_ref")
+        error, relative = error_texts(check)
+        what = (f"worst unseen error {error} ps ({relative} %) at h={check.h:g}, "
+                f"s={check.ratio:g} s_ref")
         train = check.train
         if train is not None and not train.passed:
-            what += (f", training point at a domain corner {train.error * 1e12:+.2f} ps "
-                     f"({train.relative * 100:+.1f} %) at h={train.h:g}, s={train.ratio:g} s_ref")
+            error, relative = error_texts(train)
+            what += (f", training point at a domain corner {error} ps ({relative} %) at "
+                     f"h={train.h:g}, s={train.ratio:g} s_ref")
         if outcome.note:
             what += f", {outcome.note}"
     else:
@@ -706,19 +717,60 @@ def run_points(config, groups, workers, cache, failures, stream):
                           title="effort points")
 
 
-def run(config, workers, stream=None, after=None):
+def fitted_cells(config, only=None):
+    """The effort cells, and those of them that the run simulates and fits: the ones named
+    with --cell and inv_1, which sets tau and s_ref, or all of them."""
+    listed = list(config.effort_cells or config.cells)
+    if REFERENCE_CELL not in listed:
+        raise EffortError(f"{config.path}: the effort model needs {REFERENCE_CELL} "
+                          f"among the cells, because it sets tau and s_ref")
+    if not only:
+        return listed, listed
+    outside = [name for name in only if name not in listed]
+    if outside:
+        raise EffortError(f"{config.path}: --cell {', '.join(outside)} is not among the effort "
+                          f"cells, which the result holds; add it to [effort] cells first")
+    return listed, [name for name in listed if name in only or name == REFERENCE_CELL]
+
+
+def kept_rows(path, reference, names):
+    """Rows of an earlier result for cells that this run does not fit, kept where that
+    result was made with the same reference figures; (rows, why not)."""
+    try:
+        earlier, rows = read_result(path)
+    except EffortError as error:
+        return [], str(error)
+    for key in SHARED:
+        if earlier[key] != float(reference[key]):
+            return [], f"the earlier result {path} was made with {key} {earlier[key]:g}"
+    kept = [row for row in rows if row["cell"] in names]
+    missing = [name for name in names if name not in {row["cell"] for row in kept}]
+    if missing:
+        return kept, f"the earlier result {path} holds no rows of {', '.join(missing)}"
+    return kept, ""
+
+
+def earlier_passes(path):
+    try:
+        return int(read_result(path)[0]["corner_passes"])
+    except EffortError:
+        return 0
+
+
+def run(config, workers, stream=None, after=None, only=None):
     """Probes, s_ref, effort points and fits of every corner; writes the result files.
 
+    only narrows the cells that are simulated and fitted, never the rows written: the rows
+    of the other effort cells are kept from the earlier result where its reference figures
+    are this run's, and a cell without such rows fails the run.
     after(results, failures, ran) writes the caller's own files in the same held block.
     Returns the corner results, the failures, the misses as (corner, outcome) pairs and every
     job result that ran.
     """
     stream = stream or sys.stderr
     started = time.monotonic()
-    config = replace(config, cells=list(config.effort_cells or config.cells))
-    if REFERENCE_CELL not in config.cells:
-        raise EffortError(f"{config.path}: the effort model needs {REFERENCE_CELL} "
-                          f"among the cells, because it sets tau and s_ref")
+    listed, fitted = fitted_cells(config, only)
+    config = replace(config, cells=fitted)
     cells = characterise.load_cells(config)
     logics = {name: logic for name, (_, logic) in cells.items()}
     cache = config.build / "cache"
@@ -795,7 +847,16 @@ def run(config, workers, stream=None, after=None):
                 failures.append((f"{corner.name}/{REFERENCE_CELL}/effort", str(error), ""))
                 characterise.remove(path)
                 continue
-            liberty.write_atomic(path, result_text(outcome.reference, outcome.outcomes))
+            others = [name for name in listed if name not in fitted]
+            kept = []
+            if others:
+                kept, why = kept_rows(path, outcome.reference, others)
+                if kept:
+                    outcome.corner_passes = max(corner_passes, earlier_passes(path))
+                if why:
+                    failures.append((f"{corner.name}/effort", f"{why}, so `pesad effort` "
+                                     f"without --cell refits {', '.join(others)}", ""))
+            liberty.write_atomic(path, result_text(outcome.reference, outcome.outcomes, kept))
             corner_results.append(outcome)
             added = sum(point.role == "corner" for arcs in arcs_by_cell.values() for arc in arcs
                         for point in arc.points)

@@ -159,6 +159,22 @@ def allowed(direct):
     return max(BOUND_FRACTION * abs(direct), BOUND_FLOOR)
 
 
+def beside_bound(value, bound, places):
+    """value, signed, with the fewest decimals from places on that do not round it onto the
+    bound, so that a miss at 5.004 % never reads as 5.00 %."""
+    for shown in range(places, 13):
+        text = f"{value:+.{shown}f}"
+        if abs(float(text)) != bound or abs(value) == bound:
+            return text
+    return f"{value:+.15g}"
+
+
+def error_texts(check):
+    """The error of a check in ps and in % of the direct delay, as printed."""
+    return (beside_bound(check.error * 1e12, BOUND_FLOOR * 1e12, 2),
+            beside_bound(check.relative * 100, BOUND_FRACTION * 100, 1))
+
+
 @dataclass
 class Check:
     """Worst error of a fit over its test and domain corner points, and apart over the

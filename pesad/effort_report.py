@@ -13,7 +13,7 @@ from pesad.characterise import extrapolation_note
 # Run
 # ------------------------------------------------------------------
 
-def run(config, workers, report=None, command="pesad effort", stream=None):
+def run(config, workers, report=None, command="pesad effort", stream=None, only=None):
     """pesad effort: the fits of effort.run, one PNG per arc, then the report.
 
     A run with a failed job or corner writes no report, which would leave it out unseen.
@@ -33,7 +33,7 @@ def run(config, workers, report=None, command="pesad effort", stream=None):
         text = report_text(paths, command, config, (len(ran), seconds))
         liberty.write_atomic(Path(report), text)
 
-    results, failures, misses, _ = effort.run(config, workers, stream, after=write)
+    results, failures, misses, _ = effort.run(config, workers, stream, after=write, only=only)
     return results, failures, misses
 
 
@@ -41,54 +41,83 @@ def run(config, workers, report=None, command="pesad effort", stream=None):
 # Plots
 # ------------------------------------------------------------------
 
+COLOURS = ("C0", "C1", "C2", "C3", "C4", "C5", "C6", "C7", "C8", "C9")
+MARKERS = dict(train="o", test="s", corner="D")
+
+
 def plot_corner(folder, result):
-    """One PNG per arc: delay against h per state and edge, fitted lines and points."""
+    """One PNG per arc: delay against h per state and edge, fitted lines and points, with
+    one legend a figure."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    from matplotlib.lines import Line2D
+    from matplotlib.patches import Patch
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    fitted = {outcome.arc.cell for outcome in result.outcomes}
     for stale in folder.glob("*.png"):
-        stale.unlink()
+        if any(stale.name.startswith(f"{cell}_") for cell in fitted):
+            stale.unlink()
     groups = {}
     for outcome in result.outcomes:
         arc = outcome.arc
         groups.setdefault((arc.cell, arc.pin, arc.output, arc.sense), []).append(outcome)
 
+    ratios = sorted({point.ratio for outcome in result.outcomes for point in outcome.arc.points})
+    colours = dict(zip(ratios, COLOURS))
+    legend = [Line2D([], [], color=colours[ratio], linewidth=1,
+                     label=f"model at s = {ratio:g} s_ref") for ratio in effort.TRAIN_S]
+    legend += [Line2D([], [], color="k", linewidth=0.8, linestyle="--",
+                      label="straight line, where lambda is fitted"),
+               Line2D([], [], marker="o", color="k", linestyle="none",
+                      label="training point (colour: its slew)"),
+               Line2D([], [], marker="s", markerfacecolor="none", markeredgecolor="k",
+                      linestyle="none", label="test point, never fitted"),
+               Line2D([], [], marker="D", markerfacecolor="none", markeredgecolor="k",
+                      linestyle="none", label="domain corner point"),
+               Line2D([], [], marker="o", markerfacecolor="none", markeredgecolor="0.6",
+                      linestyle="none", label="point outside the domain"),
+               Patch(color="0.94", label="written h range")]
+
     for (cell, pin, output, sense), outcomes in groups.items():
         states = sorted({outcome.arc.state for outcome in outcomes})
-        figure, axes = pyplot.subplots(len(states), 2, figsize=(9, 3.2 * len(states)),
-                                       squeeze=False)
+        height = 3.0 * len(states) + 1.4
+        figure, axes = pyplot.subplots(len(states), 2, figsize=(9, height), squeeze=False)
         for outcome in outcomes:
             arc = outcome.arc
             axis = axes[states.index(arc.state)][effort.EDGES.index(arc.edge)]
-            draw_arc(axis, outcome, result)
+            draw_arc(axis, outcome, result, colours)
         figure.suptitle(f"{cell} {pin} to {output} ({sense}) at {result.corner.name}, "
-                        f"tau {result.tau * 1e12:.3g} ps, s_ref {result.s_ref * 1e12:.3g} ps")
-        figure.tight_layout()
+                        f"tau {result.tau * 1e12:.3g} ps, s_ref {result.s_ref * 1e12:.3g} ps",
+                        y=1 - 0.15 / height)
+        figure.legend(handles=legend, loc="upper center", ncol=3, fontsize=7,
+                      bbox_to_anchor=(0.5, 1 - 0.4 / height), frameon=False)
+        figure.subplots_adjust(left=0.08, right=0.98, bottom=0.5 / height,
+                               top=1 - 1.3 / height, hspace=0.45, wspace=0.22)
         figure.savefig(folder / f"{cell}_{pin}_{output}_{sense}.png", dpi=90)
         pyplot.close(figure)
 
 
-def draw_arc(axis, outcome, result):
+def draw_arc(axis, outcome, result, colours):
     arc, fit = outcome.arc, outcome.fit
-    colours = {ratio: colour for ratio, colour in zip(
-        sorted({p.ratio for p in arc.points}), ("C0", "C1", "C2", "C3", "C4", "C5", "C6", "C7",
-                                                "C8", "C9"))}
     top = max(p.h for p in arc.points)
     if arc.box is not None:
-        axis.axvspan(arc.box.h_min, arc.box.h_max, color="0.94", zorder=0,
-                     label="written h range")
-    markers = dict(train="o", test="s", corner="D")
+        axis.axvspan(arc.box.h_min, arc.box.h_max, color="0.94", zorder=0)
+
+    # one artist per kind of point
+    kinds = {}
     for point in arc.points:
         if point.delay is None:
             continue
         colour = colours[point.ratio] if point.kept else "0.6"
-        marker = markers[point.role]
         face = colour if point.role == "train" and point.kept else "none"
-        axis.plot(point.h, point.delay * 1e12, marker=marker, markerfacecolor=face,
-                  markeredgecolor=colour, linestyle="none")
+        kinds.setdefault((MARKERS[point.role], colour, face), []).append(point)
+    for (marker, colour, face), points in kinds.items():
+        axis.plot([p.h for p in points], [p.delay * 1e12 for p in points], marker=marker,
+                  markerfacecolor=face, markeredgecolor=colour, linestyle="none")
+
     # the full model solid, the straight line dashed where the two differ
     if fit is not None:
         hs = [top * index / 40 for index in range(1, 41)]
@@ -97,19 +126,11 @@ def draw_arc(axis, outcome, result):
             colour = colours.get(ratio, "k")
             delays = [effort_fit.model(outcome.full, result.tau, result.s_ref, h, slew) * 1e12
                       for h in hs]
-            axis.plot(hs, delays, color=colour, linewidth=1, label=f"s = {ratio:g} s_ref")
+            axis.plot(hs, delays, color=colour, linewidth=1)
             if outcome.full is not fit and outcome.full.lam:
                 delays = [effort_fit.model(fit, result.tau, result.s_ref, h, slew) * 1e12
                           for h in hs]
                 axis.plot(hs, delays, color=colour, linewidth=0.8, linestyle="--")
-    if outcome.full is not None and outcome.full.lam:
-        axis.plot([], [], color="k", linewidth=0.8, linestyle="--", label="straight line")
-    for marker, face, colour, label in (("o", "k", "k", "training"), ("s", "none", "k", "test"),
-                                        ("D", "none", "k", "domain corner"),
-                                        ("o", "none", "0.6", "outside the domain")):
-        axis.plot([], [], marker=marker, markerfacecolor=face, markeredgecolor=colour,
-                  linestyle="none", label=label)
-    axis.legend(fontsize=7, loc="upper left")
     status = "pass" if outcome.passed else "miss"
     axis.set_title(f"s{arc.state} ({effort.side_text(arc.side)}) output {arc.edge}, {status}",
                    fontsize=9)
@@ -132,8 +153,27 @@ def figure(value, digits=3):
     return "-" if value is None else f"{value:.{digits}g}"
 
 
+def ps(value):
+    """An error in ps, never rounded onto the 2 ps floor of the bound."""
+    return "-" if value is None else effort_fit.beside_bound(value, effort_fit.BOUND_FLOOR * 1e12, 2)
+
+
+def percent(value):
+    """An error in %, never rounded onto the 5 % of the bound."""
+    return ("-" if value is None
+            else effort_fit.beside_bound(value, effort_fit.BOUND_FRACTION * 100, 2))
+
+
 def short(cell):
     return cell.replace("sky130_fd_sc_hd__", "")
+
+
+def shown(path):
+    """A path relative to the working folder where it lies below it."""
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
 
 
 def through_inner(row):
@@ -151,9 +191,10 @@ def report_text(paths, command, config, cost=None):
     results = [effort.read_result(path) for path in paths]
     if not results:
         raise effort.EffortError("no effort result to report")
+    folder = Path(paths[0]).parent
 
     out = ["# Logical-effort model", "",
-           f"This report is generated by `{command}` from build/effort/CORNER.csv. Every "
+           f"This report is generated by `{command}` from {shown(folder)}/CORNER.csv. Every "
            "figure in it comes from that run's ngspice jobs"
            + (f", {cost[0]} jobs (probes included) of {cost[1]:.0f} s of one core, counted "
               "from their first run where the cache served them." if cost else ".") , "",
@@ -234,8 +275,8 @@ def report_text(paths, command, config, cost=None):
                         f"{figure(row['h_min'])} to {figure(row['h_max'])}",
                         f"{figure(row['s_min_ps'])} to {figure(row['s_max_ps'])}",
                         figure(row["train_rms_ps"], 2), row["test_points"],
-                        figure(row["worst_error_ps"], 2), figure(row["worst_error_pct"], 2),
-                        figure(row["corner_train_error_pct"], 2))
+                        ps(row["worst_error_ps"]), percent(row["worst_error_pct"]),
+                        percent(row["corner_train_error_pct"]))
                        for row in passed]), ""]
         if inner:
             bent = sum(row["lambda_ps"] != 0 for row in inner)
@@ -249,8 +290,8 @@ def report_text(paths, command, config, cost=None):
                           [(arc_name(row), row["drive"], figure(row["h0"]),
                             figure(row["lambda_ps"], 4), figure(row["g_full"]),
                             figure(row["p_full"]), figure(row["eta_full"]),
-                            figure(row["kappa_full"]), figure(row["worst_error_pct"], 2),
-                            figure(row["straight_error_pct"], 2)) for row in inner]), ""]
+                            figure(row["kappa_full"]), percent(row["worst_error_pct"]),
+                            percent(row["straight_error_pct"])) for row in inner]), ""]
         noted = [row for row in passed if row["note"]]
         if noted:
             out += ["The fits below pass with a note on how they were made.", "",
@@ -271,8 +312,8 @@ def report_text(paths, command, config, cost=None):
                 table(("Corner", "Arc state and edge", "Worst (ps)", "Worst (%)",
                        "Corner training (%)", "Note"),
                       [(name, arc_name(row),
-                        figure(row["worst_error_ps"], 2), figure(row["worst_error_pct"], 2),
-                        figure(row["corner_train_error_pct"], 2), row["note"] or "-")
+                        ps(row["worst_error_ps"]), percent(row["worst_error_pct"]),
+                        percent(row["corner_train_error_pct"]), row["note"] or "-")
                        for name, row in misses]), ""]
     else:
         out += ["Every arc state and edge of this run passed the unseen-point bound.", ""]

@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from pesad.netlist import NetlistError
-from pesad.spice import file_body, load_statement, loaded_files
+from pesad.spice import file_body, load_statement, loaded_files, stamp
 
 
 class KitError(NetlistError):
@@ -72,7 +72,7 @@ def read_names(path, section=None):
 
 def stamps(files):
     try:
-        return tuple((str(path), path.stat().st_mtime_ns, path.stat().st_size) for path in files)
+        return tuple((str(path), *stamp(path)) for path in files)
     except OSError:
         return None
 

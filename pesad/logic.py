@@ -94,6 +94,10 @@ def evaluate(cell, stages, vector):
                 values[output.net] = 1
             elif output.net in low:
                 values[output.net] = 0
+            elif output.net in cell.ports:
+                raise LogicError(f"{where}: {cell.name}: floating node {output.net} at "
+                                 f"{vector_text(vector)}, an output that floats is three-state, "
+                                 f"which this release does not characterise, or misconnected")
             else:
                 raise LogicError(f"{where}: {cell.name}: floating node {output.net} "
                                  f"at {vector_text(vector)}")

@@ -32,6 +32,8 @@ TAIL = re.compile(r"(?:^|\s)[$;].*$")
 # ngspice folds model names to lower case, so a kit model matches in any case
 FET_MODEL     = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.IGNORECASE)
 SPECIAL_MODEL = re.compile(r"sky130_fd_pr__special_\w+", re.IGNORECASE)
+PASSIVE_MODEL = re.compile(r"sky130_fd_pr__(res|cap|diode|ind)\w*", re.IGNORECASE)
+PASSIVE_KIND  = dict(res="resistor", cap="capacitor", diode="diode", ind="inductor")
 
 
 class NetlistError(Exception):
@@ -174,6 +176,13 @@ def read_device(statement, path):
     # model, and the parameters written after it without '='
     position = model_position(positional)
     if position is None:
+        for token in positional[1:]:
+            passive = PASSIVE_MODEL.fullmatch(token)
+            if passive:
+                kind = PASSIVE_KIND[passive.group(1).lower()]
+                raise NetlistError(path, statement.first,
+                                   f"{name}: {token} is a {kind}, and pesad characterises cells "
+                                   f"built of MOS transistors only, so this cell is out of scope")
         raise NetlistError(path, statement.first, f"{name}: unknown device model {positional[-1]}")
     model = positional[position]
     if SPECIAL_MODEL.fullmatch(model):
@@ -265,7 +274,10 @@ def choose_subcircuit(found, cell, path):
         raise NetlistError(path, None, "no .subckt in file")
     if cell is None:
         if len(found) > 1:
-            raise NetlistError(path, None, f"{len(found)} subcircuits in file, name the cell to read")
+            names = ", ".join(entry[0] for entry in found[:3])
+            more = f" and {len(found) - 3} more" if len(found) > 3 else ""
+            raise NetlistError(path, None, f"{len(found)} subcircuits in file ({names}{more}), "
+                               f"name the one to read with --cell")
         return found[0]
     for entry in found:
         if entry[0] == cell:

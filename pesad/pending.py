@@ -15,7 +15,7 @@ ACCURACY = ("pesad:reference", "pesad:arcs", "miss:reference", "miss:paths")
 # An effort row names one missed fit with its measured error, as pesad effort writes it.
 # A wildcard key or a reason without that figure would excuse the unseen-point gate.
 EFFORT = "effort:"
-MEASURED = re.compile(r"worst unseen error [+-]\d+\.\d\d ps \([+-]\d+\.\d %\)")
+MEASURED = re.compile(r"worst unseen error [+-]\d+\.\d\d+ ps \([+-]\d+\.\d+ %\)")
 
 
 class PendingError(Exception):

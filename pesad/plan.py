@@ -2,7 +2,10 @@
 # plan.py   run configuration, corners, grids and job list
 # ------------------------------------------------------------------
 
+import difflib
+import math
 import os
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal
@@ -161,12 +164,27 @@ def cell_netlist(config, name):
     """The cell's netlist; a missing one says how it is written."""
     path = Path(config.netlist(name))
     if not path.is_file():
+        kit_cells = kit_cell_names(config)
+        if name not in kit_cells:
+            nearest = difflib.get_close_matches(name, kit_cells, n=3, cutoff=0.8)
+            raise NetlistError(path, None, f"no netlist of {name}, and the kit has no cell of "
+                               f"that name to extract (nearest: {', '.join(nearest) or 'none'})")
         if config.netlists == NETLISTS:
             how = f"write it with `signoff extract signoff/pesad.toml {name}`"
         else:
             how = f'[run] netlists = "{config.netlists}" of {config.path} names it'
         raise NetlistError(path, None, f"no netlist of {name}, {how}")
-    return read_netlist(path, cell=name, supplies=config.supplies)
+    cell = read_netlist(path, cell=name, supplies=config.supplies)
+    kit.check_models(cell, kit.corner_models(config.models, config.corners), config.models)
+    return cell
+
+
+def kit_cell_names(config):
+    """Names of the subcircuits in the kit's netlist of the library."""
+    path = config.lef.parents[1] / "spice" / "sky130_fd_sc_hd.spice"
+    with open(path) as stream:
+        return [line.split()[1] for line in stream
+                if line[:7].lower() == ".subckt" and len(line.split()) > 1]
 
 
 def geometric(low, high, count):
@@ -360,6 +378,27 @@ class Job:
         return self.phase.split("/")[0]
 
 
+def writable(*folders):
+    """Refuses a folder that cannot be made or written in, before any simulation runs.
+
+    Folders made for the trial are removed again, so a run that stops later for another
+    reason leaves nothing behind.
+    """
+    for folder in folders:
+        made = [parent for parent in [folder, *folder.parents] if not parent.exists()]
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.TemporaryFile(dir=folder):
+                pass
+        except OSError as error:
+            raise ConfigError(f"{folder}: cannot be written "
+                              f"({error.strerror or error})") from None
+        finally:
+            for parent in made:
+                if parent.is_dir():
+                    parent.rmdir()
+
+
 def run_folder(config, corner, cell, phase):
     return config.build / "runs" / corner.name / cell / phase
 
@@ -374,6 +413,10 @@ PROBE_WINDOW = 5e-9
 PINCAP_WINDOW = 4e-9
 PINPOWER_WINDOW = 2e-9
 SIDE_LOAD = 5e-15
+
+# A transient runs at most this many step ceilings. The longest of the default grid at
+# tt_025C_1v80 runs 859 (CI run of 769080a), so only a runaway slew or load range meets it.
+STEP_LIMIT = 20000
 
 
 def fmt(value):
@@ -420,6 +463,12 @@ def edge_transient(logic, corner, grid, key, number, levels, related, output, in
         else:
             low = high = corner.vdd * levels[pin]
         sources[pin] = pwl((0.0, low), (START, low), (START + ramp, high))
+    steps = math.ceil(stop / grid.step_ceiling)
+    if steps > STEP_LIMIT:
+        raise ConfigError(f"{corner.name}/{logic.cell.name}: transient {key}{number} of "
+                          f"{stop * 1e9:.4g} ns is {steps} steps of the "
+                          f"{grid.step_ceiling * 1e12:g} ps step ceiling, above the limit of "
+                          f"{STEP_LIMIT}; a slew or load range of [grid] runs away")
     outputs = {name: loads.get(name, fmt(SIDE_LOAD)) for name in logic.outputs}
     # the truncation-error control sets the step; tstep only seeds the first one
     step = min(ramp, grid.step_ceiling)

@@ -396,6 +396,9 @@ def kind_lines(jobs, number, source, note=""):
              "",
              "| Corner | Cell | " + " | ".join(kinds) + " | Total |",
              "|---|---|" + "---|" * len(kinds) + "---|"]
+    if not rows:
+        return lines[:2] + [f"No job of {source} finished, so there is nothing to sum by cell "
+                            f"and job kind.", ""]
     for (corner, cell), row in rows.items():
         values = [f"{row[kind]:.1f}" if kind in row else "-" for kind in kinds]
         lines.append(f"| {corner} | {cell} | " + " | ".join(values)

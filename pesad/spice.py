@@ -258,12 +258,37 @@ def loaded_files(path, section=None, origin=None, found=None):
     if key in found:
         return list(found.values())
     found[key] = (path, section)
+    for number, (target, child_section) in load_statements(path, section, origin):
+        loaded_files(path.parent / target, child_section, (path, number), found)
+    return list(found.values())
+
+
+_statements = {}
+
+
+def load_statements(path, section, origin):
+    """Numbered (file, section) loads of a file or one section of it.
+
+    A model file is read once per stamp: every deck of a run loads the same files, and
+    reading them again for each cache key took most of a cached rerun.
+    """
+    key = (str(path), section and section.lower())
+    try:
+        status = path.stat()
+        stamp = (status.st_mtime_ns, status.st_size)
+    except OSError:
+        stamp = None
+    cached = _statements.get(key)
+    if stamp is not None and cached is not None and cached[0] == stamp:
+        return cached[1]
+    loads = []
     for number, line in file_body(path, section, origin):
         statement = load_statement(line, path, number)
         if statement is not None:
-            target, child_section = statement
-            loaded_files(path.parent / target, child_section, (path, number), found)
-    return list(found.values())
+            loads.append((number, statement))
+    if stamp is not None:
+        _statements[key] = (stamp, loads)
+    return loads
 
 
 def model_files(models, section):
@@ -296,9 +321,14 @@ _version_text = None
 _lock = threading.Lock()
 
 
+def stamp(path):
+    status = path.stat()
+    return status.st_mtime_ns, status.st_size
+
+
 def model_digest(files):
     # file stamps keep a long-lived process from reusing a stale digest
-    stamps = tuple((str(path), path.stat().st_mtime_ns, path.stat().st_size) for path in files)
+    stamps = tuple((str(path), *stamp(path)) for path in files)
     with _lock:
         if stamps not in _model_digests:
             digest = hashlib.sha256()

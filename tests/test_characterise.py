@@ -78,10 +78,14 @@ def test_window_guard_fails_one_cell(standin, two_cells):
     config = plan.load_config(two_cells, only_cells=[INV], only_corners=[TT])
     written, failures = characterise.run(config, 1, use_cache=False)
     assert written == {}
-    assert len(failures) == 1
+    assert len(failures) == 2
     label, error, log = failures[0]
     assert label == f"{TT}/{INV}/probe"
     assert "window prediction" in error and "not positive" in error
+
+    # nor2_1, left out of the simulation, has no tables to be written from
+    assert failures[1][0] == f"{TT}/{NOR}"
+    assert failures[1][1].startswith(f"left out of the Liberty of {TT}: it has no tables")
 
 
 @pytest.mark.parametrize("load_min, failed", [("0.04", True), ("0.0399", False)])
@@ -223,25 +227,25 @@ def test_cell_left_out_without_current_tables(standin, two_cells, capsys):
     stale = files["tables"][(TT, NOR)]
     stale.write_text(stale.read_text().replace('"stamp": "', '"stamp": "0', 1))
     files["tables"][(SS, NOR)].unlink()
-    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV]) == 0
+    assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV]) == 1
     assert cells_in(files["lib"][TT]) == [INV]
     assert cells_in(files["lib"][SS]) == [INV]
     assert stale.is_file() and files["verilog"][NOR].is_file()
     notes = [line for line in capsys.readouterr().err.splitlines() if "left out" in line]
     assert notes == [
-        f"pesad: {NOR} left out of the Liberty of {TT}: its tables at {TT} were made from "
-        f"another netlist, other settings or another version, and `pesad characterise --cell "
-        f"{NOR}` simulates it",
-        f"pesad: {NOR} left out of the Liberty of {SS}: it has no tables at {SS}, and `pesad "
-        f"characterise --cell {NOR}` simulates it"]
+        f"pesad: failed {TT}/{NOR}: left out of the Liberty of {TT}: its tables at {TT} were "
+        f"made from another netlist, other settings or another version, and `pesad characterise "
+        f"--cell {NOR}` simulates it",
+        f"pesad: failed {SS}/{NOR}: left out of the Liberty of {SS}: it has no tables at {SS}, "
+        f"and `pesad characterise --cell {NOR}` simulates it"]
 
     # a garbled file is no table either
     stale.write_text(stale.read_text()[:-20])
     assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", INV,
-                 "--corner", TT]) == 0
+                 "--corner", TT]) == 1
     assert cells_in(files["lib"][TT]) == [INV]
-    assert (f"pesad: {NOR} left out of the Liberty of {TT}: its tables {stale} are unreadable"
-            in capsys.readouterr().err)
+    assert (f"pesad: failed {TT}/{NOR}: left out of the Liberty of {TT}: its tables {stale} are "
+            f"unreadable" in capsys.readouterr().err)
 
     # simulating it brings it back
     assert main(["characterise", "--config", str(two_cells), "-j", "1", "--cell", NOR]) == 0

@@ -57,15 +57,16 @@ def test_converge_help_says_what_is_tightened():
     assert "halve the time step" not in " ".join(help_text("--help").split())
 
 
-@pytest.mark.parametrize("command", ["characterise", "converge", "effort", "check", "report"])
+@pytest.mark.parametrize("command", [["characterise"], ["converge"], ["effort"], ["check"],
+                                     ["report", "cost"], ["report", "arcs"]])
 def test_config_and_jobs_are_described(command):
-    text = help_text(command, "-h")
+    text = help_text(*command, "-h")
     assert re.search(r"^  --config CONFIG +run configuration \(default pesad\.toml\)$", text,
                      re.MULTILINE)
-    if command in ("characterise", "converge", "effort"):
+    if command[0] in ("characterise", "converge", "effort"):
         # Python 3.13 prints "-j, --jobs JOBS", 3.11 "-j JOBS, --jobs JOBS"
-        assert re.search(r"^  -j(?: JOBS)?, --jobs JOBS +ngspice jobs at once \(default \d+, "
-                         r"the CPU count\)$", text, re.MULTILINE)
+        assert re.search(r"-j(?: JOBS)?, --jobs JOBS ngspice jobs at once \(default JOBS from "
+                         r"the environment, else the CPU count, \d+\)", " ".join(text.split()))
 
 
 def test_pesad_help_lists_every_subcommand():
@@ -125,6 +126,46 @@ def test_converge_report_default_under_build(standin, write_config, extracted_ne
     assert (tmp_path / "build" / "converge").exists() == (named is None)
 
 
+@pytest.mark.parametrize("command, report", [
+    (["converge", "-j", "1"], "converge/convergence.md"),
+    (["check", "--cell", "sky130_fd_sc_hd__inv_1"], "equivalence/equivalence.md")])
+def test_report_under_the_configured_build(standin, write_config, extracted_netlist, tmp_path,
+                                           monkeypatch, command, report):
+    # a configuration in a folder of its own, run from another folder
+    extracted_netlist("inv_1")
+    (tmp_path / "n55").mkdir()
+    config = write_config(["inv_1"], grid=GRID, name="n55/pesad.toml")
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.chdir(home)
+    assert main([command[0], "--config", str(config), *command[1:]]) == 0
+    assert (tmp_path / "n55" / "build" / report).is_file()
+    assert list(home.iterdir()) == []
+
+
+BLOCKED = [(command, blocked, named) for command in ("characterise", "effort", "converge")
+           for blocked, named in (("build", "build/runs"), ("build/runs", "build/runs"))]
+BLOCKED += [(command, "notes", "notes") for command in ("effort", "converge", "check")]
+
+
+@pytest.mark.parametrize("command, blocked, named", BLOCKED)
+def test_unwritable_folder_stops_before_simulation(standin, write_config, tmp_path, capsys,
+                                                   command, blocked, named):
+    # a file where a folder must go, which root cannot write through either
+    config = write_config(["inv_1"], grid=GRID)
+    (tmp_path / blocked).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / blocked).write_text("in the way\n")
+    extra = ["--cell", "sky130_fd_sc_hd__inv_1"] if command == "check" else ["-j", "1"]
+    if blocked == "notes":
+        extra += ["--report", str(tmp_path / "notes" / "report.md")]
+    assert main([command, "--config", str(config), *extra]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"pesad: {tmp_path / named}: cannot be written (")
+    assert error.count("\n") == 1
+    assert standin.runs == []
+    assert (tmp_path / blocked).read_text() == "in the way\n"
+
+
 @pytest.mark.parametrize("named", [None, "notes/arcs.md"])
 def test_report_arcs_default_under_reports(write_config, tmp_path, monkeypatch, capsys, named):
     config = write_config(["inv_1"])
@@ -133,7 +174,7 @@ def test_report_arcs_default_under_reports(write_config, tmp_path, monkeypatch, 
     assert main(["report", "arcs", "--config", str(config), *extra]) == 0
 
     written = tmp_path / (named or "reports/arcs.md")
-    assert written.read_text() == capsys.readouterr().out.removesuffix("\n")
+    assert capsys.readouterr().out == f"pesad: wrote {named or 'reports/arcs.md'}\n"
     assert written.read_text().startswith("# Functions, arcs and stacks\n")
     assert (tmp_path / "reports").exists() == (named is None)
 
@@ -213,3 +254,79 @@ def test_converge_verdict_takes_worst_change(standin, write_config, extracted_ne
     verdict = ("A change exceeds its bound, so the step settings must be refined." if code
                else "Every change is within its bound, so the step settings stand.")
     assert text.endswith(f"## 3 Verdict\n\n{verdict}\n")
+
+
+# ------------------------------------------------------------------
+# Help and workers
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("command", ["characterise", "effort", "check"])
+def test_commands_describe_themselves(command, capsys):
+    with pytest.raises(SystemExit):
+        main([command, "--help"])
+    usage, description = capsys.readouterr().out.split("\n\n")[:2]
+    assert usage.startswith(f"usage: pesad {command}")
+    assert not description.startswith("options:") and description.endswith(".")
+
+
+def test_report_kinds_have_their_own_help(capsys):
+    texts = []
+    for argv in (["report", "--help"], ["report", "cost", "--help"],
+                 ["report", "arcs", "--help"]):
+        with pytest.raises(SystemExit):
+            main(argv)
+        texts.append(capsys.readouterr().out)
+    assert len(set(texts)) == 3
+    assert "--ci-log" in texts[1] and "--ci-log" not in texts[2]
+
+
+@pytest.mark.parametrize("environment, option, workers", [
+    (None, [], os.cpu_count()), ("3", [], 3), ("3", ["-j", "2"], 2), (" 5 ", [], 5)])
+def test_workers_from_jobs(write_config, monkeypatch, environment, option, workers):
+    from pesad import characterise
+
+    seen = []
+    monkeypatch.setattr(characterise, "run", lambda config, jobs, use_cache: (
+        seen.append(jobs), ({}, []))[1])
+    if environment is None:
+        monkeypatch.delenv("JOBS", raising=False)
+    else:
+        monkeypatch.setenv("JOBS", environment)
+    config = write_config(["inv_1"])
+    assert main(["characterise", "--config", str(config), *option]) == 0
+    assert seen == [workers]
+
+
+@pytest.mark.parametrize("environment, option", [("two", []), ("0", []), ("2", ["-j", "0"])])
+def test_bad_workers_refused(write_config, monkeypatch, capsys, environment, option):
+    monkeypatch.setenv("JOBS", environment)
+    config = write_config(["inv_1"])
+    if option:
+        with pytest.raises(SystemExit) as stop:
+            main(["characterise", "--config", str(config), *option])
+        assert stop.value.code == 2
+        assert "argument -j/--jobs: '0' is not a positive whole number" in capsys.readouterr().err
+        return
+    assert main(["characterise", "--config", str(config)]) == 2
+    assert capsys.readouterr().err == (f"pesad: JOBS='{environment}' is not a positive whole "
+                                       "number\n")
+
+
+# ------------------------------------------------------------------
+# Wording
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("short, counts", [("inv_1", "Arcs (1 group, 1 state)"),
+                                           ("a21oi_1", "Arcs (3 groups, 5 states)")])
+def test_arcs_counts_in_words(extracted_netlist, capsys, short, counts):
+    from pesad.arcs import main_arcs
+
+    assert main_arcs([str(extracted_netlist(short))]) == 0
+    assert f"\n{counts}\n" in capsys.readouterr().out
+
+
+def test_cell_of_a_shared_file_named_with_cell(kit_netlist, capsys):
+    from pesad.arcs import main_arcs
+
+    assert main_arcs([str(kit_netlist)]) == 2
+    assert "name the one to read with --cell" in capsys.readouterr().err

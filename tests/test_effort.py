@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import ast
+import csv
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -16,6 +17,7 @@ from pesad.effort_fit import Check, Fit
 from test_effort_fit import BOX, FF, FLAT, KNOWN, PS, S_REF, TAU, UNIT, points_from
 
 INV   = effort.REFERENCE_CELL
+NOR   = "sky130_fd_sc_hd__nor2_1"
 LIMIT = 40e-15
 
 REFERENCE = dict(corner="tt_025C_1v80", tau_ps="12.9", s_ref_ps="84", p_inv="1.1",
@@ -538,6 +540,16 @@ def write_result(folder):
     return path
 
 
+def test_result_reads_as_plain_csv(tmp_path):
+    # csv.DictReader takes the file as it is, one dict per arc state and edge
+    with open(write_result(tmp_path), newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert [row["edge"] for row in rows] == ["rise", "fall"]
+    assert [row["tau_ps"] for row in rows] == ["12.9", "12.9"]
+    assert list(rows[0]) == list(effort.HEADER)
+    assert (rows[0]["corner"], rows[0]["g"], rows[1]["g"]) == ("tt_025C_1v80", "3.1", "")
+
+
 def test_result_round_trip(tmp_path):
     reference, rows = effort.read_result(write_result(tmp_path))
     assert reference["corner"] == "tt_025C_1v80"
@@ -568,64 +580,66 @@ def test_result_round_trip(tmp_path):
     assert missing["worst_error_pct"] == pytest.approx(-9.5, rel=1e-4)
 
 
-def set_field(column, value):
+def set_field(column, value, line=1):
     def change(lines):
-        fields = lines[2].split(",")
-        fields[effort.COLUMNS.index(column)] = value
-        return lines[:2] + [",".join(fields)] + lines[3:]
+        fields = lines[line].split(",")
+        fields[effort.HEADER.index(column)] = value
+        return lines[:line] + [",".join(fields)] + lines[line + 1:]
     return change
 
 
 DAMAGES = [
-    pytest.param(lambda lines: lines[1:], ":1: no reference line", id="no reference"),
-    pytest.param(lambda lines: [lines[0].replace(" p_inv=1.1", "")] + lines[1:],
-                 ":1: reference line holds", id="reference key"),
-    pytest.param(lambda lines: [lines[0].replace("tau_ps=12.9", "tau_ps=12.9ps")] + lines[1:],
-                 ":1: tau_ps is '12.9ps'", id="garbled tau_ps"),
-    pytest.param(lambda lines: [lines[0].replace("s_ref_ps=84", "s_ref_ps=inf")] + lines[1:],
-                 ":1: s_ref_ps is 'inf', not a finite number", id="infinite s_ref_ps"),
-    pytest.param(set_field("g", "abc"), ":3: g is 'abc'", id="garbled number"),
-    pytest.param(set_field("g", "nan"), ":3: g is 'nan', not a finite number", id="nan"),
+    pytest.param(lambda lines: lines[1:], ":1: header is not corner,tau_ps,", id="no header"),
+    pytest.param(lambda lines: ["# corner=tt_025C_1v80 tau_ps=12.9"] + lines,
+                 ":1: header is not", id="comment line above the header"),
+    pytest.param(lambda lines: [lines[0].replace("g_thesis", "g_hand")] + lines[1:],
+                 ":1: header is not", id="wrong header"),
+    pytest.param(set_field("tau_ps", "12.9ps"), ":2: tau_ps is '12.9ps'", id="garbled tau_ps"),
+    pytest.param(set_field("s_ref_ps", "inf"), ":2: s_ref_ps is 'inf', not a finite number",
+                 id="infinite s_ref_ps"),
+    pytest.param(set_field("corner_passes", "one"), ":2: corner_passes is 'one'",
+                 id="garbled corner_passes"),
+    pytest.param(set_field("tau_ps", "13", line=2),
+                 ":3: tau_ps differs from line 2, so the file holds more than one run",
+                 id="two runs"),
+    pytest.param(set_field("corner", "ss_100C_1v60", line=2), ":3: corner differs from line 2",
+                 id="two corners"),
+    pytest.param(set_field("g", "abc"), ":2: g is 'abc'", id="garbled number"),
+    pytest.param(set_field("g", "nan"), ":2: g is 'nan', not a finite number", id="nan"),
     pytest.param(set_field("worst_error_ps", "inf"),
-                 ":3: worst_error_ps is 'inf', not a finite number", id="infinite error"),
+                 ":2: worst_error_ps is 'inf', not a finite number", id="infinite error"),
     pytest.param(set_field("h_min", "-Infinity"),
-                 ":3: h_min is '-Infinity', not a finite number", id="negative infinity"),
-    pytest.param(set_field("edge", "up"), ":3: edge 'up'", id="bad edge"),
-    pytest.param(set_field("input_edge", "Fall"), ":3: edge 'rise' or 'Fall'",
+                 ":2: h_min is '-Infinity', not a finite number", id="negative infinity"),
+    pytest.param(set_field("edge", "up"), ":2: edge 'up'", id="bad edge"),
+    pytest.param(set_field("input_edge", "Fall"), ":2: edge 'rise' or 'Fall'",
                  id="bad input edge"),
-    pytest.param(set_field("state", "s0"), ":3: state is 's0'", id="garbled state"),
-    pytest.param(lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:],
-                 ":3: 40 fields, 41 expected", id="field missing"),
-    pytest.param(set_field("status", "passed"), ":3: status 'passed'", id="bad status"),
-    pytest.param(set_field("g", ""), ":3: a passing row lacks g", id="pass without g"),
-    pytest.param(set_field("worst_error_ps", ""), ":3: a passing row lacks worst_error_ps",
+    pytest.param(set_field("state", "s0"), ":2: state is 's0'", id="garbled state"),
+    pytest.param(lambda lines: lines[:1] + [lines[1].rsplit(",", 1)[0]] + lines[2:],
+                 ":2: 47 fields, 48 expected", id="field missing"),
+    pytest.param(set_field("status", "passed"), ":2: status 'passed'", id="bad status"),
+    pytest.param(set_field("g", ""), ":2: a passing row lacks g", id="pass without g"),
+    pytest.param(set_field("worst_error_ps", ""), ":2: a passing row lacks worst_error_ps",
                  id="pass without worst error"),
-    pytest.param(set_field("lambda_ps", ""), ":3: a passing row lacks lambda_ps",
+    pytest.param(set_field("lambda_ps", ""), ":2: a passing row lacks lambda_ps",
                  id="pass without lambda"),
-    pytest.param(set_field("p_full", ""), ":3: a passing row lacks p_full",
+    pytest.param(set_field("p_full", ""), ":2: a passing row lacks p_full",
                  id="pass without the full model"),
     pytest.param(set_field("straight_error_ps", ""),
-                 ":3: a passing row lacks straight_error_ps", id="pass without straight error"),
-    pytest.param(set_field("h0", "2.5.1"), ":3: h0 is '2.5.1'", id="garbled h0"),
-    pytest.param(set_field("corner_train_points", "two"), ":3: corner_train_points is 'two'",
+                 ":2: a passing row lacks straight_error_ps", id="pass without straight error"),
+    pytest.param(set_field("h0", "2.5.1"), ":2: h0 is '2.5.1'", id="garbled h0"),
+    pytest.param(set_field("corner_train_points", "two"), ":2: corner_train_points is 'two'",
                  id="garbled corner_train_points"),
-    pytest.param(set_field("h_min", ""), ":3: a passing row lacks h_min", id="pass without domain"),
-    pytest.param(set_field("s_max_ps", ""), ":3: a passing row lacks s_max_ps",
+    pytest.param(set_field("h_min", ""), ":2: a passing row lacks h_min", id="pass without domain"),
+    pytest.param(set_field("s_max_ps", ""), ":2: a passing row lacks s_max_ps",
                  id="pass without s_max_ps"),
-    pytest.param(set_field("h_min", "12"), ":3: h_min 12 is not below h_max 12",
+    pytest.param(set_field("h_min", "12"), ":2: h_min 12 is not below h_max 12",
                  id="empty h range"),
-    pytest.param(set_field("s_min_ps", "168.01"), ":3: s_min_ps 168.01 is not below s_max_ps 168",
+    pytest.param(set_field("s_min_ps", "168.01"), ":2: s_min_ps 168.01 is not below s_max_ps 168",
                  id="s range reversed"),
-    pytest.param(set_field("drive", ""), ":3: no driving net", id="no driving net"),
-    pytest.param(set_field("corner_points", "2.5"), ":3: corner_points is '2.5'",
+    pytest.param(set_field("drive", ""), ":2: no driving net", id="no driving net"),
+    pytest.param(set_field("corner_points", "2.5"), ":2: corner_points is '2.5'",
                  id="garbled corner_points"),
-    pytest.param(lambda lines: [lines[0].replace("corner_passes=1", "corner_passes=one")]
-                 + lines[1:], ":1: corner_passes is 'one'", id="garbled corner_passes"),
-    pytest.param(lambda lines: [lines[0].replace(" corner_passes=1", "")] + lines[1:],
-                 ":1: reference line holds", id="no corner_passes"),
-    pytest.param(lambda lines: [lines[0], lines[1].replace("g_thesis", "g_hand")] + lines[2:],
-                 ":2: header", id="wrong header"),
-    pytest.param(lambda lines: lines[:2], ": no rows", id="no rows"),
+    pytest.param(lambda lines: lines[:1], ": no rows", id="no rows"),
 ]
 
 
@@ -656,7 +670,7 @@ def test_report_lists_miss_apart(tmp_path):
     assert len(rows) == 1
     assert "| 3.1 |" in rows[0]
     assert "-9.5" not in fits
-    assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -9.5 |" in misses
+    assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -9.50 | -9.50 | - | - |" in misses
     assert "s0/rise" not in misses
 
 
@@ -678,13 +692,13 @@ def test_report_marks_inner_stage_and_notes(tmp_path):
     text = effort_report.report_text([path], "pesad effort", SimpleNamespace(corners=[]))
     rows = [line for line in text.splitlines() if line.startswith("| inv_1 | A to Y |")]
     assert "| n1 | 1 | 0.375 | 9.4, inner stage included |" in rows[0]
-    assert rows[0].endswith("| 10 | 1.5 | 1.5 | - |")
+    assert rows[0].endswith("| 10 | +1.50 | +1.50 | - |")
     assert "| pin | 1 | 1 | 6 |" in rows[1]
-    assert rows[1].endswith("| 10 | 1.5 | 1.5 | 1.2 |")
+    assert rows[1].endswith("| 10 | +1.50 | +1.50 | +1.20 |")
     assert "| inv_1/A/Y/s0/rise | kappa held at 0" in text
     assert "1 pass through an inner stage" in text
     assert "full model, 1 of 1 with lambda fitted" in text
-    assert "| inv_1/A/Y/s0/rise | n1 | 1.5 | -120 | 0.3 | 10.2 | 0.3 | 0 | 1.5 | 6.2 |" in text
+    assert "| inv_1/A/Y/s0/rise | n1 | 1.5 | -120 | 0.3 | 10.2 | 0.3 | 0 | +1.50 | +6.20 |" in text
     assert "inv_1/A/Y/s0/fall | A |" not in text
 
 
@@ -754,6 +768,23 @@ def effort_cli(path, report):
     from pesad.cli import main
 
     return main(["effort", "--config", str(path), "-j", "1", "--report", str(report)])
+
+
+def test_report_under_the_configured_build(standin, write_config, tmp_path, monkeypatch):
+    # a configuration in a folder of its own, run from another folder
+    from pesad.cli import main
+
+    (tmp_path / "n55").mkdir()
+    path = write_config(["inv_1"], name="n55/pesad.toml")
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.chdir(home)
+    linear_figures(standin)
+    assert main(["effort", "--config", str(path), "-j", "1"]) == 0
+    build = tmp_path / "n55" / "build" / "effort"
+    assert f"from {build}/CORNER.csv." in (build / "effort.md").read_text()
+    assert (build / "tt_025C_1v80.csv").is_file()
+    assert list(home.iterdir()) == []
 
 
 def test_failed_effort_job_writes_no_report(standin, write_config, capsys):
@@ -892,6 +923,50 @@ def test_corner_passes_of_two_states(standin, write_config, capsys):
     assert len(measured_keys(runs / "effort" / "Y" / "s1")) == 2 * len(effort.point_sets())
 
 
+def test_cell_option_narrows_what_is_fitted(standin, write_config, capsys):
+    from pesad.cli import main
+
+    linear_figures(standin)
+    nand_figures(standin, set())
+    for kind in ("effort", "domain1", "domain2"):
+        standin.kinds[NOR, kind] = standin.kinds[NAND, kind]
+    path = write_config(["inv_1", "nand2_1", "nor2_1"])
+    result = path.parent / "build" / "effort" / "tt_025C_1v80.csv"
+    assert effort_cli(path, path.parent / "effort.md") == 0
+    _, before = effort.read_result(result)
+    capsys.readouterr()
+
+    # nor2_1 and inv_1 are fitted again, nand2_1's rows are kept as they were
+    narrowed = ["effort", "--config", str(path), "-j", "1", "--cell", NOR]
+    assert main(narrowed) == 0
+    progress = capsys.readouterr().err
+    assert f"{NOR}/effort/Y/s0" in progress and f"{INV}/effort/Y/s0" in progress
+    assert f"{NAND}/" not in progress
+    _, after = effort.read_result(result)
+    assert ([row["cell"] for row in after]
+            == [INV] * 2 + [NOR] * 4 + [NAND] * 4)
+    assert ([row["text"] for row in after if row["cell"] == NAND]
+            == [row["text"] for row in before if row["cell"] == NAND])
+
+    # rows of another reference are not kept, and the run says how to refit them
+    lines = result.read_text().splitlines()
+    column = effort.HEADER.index("tau_ps")
+    result.write_text("\n".join([lines[0]] + [",".join(
+        value if index != column else "13.5" for index, value in enumerate(line.split(",")))
+        for line in lines[1:]]) + "\n")
+    assert main(narrowed) == 1
+    assert (f"pesad: failed tt_025C_1v80/effort: the earlier result {result} was made with "
+            f"tau_ps 13.5, so `pesad effort` without --cell refits {NAND}"
+            in capsys.readouterr().err)
+    assert {row["cell"] for row in effort.read_result(result)[1]} == {INV, NOR}
+
+    # a cell outside the effort cells is refused before any run
+    assert main(["effort", "--config", str(path), "-j", "1", "--cell",
+                 "sky130_fd_sc_hd__a21oi_1"]) == 2
+    assert "--cell sky130_fd_sc_hd__a21oi_1 is not among the effort cells" in (
+        capsys.readouterr().err)
+
+
 def test_unseen_miss_fails_the_run(standin, write_config, capsys):
     linear_figures(standin, ("fall", "test", 6.0, 1.5))
     path = write_config(["inv_1"])
@@ -907,7 +982,7 @@ def test_unseen_miss_fails_the_run(standin, write_config, capsys):
     _, rows = effort.read_result(path.parent / "build" / "effort" / "tt_025C_1v80.csv")
     assert [(row["edge"], row["status"], row["g"]) for row in rows] == [("rise", "pass", 1.0),
                                                                          ("fall", "miss", None)]
-    assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -10 |" in report.read_text()
+    assert "| tt_025C_1v80 | inv_1/A/Y/s0/fall | -10.00 | -10.53 | -0.00 | - |" in report.read_text()
 
 
 # ------------------------------------------------------------------
@@ -962,6 +1037,16 @@ def test_miss_figure_of_training_point_at_a_corner(unseen_score, train_score, fi
             in row) is (train_score > 1.0)
     key, reason = row.split("  ", 1)
     assert problems([outcome], listing((key, reason))) == []
+    assert pending.excuse(key, reason) == ""
+
+
+def test_miss_just_past_the_bound_reads_past_it():
+    outcome = missed(0.05009)
+    outcome.check.error = 40.07 * PS
+    row = effort.pending_row(CORNER, outcome)
+    assert effort.miss_figure(outcome) == "(+5.01 %)"
+    assert row == f"{FALL}  worst unseen error +40.07 ps (+5.01 %) at h=12, s=0.75 s_ref"
+    key, reason = row.split("  ", 1)
     assert pending.excuse(key, reason) == ""
 
 

@@ -347,3 +347,11 @@ def test_worst_by_share_of_allowance():
         score, point, _ = effort_fit.worst(pairs)
         assert point is narrow[0]
         assert score == pytest.approx(1.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("value, bound, places, text", [
+    (5.009, 5.0, 2, "+5.01"), (5.004, 5.0, 2, "+5.004"), (4.996, 5.0, 2, "+4.996"),
+    (-5.0004, 5.0, 1, "-5.0004"), (5.0, 5.0, 2, "+5.00"), (0.35, 5.0, 2, "+0.35"),
+    (2.004, 2.0, 2, "+2.004"), (-1.996, 2.0, 2, "-1.996")])
+def test_error_never_reads_as_the_bound(value, bound, places, text):
+    assert effort_fit.beside_bound(value, bound, places) == text

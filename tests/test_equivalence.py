@@ -12,10 +12,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import LIBRARY, REPOSITORY, source_copy
+from conftest import CORNER_FILE, KIT_MODELS, LIBRARY, REPOSITORY, source_copy
 from pesad import equivalence
 from pesad.equivalence import EquivalenceError, Expression, kit_condition
-from pesad.plan import ConfigError, load_config
+from pesad.plan import ConfigError, load_config, pdk_root, read_corners
 
 CASES = REPOSITORY / "tests" / "cases" / "equivalence"
 CELLS = CASES / "cells.lib"
@@ -309,9 +309,11 @@ def test_timing_type_other_than_combinational(tmp_path, logic):
 # ------------------------------------------------------------------
 
 def config_for(kit_files, accepted, netlist, named=(A21OI, XNOR2), run=(A21OI,)):
+    # the device models are checked at tt, as a run of that corner checks them
     return SimpleNamespace(
         netlist=netlist, supplies=dict(power="VPWR", ground="VGND", nwell="VPB", pwell="VNB"),
         netlists="build/extracted/{cell}.spice", cells=list(run),
+        models=pdk_root() / KIT_MODELS, corners=[read_corners(CORNER_FILE)["tt_025C_1v80"]],
         equivalence={"cells": list(named), "kit_files": kit_files, "accepted": accepted})
 
 

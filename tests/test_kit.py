@@ -70,15 +70,16 @@ def test_typo_passes_reader_and_fails_check(case_netlist, kit_models):
 
 
 @pytest.mark.parametrize("command", [
-    ["characterise", "--no-cache"],
-    ["effort"],
-    ["converge"],
+    ["characterise", "--no-cache", "-j", "1"],
+    ["effort", "-j", "1"],
+    ["converge", "-j", "1"],
+    ["check"],
 ])
 def test_typo_stops_command(standin, write_config, case_netlist, tmp_path, capsys, command):
     path = case_netlist("model_typo.spice")
     config = write_config(["inv_1"], corners=(TT, SS), netlists=path, grid="[grid]\npoints = 4\n")
     extra = ["--report", str(tmp_path / "report.md")] if command[0] != "characterise" else []
-    assert main([*command, "--config", str(config), "-j", "1", *extra]) == 2
+    assert main([*command, "--config", str(config), *extra]) == 2
 
     error = capsys.readouterr().err
     assert f"{path}:6: X0: device model sky130_fd_pr__nfet_01v8_typo" in error
@@ -255,3 +256,25 @@ def test_parse_kept_until_a_file_changes(tmp_path):
     (models.parent / "models_tt.spice").write_text(NFET + PFET + DIODE)
     second = kit.defined_models(models, "tt")
     assert second - first == {"sky130_fd_pr__diode_pw2nd_05v5"}
+
+
+# ------------------------------------------------------------------
+# Cells out of scope
+# ------------------------------------------------------------------
+
+def test_resistor_cell_refused_for_what_it_is(kit_netlist):
+    with pytest.raises(NetlistError) as caught:
+        read_netlist(kit_netlist, cell="sky130_fd_sc_hd__conb_1")
+    message = str(caught.value)
+    assert message.endswith(": XR0: sky130_fd_pr__res_generic_po is a resistor, and pesad "
+                            "characterises cells built of MOS transistors only, so this cell "
+                            "is out of scope")
+
+
+def test_three_state_output_refused_as_such(kit_netlist, capsys):
+    assert main_arcs([str(kit_netlist), "--cell", "sky130_fd_sc_hd__ebufn_1"]) == 2
+    error = capsys.readouterr().err
+    assert error.endswith("sky130_fd_sc_hd__ebufn_1: floating node Z at A=0 TE_B=1, an output "
+                          "that floats is three-state, which this release does not "
+                          "characterise, or misconnected\n")
+    assert error.count("\n") == 1

@@ -97,7 +97,9 @@ def test_text_is_kept_unchanged(load_cell, form):
 
 
 def test_multi_cell_file_needs_a_name(kit_netlist):
-    with pytest.raises(NetlistError, match="name the cell"):
+    with pytest.raises(NetlistError, match=r"subcircuits in file \(sky130_fd_sc_hd__\w+, "
+                       r"sky130_fd_sc_hd__\w+, sky130_fd_sc_hd__\w+ and \d+ more\), name the "
+                       r"one to read with --cell"):
         read_netlist(kit_netlist)
     with pytest.raises(NetlistError, match="no .subckt sky130_fd_sc_hd__none_1"):
         read_netlist(kit_netlist, cell="sky130_fd_sc_hd__none_1")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import re
+from dataclasses import replace
 from decimal import Decimal
 from types import SimpleNamespace
 
@@ -227,16 +228,23 @@ def test_bad_run_lists_fail(write_config, text, message):
         load_config(path, only_corners=["tt_025C_1v80"], only_cells=["sky130_fd_sc_hd__inv_1"])
 
 
-def test_missing_netlist_says_how_to_extract(write_config, tmp_path, capsys):
-    name = "sky130_fd_sc_hd__o22ai_1"
+def check_unextracted(write_config, tmp_path, capsys, name):
+    """pesad check on a configuration of one cell at the default netlists, none extracted;
+    returns the netlist path and what the command printed."""
     path = write_config(["inv_1"])
     path.write_text(path.read_text().replace(f'netlists    = "{REPOSITORY}/build/extracted/'
                                              '{cell}.spice"\n', "")
                     .replace('"sky130_fd_sc_hd__inv_1"', f'"{name}"'))
     assert main(["check", "--config", str(path), "--report", str(tmp_path / "out.md")]) == 2
-    netlist = tmp_path / "build" / "extracted" / f"{name}.spice"
-    assert capsys.readouterr().err == (f"pesad: {netlist}: no netlist of {name}, write it with "
-                                       f"`signoff extract signoff/pesad.toml {name}`\n")
+    assert not (tmp_path / "out.md").exists()
+    return tmp_path / "build" / "extracted" / f"{name}.spice", capsys.readouterr().err
+
+
+def test_missing_netlist_says_how_to_extract(write_config, tmp_path, capsys):
+    name = "sky130_fd_sc_hd__o22ai_1"
+    netlist, error = check_unextracted(write_config, tmp_path, capsys, name)
+    assert error == (f"pesad: {netlist}: no netlist of {name}, write it with "
+                     f"`signoff extract signoff/pesad.toml {name}`\n")
 
     # another netlist folder names the setting instead
     config = load_config(write_config(["o22ai_1"], netlists=tmp_path / "cells" / "{cell}.spice"))
@@ -245,6 +253,16 @@ def test_missing_netlist_says_how_to_extract(write_config, tmp_path, capsys):
     assert str(error.value) == (f"{tmp_path}/cells/{name}.spice: no netlist of {name}, [run] "
                                 f'netlists = "{tmp_path}/cells/{{cell}}.spice" of {config.path} '
                                 f"names it")
+
+
+@pytest.mark.parametrize("name, nearest", [
+    ("sky130_fd_sc_hd__o22ai_l", "sky130_fd_sc_hd__o22ai_4, sky130_fd_sc_hd__o22ai_2, "
+                                 "sky130_fd_sc_hd__o22ai_1"),
+    ("nokit_inverter_1", "none")], ids=["misspelt", "no such cell"])
+def test_cell_the_kit_lacks_is_refused_as_such(write_config, tmp_path, capsys, name, nearest):
+    netlist, error = check_unextracted(write_config, tmp_path, capsys, name)
+    assert error == (f"pesad: {netlist}: no netlist of {name}, and the kit has no cell of that "
+                     f"name to extract (nearest: {nearest})\n")
 
 
 # ------------------------------------------------------------------
@@ -357,3 +375,57 @@ def test_point_is_two_single_edge_transients(write_config, load_cell, load_logic
         assert re.search(rf"^meas tran y_p_i{number} trig v\(A1\) val=\S+ td=0 {pin_edge}=1 "
                          rf"targ v\(A1\) val=\S+ td=0 {pin_edge}=1$", block, re.MULTILINE)
         assert block.count("meas tran") == 4
+
+
+# ------------------------------------------------------------------
+# Step count of a transient
+# ------------------------------------------------------------------
+
+def longest(deck):
+    """The largest stop time of the deck's transients, in s."""
+    return max(float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran "))
+
+
+def fake_probe(logic):
+    return SimpleNamespace(limits={name: 50e-15 for name in logic.outputs},
+                           predict=lambda output, slew, load: 1e-9)
+
+
+@pytest.mark.parametrize("kind", ["probe", "main"])
+@pytest.mark.parametrize("margin, refused", [(0.5, True), (-0.5, False)],
+                         ids=["just past", "just inside"])
+def test_step_limit(write_config, extracted_netlist, kind, margin, refused):
+    extracted_netlist("inv_1")
+    config = load_config(write_config(["inv_1"]))
+    cell, logic = load_cells(config)[config.cells[0]]
+    corner = config.corners[0]
+
+    def job(config):
+        if kind == "probe":
+            return plan.probe_job(config, corner, cell, logic)
+        part = plan.main_parts(logic, config.grid)[0]
+        return plan.main_job(config, corner, cell, logic, fake_probe(logic), part)
+
+    # the stop times do not depend on the step ceiling
+    stop = longest(job(config).deck)
+    narrowed = replace(config, grid=replace(config.grid,
+                                            step_ceiling=stop / (plan.STEP_LIMIT + margin)))
+    if not refused:
+        assert longest(job(narrowed).deck) == stop
+        return
+    with pytest.raises(ConfigError) as error:
+        job(narrowed)
+    assert str(error.value).startswith("tt_025C_1v80/sky130_fd_sc_hd__inv_1: transient ")
+    assert f"is {plan.STEP_LIMIT + 1} steps of the" in str(error.value)
+    assert f"above the limit of {plan.STEP_LIMIT}" in str(error.value)
+
+
+def test_runaway_slew_stops_before_any_simulation(standin, write_config, capsys):
+    config = write_config(["inv_1"], grid="[grid]\npoints = 16\nslew_max_ns = 1e6\n"
+                                          "max_transition_ns = 1e3\n")
+    assert main(["characterise", "--config", str(config), "-j", "1"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("pesad: tt_025C_1v80/sky130_fd_sc_hd__inv_1: transient y_tc01 of 8000 ns "
+                            "is 400002 steps")
+    assert error.count("\n") == 1
+    assert standin.runs == []

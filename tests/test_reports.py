@@ -112,9 +112,11 @@ def test_arcs_report_unreadable_netlist(write_config, extracted_netlist, tmp_pat
 def test_arcs_report_refuses_cost_options(write_config, tmp_path, capsys):
     config = write_config(["inv_1"])
     out = tmp_path / "arcs.md"
-    assert main(["report", "arcs", "--config", str(config), "--out", str(out),
-                 "--before", str(BEFORE)]) == 2
-    assert "--before: only for the cost report" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        main(["report", "arcs", "--config", str(config), "--out", str(out),
+              "--before", str(BEFORE)])
+    assert stop.value.code == 2
+    assert "unrecognized arguments: --before" in capsys.readouterr().err
     assert not out.exists()
 
 
@@ -180,6 +182,17 @@ def test_nested_phases_are_grouped():
                     ["tt", "cell_b", "-", "6.0", "-", "-", "6.0"]]
     assert "| Corner | Cell | probe | main | sref | effort | Total |" in text
     assert "adds the 3 jobs of build/runs/effort_cost.json" in text
+
+
+def test_no_finished_job_gives_no_empty_table():
+    jobs = [dict(job("tt/cell_a/probe", 4.0, ok=False), corner="tt", cell="cell_a",
+                 kind="probe")]
+    lines = reports.kind_lines(jobs, 3, "build/runs/cost.json")
+    assert lines == ["## 3 Cost per cell and job kind", "",
+                     "No job of build/runs/cost.json finished, so there is nothing to sum by "
+                     "cell and job kind.", ""]
+    jobs[0]["ok"] = True
+    assert "| tt | cell_a | 4.0 | 4.0 |" in reports.kind_lines(jobs, 3, "build/runs/cost.json")
 
 
 def test_survey_groups_nested_phases():

@@ -24,7 +24,7 @@ A fresh machine then needs two commands. Both create `.venv`, install pesad into
 
 Every Python package is installed at the version pinned in `constraints.txt`, which the Makefile passes to pip for the packages and for the build backend, so Python 3.11 and Debian's Python 3.13 install the same versions and write the same decks. `make PYTHON=/usr/bin/python3 test` chooses the interpreter, and `.ci/run` uses Debian's own. To move a pin, change its line in `constraints.txt`, run `make clean-venv test` under both interpreters, and compare `.venv/bin/pip freeze` between them. A package that a new version adds gets its own pinned line.
 
-`make models JOBS=N` sets the number of ngspice processes that run at once, which defaults to the core count, and `.ci/run` passes its own `JOBS` on. The command itself is installed as `.venv/bin/pesad`, so call it by that path or activate the environment with `. .venv/bin/activate`. A cell that is not yet extracted is added with `signoff extract signoff/pesad.toml CELL`, which writes build/extracted/CELL.spice, and its name is then added to `[run] cells`. `pesad characterise --cell CELL` then simulates that cell alone and writes it into each corner's Liberty beside the cells already there. A command that finds no netlist for a configured cell names the file and, for the default `[run] netlists`, the `signoff extract` command that writes it.
+`make models JOBS=N` sets the number of ngspice processes that run at once, which defaults to the core count, and `.ci/run` passes its own `JOBS` on. Every command that simulates takes `-j N` for the same, and without it reads `JOBS` from the environment, so `JOBS=2 .venv/bin/pesad characterise` runs two at a time. The command itself is installed as `.venv/bin/pesad`, so call it by that path or activate the environment with `. .venv/bin/activate`. A cell that is not yet extracted is added with `signoff extract signoff/pesad.toml CELL`, which writes build/extracted/CELL.spice, and its name is then added to `[run] cells`. `pesad characterise --cell CELL` then simulates that cell alone and writes it into each corner's Liberty beside the cells already there. A command that finds no netlist for a configured cell names the file and, for the default `[run] netlists`, the `signoff extract` command that writes it. A cell name that the kit lacks is refused as such, with the nearest kit names.
 
 The run configuration is a TOML file, `pesad.toml` by default, selected with `--config`. Relative paths in it resolve against the folder of that file, not against the working folder. Every command reads and checks the whole file alike before it does anything, and an error names the file, the key and its value in the file's units (for example `[grid] slew_min_ns = 2 is not below slew_max_ns = 1.5 (the default)`). The tests never read this file, and take their configurations from tests/cases/ or write their own, so adding a cell to it leaves `make test` as it was. Its keys are listed below.
 
@@ -34,7 +34,7 @@ The run configuration is a TOML file, `pesad.toml` by default, selected with `--
 | `[run] corner_file` | "signoff/pesad.limits.toml" | file whose corners give process, voltage and temperature |
 | `[run] corners` | every corner of the corner file | corners to characterise |
 | `[run] netlists` | "build/extracted/{cell}.spice" | netlist of each cell, `{cell}` standing for the cell's name |
-| `[run] build` | "build" | folder of every output |
+| `[run] build` | "build" | folder of every output and default report, which a command refuses with exit 2 before any simulation when it cannot write there |
 | `[run] cells` | none, required | cells to characterise and write, each named once; `--cell` must name one of them |
 | `[grid] points` | 8 | grid points per axis, 4 to 16 |
 | `[grid] slew_min_ns`, `slew_max_ns` | 0.01, 1.5 | input transition range |
@@ -54,18 +54,18 @@ The `pesad` command has the subcommands below.
 |---|---|
 | `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation; exits 2 on a netlist fault or a device model that section tt of the kit's models does not define |
 | `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog (section 3 says what `--cell` and `--corner` narrow) |
-| `pesad effort [--config F] [-j N] [--corner K] [--report F] [--pending F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss, or with `--pending` on a miss that the list does not name with its error and on a row that names no miss |
+| `pesad effort [--config F] [-j N] [--cell C] [--corner K] [--report F] [--pending F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss, or with `--pending` on a miss that the list does not name with its error and on a row that names no miss. `--cell` simulates and fits only the cells named, with inv_1, and keeps the other cells' rows of the earlier result where its tau, s_ref, p_inv and inv_1 mean g are the run's; a cell without such rows fails the run with the command that refits it |
 | `pesad check [--config F] [--cell C] [--report F]` | compares functions, arc groups, senses and conditions with the kit's Liberty; exits 1 on a difference that is not accepted |
 | `pesad converge [--config F] [-j N] [--cell C] [--corner K] [--report F]` | reruns the timing grid with every time-step setting tightened and compares every delay, transition and energy |
 | `pesad report cost [--config F] [--out F] [--ci-log LOG ...] [--before REPORT] [--survey JSON] [--scaling-deck DECK]` | writes the cost report from build/runs, with CI wall times from .ci/run logs and the seconds per cell of an earlier report's survey table |
-| `pesad report arcs [--config F] [--out F]` | writes reports/arcs.md, the functions, stack counts and arc groups (with their `when` and states) of every cell of `[run] cells` and `[equivalence] cells`, with no simulation |
+| `pesad report arcs [--config F] [--out F]` | writes reports/arcs.md, the functions, stack counts and arc groups (with their `when` and states) of every cell of `[run] cells` and `[equivalence] cells`, with no simulation; both kinds print one line naming the file written |
 | `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it (section 6) |
 
 Every subcommand answers `--help`. `pesad arcs` prints under its stack table what each column means: nser and pser are the longest series chain from the output to its rail, npar and ppar the most branches of one parallel group, and n and p drains the drains on the output net. Each input path gives its devices in series and its effective width in um, 1 / (sum of 1/W) over those devices, with the narrowest branch taken at a parallel group.
 
 ## 2 Outputs
 
-Everything under `build/` is regenerated and never committed. The outputs are listed below.
+Everything under `build/` is regenerated and never committed. The outputs are listed below, with `build/` standing for the configured `[run] build` folder (BUILD).
 
 | Output | Path |
 |---|---|
@@ -75,12 +75,12 @@ Everything under `build/` is regenerated and never committed. The outputs are li
 | Run folders with deck, log and parsed values | build/runs/CORNER/CELL/probe/, build/runs/CORNER/CELL/main/OUTPUT/STATE/, and for the effort model build/runs/CORNER/sky130_fd_sc_hd__inv_1/srefN/ (the s_ref runs), build/runs/CORNER/CELL/effort/OUTPUT/STATE/ and build/runs/CORNER/CELL/domainN/OUTPUT/STATE/ |
 | Job cache | build/cache/ |
 | Seconds per job of the last run | build/runs/cost.json, build/runs/effort_cost.json |
-| Effort fits, one file per corner | build/effort/CORNER.csv |
-| Effort report of the last run | build/effort/effort.md (reports/effort.md when asked for with `--report`) |
+| Effort fits, one file per corner | build/effort/CORNER.csv, a plain CSV with one header line and one row per arc state and edge, whose first columns repeat the corner's reference figures (corner, tau_ps, s_ref_ps, p_inv, inv_mean_g, sref_runs, corner_passes), so `csv.DictReader` and `pandas.read_csv` read it as it is |
+| Effort report of the last run | BUILD/effort/effort.md under the configured `[run] build` (reports/effort.md when asked for with `--report`) |
 | Delay against h per arc, with the fitted lines and test points | build/plots/CORNER/CELL_PIN_OUTPUT_SENSE.png |
 | Extracted netlists | build/extracted/CELL.spice |
-| Equivalence report of the last check | build/equivalence/equivalence.md (reports/equivalence.md when asked for with `--report`) |
-| Convergence report of the last run | build/converge/convergence.md (reports/convergence.md when asked for with `--report`) |
+| Equivalence report of the last check | BUILD/equivalence/equivalence.md (reports/equivalence.md when asked for with `--report`) |
+| Convergence report of the last run | BUILD/converge/convergence.md (reports/convergence.md when asked for with `--report`) |
 
 The committed reports in `reports/` name the run that made them.
 
@@ -88,9 +88,11 @@ The tables JSON holds every figure in SI units (s, F, J and W), as its `units` e
 
 ## 3 Method
 
-A cell at a corner runs in two phases. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state, as one job per output and arc state (build/runs/CORNER/CELL/main/OUTPUT/sN/), so that a cell with many states spreads over the workers. A state of a finer grid is split further by slew rows, so that no main job holds more than 128 transients. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty. The Liberty of each corner that a run simulates holds every cell of `[run] cells`. `--cell` and `--corner` narrow what is simulated, never what the library holds: a cell that `--cell` leaves out is written from its tables, when their stamp shows that they are current, and is otherwise left out of that corner's Liberty with a line that says why, while its tables stay. A corner that `--corner` leaves out keeps its files as they were. A run removes the tables of a simulated corner only for cells that `[run] cells` no longer names and for cells that failed there, and prints each file that it removes.
+A cell at a corner runs in two phases. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state, as one job per output and arc state (build/runs/CORNER/CELL/main/OUTPUT/sN/), so that a cell with many states spreads over the workers. A state of a finer grid is split further by slew rows, so that no main job holds more than 128 transients. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty. The Liberty of each corner that a run simulates holds every cell of `[run] cells`. `--cell` and `--corner` narrow what is simulated, never what the library holds: a cell that `--cell` leaves out is written from its tables, when their stamp shows that they are current, and is otherwise left out of that corner's Liberty with a line that says why and names the command that simulates it, while its tables stay, and the run exits 1 after writing the rest, as for a failed cell. A corner that `--corner` leaves out keeps its files as they were. A run removes the tables of a simulated corner only for cells that `[run] cells` no longer names and for cells that failed there, and prints each file that it removes.
 
-The netlist is checked before any simulation, and each fault stops the run with the netlist's file and line. A misspelt device model, one that the corner's section of the combined models does not define, is refused, and `pesad arcs` checks the models against section tt in the same way. Model names match in any case, as in ngspice. A device parameter written without `=` (`l0.15`) is reported as such. A node other than a rail or port that only one device terminal touches (drain, gate or source, the bulk not counted) is named with that device as misspelt or misconnected. A special device of the kit's sequential cells is refused as out of scope.
+The netlist is checked before any simulation, and each fault stops the run with the netlist's file and line. A misspelt device model, one that the corner's section of the combined models does not define, is refused, and `pesad arcs` checks the models against section tt in the same way. Model names match in any case, as in ngspice. A device parameter written without `=` (`l0.15`) is reported as such. A node other than a rail or port that only one device terminal touches (drain, gate or source, the bulk not counted) is named with that device as misspelt or misconnected. A special device of the kit's sequential cells, a resistor (conb_1) or another passive device is refused as out of scope, and so is an output that floats at some input vector (the three-state outputs of ebufn_1 and einvp_1). Every command that reads a configured netlist applies the same model check.
+
+A transient may run at most 20000 step ceilings (`[grid] step_ceiling_ps`), counted as its stop time over the ceiling. The longest transient of the default grid at tt_025C_1v80 runs 859 (fa_1 SUM, in the run folders of the CI run of main at 769080a). A longer one, from a runaway slew or load range, is refused before its deck runs with the corner, cell, measure key and count, and exit 2: the probe's transients from the configured grid, the main and effort transients from the probe's predictions.
 
 A run stopped with Ctrl-C (SIGINT) or `kill` (SIGTERM) stops every ngspice process of the run, prints one line that names the stopped jobs' folders and exits with 130 or 143. It writes no Liberty, tables, Verilog or cost file. A signal that arrives once the simulations are over is held until the Liberty, tables, Verilog and cost file (for `pesad effort` the fits, plots, report and cost file) are all written, so that no new file stands beside an earlier run's, and the run then stops with the same line and exit code. Jobs that finished before the signal stay in build/cache/, so the next run with the same configuration takes them from the cache and runs only the stopped jobs again. The progress bar counts a cell's main jobs once its probe has finished, so the number left can rise during a run. `pesad effort` shows one bar for its probes and one for its effort points, titled so, with a line for the s_ref runs of inv_1 between them.
 
@@ -130,11 +132,11 @@ A point is kept when its input slew is at most twice the arc's own output transi
 
 The kept points do not fill a box, because the output transition grows with h (inv_1's fall edge keeps no point at h = 1 and only 0.5 s_ref at h = 2). The domain written beside each fit, h_min to h_max and s_min to s_max in build/effort/CORNER.csv and in the report, is therefore a box whose sides pass through the h and s of kept points, which holds no refused point and whose four corners are kept points. The output transition grows with h and by less than half as fast as the input slew, so the rule binds at the corner of smallest h and largest s. Of the boxes that qualify, the one that holds the most kept training and test points is written, and of equal ones the one with the smaller h_min, then the larger h_max, the smaller s_min and the larger s_max. A corner where no point lies is run as a domain corner point. The points of each arc state, both output edges, are one job, and its corner passes follow it through the same pool and cache. A corner that the rule refuses rules out every box around it, and the next box is tried in a further pass. At most 4 corner passes run, and a fit whose box is not closed then misses.
 
-A fit passes when every kept test point and every kept domain corner point lies within 5 % or 2 ps of its direct run, whichever is larger, the same bound for every class of arc, and every training point at a corner of its box meets the same bound. The worst of the first two kinds is the unseen error of the report, and the training points at box corners, which the fit has seen, are reported apart. A fit with no test point or no written domain misses. A miss is left out of the effort report and printed as a row `effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE` with its worst error. Without `--pending` a miss makes `pesad effort` exit 1. With `--pending signoff/pending`, as `make models` runs it, the run exits 1 unless every miss stands in that list by its key with its measured relative error, for example `(+5.4 %)`, and unless every such row of a corner and cell that the run fitted names a miss of the run, so a row goes when its fit passes.
+A fit passes when every kept test point and every kept domain corner point lies within 5 % or 2 ps of its direct run, whichever is larger, the same bound for every class of arc, and every training point at a corner of its box meets the same bound. The worst of the first two kinds is the unseen error of the report, and the training points at box corners, which the fit has seen, are reported apart. A fit with no test point or no written domain misses. A miss is left out of the effort report and printed as a row `effort:CORNER/CELL/PIN/OUTPUT/sSTATE/EDGE` with its worst error, in ps and in % with as many decimals as keep it off the bound (a miss at 5.004 % is printed +5.004 %, never +5.0 %). Without `--pending` a miss makes `pesad effort` exit 1. With `--pending signoff/pending`, as `make models` runs it, the run exits 1 unless every miss stands in that list by its key with its measured relative error, for example `(+5.4 %)`, and unless every such row of a corner and cell that the run fitted names a miss of the run, so a row goes when its fit passes.
 
-Beside each fitted g the report names the input of the output's stage whose change completes the conducting path of that edge: the related pin, or an inner node where the arc passes through an inner stage (o2bb2ai_2's inverted inputs; mux2i_4's select inverter where S with A0 high and A1 low moves Y; buf_8's first stage; every arc of fa_1, whose COUT and SUM are inverters of inner nodes and whose sum stage also takes the inverted carry; xnor2_1's first stage where the other input is high). For such an arc p holds the inner stages' delay, and the report says so beside it.
+Beside each fitted g the report names the input of the output's stage whose change completes the conducting path of that edge: the related pin, or an inner node where the arc passes through an inner stage (o2bb2ai_2's inverted inputs; mux2i_4's select inverter where S with A0 high and A1 low moves Y; buf_8's first stage; every arc of fa_1, whose COUT and SUM are inverters of inner nodes and whose sum stage also takes the inverted carry; xnor2_1's first stage where the other input is high). For such an arc p holds the inner stages' delay, and the report says so beside it. The thesis's prediction for that driving stage is its input's gate width over its path's effective width, over the same ratio for inv_1, and it is given as seen from the stage's own input and referred to the related pin by the ratio of their gate widths.
 
-An arc driven through an inner stage gets two fits on the same kept training points. Its output stage sees the inner node's transition, which the pin's slew hardly moves, so the delay bends below a line in h (fa_1 B to COUT fall at tt_025C_1v80 rises 47 ps per unit of h near h = 1 and 24 ps near h = 12). The straight-line fit above gives the g, p, eta and kappa that a sizer reads. The full model adds lambda / (h + h0) and fits g, p, eta and kappa together with lambda, where h0 comes from the arc's output transition at s_ref written as a line a (h + h0) through its kept training points, so no run is added. The gate judges the full model. lambda is held at 0 with a note, and the two fits are then the same, where h0 is not positive, where fewer than two loads at s_ref are kept for h0 or where the kept points hold fewer than three loads, on which the term is a line in h. build/effort/CORNER.csv gives the straight line as `g`, `p`, `eta` and `kappa`, the full model as `g_full`, `p_full`, `eta_full`, `kappa_full`, `lambda_ps` and `h0`, the full model's unseen error as `worst_error_ps` and `worst_error_pct`, the straight line's worst error over the same points as `straight_error_ps` and `straight_error_pct`, and the training points at box corners as `corner_train_points`, `corner_train_error_ps` and `corner_train_error_pct`. An arc driven from its pin has one fit, written in both sets with `lambda_ps` 0 and no `h0`. The thesis's prediction for that driving stage is its input's gate width over its path's effective width, over the same ratio for inv_1, and it is given as seen from the stage's own input and referred to the related pin by the ratio of their gate widths.
+An arc driven through an inner stage gets two fits on the same kept training points. Its output stage sees the inner node's transition, which the pin's slew hardly moves, so the delay bends below a line in h (fa_1 B to COUT fall at tt_025C_1v80 rises 47 ps per unit of h near h = 1 and 24 ps near h = 12). The straight-line fit above gives the g, p, eta and kappa that a sizer reads. The full model adds lambda / (h + h0) and fits g, p, eta and kappa together with lambda, where h0 comes from the arc's output transition at s_ref written as a line a (h + h0) through its kept training points, so no run is added. The gate judges the full model. lambda is held at 0 with a note, and the two fits are then the same, where h0 is not positive, where fewer than two loads at s_ref are kept for h0 or where the kept points hold fewer than three loads, on which the term is a line in h. build/effort/CORNER.csv gives the straight line as `g`, `p`, `eta` and `kappa`, the full model as `g_full`, `p_full`, `eta_full`, `kappa_full`, `lambda_ps` and `h0`, the full model's unseen error as `worst_error_ps` and `worst_error_pct`, the straight line's worst error over the same points as `straight_error_ps` and `straight_error_pct`, and the training points at box corners as `corner_train_points`, `corner_train_error_ps` and `corner_train_error_pct`. An arc driven from its pin has one fit, written in both sets with `lambda_ps` 0 and no `h0`.
 
 ## 5 Equivalence with the kit's Liberty
 

@@ -28,169 +28,169 @@ The fits that pass at tt_025C_1v80 are listed below, 102 of 102 arc states and e
 
 | Cell | Arc | State | Output edge | C_in (fF) | g | Driven by | g thesis | g thesis (pin) | p | eta | kappa | h range | s range (ps) | Train RMS (ps) | Tests | Worst (ps) | Worst (%) | Corner training (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A to Y | s0 - | rise (input fall) | 2.42 | 1.4 | pin | 1 | 1 | 4.26 | 0.463 | -0.000755 | 1 to 12 | 42.1 to 84.1 | 0.22 | 10 | 0.92 | 0.35 | 0.33 |
-| inv_1 | A to Y | s0 - | fall (input rise) | 2.42 | 0.605 | pin | 1 | 1 | 3.13 | 0.382 | -0.000115 | 3 to 12 | 42.1 to 84.1 | 0.042 | 10 | 0.48 | 0.75 | - |
-| a21oi_1 | A1 to Y | s0 A2=1 B1=0 | rise (input fall) | 2.62 | 3.12 | pin | 2 | 2 | 7.55 | 0.398 | -0.000245 | 1 to 12 | 42.1 to 168 | 0.51 | 12 | 2.9 | 0.51 | 0.7 |
-| a21oi_1 | A1 to Y | s0 A2=1 B1=0 | fall (input rise) | 2.6 | 1.11 | pin | 2 | 2 | 4.27 | 0.362 | -0.00137 | 1 to 12 | 42.1 to 84.1 | 0.35 | 10 | 1.6 | 0.74 | 0.78 |
-| a21oi_1 | A2 to Y | s1 A1=1 B1=0 | rise (input fall) | 2.37 | 2.8 | pin | 2 | 2 | 9.04 | 0.412 | 0.000279 | 1 to 12 | 42.1 to 168 | 0.47 | 12 | 1.6 | 0.3 | 0.49 |
-| a21oi_1 | A2 to Y | s1 A1=1 B1=0 | fall (input rise) | 2.37 | 1.01 | pin | 2 | 2 | 4.29 | 0.303 | -0.000689 | 1.5 to 12 | 42.1 to 84.1 | 0.3 | 14 | 1.5 | 0.76 | - |
-| a21oi_1 | B1 to Y | s2 A1=0 A2=0 | rise (input fall) | 2.57 | 2.22 | pin | 2 | 2 | 4.99 | 0.438 | -0.00142 | 1.2 to 12 | 42.1 to 168 | 0.36 | 14 | 1.4 | 0.35 | - |
-| a21oi_1 | B1 to Y | s2 A1=0 A2=0 | fall (input rise) | 2.57 | 0.641 | pin | 1 | 1 | 3.26 | 0.381 | 0.000162 | 3 to 12 | 42.1 to 84.1 | 0.05 | 10 | 0.19 | 0.28 | - |
-| a21oi_1 | B1 to Y | s3 A1=0 A2=1 | rise (input fall) | 2.57 | 3.04 | pin | 2 | 2 | 5.43 | 0.415 | -0.00235 | 1 to 12 | 42.1 to 168 | 0.49 | 12 | 2 | 0.38 | 0.18 |
-| a21oi_1 | B1 to Y | s3 A1=0 A2=1 | fall (input rise) | 2.57 | 0.641 | pin | 1 | 1 | 3.28 | 0.383 | 2.02e-05 | 3 to 12 | 42.1 to 84.1 | 0.043 | 10 | 0.17 | 0.25 | - |
-| a21oi_1 | B1 to Y | s4 A1=1 A2=0 | rise (input fall) | 2.57 | 3.05 | pin | 2 | 2 | 7.16 | 0.409 | -0.00143 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | 2.1 | 0.37 | 0.17 |
-| a21oi_1 | B1 to Y | s4 A1=1 A2=0 | fall (input rise) | 2.57 | 0.656 | pin | 1 | 1 | 3.18 | 0.354 | 0.00361 | 2 to 12 | 42.1 to 84.1 | 0.3 | 10 | 1.7 | 1.1 | 0.77 |
-| o2bb2ai_2 | A1_N to Y | s0 A2_N=1 B1=0 B2=1 | rise (input rise) | 5.22 | 1.51 | a_113_297 | 1 | 1 | 6.97, inner stage included | 0.259 | -0.00262 | 1 to 12 | 42.1 to 84.1 | 0.71 | 10 | -0.99 | -0.45 | 0.51 |
+| inv_1 | A to Y | s0 - | rise (input fall) | 2.42 | 1.4 | pin | 1 | 1 | 4.26 | 0.463 | -0.000755 | 1 to 12 | 42.1 to 84.1 | 0.22 | 10 | +0.92 | +0.35 | +0.33 |
+| inv_1 | A to Y | s0 - | fall (input rise) | 2.42 | 0.605 | pin | 1 | 1 | 3.13 | 0.382 | -0.000115 | 3 to 12 | 42.1 to 84.1 | 0.042 | 10 | +0.48 | +0.75 | - |
+| a21oi_1 | A1 to Y | s0 A2=1 B1=0 | rise (input fall) | 2.62 | 3.12 | pin | 2 | 2 | 7.55 | 0.398 | -0.000245 | 1 to 12 | 42.1 to 168 | 0.51 | 12 | +2.85 | +0.51 | +0.70 |
+| a21oi_1 | A1 to Y | s0 A2=1 B1=0 | fall (input rise) | 2.6 | 1.11 | pin | 2 | 2 | 4.27 | 0.362 | -0.00137 | 1 to 12 | 42.1 to 84.1 | 0.35 | 10 | +1.55 | +0.74 | +0.78 |
+| a21oi_1 | A2 to Y | s1 A1=1 B1=0 | rise (input fall) | 2.37 | 2.8 | pin | 2 | 2 | 9.04 | 0.412 | 0.000279 | 1 to 12 | 42.1 to 168 | 0.47 | 12 | +1.62 | +0.30 | +0.49 |
+| a21oi_1 | A2 to Y | s1 A1=1 B1=0 | fall (input rise) | 2.37 | 1.01 | pin | 2 | 2 | 4.29 | 0.303 | -0.000689 | 1.5 to 12 | 42.1 to 84.1 | 0.3 | 14 | +1.51 | +0.76 | - |
+| a21oi_1 | B1 to Y | s2 A1=0 A2=0 | rise (input fall) | 2.57 | 2.22 | pin | 2 | 2 | 4.99 | 0.438 | -0.00142 | 1.2 to 12 | 42.1 to 168 | 0.36 | 14 | +1.40 | +0.35 | - |
+| a21oi_1 | B1 to Y | s2 A1=0 A2=0 | fall (input rise) | 2.57 | 0.641 | pin | 1 | 1 | 3.26 | 0.381 | 0.000162 | 3 to 12 | 42.1 to 84.1 | 0.05 | 10 | +0.19 | +0.28 | - |
+| a21oi_1 | B1 to Y | s3 A1=0 A2=1 | rise (input fall) | 2.57 | 3.04 | pin | 2 | 2 | 5.43 | 0.415 | -0.00235 | 1 to 12 | 42.1 to 168 | 0.49 | 12 | +2.02 | +0.38 | +0.18 |
+| a21oi_1 | B1 to Y | s3 A1=0 A2=1 | fall (input rise) | 2.57 | 0.641 | pin | 1 | 1 | 3.28 | 0.383 | 2.02e-05 | 3 to 12 | 42.1 to 84.1 | 0.043 | 10 | +0.17 | +0.25 | - |
+| a21oi_1 | B1 to Y | s4 A1=1 A2=0 | rise (input fall) | 2.57 | 3.05 | pin | 2 | 2 | 7.16 | 0.409 | -0.00143 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | +2.06 | +0.37 | +0.17 |
+| a21oi_1 | B1 to Y | s4 A1=1 A2=0 | fall (input rise) | 2.57 | 0.656 | pin | 1 | 1 | 3.18 | 0.354 | 0.00361 | 2 to 12 | 42.1 to 84.1 | 0.3 | 10 | +1.68 | +1.06 | +0.77 |
+| o2bb2ai_2 | A1_N to Y | s0 A2_N=1 B1=0 B2=1 | rise (input rise) | 5.22 | 1.51 | a_113_297 | 1 | 1 | 6.97, inner stage included | 0.259 | -0.00262 | 1 to 12 | 42.1 to 84.1 | 0.71 | 10 | -0.99 | -0.45 | +0.51 |
 | o2bb2ai_2 | A1_N to Y | s0 A2_N=1 B1=0 B2=1 | fall (input fall) | 5.18 | 1.1 | a_113_297 | 2 | 2 | 8.82, inner stage included | 0.467 | -0.00213 | 1.5 to 12 | 42.1 to 84.1 | 0.46 | 14 | -0.27 | -0.15 | - |
-| o2bb2ai_2 | A1_N to Y | s1 A2_N=1 B1=1 B2=0 | rise (input rise) | 5.22 | 1.51 | a_113_297 | 1 | 1 | 6.98, inner stage included | 0.246 | -0.000831 | 2 to 12 | 42.1 to 168 | 0.74 | 12 | -0.86 | -0.66 | 0.38 |
+| o2bb2ai_2 | A1_N to Y | s1 A2_N=1 B1=1 B2=0 | rise (input rise) | 5.22 | 1.51 | a_113_297 | 1 | 1 | 6.98, inner stage included | 0.246 | -0.000831 | 2 to 12 | 42.1 to 168 | 0.74 | 12 | -0.86 | -0.66 | +0.38 |
 | o2bb2ai_2 | A1_N to Y | s1 A2_N=1 B1=1 B2=0 | fall (input fall) | 5.18 | 1.1 | a_113_297 | 2 | 2 | 9.52, inner stage included | 0.467 | -0.00194 | 1.5 to 12 | 42.1 to 84.1 | 0.41 | 14 | -0.26 | -0.14 | - |
-| o2bb2ai_2 | A1_N to Y | s2 A2_N=1 B1=1 B2=1 | rise (input rise) | 5.22 | 1.51 | a_113_297 | 1 | 1 | 6.93, inner stage included | 0.259 | -0.00286 | 1 to 12 | 42.1 to 84.1 | 0.68 | 10 | 1.4 | 0.46 | 0.52 |
-| o2bb2ai_2 | A1_N to Y | s2 A2_N=1 B1=1 B2=1 | fall (input fall) | 5.18 | 0.869 | a_113_297 | 2 | 2 | 8.69, inner stage included | 0.476 | -0.00311 | 2 to 12 | 42.1 to 84.1 | 0.59 | 10 | -0.28 | -0.14 | 0.0059 |
-| o2bb2ai_2 | A2_N to Y | s3 A1_N=1 B1=0 B2=1 | rise (input rise) | 4.71 | 1.37 | a_113_297 | 1 | 1 | 6.67, inner stage included | 0.287 | -0.00425 | 1 to 12 | 42.1 to 84.1 | 1.2 | 10 | 2.3 | 0.81 | 1 |
-| o2bb2ai_2 | A2_N to Y | s3 A1_N=1 B1=0 B2=1 | fall (input fall) | 4.71 | 0.99 | a_113_297 | 2 | 2 | 7.89, inner stage included | 0.474 | -0.00498 | 3 to 12 | 42.1 to 126 | 0.47 | 12 | -1.6 | -0.57 | - |
-| o2bb2ai_2 | A2_N to Y | s4 A1_N=1 B1=1 B2=0 | rise (input rise) | 4.71 | 1.37 | a_113_297 | 1 | 1 | 6.71, inner stage included | 0.288 | -0.00431 | 1.5 to 12 | 42.1 to 126 | 1.1 | 11 | 2.3 | 0.79 | - |
-| o2bb2ai_2 | A2_N to Y | s4 A1_N=1 B1=1 B2=0 | fall (input fall) | 4.71 | 1 | a_113_297 | 2 | 2 | 8.53, inner stage included | 0.453 | -0.00243 | 1.5 to 12 | 42.1 to 84.1 | 0.47 | 14 | -0.67 | -0.4 | - |
-| o2bb2ai_2 | A2_N to Y | s5 A1_N=1 B1=1 B2=1 | rise (input rise) | 4.71 | 1.36 | a_113_297 | 1 | 1 | 6.64, inner stage included | 0.288 | -0.00442 | 1 to 12 | 42.1 to 84.1 | 1.1 | 10 | 2.4 | 0.84 | 1 |
-| o2bb2ai_2 | A2_N to Y | s5 A1_N=1 B1=1 B2=1 | fall (input fall) | 4.71 | 0.775 | a_113_297 | 2 | 2 | 7.84, inner stage included | 0.505 | -0.00859 | 4 to 12 | 42.1 to 126 | 0.54 | 9 | -1.6 | -0.68 | 0.0092 |
-| o2bb2ai_2 | B1 to Y | s6 A1_N=0 A2_N=0 B2=0 | rise (input fall) | 5.1 | 3.03 | pin | 2 | 2 | 8.99 | 0.389 | 0.000456 | 1 to 12 | 42.1 to 168 | 0.49 | 12 | 2.3 | 0.4 | 0.53 |
-| o2bb2ai_2 | B1 to Y | s6 A1_N=0 A2_N=0 B2=0 | fall (input rise) | 5.13 | 1.08 | pin | 2 | 2 | 4.5 | 0.301 | -0.000274 | 1.5 to 12 | 42.1 to 84.1 | 0.24 | 14 | 1.1 | 0.53 | - |
-| o2bb2ai_2 | B1 to Y | s7 A1_N=0 A2_N=1 B2=0 | rise (input fall) | 5.1 | 3.03 | pin | 2 | 2 | 8.98 | 0.389 | 0.000449 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | 2.3 | 0.4 | 0.54 |
-| o2bb2ai_2 | B1 to Y | s7 A1_N=0 A2_N=1 B2=0 | fall (input rise) | 5.13 | 1.09 | pin | 2 | 2 | 4.55 | 0.296 | -0.000258 | 1.5 to 12 | 42.1 to 84.1 | 0.27 | 14 | 1.2 | 0.58 | - |
-| o2bb2ai_2 | B1 to Y | s8 A1_N=1 A2_N=0 B2=0 | rise (input fall) | 5.1 | 3.03 | pin | 2 | 2 | 8.98 | 0.389 | 0.000448 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | 2.3 | 0.4 | 0.54 |
-| o2bb2ai_2 | B1 to Y | s8 A1_N=1 A2_N=0 B2=0 | fall (input rise) | 5.13 | 1.09 | pin | 2 | 2 | 4.55 | 0.296 | -0.00026 | 1.5 to 12 | 42.1 to 84.1 | 0.27 | 14 | 1.2 | 0.58 | - |
-| o2bb2ai_2 | B2 to Y | s9 A1_N=0 A2_N=0 B1=0 | rise (input fall) | 4.58 | 2.72 | pin | 2 | 2 | 7.56 | 0.409 | -0.000175 | 1 to 12 | 42.1 to 168 | 0.49 | 12 | 2 | 0.39 | 0.23 |
-| o2bb2ai_2 | B2 to Y | s9 A1_N=0 A2_N=0 B1=0 | fall (input rise) | 4.63 | 0.975 | pin | 2 | 2 | 3.84 | 0.284 | 0.00165 | 3 to 12 | 42.1 to 126 | 0.24 | 13 | 1 | 0.45 | - |
-| o2bb2ai_2 | B2 to Y | s10 A1_N=0 A2_N=1 B1=0 | rise (input fall) | 4.58 | 2.72 | pin | 2 | 2 | 7.55 | 0.409 | -0.000191 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | 2 | 0.4 | 0.24 |
-| o2bb2ai_2 | B2 to Y | s10 A1_N=0 A2_N=1 B1=0 | fall (input rise) | 4.63 | 0.98 | pin | 2 | 2 | 3.89 | 0.28 | 0.00153 | 3 to 12 | 42.1 to 126 | 0.27 | 13 | 0.99 | 0.52 | - |
-| o2bb2ai_2 | B2 to Y | s11 A1_N=1 A2_N=0 B1=0 | rise (input fall) | 4.58 | 2.72 | pin | 2 | 2 | 7.55 | 0.409 | -0.000191 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | 2 | 0.4 | 0.24 |
-| o2bb2ai_2 | B2 to Y | s11 A1_N=1 A2_N=0 B1=0 | fall (input rise) | 4.63 | 0.98 | pin | 2 | 2 | 3.89 | 0.28 | 0.00153 | 3 to 12 | 42.1 to 126 | 0.27 | 13 | 0.98 | 0.52 | - |
-| mux2i_4 | A0 to Y | s0 A1=0 S=0 | rise (input fall) | 9.15 | 2.72 | pin | 2 | 2 | 5.91 | 0.404 | -0.00148 | 1 to 12 | 42.1 to 168 | 0.58 | 12 | 2.4 | 0.49 | 0.22 |
-| mux2i_4 | A0 to Y | s0 A1=0 S=0 | fall (input rise) | 9.15 | 0.969 | pin | 2 | 2 | 4.29 | 0.361 | -0.000984 | 1 to 12 | 42.1 to 84.1 | 0.23 | 10 | 1.1 | 0.6 | 0.54 |
-| mux2i_4 | A0 to Y | s1 A1=1 S=0 | rise (input fall) | 9.15 | 2.73 | pin | 2 | 2 | 7.69 | 0.398 | -0.000479 | 1 to 12 | 42.1 to 168 | 0.56 | 12 | 2.3 | 0.45 | 0.15 |
-| mux2i_4 | A0 to Y | s1 A1=1 S=0 | fall (input rise) | 9.15 | 0.961 | pin | 2 | 2 | 3.59 | 0.342 | 0.0016 | 1.5 to 12 | 42.1 to 126 | 0.37 | 11 | 3.1 | 4 | - |
-| mux2i_4 | A1 to Y | s2 A0=0 S=1 | rise (input fall) | 9.33 | 2.78 | pin | 2 | 2 | 5.87 | 0.406 | -0.00148 | 1 to 12 | 42.1 to 168 | 0.57 | 12 | 2.4 | 0.49 | 0.23 |
-| mux2i_4 | A1 to Y | s2 A0=0 S=1 | fall (input rise) | 9.31 | 0.987 | pin | 2 | 2 | 4.31 | 0.358 | -0.000793 | 1 to 12 | 42.1 to 84.1 | 0.27 | 10 | 1.2 | 0.64 | 0.65 |
-| mux2i_4 | A1 to Y | s3 A0=1 S=1 | rise (input fall) | 9.27 | 2.77 | pin | 2 | 2 | 7.8 | 0.398 | -0.000367 | 1 to 12 | 42.1 to 168 | 0.58 | 12 | 2.4 | 0.47 | 0.2 |
-| mux2i_4 | A1 to Y | s3 A0=1 S=1 | fall (input rise) | 9.28 | 0.978 | pin | 2 | 2 | 3.6 | 0.341 | 0.00149 | 1.5 to 12 | 42.1 to 126 | 0.39 | 11 | 3.1 | 4 | - |
-| mux2i_4 | S to Y | s4 A0=0 A1=1 | rise (input fall) | 12.2 | 3.6 | pin | 2.5 | 2.5 | 8.97 | 0.394 | 0.000539 | 1 to 12 | 42.1 to 168 | 0.41 | 12 | -0.6 | -0.24 | 0.4 |
-| mux2i_4 | S to Y | s4 A0=0 A1=1 | fall (input rise) | 12.3 | 1.29 | pin | 2.5 | 2.5 | 4.37 | 0.302 | -0.000115 | 1 to 12 | 42.1 to 84.1 | 0.24 | 10 | 1.1 | 0.45 | 0.54 |
-| mux2i_4 | S to Y | s5 A0=1 A1=0 | rise (input rise) | 11.1 | 3.27 | a_1191_21 | 2 | 2.5 | 13.1, inner stage included | 0.346 | 0.00058 | 1 to 12 | 42.1 to 168 | 0.53 | 12 | -1.1 | -0.43 | 0.18 |
-| mux2i_4 | S to Y | s5 A0=1 A1=0 | fall (input fall) | 11.1 | 1.21 | a_1191_21 | 2 | 2.5 | 14.7, inner stage included | 0.468 | -0.00188 | 1 to 12 | 42.1 to 84.1 | 0.93 | 10 | 0.56 | 0.14 | -0.13 |
-| fa_1 | A to COUT | s0 B=0 CIN=1 | rise (input rise) | 7.59 | 4.39 | a_76_199 | 1.51 | 2.04 | 13.1, inner stage included | 0.288 | 5.73e-05 | 1 to 12 | 42.1 to 168 | 0.77 | 12 | 1.3 | 0.16 | 0.091 |
-| fa_1 | A to COUT | s0 B=0 CIN=1 | fall (input fall) | 7.56 | 2.67 | a_76_199 | 1.51 | 2.04 | 36.7, inner stage included | 0.292 | -6.06e-05 | 1 to 12 | 42.1 to 168 | 8.8 | 12 | 2.1 | 0.24 | -0.13 |
-| fa_1 | A to COUT | s1 B=1 CIN=0 | rise (input rise) | 7.56 | 4.37 | a_76_199 | 1.51 | 2.04 | 13, inner stage included | 0.285 | 2.55e-05 | 1 to 12 | 42.1 to 168 | 0.84 | 12 | 1.1 | 0.13 | 0.047 |
-| fa_1 | A to COUT | s1 B=1 CIN=0 | fall (input fall) | 7.56 | 2.68 | a_76_199 | 1.51 | 2.04 | 36.1, inner stage included | 0.33 | -5.97e-05 | 1 to 12 | 42.1 to 168 | 8.8 | 12 | 2 | 0.24 | -0.12 |
-| fa_1 | B to COUT | s2 A=0 CIN=1 | rise (input rise) | 6.43 | 3.73 | a_76_199 | 1.51 | 2.04 | 12.3, inner stage included | 0.288 | 8.7e-05 | 1 to 12 | 42.1 to 168 | 1.1 | 12 | -0.38 | -0.16 | 0.14 |
-| fa_1 | B to COUT | s2 A=0 CIN=1 | fall (input fall) | 6.43 | 2.4 | a_76_199 | 1.51 | 2.04 | 33.9, inner stage included | 0.338 | -6.77e-05 | 1 to 12 | 42.1 to 168 | 8.2 | 12 | 2.2 | 0.28 | -0.18 |
-| fa_1 | B to COUT | s3 A=1 CIN=0 | rise (input rise) | 6.45 | 3.74 | a_76_199 | 1.51 | 2.04 | 12.5, inner stage included | 0.351 | -9.5e-05 | 1 to 12 | 42.1 to 168 | 0.91 | 12 | 0.59 | 0.08 | -0.028 |
-| fa_1 | B to COUT | s3 A=1 CIN=0 | fall (input fall) | 6.45 | 2.52 | a_76_199 | 1.51 | 2.04 | 30.2, inner stage included | 0.37 | -0.000156 | 1 to 12 | 42.1 to 168 | 8.6 | 12 | 3 | 0.41 | -0.038 |
+| o2bb2ai_2 | A1_N to Y | s2 A2_N=1 B1=1 B2=1 | rise (input rise) | 5.22 | 1.51 | a_113_297 | 1 | 1 | 6.93, inner stage included | 0.259 | -0.00286 | 1 to 12 | 42.1 to 84.1 | 0.68 | 10 | +1.42 | +0.46 | +0.52 |
+| o2bb2ai_2 | A1_N to Y | s2 A2_N=1 B1=1 B2=1 | fall (input fall) | 5.18 | 0.869 | a_113_297 | 2 | 2 | 8.69, inner stage included | 0.476 | -0.00311 | 2 to 12 | 42.1 to 84.1 | 0.59 | 10 | -0.28 | -0.14 | +0.01 |
+| o2bb2ai_2 | A2_N to Y | s3 A1_N=1 B1=0 B2=1 | rise (input rise) | 4.71 | 1.37 | a_113_297 | 1 | 1 | 6.67, inner stage included | 0.287 | -0.00425 | 1 to 12 | 42.1 to 84.1 | 1.2 | 10 | +2.30 | +0.81 | +1.02 |
+| o2bb2ai_2 | A2_N to Y | s3 A1_N=1 B1=0 B2=1 | fall (input fall) | 4.71 | 0.99 | a_113_297 | 2 | 2 | 7.89, inner stage included | 0.474 | -0.00498 | 3 to 12 | 42.1 to 126 | 0.47 | 12 | -1.56 | -0.57 | - |
+| o2bb2ai_2 | A2_N to Y | s4 A1_N=1 B1=1 B2=0 | rise (input rise) | 4.71 | 1.37 | a_113_297 | 1 | 1 | 6.71, inner stage included | 0.288 | -0.00431 | 1.5 to 12 | 42.1 to 126 | 1.1 | 11 | +2.26 | +0.79 | - |
+| o2bb2ai_2 | A2_N to Y | s4 A1_N=1 B1=1 B2=0 | fall (input fall) | 4.71 | 1 | a_113_297 | 2 | 2 | 8.53, inner stage included | 0.453 | -0.00243 | 1.5 to 12 | 42.1 to 84.1 | 0.47 | 14 | -0.67 | -0.40 | - |
+| o2bb2ai_2 | A2_N to Y | s5 A1_N=1 B1=1 B2=1 | rise (input rise) | 4.71 | 1.36 | a_113_297 | 1 | 1 | 6.64, inner stage included | 0.288 | -0.00442 | 1 to 12 | 42.1 to 84.1 | 1.1 | 10 | +2.41 | +0.84 | +1.04 |
+| o2bb2ai_2 | A2_N to Y | s5 A1_N=1 B1=1 B2=1 | fall (input fall) | 4.71 | 0.775 | a_113_297 | 2 | 2 | 7.84, inner stage included | 0.505 | -0.00859 | 4 to 12 | 42.1 to 126 | 0.54 | 9 | -1.64 | -0.68 | +0.01 |
+| o2bb2ai_2 | B1 to Y | s6 A1_N=0 A2_N=0 B2=0 | rise (input fall) | 5.1 | 3.03 | pin | 2 | 2 | 8.99 | 0.389 | 0.000456 | 1 to 12 | 42.1 to 168 | 0.49 | 12 | +2.26 | +0.40 | +0.53 |
+| o2bb2ai_2 | B1 to Y | s6 A1_N=0 A2_N=0 B2=0 | fall (input rise) | 5.13 | 1.08 | pin | 2 | 2 | 4.5 | 0.301 | -0.000274 | 1.5 to 12 | 42.1 to 84.1 | 0.24 | 14 | +1.12 | +0.53 | - |
+| o2bb2ai_2 | B1 to Y | s7 A1_N=0 A2_N=1 B2=0 | rise (input fall) | 5.1 | 3.03 | pin | 2 | 2 | 8.98 | 0.389 | 0.000449 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | +2.29 | +0.40 | +0.54 |
+| o2bb2ai_2 | B1 to Y | s7 A1_N=0 A2_N=1 B2=0 | fall (input rise) | 5.13 | 1.09 | pin | 2 | 2 | 4.55 | 0.296 | -0.000258 | 1.5 to 12 | 42.1 to 84.1 | 0.27 | 14 | +1.24 | +0.58 | - |
+| o2bb2ai_2 | B1 to Y | s8 A1_N=1 A2_N=0 B2=0 | rise (input fall) | 5.1 | 3.03 | pin | 2 | 2 | 8.98 | 0.389 | 0.000448 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | +2.29 | +0.40 | +0.54 |
+| o2bb2ai_2 | B1 to Y | s8 A1_N=1 A2_N=0 B2=0 | fall (input rise) | 5.13 | 1.09 | pin | 2 | 2 | 4.55 | 0.296 | -0.00026 | 1.5 to 12 | 42.1 to 84.1 | 0.27 | 14 | +1.24 | +0.58 | - |
+| o2bb2ai_2 | B2 to Y | s9 A1_N=0 A2_N=0 B1=0 | rise (input fall) | 4.58 | 2.72 | pin | 2 | 2 | 7.56 | 0.409 | -0.000175 | 1 to 12 | 42.1 to 168 | 0.49 | 12 | +2.01 | +0.39 | +0.23 |
+| o2bb2ai_2 | B2 to Y | s9 A1_N=0 A2_N=0 B1=0 | fall (input rise) | 4.63 | 0.975 | pin | 2 | 2 | 3.84 | 0.284 | 0.00165 | 3 to 12 | 42.1 to 126 | 0.24 | 13 | +1.01 | +0.45 | - |
+| o2bb2ai_2 | B2 to Y | s10 A1_N=0 A2_N=1 B1=0 | rise (input fall) | 4.58 | 2.72 | pin | 2 | 2 | 7.55 | 0.409 | -0.000191 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | +2.04 | +0.40 | +0.24 |
+| o2bb2ai_2 | B2 to Y | s10 A1_N=0 A2_N=1 B1=0 | fall (input rise) | 4.63 | 0.98 | pin | 2 | 2 | 3.89 | 0.28 | 0.00153 | 3 to 12 | 42.1 to 126 | 0.27 | 13 | +0.99 | +0.52 | - |
+| o2bb2ai_2 | B2 to Y | s11 A1_N=1 A2_N=0 B1=0 | rise (input fall) | 4.58 | 2.72 | pin | 2 | 2 | 7.55 | 0.409 | -0.000191 | 1 to 12 | 42.1 to 168 | 0.5 | 12 | +2.04 | +0.40 | +0.24 |
+| o2bb2ai_2 | B2 to Y | s11 A1_N=1 A2_N=0 B1=0 | fall (input rise) | 4.63 | 0.98 | pin | 2 | 2 | 3.89 | 0.28 | 0.00153 | 3 to 12 | 42.1 to 126 | 0.27 | 13 | +0.98 | +0.52 | - |
+| mux2i_4 | A0 to Y | s0 A1=0 S=0 | rise (input fall) | 9.15 | 2.72 | pin | 2 | 2 | 5.91 | 0.404 | -0.00148 | 1 to 12 | 42.1 to 168 | 0.58 | 12 | +2.38 | +0.49 | +0.22 |
+| mux2i_4 | A0 to Y | s0 A1=0 S=0 | fall (input rise) | 9.15 | 0.969 | pin | 2 | 2 | 4.29 | 0.361 | -0.000984 | 1 to 12 | 42.1 to 84.1 | 0.23 | 10 | +1.15 | +0.60 | +0.54 |
+| mux2i_4 | A0 to Y | s1 A1=1 S=0 | rise (input fall) | 9.15 | 2.73 | pin | 2 | 2 | 7.69 | 0.398 | -0.000479 | 1 to 12 | 42.1 to 168 | 0.56 | 12 | +2.27 | +0.45 | +0.15 |
+| mux2i_4 | A0 to Y | s1 A1=1 S=0 | fall (input rise) | 9.15 | 0.961 | pin | 2 | 2 | 3.59 | 0.342 | 0.0016 | 1.5 to 12 | 42.1 to 126 | 0.37 | 11 | +3.08 | +4.02 | - |
+| mux2i_4 | A1 to Y | s2 A0=0 S=1 | rise (input fall) | 9.33 | 2.78 | pin | 2 | 2 | 5.87 | 0.406 | -0.00148 | 1 to 12 | 42.1 to 168 | 0.57 | 12 | +2.40 | +0.49 | +0.23 |
+| mux2i_4 | A1 to Y | s2 A0=0 S=1 | fall (input rise) | 9.31 | 0.987 | pin | 2 | 2 | 4.31 | 0.358 | -0.000793 | 1 to 12 | 42.1 to 84.1 | 0.27 | 10 | +1.23 | +0.64 | +0.65 |
+| mux2i_4 | A1 to Y | s3 A0=1 S=1 | rise (input fall) | 9.27 | 2.77 | pin | 2 | 2 | 7.8 | 0.398 | -0.000367 | 1 to 12 | 42.1 to 168 | 0.58 | 12 | +2.42 | +0.47 | +0.20 |
+| mux2i_4 | A1 to Y | s3 A0=1 S=1 | fall (input rise) | 9.28 | 0.978 | pin | 2 | 2 | 3.6 | 0.341 | 0.00149 | 1.5 to 12 | 42.1 to 126 | 0.39 | 11 | +3.05 | +3.96 | - |
+| mux2i_4 | S to Y | s4 A0=0 A1=1 | rise (input fall) | 12.2 | 3.6 | pin | 2.5 | 2.5 | 8.97 | 0.394 | 0.000539 | 1 to 12 | 42.1 to 168 | 0.41 | 12 | -0.60 | -0.24 | +0.40 |
+| mux2i_4 | S to Y | s4 A0=0 A1=1 | fall (input rise) | 12.3 | 1.29 | pin | 2.5 | 2.5 | 4.37 | 0.302 | -0.000115 | 1 to 12 | 42.1 to 84.1 | 0.24 | 10 | +1.10 | +0.45 | +0.54 |
+| mux2i_4 | S to Y | s5 A0=1 A1=0 | rise (input rise) | 11.1 | 3.27 | a_1191_21 | 2 | 2.5 | 13.1, inner stage included | 0.346 | 0.00058 | 1 to 12 | 42.1 to 168 | 0.53 | 12 | -1.06 | -0.43 | +0.18 |
+| mux2i_4 | S to Y | s5 A0=1 A1=0 | fall (input fall) | 11.1 | 1.21 | a_1191_21 | 2 | 2.5 | 14.7, inner stage included | 0.468 | -0.00188 | 1 to 12 | 42.1 to 84.1 | 0.93 | 10 | +0.56 | +0.14 | -0.13 |
+| fa_1 | A to COUT | s0 B=0 CIN=1 | rise (input rise) | 7.59 | 4.39 | a_76_199 | 1.51 | 2.04 | 13.1, inner stage included | 0.288 | 5.73e-05 | 1 to 12 | 42.1 to 168 | 0.77 | 12 | +1.35 | +0.16 | +0.09 |
+| fa_1 | A to COUT | s0 B=0 CIN=1 | fall (input fall) | 7.56 | 2.67 | a_76_199 | 1.51 | 2.04 | 36.7, inner stage included | 0.292 | -6.06e-05 | 1 to 12 | 42.1 to 168 | 8.8 | 12 | +2.06 | +0.24 | -0.13 |
+| fa_1 | A to COUT | s1 B=1 CIN=0 | rise (input rise) | 7.56 | 4.37 | a_76_199 | 1.51 | 2.04 | 13, inner stage included | 0.285 | 2.55e-05 | 1 to 12 | 42.1 to 168 | 0.84 | 12 | +1.09 | +0.13 | +0.05 |
+| fa_1 | A to COUT | s1 B=1 CIN=0 | fall (input fall) | 7.56 | 2.68 | a_76_199 | 1.51 | 2.04 | 36.1, inner stage included | 0.33 | -5.97e-05 | 1 to 12 | 42.1 to 168 | 8.8 | 12 | +2.02 | +0.24 | -0.12 |
+| fa_1 | B to COUT | s2 A=0 CIN=1 | rise (input rise) | 6.43 | 3.73 | a_76_199 | 1.51 | 2.04 | 12.3, inner stage included | 0.288 | 8.7e-05 | 1 to 12 | 42.1 to 168 | 1.1 | 12 | -0.38 | -0.16 | +0.14 |
+| fa_1 | B to COUT | s2 A=0 CIN=1 | fall (input fall) | 6.43 | 2.4 | a_76_199 | 1.51 | 2.04 | 33.9, inner stage included | 0.338 | -6.77e-05 | 1 to 12 | 42.1 to 168 | 8.2 | 12 | +2.21 | +0.28 | -0.18 |
+| fa_1 | B to COUT | s3 A=1 CIN=0 | rise (input rise) | 6.45 | 3.74 | a_76_199 | 1.51 | 2.04 | 12.5, inner stage included | 0.351 | -9.5e-05 | 1 to 12 | 42.1 to 168 | 0.91 | 12 | +0.59 | +0.08 | -0.03 |
+| fa_1 | B to COUT | s3 A=1 CIN=0 | fall (input fall) | 6.45 | 2.52 | a_76_199 | 1.51 | 2.04 | 30.2, inner stage included | 0.37 | -0.000156 | 1 to 12 | 42.1 to 168 | 8.6 | 12 | +3.01 | +0.41 | -0.04 |
 | fa_1 | CIN to COUT | s4 A=0 B=1 | rise (input rise) | 4.71 | 2.75 | a_76_199 | 1.51 | 1.53 | 12.1, inner stage included | 0.368 | -0.00284 | 1.2 to 12 | 42.1 to 168 | 1.2 | 14 | -0.71 | -0.12 | - |
-| fa_1 | CIN to COUT | s4 A=0 B=1 | fall (input fall) | 4.74 | 1.98 | a_76_199 | 1.51 | 1.53 | 30.7, inner stage included | 0.36 | -7.74e-05 | 1 to 12 | 42.1 to 168 | 6.9 | 12 | 2.7 | 0.39 | -0.16 |
-| fa_1 | CIN to COUT | s5 A=1 B=0 | rise (input rise) | 4.7 | 2.75 | a_76_199 | 1.51 | 1.53 | 12, inner stage included | 0.366 | -0.00224 | 1.5 to 12 | 42.1 to 168 | 0.94 | 16 | -0.4 | -0.067 | - |
-| fa_1 | CIN to COUT | s5 A=1 B=0 | fall (input fall) | 4.74 | 2.11 | a_76_199 | 1.51 | 1.53 | 27.9, inner stage included | 0.362 | -0.000105 | 1 to 12 | 42.1 to 168 | 7.7 | 12 | 3.6 | 0.53 | -0.22 |
-| fa_1 | A to SUM | s0 B=0 CIN=1 | rise (input fall) | 7.56 | 4.35 | a_995_47 | 1 | 2.04 | 45.2, inner stage included | 0.292 | 7.88e-06 | 1 to 12 | 42.1 to 168 | 1.1 | 12 | 0.77 | 0.11 | -0.097 |
-| fa_1 | A to SUM | s0 B=0 CIN=1 | fall (input rise) | 7.59 | 2.29 | a_995_47 | 1 | 2.04 | 32.8, inner stage included | 0.341 | -0.0112 | 1.2 to 12 | 42.1 to 168 | 5.1 | 14 | 1 | 0.13 | - |
-| fa_1 | A to SUM | s1 B=1 CIN=0 | rise (input fall) | 7.56 | 4.34 | a_995_47 | 1 | 2.04 | 44.5, inner stage included | 0.33 | 1.5e-05 | 1 to 12 | 42.1 to 168 | 0.79 | 12 | 0.49 | 0.073 | -0.075 |
-| fa_1 | A to SUM | s1 B=1 CIN=0 | fall (input rise) | 7.56 | 2.45 | a_995_47 | 1 | 2.04 | 30.3, inner stage included | 0.269 | -6.9e-05 | 1 to 12 | 42.1 to 168 | 7.1 | 12 | -0.53 | -0.12 | 0.071 |
-| fa_1 | A to SUM | s2 B=0 CIN=0 | rise (input rise) | 7.18 | 4.13 | a_995_47 | 1 | 2.04 | 10.3, inner stage included | 0.32 | 0.000229 | 1 to 12 | 42.1 to 168 | 0.82 | 12 | -0.56 | -0.25 | 0.24 |
-| fa_1 | A to SUM | s2 B=0 CIN=0 | fall (input fall) | 7.13 | 2.54 | a_995_47 | 1 | 2.04 | 40.4, inner stage included | 0.311 | -2.26e-05 | 1 to 12 | 42.1 to 168 | 8.2 | 12 | 0.37 | 0.059 | -0.03 |
-| fa_1 | A to SUM | s3 B=1 CIN=1 | rise (input rise) | 7.14 | 4.12 | a_995_47 | 1 | 2.04 | 13.1, inner stage included | 0.225 | 5.79e-05 | 1 to 12 | 42.1 to 168 | 1.2 | 12 | -0.28 | -0.11 | 0.13 |
-| fa_1 | A to SUM | s3 B=1 CIN=1 | fall (input fall) | 7.15 | 2.21 | a_995_47 | 1 | 2.04 | 29.2, inner stage included | 0.47 | -0.0114 | 1.2 to 12 | 42.1 to 168 | 5.2 | 14 | 0.86 | 0.13 | - |
-| fa_1 | B to SUM | s4 A=0 CIN=1 | rise (input fall) | 6.43 | 3.71 | a_995_47 | 1 | 2.04 | 42.6, inner stage included | 0.338 | 2.28e-06 | 1 to 12 | 42.1 to 168 | 1.3 | 12 | 1 | 0.16 | -0.14 |
-| fa_1 | B to SUM | s4 A=0 CIN=1 | fall (input rise) | 6.43 | 2.04 | a_995_47 | 1 | 2.04 | 33.9, inner stage included | 0.303 | -0.0112 | 1.2 to 12 | 42.1 to 168 | 5.1 | 14 | 1.3 | 0.18 | - |
-| fa_1 | B to SUM | s5 A=1 CIN=0 | rise (input fall) | 6.45 | 3.72 | a_995_47 | 1 | 2.04 | 40, inner stage included | 0.369 | 1.12e-05 | 1 to 12 | 42.1 to 168 | 0.73 | 12 | 0.55 | 0.051 | -0.018 |
-| fa_1 | B to SUM | s5 A=1 CIN=0 | fall (input rise) | 6.45 | 2.15 | a_995_47 | 1 | 2.04 | 29.5, inner stage included | 0.42 | -0.0126 | 1.2 to 12 | 42.1 to 168 | 6 | 14 | 0.88 | 0.13 | - |
-| fa_1 | B to SUM | s6 A=0 CIN=0 | rise (input rise) | 6.24 | 3.58 | a_995_47 | 1 | 2.04 | 10.1, inner stage included | 0.295 | 0.000278 | 1 to 12 | 42.1 to 168 | 0.78 | 12 | -0.58 | -0.27 | 0.27 |
-| fa_1 | B to SUM | s6 A=0 CIN=0 | fall (input fall) | 6.38 | 2.37 | a_995_47 | 1 | 2.04 | 38.8, inner stage included | 0.332 | 5.64e-05 | 1 to 12 | 42.1 to 168 | 7.9 | 12 | 0.56 | 0.079 | -0.022 |
-| fa_1 | B to SUM | s7 A=1 CIN=1 | rise (input rise) | 6.41 | 3.71 | a_995_47 | 1 | 2.04 | 12.8, inner stage included | 0.288 | -9.62e-06 | 1 to 12 | 42.1 to 168 | 1.2 | 12 | -0.16 | -0.063 | 0.052 |
-| fa_1 | B to SUM | s7 A=1 CIN=1 | fall (input fall) | 6.3 | 1.99 | a_995_47 | 1 | 2.04 | 26.4, inner stage included | 0.454 | -0.0105 | 1 to 12 | 42.1 to 151 | 4.9 | 15 | 0.82 | 0.13 | 0.053 |
+| fa_1 | CIN to COUT | s4 A=0 B=1 | fall (input fall) | 4.74 | 1.98 | a_76_199 | 1.51 | 1.53 | 30.7, inner stage included | 0.36 | -7.74e-05 | 1 to 12 | 42.1 to 168 | 6.9 | 12 | +2.66 | +0.39 | -0.16 |
+| fa_1 | CIN to COUT | s5 A=1 B=0 | rise (input rise) | 4.7 | 2.75 | a_76_199 | 1.51 | 1.53 | 12, inner stage included | 0.366 | -0.00224 | 1.5 to 12 | 42.1 to 168 | 0.94 | 16 | -0.40 | -0.07 | - |
+| fa_1 | CIN to COUT | s5 A=1 B=0 | fall (input fall) | 4.74 | 2.11 | a_76_199 | 1.51 | 1.53 | 27.9, inner stage included | 0.362 | -0.000105 | 1 to 12 | 42.1 to 168 | 7.7 | 12 | +3.55 | +0.53 | -0.22 |
+| fa_1 | A to SUM | s0 B=0 CIN=1 | rise (input fall) | 7.56 | 4.35 | a_995_47 | 1 | 2.04 | 45.2, inner stage included | 0.292 | 7.88e-06 | 1 to 12 | 42.1 to 168 | 1.1 | 12 | +0.77 | +0.11 | -0.10 |
+| fa_1 | A to SUM | s0 B=0 CIN=1 | fall (input rise) | 7.59 | 2.29 | a_995_47 | 1 | 2.04 | 32.8, inner stage included | 0.341 | -0.0112 | 1.2 to 12 | 42.1 to 168 | 5.1 | 14 | +1.01 | +0.13 | - |
+| fa_1 | A to SUM | s1 B=1 CIN=0 | rise (input fall) | 7.56 | 4.34 | a_995_47 | 1 | 2.04 | 44.5, inner stage included | 0.33 | 1.5e-05 | 1 to 12 | 42.1 to 168 | 0.79 | 12 | +0.49 | +0.07 | -0.07 |
+| fa_1 | A to SUM | s1 B=1 CIN=0 | fall (input rise) | 7.56 | 2.45 | a_995_47 | 1 | 2.04 | 30.3, inner stage included | 0.269 | -6.9e-05 | 1 to 12 | 42.1 to 168 | 7.1 | 12 | -0.53 | -0.12 | +0.07 |
+| fa_1 | A to SUM | s2 B=0 CIN=0 | rise (input rise) | 7.18 | 4.13 | a_995_47 | 1 | 2.04 | 10.3, inner stage included | 0.32 | 0.000229 | 1 to 12 | 42.1 to 168 | 0.82 | 12 | -0.57 | -0.25 | +0.24 |
+| fa_1 | A to SUM | s2 B=0 CIN=0 | fall (input fall) | 7.13 | 2.54 | a_995_47 | 1 | 2.04 | 40.4, inner stage included | 0.311 | -2.26e-05 | 1 to 12 | 42.1 to 168 | 8.2 | 12 | +0.37 | +0.06 | -0.03 |
+| fa_1 | A to SUM | s3 B=1 CIN=1 | rise (input rise) | 7.14 | 4.12 | a_995_47 | 1 | 2.04 | 13.1, inner stage included | 0.225 | 5.79e-05 | 1 to 12 | 42.1 to 168 | 1.2 | 12 | -0.28 | -0.11 | +0.13 |
+| fa_1 | A to SUM | s3 B=1 CIN=1 | fall (input fall) | 7.15 | 2.21 | a_995_47 | 1 | 2.04 | 29.2, inner stage included | 0.47 | -0.0114 | 1.2 to 12 | 42.1 to 168 | 5.2 | 14 | +0.86 | +0.13 | - |
+| fa_1 | B to SUM | s4 A=0 CIN=1 | rise (input fall) | 6.43 | 3.71 | a_995_47 | 1 | 2.04 | 42.6, inner stage included | 0.338 | 2.28e-06 | 1 to 12 | 42.1 to 168 | 1.3 | 12 | +1.00 | +0.16 | -0.14 |
+| fa_1 | B to SUM | s4 A=0 CIN=1 | fall (input rise) | 6.43 | 2.04 | a_995_47 | 1 | 2.04 | 33.9, inner stage included | 0.303 | -0.0112 | 1.2 to 12 | 42.1 to 168 | 5.1 | 14 | +1.27 | +0.18 | - |
+| fa_1 | B to SUM | s5 A=1 CIN=0 | rise (input fall) | 6.45 | 3.72 | a_995_47 | 1 | 2.04 | 40, inner stage included | 0.369 | 1.12e-05 | 1 to 12 | 42.1 to 168 | 0.73 | 12 | +0.55 | +0.05 | -0.02 |
+| fa_1 | B to SUM | s5 A=1 CIN=0 | fall (input rise) | 6.45 | 2.15 | a_995_47 | 1 | 2.04 | 29.5, inner stage included | 0.42 | -0.0126 | 1.2 to 12 | 42.1 to 168 | 6 | 14 | +0.88 | +0.13 | - |
+| fa_1 | B to SUM | s6 A=0 CIN=0 | rise (input rise) | 6.24 | 3.58 | a_995_47 | 1 | 2.04 | 10.1, inner stage included | 0.295 | 0.000278 | 1 to 12 | 42.1 to 168 | 0.78 | 12 | -0.58 | -0.27 | +0.27 |
+| fa_1 | B to SUM | s6 A=0 CIN=0 | fall (input fall) | 6.38 | 2.37 | a_995_47 | 1 | 2.04 | 38.8, inner stage included | 0.332 | 5.64e-05 | 1 to 12 | 42.1 to 168 | 7.9 | 12 | +0.56 | +0.08 | -0.02 |
+| fa_1 | B to SUM | s7 A=1 CIN=1 | rise (input rise) | 6.41 | 3.71 | a_995_47 | 1 | 2.04 | 12.8, inner stage included | 0.288 | -9.62e-06 | 1 to 12 | 42.1 to 168 | 1.2 | 12 | -0.16 | -0.06 | +0.05 |
+| fa_1 | B to SUM | s7 A=1 CIN=1 | fall (input fall) | 6.3 | 1.99 | a_995_47 | 1 | 2.04 | 26.4, inner stage included | 0.454 | -0.0105 | 1 to 12 | 42.1 to 151 | 4.9 | 15 | +0.82 | +0.13 | +0.05 |
 | fa_1 | CIN to SUM | s8 A=0 B=1 | rise (input fall) | 4.74 | 2.75 | a_995_47 | 1 | 1.53 | 40.2, inner stage included | 0.366 | -0.00109 | 1.2 to 12 | 42.1 to 168 | 1.1 | 14 | -0.88 | -0.15 | - |
-| fa_1 | CIN to SUM | s8 A=0 B=1 | fall (input rise) | 4.71 | 1.63 | a_995_47 | 1 | 1.53 | 33.2, inner stage included | 0.359 | -0.00986 | 1 to 12 | 42.1 to 126 | 4.6 | 16 | 0.66 | 0.1 | 0.094 |
+| fa_1 | CIN to SUM | s8 A=0 B=1 | fall (input rise) | 4.71 | 1.63 | a_995_47 | 1 | 1.53 | 33.2, inner stage included | 0.359 | -0.00986 | 1 to 12 | 42.1 to 126 | 4.6 | 16 | +0.66 | +0.10 | +0.09 |
 | fa_1 | CIN to SUM | s9 A=1 B=0 | rise (input fall) | 4.74 | 2.75 | a_995_47 | 1 | 1.53 | 38.7, inner stage included | 0.368 | -0.00113 | 1.2 to 12 | 42.1 to 168 | 1.3 | 14 | -0.99 | -0.17 | - |
-| fa_1 | CIN to SUM | s9 A=1 B=0 | fall (input rise) | 4.7 | 1.61 | a_995_47 | 1 | 1.53 | 30.6, inner stage included | 0.359 | -0.00967 | 1 to 12 | 42.1 to 126 | 4.4 | 13 | 1 | 0.17 | 0.12 |
-| fa_1 | CIN to SUM | s10 A=0 B=0 | rise (input rise) | 5.05 | 2.92 | a_995_47 | 1 | 1.53 | 10.2, inner stage included | 0.29 | -0.00198 | 1.2 to 12 | 42.1 to 168 | 0.93 | 14 | 0.48 | 0.29 | - |
-| fa_1 | CIN to SUM | s10 A=0 B=0 | fall (input fall) | 5.08 | 2.04 | a_995_47 | 1 | 1.53 | 36.9, inner stage included | 0.268 | -0.000167 | 1 to 12 | 42.1 to 168 | 7.4 | 12 | 2.1 | 0.33 | -0.27 |
-| fa_1 | CIN to SUM | s11 A=1 B=1 | rise (input rise) | 5.03 | 2.93 | a_995_47 | 1 | 1.53 | 12.7, inner stage included | 0.343 | -0.00277 | 1.2 to 12 | 42.1 to 168 | 1.2 | 14 | -0.15 | -0.062 | - |
-| fa_1 | CIN to SUM | s11 A=1 B=1 | fall (input fall) | 5.01 | 1.79 | a_995_47 | 1 | 1.53 | 23.3, inner stage included | 0.449 | -0.0108 | 1.5 to 12 | 42.1 to 168 | 5.2 | 16 | 1.3 | 0.23 | - |
-| xnor2_1 | A to Y | s0 B=0 | rise (input fall) | 4.45 | 5.23 | pin | 4 | 4 | 9.15 | 0.387 | 0.000903 | 1 to 12 | 42.1 to 168 | 0.51 | 12 | -0.77 | -0.24 | 0.42 |
-| xnor2_1 | A to Y | s0 B=0 | fall (input rise) | 4.49 | 1.88 | pin | 4 | 4 | 4.6 | 0.294 | 0.000768 | 2 to 12 | 42.1 to 168 | 0.33 | 12 | -0.5 | -0.4 | 0.26 |
+| fa_1 | CIN to SUM | s9 A=1 B=0 | fall (input rise) | 4.7 | 1.61 | a_995_47 | 1 | 1.53 | 30.6, inner stage included | 0.359 | -0.00967 | 1 to 12 | 42.1 to 126 | 4.4 | 13 | +1.02 | +0.17 | +0.12 |
+| fa_1 | CIN to SUM | s10 A=0 B=0 | rise (input rise) | 5.05 | 2.92 | a_995_47 | 1 | 1.53 | 10.2, inner stage included | 0.29 | -0.00198 | 1.2 to 12 | 42.1 to 168 | 0.93 | 14 | +0.48 | +0.29 | - |
+| fa_1 | CIN to SUM | s10 A=0 B=0 | fall (input fall) | 5.08 | 2.04 | a_995_47 | 1 | 1.53 | 36.9, inner stage included | 0.268 | -0.000167 | 1 to 12 | 42.1 to 168 | 7.4 | 12 | +2.12 | +0.33 | -0.27 |
+| fa_1 | CIN to SUM | s11 A=1 B=1 | rise (input rise) | 5.03 | 2.93 | a_995_47 | 1 | 1.53 | 12.7, inner stage included | 0.343 | -0.00277 | 1.2 to 12 | 42.1 to 168 | 1.2 | 14 | -0.15 | -0.06 | - |
+| fa_1 | CIN to SUM | s11 A=1 B=1 | fall (input fall) | 5.01 | 1.79 | a_995_47 | 1 | 1.53 | 23.3, inner stage included | 0.449 | -0.0108 | 1.5 to 12 | 42.1 to 168 | 5.2 | 16 | +1.25 | +0.23 | - |
+| xnor2_1 | A to Y | s0 B=0 | rise (input fall) | 4.45 | 5.23 | pin | 4 | 4 | 9.15 | 0.387 | 0.000903 | 1 to 12 | 42.1 to 168 | 0.51 | 12 | -0.77 | -0.24 | +0.42 |
+| xnor2_1 | A to Y | s0 B=0 | fall (input rise) | 4.49 | 1.88 | pin | 4 | 4 | 4.6 | 0.294 | 0.000768 | 2 to 12 | 42.1 to 168 | 0.33 | 12 | -0.50 | -0.40 | +0.26 |
 | xnor2_1 | A to Y | s1 B=1 | rise (input rise) | 4.5 | 2.58 | a_47_47 | 1 | 2 | 7.6, inner stage included | 0.258 | -9.31e-05 | 1.5 to 12 | 42.1 to 168 | 0.64 | 16 | -0.75 | -0.47 | - |
 | xnor2_1 | A to Y | s1 B=1 | fall (input fall) | 4.49 | 1.88 | a_47_47 | 2 | 4 | 9.53, inner stage included | 0.464 | -0.00104 | 1.5 to 12 | 42.1 to 126 | 0.56 | 11 | -0.23 | -0.13 | - |
-| xnor2_1 | B to Y | s2 A=0 | rise (input fall) | 4.48 | 5.28 | pin | 4 | 4 | 8.03 | 0.408 | 0.000626 | 1 to 12 | 42.1 to 168 | 0.58 | 12 | 2.2 | 0.24 | 0.29 |
-| xnor2_1 | B to Y | s2 A=0 | fall (input rise) | 4.45 | 1.86 | pin | 4 | 4 | 4.03 | 0.285 | 0.00191 | 2 to 12 | 42.1 to 168 | 0.41 | 12 | -0.6 | -0.5 | 0.42 |
-| xnor2_1 | B to Y | s3 A=1 | rise (input rise) | 4.59 | 2.62 | a_47_47 | 1 | 2 | 7.65, inner stage included | 0.288 | 0.000159 | 1.5 to 12 | 42.1 to 168 | 0.96 | 16 | -1.2 | -0.74 | - |
-| xnor2_1 | B to Y | s3 A=1 | fall (input fall) | 4.56 | 1.89 | a_47_47 | 2 | 4 | 9.25, inner stage included | 0.446 | 0.000183 | 2 to 12 | 42.1 to 168 | 0.2 | 12 | -0.38 | -0.22 | -0.061 |
-| buf_8 | A to X | s0 - | rise (input rise) | 7.34 | 0.517 | a_27_47 | 1 | 0.375 | 6.72, inner stage included | 0.431 | -0.0153 | 3 to 12 | 42.1 to 84.1 | 0.65 | 10 | -4.9 | -2.7 | - |
-| buf_8 | A to X | s0 - | fall (input fall) | 7.34 | 0.356 | a_27_47 | 1 | 0.375 | 9.4, inner stage included | 0.434 | 0 | 4 to 12 | 42.1 to 63.1 | 0.92 | 5 | 5 | 3.2 | -1.2 |
-| nand2_1 | A to Y | s0 B=1 | rise (input fall) | 2.48 | 1.44 | pin | 1 | 1 | 4.52 | 0.456 | -0.000363 | 1.5 to 12 | 42.1 to 126 | 0.31 | 11 | 1.3 | 0.48 | - |
-| nand2_1 | A to Y | s0 B=1 | fall (input rise) | 2.48 | 1.04 | pin | 2 | 2 | 3.5 | 0.347 | 0.000543 | 3 to 12 | 42.1 to 168 | 0.13 | 12 | 2.1 | 1.9 | - |
-| nand2_1 | B to Y | s1 A=1 | rise (input fall) | 2.41 | 1.39 | pin | 1 | 1 | 5.25 | 0.464 | -0.000439 | 2 to 12 | 42.1 to 168 | 0.2 | 12 | 0.79 | 0.3 | -0.28 |
-| nand2_1 | B to Y | s1 A=1 | fall (input rise) | 2.43 | 1.02 | pin | 2 | 2 | 3.54 | 0.283 | 0.00172 | 1.5 to 12 | 42.1 to 84.1 | 0.18 | 14 | 0.92 | 0.4 | - |
-| nor2_1 | A to Y | s0 B=0 | rise (input fall) | 2.46 | 2.9 | pin | 2 | 2 | 6.69 | 0.388 | -0.000864 | 1 to 12 | 42.1 to 168 | 0.29 | 12 | 1.7 | 0.33 | 0.5 |
-| nor2_1 | A to Y | s0 B=0 | fall (input rise) | 2.45 | 0.616 | pin | 1 | 1 | 3.55 | 0.392 | -0.00104 | 4 to 12 | 42.1 to 126 | 0.12 | 8 | 0.8 | 0.85 | -0.34 |
-| nor2_1 | B to Y | s1 A=0 | rise (input fall) | 2.5 | 2.96 | pin | 2 | 2 | 5.58 | 0.414 | -0.00213 | 1 to 12 | 42.1 to 168 | 0.48 | 12 | 1.9 | 0.37 | 0.22 |
-| nor2_1 | B to Y | s1 A=0 | fall (input rise) | 2.5 | 0.625 | pin | 1 | 1 | 3.27 | 0.382 | 6.16e-05 | 3 to 12 | 42.1 to 84.1 | 0.045 | 10 | 0.21 | 0.32 | - |
+| xnor2_1 | B to Y | s2 A=0 | rise (input fall) | 4.48 | 5.28 | pin | 4 | 4 | 8.03 | 0.408 | 0.000626 | 1 to 12 | 42.1 to 168 | 0.58 | 12 | +2.18 | +0.24 | +0.29 |
+| xnor2_1 | B to Y | s2 A=0 | fall (input rise) | 4.45 | 1.86 | pin | 4 | 4 | 4.03 | 0.285 | 0.00191 | 2 to 12 | 42.1 to 168 | 0.41 | 12 | -0.60 | -0.50 | +0.42 |
+| xnor2_1 | B to Y | s3 A=1 | rise (input rise) | 4.59 | 2.62 | a_47_47 | 1 | 2 | 7.65, inner stage included | 0.288 | 0.000159 | 1.5 to 12 | 42.1 to 168 | 0.96 | 16 | -1.21 | -0.74 | - |
+| xnor2_1 | B to Y | s3 A=1 | fall (input fall) | 4.56 | 1.89 | a_47_47 | 2 | 4 | 9.25, inner stage included | 0.446 | 0.000183 | 2 to 12 | 42.1 to 168 | 0.2 | 12 | -0.38 | -0.22 | -0.06 |
+| buf_8 | A to X | s0 - | rise (input rise) | 7.34 | 0.517 | a_27_47 | 1 | 0.375 | 6.72, inner stage included | 0.431 | -0.0153 | 3 to 12 | 42.1 to 84.1 | 0.65 | 10 | -4.93 | -2.70 | - |
+| buf_8 | A to X | s0 - | fall (input fall) | 7.34 | 0.356 | a_27_47 | 1 | 0.375 | 9.4, inner stage included | 0.434 | 0 | 4 to 12 | 42.1 to 63.1 | 0.92 | 5 | +4.97 | +3.24 | -1.16 |
+| nand2_1 | A to Y | s0 B=1 | rise (input fall) | 2.48 | 1.44 | pin | 1 | 1 | 4.52 | 0.456 | -0.000363 | 1.5 to 12 | 42.1 to 126 | 0.31 | 11 | +1.28 | +0.48 | - |
+| nand2_1 | A to Y | s0 B=1 | fall (input rise) | 2.48 | 1.04 | pin | 2 | 2 | 3.5 | 0.347 | 0.000543 | 3 to 12 | 42.1 to 168 | 0.13 | 12 | +2.13 | +1.89 | - |
+| nand2_1 | B to Y | s1 A=1 | rise (input fall) | 2.41 | 1.39 | pin | 1 | 1 | 5.25 | 0.464 | -0.000439 | 2 to 12 | 42.1 to 168 | 0.2 | 12 | +0.79 | +0.30 | -0.28 |
+| nand2_1 | B to Y | s1 A=1 | fall (input rise) | 2.43 | 1.02 | pin | 2 | 2 | 3.54 | 0.283 | 0.00172 | 1.5 to 12 | 42.1 to 84.1 | 0.18 | 14 | +0.92 | +0.40 | - |
+| nor2_1 | A to Y | s0 B=0 | rise (input fall) | 2.46 | 2.9 | pin | 2 | 2 | 6.69 | 0.388 | -0.000864 | 1 to 12 | 42.1 to 168 | 0.29 | 12 | +1.70 | +0.33 | +0.50 |
+| nor2_1 | A to Y | s0 B=0 | fall (input rise) | 2.45 | 0.616 | pin | 1 | 1 | 3.55 | 0.392 | -0.00104 | 4 to 12 | 42.1 to 126 | 0.12 | 8 | +0.80 | +0.85 | -0.34 |
+| nor2_1 | B to Y | s1 A=0 | rise (input fall) | 2.5 | 2.96 | pin | 2 | 2 | 5.58 | 0.414 | -0.00213 | 1 to 12 | 42.1 to 168 | 0.48 | 12 | +1.92 | +0.37 | +0.22 |
+| nor2_1 | B to Y | s1 A=0 | fall (input rise) | 2.5 | 0.625 | pin | 1 | 1 | 3.27 | 0.382 | 6.16e-05 | 3 to 12 | 42.1 to 84.1 | 0.045 | 10 | +0.21 | +0.32 | - |
 
 The passing fits through an inner stage are listed below with their full model, 55 of 56 with lambda fitted. Beside the full model's unseen error, which the gate judges, stands the straight-line fit's worst error over the same points, which is what a sizer that reads g and p alone will see.
 
 | Arc state and edge | Driven by | h0 | lambda (ps) | g | p | eta | kappa | Worst (%) | Straight line worst (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| o2bb2ai_2/A1_N/Y/s0/rise | a_113_297 | 0.655 | -4.749 | 1.49 | 7.16 | 0.252 | -0.00156 | -0.45 | 0.82 |
-| o2bb2ai_2/A1_N/Y/s0/fall | a_113_297 | 0.879 | -9.578 | 1.06 | 9.13 | 0.451 | 0.000389 | -0.15 | 0.68 |
+| o2bb2ai_2/A1_N/Y/s0/rise | a_113_297 | 0.655 | -4.749 | 1.49 | 7.16 | 0.252 | -0.00156 | -0.45 | +0.82 |
+| o2bb2ai_2/A1_N/Y/s0/fall | a_113_297 | 0.879 | -9.578 | 1.06 | 9.13 | 0.451 | 0.000389 | -0.15 | +0.68 |
 | o2bb2ai_2/A1_N/Y/s1/rise | a_113_297 | 1.08 | -7.684 | 1.49 | 7.24 | 0.24 | 1.96e-05 | -0.66 | -0.83 |
-| o2bb2ai_2/A1_N/Y/s1/fall | a_113_297 | 1.18 | -10.98 | 1.07 | 9.83 | 0.451 | 0.00032 | -0.14 | 0.68 |
-| o2bb2ai_2/A1_N/Y/s2/rise | a_113_297 | 0.656 | -4.332 | 1.49 | 7.11 | 0.253 | -0.0019 | 0.46 | 0.85 |
-| o2bb2ai_2/A1_N/Y/s2/fall | a_113_297 | 1.02 | -13.13 | 0.833 | 9.07 | 0.449 | 0.000777 | -0.14 | 1 |
-| o2bb2ai_2/A2_N/Y/s3/rise | a_113_297 | 0.737 | -3.597 | 1.35 | 6.81 | 0.282 | -0.00351 | 0.81 | 1.1 |
-| o2bb2ai_2/A2_N/Y/s3/fall | a_113_297 | 0.945 | -9.304 | 0.964 | 8.17 | 0.453 | -0.00204 | -0.57 | 0.88 |
-| o2bb2ai_2/A2_N/Y/s4/rise | a_113_297 | 1.19 | -5.037 | 1.35 | 6.87 | 0.283 | -0.00358 | 0.79 | 1.1 |
-| o2bb2ai_2/A2_N/Y/s4/fall | a_113_297 | 1.28 | -11.59 | 0.974 | 8.85 | 0.438 | -0.000206 | -0.4 | 0.87 |
-| o2bb2ai_2/A2_N/Y/s5/rise | a_113_297 | 0.739 | -3.017 | 1.35 | 6.76 | 0.284 | -0.0038 | 0.84 | 1.1 |
-| o2bb2ai_2/A2_N/Y/s5/fall | a_113_297 | 1.03 | -11.75 | 0.751 | 8.11 | 0.46 | -0.00261 | -0.68 | 1.2 |
+| o2bb2ai_2/A1_N/Y/s1/fall | a_113_297 | 1.18 | -10.98 | 1.07 | 9.83 | 0.451 | 0.00032 | -0.14 | +0.68 |
+| o2bb2ai_2/A1_N/Y/s2/rise | a_113_297 | 0.656 | -4.332 | 1.49 | 7.11 | 0.253 | -0.0019 | +0.46 | +0.85 |
+| o2bb2ai_2/A1_N/Y/s2/fall | a_113_297 | 1.02 | -13.13 | 0.833 | 9.07 | 0.449 | 0.000777 | -0.14 | +1.00 |
+| o2bb2ai_2/A2_N/Y/s3/rise | a_113_297 | 0.737 | -3.597 | 1.35 | 6.81 | 0.282 | -0.00351 | +0.81 | +1.14 |
+| o2bb2ai_2/A2_N/Y/s3/fall | a_113_297 | 0.945 | -9.304 | 0.964 | 8.17 | 0.453 | -0.00204 | -0.57 | +0.88 |
+| o2bb2ai_2/A2_N/Y/s4/rise | a_113_297 | 1.19 | -5.037 | 1.35 | 6.87 | 0.283 | -0.00358 | +0.79 | +1.13 |
+| o2bb2ai_2/A2_N/Y/s4/fall | a_113_297 | 1.28 | -11.59 | 0.974 | 8.85 | 0.438 | -0.000206 | -0.40 | +0.87 |
+| o2bb2ai_2/A2_N/Y/s5/rise | a_113_297 | 0.739 | -3.017 | 1.35 | 6.76 | 0.284 | -0.0038 | +0.84 | +1.12 |
+| o2bb2ai_2/A2_N/Y/s5/fall | a_113_297 | 1.03 | -11.75 | 0.751 | 8.11 | 0.46 | -0.00261 | -0.68 | +1.19 |
 | mux2i_4/S/Y/s5/rise | a_1191_21 | 1.15 | -6.388 | 3.25 | 13.3 | 0.346 | 0.00058 | -0.43 | -0.49 |
-| mux2i_4/S/Y/s5/fall | a_1191_21 | 1.6 | -25.39 | 1.14 | 15.4 | 0.45 | 0.000885 | 0.14 | 1 |
-| fa_1/A/COUT/s0/rise | a_76_199 | 0.285 | -6.122 | 4.35 | 13.4 | 0.288 | 5.73e-05 | 0.16 | 0.42 |
-| fa_1/A/COUT/s0/fall | a_76_199 | 2.59 | -423.2 | 1.86 | 45.8 | 0.292 | -6.06e-05 | 0.24 | 4.5 |
-| fa_1/A/COUT/s1/rise | a_76_199 | 0.292 | -6.911 | 4.33 | 13.4 | 0.285 | 2.55e-05 | 0.13 | 0.43 |
-| fa_1/A/COUT/s1/fall | a_76_199 | 2.54 | -412.5 | 1.88 | 45 | 0.33 | -5.97e-05 | 0.24 | 4.6 |
+| mux2i_4/S/Y/s5/fall | a_1191_21 | 1.6 | -25.39 | 1.14 | 15.4 | 0.45 | 0.000885 | +0.14 | +1.01 |
+| fa_1/A/COUT/s0/rise | a_76_199 | 0.285 | -6.122 | 4.35 | 13.4 | 0.288 | 5.73e-05 | +0.16 | +0.42 |
+| fa_1/A/COUT/s0/fall | a_76_199 | 2.59 | -423.2 | 1.86 | 45.8 | 0.292 | -6.06e-05 | +0.24 | +4.50 |
+| fa_1/A/COUT/s1/rise | a_76_199 | 0.292 | -6.911 | 4.33 | 13.4 | 0.285 | 2.55e-05 | +0.13 | +0.43 |
+| fa_1/A/COUT/s1/fall | a_76_199 | 2.54 | -412.5 | 1.88 | 45 | 0.33 | -5.97e-05 | +0.24 | +4.58 |
 | fa_1/B/COUT/s2/rise | a_76_199 | 0.374 | -9.969 | 3.67 | 12.8 | 0.288 | 8.7e-05 | -0.16 | -0.51 |
-| fa_1/B/COUT/s2/fall | a_76_199 | 2.92 | -470.4 | 1.6 | 43.2 | 0.338 | -6.77e-05 | 0.28 | 4.8 |
-| fa_1/B/COUT/s3/rise | a_76_199 | 0.352 | -8.001 | 3.7 | 12.9 | 0.351 | -9.5e-05 | 0.08 | 0.45 |
-| fa_1/B/COUT/s3/fall | a_76_199 | 2.81 | -466.8 | 1.69 | 39.7 | 0.37 | -0.000156 | 0.41 | 5.4 |
-| fa_1/CIN/COUT/s4/rise | a_76_199 | 0.555 | -15.23 | 2.68 | 12.7 | 0.35 | -4.3e-05 | -0.12 | 1.1 |
-| fa_1/CIN/COUT/s4/fall | a_76_199 | 3.46 | -512.5 | 1.25 | 39.7 | 0.36 | -7.74e-05 | 0.39 | 5 |
-| fa_1/CIN/COUT/s5/rise | a_76_199 | 0.504 | -11 | 2.69 | 12.5 | 0.352 | -0.000105 | -0.067 | 0.71 |
-| fa_1/CIN/COUT/s5/fall | a_76_199 | 3.43 | -559.6 | 1.3 | 37.8 | 0.362 | -0.000105 | 0.53 | 5.8 |
-| fa_1/A/SUM/s0/rise | a_995_47 | 0.326 | -7.039 | 4.3 | 45.5 | 0.292 | 7.88e-06 | 0.11 | 0.27 |
-| fa_1/A/SUM/s0/fall | a_995_47 | 1.83 | -175.2 | 1.86 | 37.3 | 0.272 | -0.00028 | 0.13 | 3.2 |
-| fa_1/A/SUM/s1/rise | a_995_47 | 0.293 | -5.147 | 4.31 | 44.8 | 0.33 | 1.5e-05 | 0.073 | 0.21 |
-| fa_1/A/SUM/s1/fall | a_995_47 | 2.13 | -266.3 | 1.85 | 36.8 | 0.269 | -6.9e-05 | -0.12 | 4 |
+| fa_1/B/COUT/s2/fall | a_76_199 | 2.92 | -470.4 | 1.6 | 43.2 | 0.338 | -6.77e-05 | +0.28 | +4.81 |
+| fa_1/B/COUT/s3/rise | a_76_199 | 0.352 | -8.001 | 3.7 | 12.9 | 0.351 | -9.5e-05 | +0.08 | +0.45 |
+| fa_1/B/COUT/s3/fall | a_76_199 | 2.81 | -466.8 | 1.69 | 39.7 | 0.37 | -0.000156 | +0.41 | +5.41 |
+| fa_1/CIN/COUT/s4/rise | a_76_199 | 0.555 | -15.23 | 2.68 | 12.7 | 0.35 | -4.3e-05 | -0.12 | +1.06 |
+| fa_1/CIN/COUT/s4/fall | a_76_199 | 3.46 | -512.5 | 1.25 | 39.7 | 0.36 | -7.74e-05 | +0.39 | +5.01 |
+| fa_1/CIN/COUT/s5/rise | a_76_199 | 0.504 | -11 | 2.69 | 12.5 | 0.352 | -0.000105 | -0.07 | +0.71 |
+| fa_1/CIN/COUT/s5/fall | a_76_199 | 3.43 | -559.6 | 1.3 | 37.8 | 0.362 | -0.000105 | +0.53 | +5.81 |
+| fa_1/A/SUM/s0/rise | a_995_47 | 0.326 | -7.039 | 4.3 | 45.5 | 0.292 | 7.88e-06 | +0.11 | +0.27 |
+| fa_1/A/SUM/s0/fall | a_995_47 | 1.83 | -175.2 | 1.86 | 37.3 | 0.272 | -0.00028 | +0.13 | +3.17 |
+| fa_1/A/SUM/s1/rise | a_995_47 | 0.293 | -5.147 | 4.31 | 44.8 | 0.33 | 1.5e-05 | +0.07 | +0.21 |
+| fa_1/A/SUM/s1/fall | a_995_47 | 2.13 | -266.3 | 1.85 | 36.8 | 0.269 | -6.9e-05 | -0.12 | +3.95 |
 | fa_1/A/SUM/s2/rise | a_995_47 | 0.286 | -5.653 | 4.09 | 10.6 | 0.32 | 0.000229 | -0.25 | -0.47 |
-| fa_1/A/SUM/s2/fall | a_995_47 | 2.85 | -454.9 | 1.75 | 49.6 | 0.311 | -2.26e-05 | 0.059 | 4 |
+| fa_1/A/SUM/s2/fall | a_995_47 | 2.85 | -454.9 | 1.75 | 49.6 | 0.311 | -2.26e-05 | +0.06 | +4.02 |
 | fa_1/A/SUM/s3/rise | a_995_47 | 0.356 | -9.961 | 4.06 | 13.6 | 0.225 | 5.79e-05 | -0.11 | -0.48 |
-| fa_1/A/SUM/s3/fall | a_995_47 | 2.02 | -201.1 | 1.75 | 34.1 | 0.399 | -0.000292 | 0.13 | 3.6 |
-| fa_1/B/SUM/s4/rise | a_995_47 | 0.401 | -8.71 | 3.66 | 43 | 0.338 | 2.28e-06 | 0.16 | 0.35 |
-| fa_1/B/SUM/s4/fall | a_995_47 | 2.23 | -220.2 | 1.58 | 39 | 0.235 | -0.000557 | 0.18 | 3.4 |
-| fa_1/B/SUM/s5/rise | a_995_47 | 0.366 | -6.517 | 3.69 | 40.4 | 0.369 | 1.12e-05 | 0.051 | 0.25 |
-| fa_1/B/SUM/s5/fall | a_995_47 | 2.35 | -278.2 | 1.6 | 35.8 | 0.34 | -0.00016 | 0.13 | 4.2 |
+| fa_1/A/SUM/s3/fall | a_995_47 | 2.02 | -201.1 | 1.75 | 34.1 | 0.399 | -0.000292 | +0.13 | +3.60 |
+| fa_1/B/SUM/s4/rise | a_995_47 | 0.401 | -8.71 | 3.66 | 43 | 0.338 | 2.28e-06 | +0.16 | +0.35 |
+| fa_1/B/SUM/s4/fall | a_995_47 | 2.23 | -220.2 | 1.58 | 39 | 0.235 | -0.000557 | +0.18 | +3.40 |
+| fa_1/B/SUM/s5/rise | a_995_47 | 0.366 | -6.517 | 3.69 | 40.4 | 0.369 | 1.12e-05 | +0.05 | +0.25 |
+| fa_1/B/SUM/s5/fall | a_995_47 | 2.35 | -278.2 | 1.6 | 35.8 | 0.34 | -0.00016 | +0.13 | +4.25 |
 | fa_1/B/SUM/s6/rise | a_995_47 | 0.322 | -5.346 | 3.55 | 10.4 | 0.295 | 0.000278 | -0.27 | -0.47 |
-| fa_1/B/SUM/s6/fall | a_995_47 | 3.14 | -505 | 1.57 | 48.3 | 0.332 | 5.64e-05 | 0.079 | 4.2 |
-| fa_1/B/SUM/s7/rise | a_995_47 | 0.407 | -11.17 | 3.65 | 13.4 | 0.288 | -9.62e-06 | -0.063 | 0.5 |
-| fa_1/B/SUM/s7/fall | a_995_47 | 2.17 | -206.2 | 1.55 | 31.2 | 0.389 | -0.000187 | 0.13 | 3.8 |
-| fa_1/CIN/SUM/s8/rise | a_995_47 | 0.517 | -9.375 | 2.7 | 40.6 | 0.355 | 0.000705 | -0.15 | 0.33 |
-| fa_1/CIN/SUM/s8/fall | a_995_47 | 2.93 | -289.8 | 1.16 | 38.8 | 0.299 | -0.000444 | 0.1 | 3.6 |
-| fa_1/CIN/SUM/s9/rise | a_995_47 | 0.538 | -10.41 | 2.7 | 39.1 | 0.356 | 0.000818 | -0.17 | 0.37 |
-| fa_1/CIN/SUM/s9/fall | a_995_47 | 2.8 | -262.1 | 1.17 | 35.8 | 0.301 | -0.00056 | 0.17 | 3.7 |
-| fa_1/CIN/SUM/s10/rise | a_995_47 | 0.449 | -8.498 | 2.87 | 10.6 | 0.279 | -0.000223 | 0.29 | 1 |
-| fa_1/CIN/SUM/s10/fall | a_995_47 | 3.73 | -601.5 | 1.24 | 46.9 | 0.268 | -0.000167 | 0.33 | 4.4 |
-| fa_1/CIN/SUM/s11/rise | a_995_47 | 0.544 | -14.78 | 2.86 | 13.4 | 0.325 | -2.1e-05 | -0.062 | 0.96 |
-| fa_1/CIN/SUM/s11/fall | a_995_47 | 2.71 | -291.3 | 1.28 | 29.2 | 0.381 | -0.00017 | 0.23 | 4.8 |
+| fa_1/B/SUM/s6/fall | a_995_47 | 3.14 | -505 | 1.57 | 48.3 | 0.332 | 5.64e-05 | +0.08 | +4.16 |
+| fa_1/B/SUM/s7/rise | a_995_47 | 0.407 | -11.17 | 3.65 | 13.4 | 0.288 | -9.62e-06 | -0.06 | +0.50 |
+| fa_1/B/SUM/s7/fall | a_995_47 | 2.17 | -206.2 | 1.55 | 31.2 | 0.389 | -0.000187 | +0.13 | +3.80 |
+| fa_1/CIN/SUM/s8/rise | a_995_47 | 0.517 | -9.375 | 2.7 | 40.6 | 0.355 | 0.000705 | -0.15 | +0.33 |
+| fa_1/CIN/SUM/s8/fall | a_995_47 | 2.93 | -289.8 | 1.16 | 38.8 | 0.299 | -0.000444 | +0.10 | +3.56 |
+| fa_1/CIN/SUM/s9/rise | a_995_47 | 0.538 | -10.41 | 2.7 | 39.1 | 0.356 | 0.000818 | -0.17 | +0.37 |
+| fa_1/CIN/SUM/s9/fall | a_995_47 | 2.8 | -262.1 | 1.17 | 35.8 | 0.301 | -0.00056 | +0.17 | +3.66 |
+| fa_1/CIN/SUM/s10/rise | a_995_47 | 0.449 | -8.498 | 2.87 | 10.6 | 0.279 | -0.000223 | +0.29 | +1.04 |
+| fa_1/CIN/SUM/s10/fall | a_995_47 | 3.73 | -601.5 | 1.24 | 46.9 | 0.268 | -0.000167 | +0.33 | +4.39 |
+| fa_1/CIN/SUM/s11/rise | a_995_47 | 0.544 | -14.78 | 2.86 | 13.4 | 0.325 | -2.1e-05 | -0.06 | +0.96 |
+| fa_1/CIN/SUM/s11/fall | a_995_47 | 2.71 | -291.3 | 1.28 | 29.2 | 0.381 | -0.00017 | +0.23 | +4.82 |
 | xnor2_1/A/Y/s1/rise | a_47_47 | 0.441 | -3.329 | 2.56 | 7.76 | 0.254 | 0.000602 | -0.47 | -0.58 |
-| xnor2_1/A/Y/s1/fall | a_47_47 | 0.589 | -6.844 | 1.85 | 9.81 | 0.454 | 0.000581 | -0.13 | 0.43 |
+| xnor2_1/A/Y/s1/fall | a_47_47 | 0.589 | -6.844 | 1.85 | 9.81 | 0.454 | 0.000581 | -0.13 | +0.43 |
 | xnor2_1/B/Y/s3/rise | a_47_47 | 0.433 | -2.421 | 2.61 | 7.76 | 0.285 | 0.000669 | -0.74 | -0.81 |
 | xnor2_1/B/Y/s3/fall | a_47_47 | 0.757 | -2.792 | 1.87 | 9.36 | 0.443 | 0.0006 | -0.22 | -0.28 |
-| buf_8/A/X/s0/rise | a_27_47 | 1.46 | -5.774 | 0.507 | 6.84 | 0.415 | -0.0131 | -2.7 | -2.7 |
-| buf_8/A/X/s0/fall | a_27_47 | - | 0 | 0.356 | 9.4 | 0.434 | 0 | 3.2 | 3.2 |
+| buf_8/A/X/s0/rise | a_27_47 | 1.46 | -5.774 | 0.507 | 6.84 | 0.415 | -0.0131 | -2.70 | -2.71 |
+| buf_8/A/X/s0/fall | a_27_47 | - | 0 | 0.356 | 9.4 | 0.434 | 0 | +3.24 | +3.24 |
 
 The fits below pass with a note on how they were made.
 
