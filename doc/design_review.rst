@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2), and the re-sized cells under names of their own to two more of its findings (W3 and W5). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -255,3 +255,28 @@ A third trial of pesad as a new user accepted a grid whose slew and transition r
      - medium-high
      - The count is the transient's stop time over the step ceiling, checked as each transient is planned, so before its deck runs: the probe's from the configured grid, the main and effort transients from the probe's predictions. A transient beyond 20000 is refused with the corner, cell, measure key and count, and exit 2. The longest transient of the default grid at tt_025C_1v80 runs 859 (fa_1 SUM, CI run of main at 769080a) (architecture, section 14).
      - ``tests/test_plan.py::test_step_limit`` puts the longest transient of a probe deck and of a main deck just past and just inside the limit, and ``test_runaway_slew_stops_before_any_simulation`` runs the trial's grid through ``pesad characterise``, which stops with exit 2 before the stand-in ngspice runs anything.
+
+9 Re-sized cells
+================
+
+A copy of o22ai_1 with every width doubled, saved under a name of its own, simulated for 69 s and then failed for want of a LEF macro, and ``pesad check`` refused it by name. Re-sized cells now have a ``[cell.NAME]`` table with their ``from`` cell, their area and, where needed, a map of their ports (architecture, section 2). Two findings of the plan's review bear on the design, and they are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W3
+     - A re-sized cell whose ports are renamed (IN1, IN2, IN3, OUT from a21oi_1) shares no variable with its ``from`` cell, so the equivalence check reports three extra and three missing groups.
+     - medium
+     - Ports are matched to the ``from`` cell by name, else by position on the ``.subckt`` line, else by the ``ports`` table of the configuration, and a cell whose ports do not all match is refused before simulation. ``pesad check`` compares the re-sized cell with the ``from`` cell's group seen under the re-sized cell's port names (architecture, section 2).
+     - ``tests/test_resize.py::test_renamed_ports_match_by_position`` and ``test_renamed_copy_checks_against_its_kit_cell`` (0 differences, the report naming the ``from`` cell), ``test_port_map_from_the_configuration`` (a map that leaves one port out is refused) and ``test_port_too_many_refused``.
+   * - W5
+     - A copy of inv_1 whose nfet carries ``m=2`` has the kit's width, length and finger count, so it would not count as re-sized and would get the kit's area for a device twice as wide.
+     - low
+     - Devices are merged by kind, gate and channel nets, with the kit's ``#`` net suffix dropped, and compared with the kit netlist of the same name by width times fingers times ``m`` and by length. A cell that differs is re-sized and refused without an area (architecture, section 2).
+     - ``tests/test_resize.py::test_changed_device_needs_an_area`` refuses a21oi_1 with one width 5 nm off, with ``m=2`` on one device and with one length doubled, and accepts each with an area; ``test_kit_copy_is_not_resized`` keeps the kit's own netlist as it is. The nine extracted cells of ``pesad.toml`` match their kit netlists and count as not re-sized in every CI run.

@@ -103,7 +103,7 @@ def run(config, workers, use_cache=True, stream=None):
 def write_outputs(config, cells, probes, results, failures, stream):
     """Tables and Liberty of each simulated corner, then the Verilog of every written cell."""
     mains = merged_mains(config, cells, results, "main", config.grid, failures)
-    areas = liberty.lef_areas(config.lef)
+    areas = cell_areas(config, cells)
     written = {}
     removed = []
     for corner in config.corners:
@@ -245,10 +245,27 @@ def write_verilog(config, cells, written, areas):
     return removed
 
 
+def cell_areas(config, cells):
+    """Area of each cell: the kit LEF's, or the configured one of a re-sized cell, with the
+    note that its Liberty entry carries."""
+    kit_areas = liberty.lef_areas(config.lef)
+    areas = {}
+    for name, (cell, _) in cells.items():
+        sized = cell.resized
+        if sized is None:
+            if name in kit_areas:
+                areas[name] = (kit_areas[name], None)
+            continue
+        areas[name] = (sized.area, f"re-sized from {sized.origin} ({sized.reason}), area from "
+                                   f"{sized.source}")
+    return areas
+
+
 def cell_entry(config, name, logic, probe, per_state, loads, slews, areas):
     """Liberty entry of a cell from its per-state tables and its probe figures."""
     if name not in areas:
         raise tables.TableError(f"{name}: no MACRO in {config.lef}")
+    area, note = areas[name]
 
     outputs = []
     for output in logic.outputs:
@@ -274,8 +291,8 @@ def cell_entry(config, name, logic, probe, per_state, loads, slews, areas):
     inputs = [dict(name=pin, rise=probe.capacitance[pin]["rise"],
                    fall=probe.capacitance[pin]["fall"], energy=probe.pin_energy.get(pin),
                    slews=config.grid.power_slews()) for pin in logic.inputs]
-    entry = dict(name=name, area=areas[name], leakage=probe.leakage, inputs=inputs,
-                 outputs=outputs, max_transition=config.grid.max_transition)
+    entry = dict(name=name, area=area, leakage=probe.leakage, inputs=inputs,
+                 outputs=outputs, max_transition=config.grid.max_transition, note=note)
     return entry
 
 

@@ -413,6 +413,7 @@ class Outcome:
     accepted:   list      # (difference, reason)
     stale:      list      # accepted entries that matched nothing
     sources:    dict = field(default_factory=dict)    # cell: where it is named
+    origins:    dict = field(default_factory=dict)    # re-sized cell: the kit cell it was sized from
 
     @property
     def passed(self):
@@ -472,19 +473,23 @@ def check(config, cells=None):
     sources = checked_cells(config, cells)
     names = list(sources)
     logic = {}
+    origins = {}
     for name in names:
-        logic[name] = analyse(plan.cell_netlist(config, name))
+        cell = plan.cell_netlist(config, name)
+        logic[name] = analyse(cell)
+        origins[name] = cell.resized
 
     differences = []
     summaries = {}
     kit_files = []
     for path in settings["kit_files"]:
-        kit = read_kit(path, names)
+        kit = read_kit(path, list(dict.fromkeys(kit_name(name, origins) for name in names)))
         timing = [group for cell in kit.values() for group in cell.groups]
         kit_files.append((Path(path), len(timing),
                           sum(group.when is not None for group in timing)))
         for name in names:
-            found, summary = compare(logic[name], kit[name])
+            found, summary = compare(logic[name], kit_view(kit[kit_name(name, origins)],
+                                                           name, origins[name]))
             merge(summaries, summary)
             for difference in found:
                 difference.kit = Path(path).name
@@ -503,7 +508,33 @@ def check(config, cells=None):
     stale = [entry for number, entry in enumerate(settings["accepted"])
              if number not in used and entry["cell"] in names]
     return Outcome([summaries[name] for name in names], kit_files, unlisted, accepted, stale,
-                   sources)
+                   sources, {name: sized.origin for name, sized in origins.items()
+                             if sized is not None})
+
+
+def kit_name(name, origins):
+    """The kit cell that a cell is compared with: its own, or the one it was sized from."""
+    return origins[name].origin if origins.get(name) is not None else name
+
+
+def kit_view(kit, name, sized):
+    """The kit's cell group seen under a re-sized cell's name and port names."""
+    if sized is None:
+        return kit
+    theirs = {origin: own for own, origin in sized.ports.items()}
+
+    def renamed(text):
+        if text is None:
+            return None
+        return re.sub(r"[A-Za-z_]\w*", lambda match: theirs.get(match.group(0), match.group(0)),
+                      text)
+    return KitCell(name, f"{kit.where} (as {name})", [theirs.get(pin, pin) for pin in kit.inputs],
+                   [theirs.get(pin, pin) for pin in kit.outputs],
+                   {theirs.get(pin, pin): renamed(text) for pin, text in kit.functions.items()},
+                   [KitGroup(theirs.get(group.pin, group.pin), theirs.get(group.output,
+                                                                           group.output),
+                             group.sense, group.kind, renamed(group.when))
+                    for group in kit.groups])
 
 
 # ------------------------------------------------------------------
@@ -564,6 +595,11 @@ def report_text(outcome, config, command):
         f"its pins and group counts. Extra groups are pesad's that the kit does not have, and "
         f"missing groups are the kit's that pesad does not find.",
         "",
+    ] + ([f"A re-sized cell is compared with the kit cell it was sized from, under its own "
+          f"port names: "
+          + ", ".join(f"{short(name)} with {short(origin)}"
+                      for name, origin in outcome.origins.items()) + ".", ""]
+         if outcome.origins else []) + [
         "| Cell | Inputs | Outputs | pesad groups | Kit groups | Extra | Missing | Functions "
         "| Conditions |",
         "|---|---|---|---|---|---|---|---|---|",

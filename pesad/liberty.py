@@ -167,8 +167,10 @@ def cell_lines(cell, points):
     """cell is a dict: name, area, leakage, inputs, outputs (see characterise)."""
     delay_template = f"pesad_delay_{points}x{points}"
     energy_template = f"pesad_energy_{points}x{points}"
-    lines = [f'    cell ("{cell["name"]}") {{',
-             f'        area : {number(cell["area"])};',
+    lines = [f'    cell ("{cell["name"]}") {{']
+    if cell.get("note"):
+        lines.append(f'        /* {cell["note"]} */')
+    lines += [f'        area : {number(cell["area"])};',
              f'        cell_leakage_power : {number(mean(cell["leakage"].values()) * 1e9)};']
     for when, power in cell["leakage"].items():
         lines += ["        leakage_power () {",

@@ -87,6 +87,7 @@ class Cell:
     inputs:     list
     outputs:    list
     line:       int = 0
+    resized:    object = None  # resize.Resized where the cell is a re-sized copy
 
     @property
     def rails(self):

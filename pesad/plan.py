@@ -13,7 +13,7 @@ from itertools import product
 from pathlib import Path
 from types import SimpleNamespace
 
-from pesad import kit, spice
+from pesad import kit, resize, spice
 from pesad.kit import KIT_MODELS
 from pesad.netlist import NetlistError, read_netlist
 
@@ -150,10 +150,14 @@ class Config:
     lef: Path = None
     equivalence: dict = field(default_factory=dict)
     effort_cells: list = field(default_factory=list)
+    sizings: dict = field(default_factory=dict)
     run_cells: list = field(default_factory=list)
     run_corners: list = field(default_factory=list)
 
     def netlist(self, cell):
+        sizing = self.sizings.get(cell)
+        if sizing is not None and sizing.netlist is not None:
+            return sizing.netlist
         return self.root / self.netlists.format(cell=cell)
 
 
@@ -176,15 +180,30 @@ def cell_netlist(config, name):
         raise NetlistError(path, None, f"no netlist of {name}, {how}")
     cell = read_netlist(path, cell=name, supplies=config.supplies)
     kit.check_models(cell, kit.corner_models(config.models, config.corners), config.models)
+    try:
+        cell.resized = resize.resolve(cell, config.sizings.get(name),
+                                      kit_cell_names(config), kit_netlist(config), config.path)
+    except resize.ResizeError as error:
+        raise ConfigError(str(error)) from None
     return cell
+
+
+def kit_netlist(config):
+    """The kit's plain netlist of the library, beside its LEF."""
+    return config.lef.parents[1] / "spice" / "sky130_fd_sc_hd.spice"
+
+
+_kit_names = {}
 
 
 def kit_cell_names(config):
     """Names of the subcircuits in the kit's netlist of the library."""
-    path = config.lef.parents[1] / "spice" / "sky130_fd_sc_hd.spice"
-    with open(path) as stream:
-        return [line.split()[1] for line in stream
-                if line[:7].lower() == ".subckt" and len(line.split()) > 1]
+    path = kit_netlist(config)
+    if path not in _kit_names:
+        with open(path) as stream:
+            _kit_names[path] = [line.split()[1] for line in stream
+                                if line[:7].lower() == ".subckt" and len(line.split()) > 1]
+    return _kit_names[path]
 
 
 def geometric(low, high, count):
@@ -213,7 +232,7 @@ def load_config(path, only_cells=None, only_corners=None):
         raise ConfigError(f"{path}: {error}") from error
 
     root = path.parent
-    tables = set(data) - {"run", "grid", "equivalence", "effort"}
+    tables = set(data) - {"run", "grid", "equivalence", "effort", "cell"}
     if tables:
         raise ConfigError(f"{path}: unknown tables {sorted(tables)}")
     run = data.get("run", {})
@@ -286,6 +305,14 @@ def load_config(path, only_cells=None, only_corners=None):
             raise ConfigError(f"{path}: [grid] {key} is {value!r}, not a positive number")
     check_slew_range(path, table)
 
+    cell_tables = data.get("cell", {})
+    if not isinstance(cell_tables, dict):
+        raise ConfigError(f"{path}: [cell] must hold one table per cell, [cell.NAME]")
+    try:
+        sizings = resize.read_sizings(path, cell_tables, run_cells, root)
+    except resize.ResizeError as error:
+        raise ConfigError(str(error)) from None
+
     return Config(path=path, root=root, cells=cells, corners=corners,
                   run_cells=list(run_cells), run_corners=run_corners,
                   netlists=run.get("netlists", NETLISTS),
@@ -293,7 +320,8 @@ def load_config(path, only_cells=None, only_corners=None):
                   lef=kit_root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef",
                   equivalence=equivalence_settings(path, data.get("equivalence", {}),
                                                    run_cells, kit_root),
-                  effort_cells=effort_cells(path, data.get("effort", {}), run_cells))
+                  effort_cells=effort_cells(path, data.get("effort", {}), run_cells),
+                  sizings=sizings)
 
 
 def check_slew_range(path, table):

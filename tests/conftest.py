@@ -170,6 +170,15 @@ def read_status(pid):
 TEST_CACHE = Path(os.environ.get("PESAD_TEST_CACHE", REPOSITORY / "build" / "test-cache"))
 
 
+def cached_build(folder):
+    """A build folder whose job cache is the tests' own, shared by every run of the suite."""
+    build = folder / "build"
+    build.mkdir()
+    TEST_CACHE.mkdir(parents=True, exist_ok=True)
+    (build / "cache").symlink_to(TEST_CACHE.resolve(), target_is_directory=True)
+    return build
+
+
 @pytest.fixture(scope="session")
 def effort_run(tmp_path_factory, extracted_netlist, tool):
     """pesad effort on inv_1, a21oi_1 and mux2i_4 at tt_025C_1v80."""
@@ -180,10 +189,7 @@ def effort_run(tmp_path_factory, extracted_netlist, tool):
     for short in ("inv_1", "a21oi_1", "mux2i_4"):
         extracted_netlist(short)
     folder = tmp_path_factory.mktemp("effort")
-    build = folder / "build"
-    build.mkdir()
-    TEST_CACHE.mkdir(parents=True, exist_ok=True)
-    (build / "cache").symlink_to(TEST_CACHE.resolve(), target_is_directory=True)
+    build = cached_build(folder)
     config_path = folder / "pesad.toml"
     config_path.write_text(
         f"[run]\n"

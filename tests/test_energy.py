@@ -224,7 +224,7 @@ def entry_of(logic, job, values, leakage):
     per_state = read_main(job, values, characterise.states_by_output(logic), probe, logic)
     entry = characterise.cell_entry(config, logic.cell.name, logic, probe, per_state,
                                     job.layout["loads"], job.layout["slews"],
-                                    {logic.cell.name: 1.0})
+                                    {logic.cell.name: (1.0, None)})
     return entry, per_state
 
 

@@ -314,6 +314,8 @@ def config_for(kit_files, accepted, netlist, named=(A21OI, XNOR2), run=(A21OI,))
         netlist=netlist, supplies=dict(power="VPWR", ground="VGND", nwell="VPB", pwell="VNB"),
         netlists="build/extracted/{cell}.spice", cells=list(run),
         models=pdk_root() / KIT_MODELS, corners=[read_corners(CORNER_FILE)["tt_025C_1v80"]],
+        lef=pdk_root() / "sky130A" / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef", sizings={},
+        path=REPOSITORY / "pesad.toml",
         equivalence={"cells": list(named), "kit_files": kit_files, "accepted": accepted})
 
 

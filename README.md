@@ -47,6 +47,7 @@ The run configuration is a TOML file, `pesad.toml` by default, selected with `--
 | `[equivalence] kit_corners` | ["tt_025C_1v80"] | corners of the kit's Liberty files to read |
 | `[equivalence] accepted` | [] | accepted differences, each a table of `cell`, `item` and `reason` |
 | `[effort] cells` | the run's cells | cells that `pesad effort` fits and checks, inv_1 among them |
+| `[cell.NAME]` | none | a re-sized cell's `from`, area, ports and netlist (section 8) |
 
 The `pesad` command has the subcommands below.
 
@@ -154,10 +155,52 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other five corners, tt_100C_1v80 (the kit's anchor for temperature) among them, stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header and the effort report say so.
 
-## 8 Documents
+## 8 Re-sized cells
+
+A re-sized cell is a copy of a kit cell's netlist with new widths or lengths, under the kit's name or a name of its own. pesad compares the merged devices of every netlist it reads with the kit's plain netlist of the same name, pairing devices by kind, gate and channel nets (the kit's `#` net suffix dropped) and comparing width times fingers times `m`, and length. A netlist that differs there, or whose name the kit lacks, is re-sized, and it needs a `[cell.NAME]` table with the keys below. Each command refuses a re-sized cell without an area, or with a `from` that the kit lacks, with exit 2 before any simulation, naming the cell and the key.
+
+| Key of `[cell.NAME]` | Meaning |
+|---|---|
+| `from` | the kit cell it was sized from, which `pesad check` compares it with; a re-sized cell under the kit's name defaults to that name |
+| `area_um2` | its area, as a number |
+| `lef` | a LEF file with a `MACRO NAME` whose `SIZE` gives its area, instead of `area_um2` |
+| `ports` | a table of its own port names to those of `from`, needed only when the ports match neither by name nor by position on the `.subckt` line |
+| `netlist` | its netlist file, instead of the `[run] netlists` template |
+
+A re-sized cell is written with its own area, and its Liberty entry opens with a comment that names the `from` cell, why it counts as re-sized and where its area came from. `pesad check` compares its function, arc groups, senses and conditions with the `from` cell's group in the kit's Liberty, seen under the re-sized cell's port names, and its report says so.
+
+The steps below re-size a21oi_1 to twice its widths under a name of its own, from a clone on which `make models` has run. The first writes the netlist from the kit's, the second a configuration of its own with its own build folder, so the default run stays as it was.
+
+```
+mkdir -p cells
+awk '/^.subckt sky130_fd_sc_hd__a21oi_1 /,/^.ends/' \
+    "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+  | sed -e 's/sky130_fd_sc_hd__a21oi_1/space_a21oi_2x/' \
+        -e 's/w=650000u/w=1.3e+06u/' -e 's/w=1e+06u/w=2e+06u/' > cells/space_a21oi_2x.spice
+
+cat > resize.toml <<'END'
+[run]
+cells = ["sky130_fd_sc_hd__inv_1", "space_a21oi_2x"]
+corners = ["tt_025C_1v80"]
+build = "build_resize"
+
+[cell.space_a21oi_2x]
+from = "sky130_fd_sc_hd__a21oi_1"
+area_um2 = 7.5072
+netlist = "cells/space_a21oi_2x.spice"
+END
+
+.venv/bin/pesad check --config resize.toml
+.venv/bin/pesad characterise --config resize.toml
+.venv/bin/pesad effort --config resize.toml
+```
+
+The Liberty is then build_resize/lib/tt_025C_1v80/pesad_tt_025C_1v80.lib and the effort report build_resize/effort/effort.md. inv_1 stands in the cells because the effort model takes tau and s_ref from it. The netlist here keeps the kit's `.subckt` ports, and a copy whose ports are renamed (IN1, IN2, IN3 and OUT for A1, A2, B1 and Y) is matched by their position.
+
+## 9 Documents
 
 The design is described in `doc/`, whose `design_review.rst` lists each finding of the design review with its fix and the test or run that covers it. The references are the sizing thesis (CMOS delay-path transistor sizing by constant fanout, 1987) and the LP-sizing paper (Linear Programming for Sizing, Vth and Vdd Assignment, 2005).
 
-## 9 Licence
+## 10 Licence
 
 pesad is free software under the GNU General Public License, version 3 or any later version (GPL-3.0-or-later), whose text is in `COPYING`. It imports liberty-parser, which is under the same licence.
