@@ -9,7 +9,7 @@ import time
 from dataclasses import asdict
 from types import SimpleNamespace
 
-from pesad import __version__, kit, liberty, plan, spice, tables
+from pesad import __version__, liberty, plan, spice, tables
 from pesad.logic import analyse
 
 REFERENCE_CORNER = "tt_025C_1v80"

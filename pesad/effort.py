@@ -735,26 +735,20 @@ def fitted_cells(config, only=None):
 
 def kept_rows(path, reference, names):
     """Rows of an earlier result for cells that this run does not fit, kept where that
-    result was made with the same reference figures; (rows, why not)."""
+    result was made with the same reference figures; (rows, why not, its corner passes)."""
     try:
         earlier, rows = read_result(path)
     except EffortError as error:
-        return [], str(error)
+        return [], str(error), 0
     for key in SHARED:
         if earlier[key] != float(reference[key]):
-            return [], f"the earlier result {path} was made with {key} {earlier[key]:g}"
+            return [], f"the earlier result {path} was made with {key} {earlier[key]:g}", 0
+    passes = int(earlier["corner_passes"])
     kept = [row for row in rows if row["cell"] in names]
     missing = [name for name in names if name not in {row["cell"] for row in kept}]
     if missing:
-        return kept, f"the earlier result {path} holds no rows of {', '.join(missing)}"
-    return kept, ""
-
-
-def earlier_passes(path):
-    try:
-        return int(read_result(path)[0]["corner_passes"])
-    except EffortError:
-        return 0
+        return kept, f"the earlier result {path} holds no rows of {', '.join(missing)}", passes
+    return kept, "", passes
 
 
 def run(config, workers, stream=None, after=None, only=None):
@@ -850,9 +844,9 @@ def run(config, workers, stream=None, after=None, only=None):
             others = [name for name in listed if name not in fitted]
             kept = []
             if others:
-                kept, why = kept_rows(path, outcome.reference, others)
+                kept, why, passes = kept_rows(path, outcome.reference, others)
                 if kept:
-                    outcome.corner_passes = max(corner_passes, earlier_passes(path))
+                    outcome.corner_passes = max(corner_passes, passes)
                 if why:
                     failures.append((f"{corner.name}/effort", f"{why}, so `pesad effort` "
                                      f"without --cell refits {', '.join(others)}", ""))

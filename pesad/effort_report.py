@@ -155,7 +155,8 @@ def figure(value, digits=3):
 
 def ps(value):
     """An error in ps, never rounded onto the 2 ps floor of the bound."""
-    return "-" if value is None else effort_fit.beside_bound(value, effort_fit.BOUND_FLOOR * 1e12, 2)
+    return ("-" if value is None
+            else effort_fit.beside_bound(value, effort_fit.BOUND_FLOOR * 1e12, 2))
 
 
 def percent(value):

@@ -274,20 +274,19 @@ def load_statements(path, section, origin):
     """
     key = (str(path), section and section.lower())
     try:
-        status = path.stat()
-        stamp = (status.st_mtime_ns, status.st_size)
+        known = stamp(path)
     except OSError:
-        stamp = None
+        known = None
     cached = _statements.get(key)
-    if stamp is not None and cached is not None and cached[0] == stamp:
+    if known is not None and cached is not None and cached[0] == known:
         return cached[1]
     loads = []
     for number, line in file_body(path, section, origin):
         statement = load_statement(line, path, number)
         if statement is not None:
             loads.append((number, statement))
-    if stamp is not None:
-        _statements[key] = (stamp, loads)
+    if known is not None:
+        _statements[key] = (known, loads)
     return loads
 
 
