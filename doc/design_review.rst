@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2), and the re-sized cells under names of their own to two more of its findings (W3 and W5). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2), and the re-sized cells under names of their own to two more of its findings (W3 and W5). Building the mission corners and tt_100C_1v80 in CI took up two findings of the review of turn 4 and one of turn 5 (K2, W1). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -280,3 +280,30 @@ A copy of o22ai_1 with every width doubled, saved under a name of its own, simul
      - low
      - Devices are merged by kind, gate and channel nets, with the kit's ``#`` net suffix dropped, and compared with the kit netlist of the same name by width times fingers times ``m`` and by length. A cell that differs is re-sized and refused without an area (architecture, section 2).
      - ``tests/test_resize.py::test_changed_device_needs_an_area`` refuses a21oi_1 with one width 5 nm off, with ``m=2`` on one device and with one length doubled, and accepts each with an area; ``test_kit_copy_is_not_resized`` keeps the kit's own netlist as it is. The nine extracted cells of ``pesad.toml`` match their kit netlists and count as not re-sized in every CI run.
+
+
+10 Corners in CI
+================
+
+The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95 in every CI run, with the effort model at each, and signoff judges all four (architecture, sections 7 and 16). The two findings that this build answers are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K2
+     - ngspice printed a leakage value after "gmin stepping failed" and "source stepping failed" at ff_n40C_1v95, and pesad took it: o2bb2ai_2 A1_N&A2_N&B1&B2 1805 pW against 60.6 pW in signoff's run, mux2i_4 !A0&A1&!S and xnor2_1 A&B likewise. At ff_n55C_1v95 a21oi_1 A1&A2&B1 failed the same way (9.706 pW against 9.448 pW once found). After such a point ngspice keeps the transient op's solution for the analyses that follow, so the states after it in the same deck changed too (o2bb2ai_2 at ff_n55C_1v95 with KLU: one state 3.08e-13 W against 5.10e-14 W).
+     - high
+     - Any log that reports an operating point not found (source stepping failed, a transient op started or failed, an operating point not simulated) fails its job (architecture, section 14). The probe's rerun loosens the Newton tolerance of the leakage points alone from the step control's reltol of 5e-5 to ngspice's default of 1e-3 and restores it after them, and the first run's deck is unchanged, so a state that converged keeps its value to the digit. Other remedies were measured on the leakage part of the nine cells at five corners and rejected: KLU, ``.nodeset``, ``vntol`` up to 1 mV, ``rshunt``, ``itl1``, ``pivtol`` and ``pivrel``, and a DC sweep of the supply each left a state without a point, and reltol 3e-4 left two. With reltol 1e-3 every state of the nine cells was found at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60, ff_n55C_1v95 and ff_n40C_1v95, within 0.34 % of the tight value where both found one, except mux2i_4 A0&!A1&S at ff_n40C_1v95, where the loosened value lies 3.7 % from both the tight one and the one at reltol 3e-4. A probe whose first run finds every point keeps the tight values, so only a rerun carries such an error.
+     - ``tests/test_failed_op.py``: each message fails the output and stepping that converged passes; a probe without a point is rerun with the loosened tolerance, and twice leaves the cell out naming the log; a21oi_1 at ff_n55C_1v95 with ngspice fails with the tight tolerance and is found with the loosened one, within 0.5 % on the other seven states. signoff's leakage check at the four corners of every CI run.
+   * - W1
+     - The budgets did not close: six corners with the effort points scaled like the grid cost about 10.1 ks of one core, so ``.ci/run`` came to 32 to 35 minutes on 8 workers against a 30-minute line and 92 to 97 minutes on 2 workers against 60, and the 900 s line was derived before effort and refinement although it counts them.
+     - high
+     - The two kit corners whose median misses are not built in CI; they stand in signoff/pending with the median of the trial at 34dcd74. reports/cost.md gives the seconds per cell and corner and the wall time of ``.ci/run`` with 8 and with 2 workers, each run named, and the budget row of signoff/pending carries the figures where a line is missed. The 2-worker line is a goal, not the CI limit (architecture, section 16).
+     - reports/cost.md, from the clean-clone CI runs that it names.
+

@@ -43,7 +43,8 @@ def run_phases(config, cells, workers, cache, variants, title="", stream=None):
 
     def probe_for(corner, name, scale=1.0):
         cell, logic = cells[name]
-        job = plan.probe_job(config, corner, cell, logic, stop_scale=scale)
+        job = plan.probe_job(config, corner, cell, logic, stop_scale=scale,
+                             leakage_reltol=None if scale == 1.0 else plan.LEAKAGE_RERUN_RELTOL)
         if scale == 1.0:
             job.rerun = lambda: probe_for(corner, name, 2.0)
         return job
@@ -90,6 +91,7 @@ def run(config, workers, use_cache=True, stream=None):
     started = time.monotonic()
     stream = stream or sys.stderr
     cells = load_cells(config, config.run_cells)
+    plan.check_left_out(config, {name: logic for name, (_, logic) in cells.items()})
     cache = config.build / "cache" if use_cache else None
     probes, results, failures = run_phases(config, cells, workers, cache,
                                            [("main", config.grid)])
@@ -130,7 +132,7 @@ def write_outputs(config, cells, probes, results, failures, stream):
                 per_state = tables.read_main(result.job, result.values, states_by_output(logic),
                                              probe, logic)
                 entry = cell_entry(config, name, logic, probe, per_state, layout["loads"],
-                                   layout["slews"], areas)
+                                   layout["slews"], areas, config.left_out_of(corner.name, name))
             except (tables.TableError, KeyError) as error:
                 failures.append((result.job.label, str(error), str(result.log)))
                 continue
@@ -145,6 +147,11 @@ def write_outputs(config, cells, probes, results, failures, stream):
                                         extrapolation_note(corner))
             liberty.write_atomic(path, text)
             written[corner.name] = entries
+            for entry in entries:
+                for pin, output, edge in entry["left_out"]:
+                    stream.write(f"pesad: {corner.name}: {entry['name']} {pin} to {output} "
+                                 f"{edge} left out of the Liberty, as [[left_out]] of "
+                                 f"{config.path.name} lists it\n")
         elif remove(path):
             removed.append((path, f"no cell written at {corner.name}"))
 
@@ -261,8 +268,12 @@ def cell_areas(config, cells):
     return areas
 
 
-def cell_entry(config, name, logic, probe, per_state, loads, slews, areas):
-    """Liberty entry of a cell from its per-state tables and its probe figures."""
+def cell_entry(config, name, logic, probe, per_state, loads, slews, areas, left_out=()):
+    """Liberty entry of a cell from its per-state tables and its probe figures.
+
+    left_out holds the (pin, output, edge) whose delay and transition tables the Liberty
+    leaves out at this corner; the entry keeps them for the Verilog's delays.
+    """
     if name not in areas:
         raise tables.TableError(f"{name}: no MACRO in {config.lef}")
     area, note = areas[name]
@@ -292,7 +303,8 @@ def cell_entry(config, name, logic, probe, per_state, loads, slews, areas):
                    fall=probe.capacitance[pin]["fall"], energy=probe.pin_energy.get(pin),
                    slews=config.grid.power_slews()) for pin in logic.inputs]
     entry = dict(name=name, area=area, leakage=probe.leakage, inputs=inputs,
-                 outputs=outputs, max_transition=config.grid.max_transition, note=note)
+                 outputs=outputs, max_transition=config.grid.max_transition, note=note,
+                 left_out=list(left_out))
     return entry
 
 
@@ -329,7 +341,7 @@ def saved_entry(config, corner, name, cell, logic, areas):
         probe = SimpleNamespace(limits=data["limits"], capacitance=data["capacitance"],
                                 leakage=data["leakage"], pin_energy=data["pin_energy"])
         return cell_entry(config, name, logic, probe, per_state, data["loads"], data["slews"],
-                          areas), None
+                          areas, config.left_out_of(corner.name, name)), None
     except (KeyError, TypeError, AttributeError, tables.TableError):
         return None, f"its tables {path} are unreadable"
 

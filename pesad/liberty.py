@@ -209,15 +209,22 @@ def cell_lines(cell, points):
         loads = output["loads"]
         slews = output["slews"]
         for group in output["groups"]:
+            dropped = [edge for pin, name, edge in cell.get("left_out", ())
+                       if pin == group.pin and name == output["name"]]
             lines += ["            timing () {",
                       f'                related_pin : "{group.pin}";',
                       f'                timing_sense : "{group.sense}";',
                       '                timing_type : "combinational";']
+            for edge in dropped:
+                lines.append(f"                /* cell_{edge} and {edge}_transition left out at "
+                             f"this corner after a miss, listed with its measured error */")
             for name, source, edge in (("cell_rise", group.delay, "rise"),
                                        ("rise_transition", group.transition, "rise"),
                                        ("cell_fall", group.delay, "fall"),
                                        ("fall_transition", group.transition, "fall")):
-                lines += table_lines(name, delay_template, slews, loads, source[edge], 1e9, 16)
+                if edge not in dropped:
+                    lines += table_lines(name, delay_template, slews, loads, source[edge], 1e9,
+                                         16)
             lines.append("            }")
 
         # One internal_power per related pin and sense. Each table is the mean over the states

@@ -153,6 +153,12 @@ class Config:
     sizings: dict = field(default_factory=dict)
     run_cells: list = field(default_factory=list)
     run_corners: list = field(default_factory=list)
+    left_out: list = field(default_factory=list)
+
+    def left_out_of(self, corner, cell):
+        """(pin, output, edge) of every table group left out of one cell at one corner."""
+        return [(item.pin, item.output, item.edge) for item in self.left_out
+                if item.corner == corner and item.cell == cell]
 
     def netlist(self, cell):
         sizing = self.sizings.get(cell)
@@ -162,6 +168,62 @@ class Config:
 
 
 NETLISTS = "build/extracted/{cell}.spice"
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    """One edge of an arc's delay and transition tables, left out of one corner's Liberty
+    after a miss; signoff/pending names it with its measured error."""
+    corner: str
+    cell: str
+    pin: str
+    output: str
+    edge: str
+
+
+LEFT_OUT_KEYS = ("corner", "cell", "pin", "output", "edge")
+
+
+def read_left_out(path, items, corners, cells):
+    """The [[left_out]] entries: each names a corner of the corner file, a [run] cell and an
+    output edge; the pin and output are checked against the cell once it is read."""
+    if not isinstance(items, list):
+        raise ConfigError(f"{path}: left_out must be an array of tables, [[left_out]]")
+    found = []
+    for number, item in enumerate(items, 1):
+        where = f"{path}: [[left_out]] entry {number}"
+        if not isinstance(item, dict):
+            raise ConfigError(f"{where} is not a table")
+        unknown = sorted(set(item) - set(LEFT_OUT_KEYS))
+        missing = [key for key in LEFT_OUT_KEYS if key not in item]
+        if unknown or missing:
+            raise ConfigError(f"{where}: unknown keys {unknown}" if unknown
+                              else f"{where}: missing {', '.join(missing)}")
+        if not all(isinstance(item[key], str) and item[key] for key in LEFT_OUT_KEYS):
+            raise ConfigError(f"{where}: every key takes a name")
+        if item["corner"] not in corners:
+            raise ConfigError(f"{where}: corner '{item['corner']}' is not in the corner file")
+        if item["cell"] not in cells:
+            raise ConfigError(f"{where}: cell '{item['cell']}' is not among the [run] cells")
+        if item["edge"] not in ("rise", "fall"):
+            raise ConfigError(f"{where}: edge '{item['edge']}' is neither rise nor fall")
+        entry = LeftOut(**{key: item[key] for key in LEFT_OUT_KEYS})
+        if entry in found:
+            raise ConfigError(f"{where} repeats an earlier entry")
+        found.append(entry)
+    return found
+
+
+def check_left_out(config, logics):
+    """Each [[left_out]] pin and output names an arc of its cell."""
+    for item in config.left_out:
+        logic = logics.get(item.cell)
+        if logic is None:
+            continue
+        if not any(group.pin == item.pin and group.output == item.output
+                   for group in logic.groups):
+            raise ConfigError(f"{config.path}: [[left_out]] {item.cell} has no arc from "
+                              f"{item.pin} to {item.output}")
 
 
 def cell_netlist(config, name):
@@ -232,7 +294,7 @@ def load_config(path, only_cells=None, only_corners=None):
         raise ConfigError(f"{path}: {error}") from error
 
     root = path.parent
-    tables = set(data) - {"run", "grid", "equivalence", "effort", "cell"}
+    tables = set(data) - {"run", "grid", "equivalence", "effort", "cell", "left_out"}
     if tables:
         raise ConfigError(f"{path}: unknown tables {sorted(tables)}")
     run = data.get("run", {})
@@ -321,7 +383,9 @@ def load_config(path, only_cells=None, only_corners=None):
                   equivalence=equivalence_settings(path, data.get("equivalence", {}),
                                                    run_cells, kit_root),
                   effort_cells=effort_cells(path, data.get("effort", {}), run_cells),
-                  sizings=sizings)
+                  sizings=sizings,
+                  left_out=read_left_out(path, data.get("left_out", []), corners_all,
+                                         run_cells))
 
 
 def check_slew_range(path, table):
@@ -567,6 +631,7 @@ def deck_context(config, corner, cell, logic, phase, grid=None):
                 inputs=logic.inputs, outputs=logic.outputs, nodes=nodes, saves=saves,
                 half=fmt(corner.vdd * 0.5), low=fmt(corner.vdd * 0.2), high=fmt(corner.vdd * 0.8),
                 vdd=fmt(corner.vdd), leakage=[], pincap=[], pinpower=[], maxcap=[], arcs=[],
+                leakage_reltol=None,
                 options=step_options(config.grid if grid is None else grid, cell))
 
 
@@ -580,10 +645,22 @@ def step_options(grid, cell):
 # Probe phase
 # ------------------------------------------------------------------
 
-def probe_context(config, corner, cell, logic, stop_scale=1.0):
-    """Deck context, expected values and layout of the probe phase."""
+# Newton tolerance of the leakage operating points in a probe's rerun. The step control's
+# reltol of 5e-5 is too tight for femtoamperes at the cold corners, where ngspice found
+# no point for some states; ngspice's own default finds them all (design review K2)
+LEAKAGE_RERUN_RELTOL = 1e-3
+
+
+def probe_context(config, corner, cell, logic, stop_scale=1.0, leakage_reltol=None):
+    """Deck context, expected values and layout of the probe phase.
+
+    leakage_reltol, in a rerun, loosens the Newton tolerance of the leakage operating
+    points alone; the part restores the deck's own at its end.
+    """
     grid = config.grid
     context = deck_context(config, corner, cell, logic, "probe")
+    if leakage_reltol is not None:
+        context["leakage_reltol"] = f"{leakage_reltol:g}"
     expected = []
     layout = dict(leakage={}, pincap={}, pinpower={}, maxcap={}, inputs=list(logic.inputs))
 
@@ -670,8 +747,9 @@ def probe_transients(context):
     return points
 
 
-def probe_job(config, corner, cell, logic, stop_scale=1.0):
-    context, expected, layout = probe_context(config, corner, cell, logic, stop_scale)
+def probe_job(config, corner, cell, logic, stop_scale=1.0, leakage_reltol=None):
+    context, expected, layout = probe_context(config, corner, cell, logic, stop_scale,
+                                              leakage_reltol)
     return Job(cell=cell.name, corner=corner, phase="probe", deck=spice.render(**context),
                expected=expected, folder=run_folder(config, corner, cell.name, "probe"),
                models=config.models, layout=layout,

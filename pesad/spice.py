@@ -35,6 +35,12 @@ ASKED = re.compile(r"^\s*meas\s+\w+\s+([a-z_][a-z0-9_]*)\s.*\bfrom=(\S+)\s+to=(\
                    re.IGNORECASE | re.MULTILINE)
 ABORTED = ("timestep too small", "simulation(s) aborted")
 
+# an operating point that gmin and source stepping did not find: ngspice then falls back
+# to a transient op, prints its values all the same and keeps that solution for the
+# analyses that follow, so the whole output is refused
+OP_FAILED = ("source stepping failed", "transient op started", "transient op failed",
+             "operating point could not be simulated", "operating point failed")
+
 # ngspice echoes a window with six digits, so a request of seven differs by up to 5e-6
 WINDOW_TOLERANCE = 1e-5
 
@@ -89,11 +95,19 @@ def same_time(echoed, asked):
     return abs(echoed - asked) <= WINDOW_TOLERANCE * max(abs(asked), 1e-15)
 
 
-def aborted(text):
+def first_line(text, phrases):
     for line in text.splitlines():
-        if any(phrase in line.lower() for phrase in ABORTED):
+        if any(phrase in line.lower() for phrase in phrases):
             return line.strip()
     return None
+
+
+def aborted(text):
+    return first_line(text, ABORTED)
+
+
+def failed_operating_point(text):
+    return first_line(text, OP_FAILED)
 
 
 def parse_values(text, expected, source="ngspice output", windows=None):
@@ -102,7 +116,12 @@ def parse_values(text, expected, source="ngspice output", windows=None):
     ngspice exits 0 after it aborts a transient and still prints the measures of that
     transient, an integral cut at the abort or 0 for a window wholly after it, so an
     abort anywhere fails the output and every windowed measure must echo its window.
+    It also prints the values of an operating point that it did not find, so such a
+    point anywhere fails the output too.
     """
+    unfound = failed_operating_point(text)
+    if unfound:
+        raise MeasureError(f"{source}: ngspice found no operating point ({unfound})")
     stopped = aborted(text)
     if stopped:
         raise MeasureError(f"{source}: ngspice aborted a transient ({stopped})")

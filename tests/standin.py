@@ -26,6 +26,16 @@ VALUES = (("_qr",   -2e-15),
           ("_t",    0.1e-9))
 LEAKAGE = 1e-6
 
+# what ngspice 45 printed for a21oi_1 A1&A2&B1 at ff_n55C_1v95 with gmin 1e-15
+UNFOUND = ["Note: Starting dynamic gmin stepping",
+           "Warning: Dynamic gmin stepping failed",
+           "Note: Starting true gmin stepping",
+           "Warning: True gmin stepping failed",
+           "Note: Starting source stepping",
+           "Warning: source stepping failed",
+           "Note: Transient op started",
+           "Note: Transient op finished successfully"]
+
 
 def input_slews(deck):
     """20 % to 80 % time of every input ramp measure, from the vector set before it."""
@@ -57,19 +67,26 @@ class StandIn:
     input ramps that the deck sets.
 
     A job chosen by (corner, cell, phase) aborts its last transient on each of its first
-    runs, as ngspice 45 does: it exits 0, and the last measure fails.
+    runs, as ngspice 45 does: it exits 0, and the last measure fails. A job chosen with
+    no_operating_point finds no operating point on its first runs, as ngspice 45 does at
+    the cold corners: the stepping fails, a transient op stands in and every value is
+    printed all the same.
     `figures` overrides single values by name, and `kinds` by name in the jobs of one
     cell and job kind, keyed (cell, kind), so that main and main_fine can differ.
     """
 
     def __init__(self):
         self.aborts = {}
+        self.unfound = {}
         self.figures = {}
         self.kinds = {}
         self.runs = []
 
     def fail(self, corner, cell, phase, times=2):
         self.aborts[(corner, cell, phase)] = times
+
+    def no_operating_point(self, corner, cell, phase, times=2):
+        self.unfound[(corner, cell, phase)] = times
 
     def __call__(self, folder, deck):
         folder = Path(folder)
@@ -93,6 +110,10 @@ class StandIn:
             lines += ["doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-24",
                       "tran simulation(s) aborted"]
             names = names[:-1]
+        left = self.unfound.get((corner, cell, phase), 0)
+        if left:
+            self.unfound[(corner, cell, phase)] = left - 1
+            lines += UNFOUND
         for name in names:
             figure = figures.get(name, slews[name] if name in slews else value(name))
             line = f"{name:<20}=  {figure:e}"

@@ -332,7 +332,8 @@ def test_rerun_replaces_whole_job(standin, two_cells):
     # the probe result carries the doubled job, deck and layout alike
     (probe_result,) = [r for r in results if r.job.phase == "probe"]
     cell, logic = characterise.load_cells(config)[NOR]
-    doubled = plan.probe_job(config, corner, cell, logic, stop_scale=2.0)
+    doubled = plan.probe_job(config, corner, cell, logic, stop_scale=2.0,
+                             leakage_reltol=plan.LEAKAGE_RERUN_RELTOL)
     assert probe_result.job.deck == doubled.deck
     assert probe_result.job.layout == doubled.layout
 

@@ -249,12 +249,27 @@ def test_budget_just_past_its_limits():
     assert "took 901 s, which exceeds the budget by 1 s (0.1 %)" in budget(
         job("tt/a/main", 8.0), job("tt/a/effort", 10.0), job("tt/a/probe", 883.0))
 
-    # the largest job against 2 % of five times the total of 1000 s
-    met = budget(job("tt/a/main", 100.0), *[job(f"tt/a/main/Y/s{n}", 90.0) for n in range(10)])
-    assert "took 100.0 s, which is 2.00 % of 5000 s and meets the bound" in met
-    past = budget(job("tt/a/main", 100.5), *[job(f"tt/a/main/Y/s{n}", 89.95)
-                                             for n in range(10)])
-    assert "took 100.5 s, which is 2.01 % of 5000 s and exceeds the bound" in past
+    # the largest job against 2 % of four times the total of 1000 s
+    met = budget(job("tt/a/main", 80.0), *[job(f"tt/a/main/Y/s{n}", 92.0) for n in range(10)])
+    assert "took 92.0 s, which is 2.30 % of 4000 s and exceeds the bound" in met
+    met = budget(job("tt/a/main", 80.0), *[job(f"tt/a/main/Y/s{n}", 46.0) for n in range(20)])
+    assert "took 80.0 s, which is 2.00 % of 4000 s and meets the bound" in met
+    past = budget(job("tt/a/main", 80.5), *[job(f"tt/a/main/Y/s{n}", 45.975)
+                                            for n in range(20)])
+    assert "took 80.5 s, which is 2.01 % of 4000 s and exceeds the bound" in past
+
+
+def test_largest_job_of_four_corners_against_their_total():
+    # four corners of 1000 s each: the bound is 2 % of their 4000 s, whichever corner
+    jobs = []
+    for corner in ("c1", "c2", "c3", "c4"):
+        jobs += [job(f"{corner}/a/main/Y/s{n}", 46.0) for n in range(20)]
+        jobs.append(job(f"{corner}/a/main", 80.0))
+    jobs[-1] = job("c4/a/main", 82.0)
+    jobs[-2] = job("c4/a/main/Y/s19", 44.0)
+    text = budget(*jobs)
+    assert "took 80.0 s, which is 2.00 % of 4000 s and meets the bound" in text
+    assert "took 82.0 s, which is 2.05 % of 4000 s and exceeds the bound" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -19,7 +19,7 @@ A fresh machine then needs two commands. Both create `.venv`, install pesad into
 
 | Command | Does |
 |---|---|
-| `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI sample: the nine written cells at tt_025C_1v80, with the effort model on all nine), and fails on a difference from the kit's Liberty that is not accepted, or when an effort fit misses the unseen-point bound and does not stand in signoff/pending with its measured error |
+| `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI build: the nine written cells at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95, with the effort model on all nine at each), and fails on a difference from the kit's Liberty that is not accepted, or when an effort fit misses the unseen-point bound and does not stand in signoff/pending with its measured error |
 | `make test` | runs the tests with pytest |
 
 Every Python package is installed at the version pinned in `constraints.txt`, which the Makefile passes to pip for the packages and for the build backend, so Python 3.11 and Debian's Python 3.13 install the same versions and write the same decks. `make PYTHON=/usr/bin/python3 test` chooses the interpreter, and `.ci/run` uses Debian's own. To move a pin, change its line in `constraints.txt`, run `make clean-venv test` under both interpreters, and compare `.venv/bin/pip freeze` between them. A package that a new version adds gets its own pinned line.
@@ -153,7 +153,22 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## 7 Corners
 
-The corners come from `signoff/pesad.limits.toml`. The default run characterises tt_025C_1v80 only, and the other five corners, tt_100C_1v80 (the kit's anchor for temperature) among them, stand on the pending list. The kit's own libraries go no lower than -40 C, so the corner ff_n55C_1v95 extrapolates the device models, and its Liberty header and the effort report say so.
+The corners come from `signoff/pesad.limits.toml`. The default run characterises four of its six corners, and CI builds and signs off all four:
+
+| Corner | Role | Built |
+|---|---|---|
+| tt_025C_1v80 | reference and logical-effort unit | in `make models` and CI |
+| tt_100C_1v80 | the kit's anchor for temperature | in `make models` and CI |
+| ss_125C_1v60 | mission, hot | in `make models` and CI |
+| ff_n55C_1v95 | mission, cold | in `make models` and CI |
+| ss_100C_1v60 | kit anchor of the hot corner | no: its kit median misses, so it stands on the pending list with the trial's figure |
+| ff_n40C_1v95 | kit anchor of the cold corner | no: its kit median misses, so it stands on the pending list with the trial's figure |
+
+The device models are characterised down to -40 C, so ff_n55C_1v95 extrapolates them. Its Liberty header says so, and so does reports/effort.md beside that corner's figures.
+
+An arc edge whose table misses at one corner is left out of that corner's Liberty by a `[[left_out]]` entry of the run configuration, with the keys `corner`, `cell`, `pin`, `output` and `edge` (the output's rise or fall). The group keeps its other edge, and a comment in it says that the edge was left out. The same arc stands in signoff/pending as `left_out:CORNER/CELL/PIN-OUTPUT/EDGE` with its measured error, and a test holds the entries and the rows to each other.
+
+A leakage operating point that ngspice does not find (it reports that gmin and source stepping failed and falls back to a transient op) fails its job, because ngspice prints a value all the same and keeps that solution for the analyses after it. The probe's rerun loosens the Newton tolerance of the leakage points alone, from the step control's reltol of 5e-5 to ngspice's default of 1e-3, and restores it after them; at the cold corners the tight tolerance finds no point for a few states (design review K2 in doc/design_review.rst).
 
 ## 8 Re-sized cells
 
