@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIG  ?= pesad.toml
 PINS    := constraints.txt
 
-.PHONY: models test extract venv clean clean-venv samples
+.PHONY: models test extract venv clean clean-venv samples kit-study
 
 # environment, every package at its pinned version
 $(BIN)/pesad: pyproject.toml $(PINS)
@@ -20,15 +20,23 @@ $(BIN)/pesad: pyproject.toml $(PINS)
 
 venv: $(BIN)/pesad
 
-# extracted netlists of the written library
+# family sizes of the steps sweep outside the written library (architecture, section 12)
+FAMILY  := $(addprefix sky130_fd_sc_hd__,a21oi_2 a21oi_4 o2bb2ai_1 o2bb2ai_4 mux2i_1 mux2i_2 \
+             fa_2 fa_4 xnor2_2 xnor2_4 buf_1 buf_2 buf_4 buf_6 buf_12 buf_16 inv_2 inv_4 inv_6 \
+             inv_8 inv_12 inv_16)
+
+# extracted netlists of the written library and of the family sizes
 extract:
 	signoff extract signoff/pesad.toml
+	signoff extract signoff/pesad.toml $(FAMILY)
 
-# equivalence with the kit's Liberty, the default run, then the effort model and its gate
+# equivalence with the kit's Liberty, the default run, the effort model and its gate, then
+# the drive-strength steps at the reference corner
 models: venv extract
 	$(BIN)/pesad check --config $(CONFIG)
 	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config $(CONFIG) -j $(JOBS)
 	OMP_NUM_THREADS=1 $(BIN)/pesad effort --config $(CONFIG) -j $(JOBS) --pending signoff/pending
+	OMP_NUM_THREADS=1 $(BIN)/pesad steps --config $(CONFIG) -j $(JOBS) --corner tt_025C_1v80
 
 test: venv extract
 	$(BIN)/python -m pytest -q
@@ -43,3 +51,14 @@ clean-venv:
 samples:
 	mkdir -p models
 	cp build/lib/*/pesad_*.lib models/
+
+# kit corners outside CI: built with each model set, signed off against the kit's tables, and
+# written up in reports/kit.md with the medians of CI's corners from the last run of
+# signoff/pesad.toml (a signoff verdict of FAIL is the study's finding, so it does not stop
+# the target; the report fails when a report it reads is missing)
+kit-study: venv extract
+	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config kit-study.toml -j $(JOBS)
+	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config kit-study-ngspice.toml -j $(JOBS)
+	-signoff run signoff/kit-study.toml --only reference,arcs
+	-signoff run signoff/kit-study-ngspice.toml --only reference
+	$(BIN)/pesad report kit --config $(CONFIG) --out reports/kit.md

@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2), and the re-sized cells under names of their own to two more of its findings (W3 and W5). Building the mission corners and tt_100C_1v80 in CI took up two findings of the review of turn 4 and one of turn 5 (K2, W1). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2), and the re-sized cells under names of their own to two more of its findings (W3 and W5). Building the mission corners and tt_100C_1v80 in CI took up two findings of the review of turn 4 and one of turn 5 (K2, W1), the kit study two more (K1, W4), and the drive-strength steps the five findings of that part's review (L1 to L5). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -306,4 +306,45 @@ The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and
      - high
      - The two kit corners whose median misses are not built in CI; they stand in signoff/pending with the median of the trial at 34dcd74. reports/cost.md gives the seconds per cell and corner and the wall time of ``.ci/run`` with 8 and with 2 workers, each run named, and the budget row of signoff/pending carries the figures where a line is missed. The 2-worker line is a goal, not the CI limit (architecture, section 16).
      - reports/cost.md, from the clean-clone CI runs that it names.
+
+
+11 Drive strengths and the LP-paper fit
+=======================================
+
+The review of the drive-strength steps and the LP-paper fit (architecture, section 12) gave the findings in the table below. Each is answered by the sweep as built and by the test or run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The LP-paper fit had no points: each member ran only its own pairs' loads, so no load was run on all three sizes of a21oi, and the two ends of inv shared none.
+     - high
+     - One family load set, 1/8, 1/4, 1/2 and 1 times the smallest member's load limit, run by every member.
+     - reports/lp_fit.md lists the family set of each family; ``tests/test_steps.py::test_lp_fit_at_one_load_by_hand`` refits one point of the three a21oi sizes by the closed form and with numpy.
+   * - L2
+     - Pair loads of 2, 4 and 8 times the larger member's input capacitance stop before the larger size pays off (fa_2 and fa_4 both have 7.70 fF on A).
+     - high
+     - Pair loads of 1/8, 1/4, 1/2 and 1 times the smaller member's load limit, each capped at both members' limits, and the load at which each delay step changes sign.
+     - reports/steps.md gives the sign changes per pair and build/steps/CORNER.csv each one's load; ``test_loads_from_limits_and_capped`` caps a load just past a limit and ``test_sign_change_between_two_loads`` finds a change and none where the sign holds.
+   * - L3
+     - Scaling the written member's effort fit by input capacitance inverts the buf_1 to buf_2 step and predicts fa_2 and fa_4 equal, because the input stage does not grow with the output stage.
+     - medium
+     - Scale by the effective width of the stage that drives the output, in the state after the edge. Its conducting devices count, series widths as conductances and parallel branches added, because a21oi_2's two A1-A2 stacks conduct together; the weakest-path width of one branch made a21oi_2's fall prediction 35 % to 49 % slow.
+     - ``test_scaled_prediction_of_buf_4_by_hand`` works one buf_4 prediction from buf_8's fit and widths counted from the extracted netlists (8 um and 4 um of pfet).
+   * - L4
+     - The scaled prediction was used outside the written member's fit range.
+     - low
+     - A point whose scaled h lies outside the written member's recorded domain, or whose fit missed, is not predicted and is counted as outside.
+     - ``test_scaled_prediction_of_buf_4_by_hand`` reports a point past h_max as outside, and ``test_largest_in_either_order`` counts it.
+   * - L5
+     - -55 C steps and LP-fit figures carried no statement that they extrapolate the device models.
+     - low
+     - Every ff_n55C_1v95 steps and LP-fit report and each row of its CSV states it.
+     - ``test_cold_corner_reports_say_they_extrapolate``.
 

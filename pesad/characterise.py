@@ -9,7 +9,7 @@ import time
 from dataclasses import asdict
 from types import SimpleNamespace
 
-from pesad import __version__, liberty, plan, spice, tables
+from pesad import __version__, liberty, plan, refine, spice, tables
 from pesad.logic import analyse
 
 REFERENCE_CORNER = "tt_025C_1v80"
@@ -95,16 +95,175 @@ def run(config, workers, use_cache=True, stream=None):
     cache = config.build / "cache" if use_cache else None
     probes, results, failures = run_phases(config, cells, workers, cache,
                                            [("main", config.grid)])
+    mains = merged_mains(config, cells, results, "main", config.grid, failures)
+    refined, added, records = refine_pass(config, cells, probes, mains, workers, cache,
+                                          failures, stream)
+    results += added
     with spice.signals_held():
-        written = write_outputs(config, cells, probes, results, failures, stream)
+        written = write_outputs(config, cells, probes, mains, refined, failures, stream)
+        write_records(config, records)
         record_cost(config, results, time.monotonic() - started, workers)
         report_failures(config, failures, stream)
     return written, failures
 
 
-def write_outputs(config, cells, probes, results, failures, stream):
+# ------------------------------------------------------------------
+# Refinement
+# ------------------------------------------------------------------
+
+TABLE_NAMES = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
+               ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))
+
+
+def state_index(logic, table):
+    """Index of a per-state table's arc state among its output's states."""
+    for index, state in enumerate(plan.all_states(logic, table.output)):
+        if (state.pin, state.sense, dict(state.side)) == (table.pin, table.sense, table.side):
+            return index
+    raise tables.TableError(f"{table.pin} to {table.output} with {table.side} is no arc state")
+
+
+def group_members(per_state, group):
+    return [table for table in per_state if table.output == group.output
+            and table.pin == group.pin and table.sense == group.sense]
+
+
+def refine_plan(config, corner, name, logic, probe, main):
+    """Added points of each timing group of one cell at one corner: the estimates, and
+    {(output, state index): (slews, loads, points)} for the states whose group gains any."""
+    per_state = tables.read_main(main.job, main.values, states_by_output(logic), probe, logic)
+    base_slews = main.job.layout["slews"]
+    records, wanted = [], {}
+    for group in logic.groups:
+        members = group_members(per_state, group)
+        loads = main.job.layout["loads"][group.output]
+        reduced = tables.reduce_states(members)
+        named = {title: getattr(reduced, kind)[edge] for title, kind, edge in TABLE_NAMES}
+        slews_added, loads_added, estimates = refine.added_points(named, base_slews, loads)
+        slews = refine.merged_axis(base_slews, slews_added)
+        loads_all = refine.merged_axis(loads, loads_added)
+        for estimate in estimates:
+            records.append(dict(cell=name, pin=group.pin, output=group.output,
+                                sense=group.sense, table=estimate.table, axis=estimate.axis,
+                                low=estimate.low, high=estimate.high, line=estimate.line,
+                                error=estimate.error, value=estimate.value,
+                                allowed=estimate.allowed, ratio=estimate.ratio,
+                                added=estimate.middle in (slews_added if estimate.axis == "slew"
+                                                          else loads_added)))
+        if not slews_added and not loads_added:
+            continue
+        points = [(i, j) for i, slew in enumerate(slews) for j, load in enumerate(loads_all)
+                  if slew in slews_added or load in loads_added]
+        for table in members:
+            wanted[(group.output, state_index(logic, table))] = (slews, loads_all, points)
+    return records, wanted
+
+
+def refine_pass(config, cells, probes, mains, workers, cache, failures, stream):
+    """Second main pass: the points that each timing group's curvature asks for.
+
+    Returns the refined per-state tables {(corner, cell): {(output, index): StateTable}},
+    the results of the pass and the estimates of each corner. A cell whose added points fail is left out of its corner,
+    as a failed main job leaves it.
+    """
+    plans, jobs = {}, []
+
+    def refine_for(corner, name, output, index, axes, scale=1.0):
+        cell, logic = cells[name]
+        slews, loads, points = axes
+        job = plan.refine_job(config, corner, cell, logic, probes[(corner.name, name)], output,
+                              index, slews, loads, points, stop_scale=scale)
+        if scale == 1.0:
+            job.rerun = lambda: refine_for(corner, name, output, index, axes, 2.0)
+        return job
+
+    records = {}
+    for (corner_name, name), main in mains.items():
+        logic = cells[name][1]
+        try:
+            found, wanted = refine_plan(config, main.job.corner, name, logic,
+                                        probes[(corner_name, name)], main)
+        except (tables.TableError, refine.RefineError, KeyError) as error:
+            failures.append((main.job.label, f"refinement: {error}", str(main.log)))
+            continue
+        records.setdefault(corner_name, []).extend(found)
+        plans[(corner_name, name)] = wanted
+        jobs += [refine_for(main.job.corner, name, output, index, axes)
+                 for (output, index), axes in wanted.items()]
+
+    results = spice.run_pool(jobs, workers, cache=cache, title="refine",
+                             stream=stream) if jobs else []
+
+    refined = {}
+    for key, wanted in plans.items():
+        corner_name, name = key
+        done = [result for result in results
+                if (result.job.corner.name, result.job.cell) == key]
+        main = mains[key]
+        if not all(result.ok for result in done):
+            for result in done:
+                if not result.ok:
+                    failures.append((result.job.label, result.error, str(result.log)))
+            del mains[key]
+            continue
+        try:
+            refined[key] = refined_states(cells[name][1], probes[key], main, done, wanted)
+        except (tables.TableError, refine.RefineError, KeyError) as error:
+            failures.append((main.job.label, f"refinement: {error}", str(main.log)))
+            del mains[key]
+            continue
+    for corner in config.corners:
+        states = sum(len(wanted) for (corner_name, _), wanted in plans.items()
+                     if corner_name == corner.name)
+        if (corner.name, ) in {key[:1] for key in plans}:
+            stream.write(f"pesad: {corner.name}: the curvature refinement adds points to "
+                         f"{states} arc states\n")
+    return refined, results, records
+
+
+def write_records(config, records):
+    """Every estimate and added point of a corner's refinement, for reports/kit.md."""
+    for corner in config.corners:
+        path = config.build / "refine" / f"{corner.name}.json"
+        if corner.name in records:
+            liberty.write_atomic(path, json.dumps(records[corner.name], indent=1))
+        else:
+            remove(path)
+
+
+def refined_states(logic, probe, main, done, wanted):
+    """Per-state tables on the refined axes, from the main grid and the added points."""
+    states = states_by_output(logic)
+    found = {}
+    for (output, index), (slews, loads, points) in wanted.items():
+        base_slews = main.job.layout["slews"]
+        base_loads = main.job.layout["loads"][output]
+        layout = dict(points={}, loads={output: list(loads)}, slews=list(slews),
+                      inputs=main.job.layout["inputs"])
+        values = {}
+        for key, where in main.job.layout["points"].items():
+            if where["output"] != output or where["state"] != index:
+                continue
+            layout["points"][key] = dict(where, slew=slews.index(base_slews[where["slew"]]),
+                                         load=loads.index(base_loads[where["load"]]))
+            values.update({name: main.values[name] for name in plan.arc_values(key)})
+        (result,) = [item for item in done if item.job.phase == f"refine/{output}/s{index}"]
+        layout["points"].update(result.job.layout["points"])
+        values.update(result.values)
+        if len(layout["points"]) != len(slews) * len(loads):
+            raise tables.TableError(f"{result.job.label}: {len(layout['points'])} of "
+                                    f"{len(slews) * len(loads)} points on the refined axes")
+        job = plan.Job(cell=main.job.cell, corner=main.job.corner, phase=result.job.phase,
+                       deck="", expected=list(values), folder=result.job.folder,
+                       models=main.job.models, layout=layout)
+        (table,) = tables.read_main(job, values, states, probe, logic)
+        table.slews, table.loads = list(slews), list(loads)
+        found[(output, index)] = table
+    return found
+
+
+def write_outputs(config, cells, probes, mains, refined, failures, stream):
     """Tables and Liberty of each simulated corner, then the Verilog of every written cell."""
-    mains = merged_mains(config, cells, results, "main", config.grid, failures)
     areas = cell_areas(config, cells)
     written = {}
     removed = []
@@ -131,6 +290,9 @@ def write_outputs(config, cells, probes, results, failures, stream):
             try:
                 per_state = tables.read_main(result.job, result.values, states_by_output(logic),
                                              probe, logic)
+                finer = refined.get((corner.name, name), {})
+                per_state = [finer.get((table.output, state_index(logic, table)), table)
+                             for table in per_state]
                 entry = cell_entry(config, name, logic, probe, per_state, layout["loads"],
                                    layout["slews"], areas, config.left_out_of(corner.name, name))
             except (tables.TableError, KeyError) as error:
@@ -294,7 +456,8 @@ def cell_entry(config, name, logic, probe, per_state, loads, slews, areas, left_
                        if table.output == output and table.pin == group.pin
                        and table.sense == group.sense]
             when = None if group.condition == "1" else group.condition
-            energy.append(dict(pin=group.pin, when=when, table=tables.mean_energy(members)))
+            energy.append(dict(pin=group.pin, when=when, table=tables.mean_energy(members),
+                               slews=members[0].slews, loads=members[0].loads))
         outputs.append(dict(name=output, function=logic.functions[output],
                             limit=probe.limits[output], loads=loads[output], slews=slews,
                             groups=groups, energy=energy))
@@ -317,7 +480,8 @@ def tables_stamp(config, corner, cell, logic):
     """
     job = plan.probe_job(config, corner, cell, logic)
     digest = hashlib.sha256()
-    for part in (spice.cache_key(job.deck), repr(config.grid)):
+    refinement = (refine.REFINE_FRACTION, refine.REFINE_FLOOR, refine.MAX_ADDED)
+    for part in (spice.cache_key(job.deck), repr(config.grid), repr(refinement)):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()

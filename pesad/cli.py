@@ -84,6 +84,30 @@ def effort(arguments, command):
     return 1 if failures or problems else 0
 
 
+def steps(arguments, command):
+    from pesad import steps as sweep
+    from pesad.netlist import NetlistError
+    from pesad.plan import ConfigError, load_config
+    from pesad.stacks import AnalysisError
+
+    try:
+        config = load_config(arguments.config, None, arguments.corner or None)
+        writable(config, ("runs", "cache", "steps"))
+        results, failures = sweep.run(config, arguments.jobs)
+        for path, text in ((arguments.report, sweep.steps_text(results, command, costs=True)),
+                           (arguments.lp_report, sweep.lp_text(results, command))):
+            if path:
+                from pesad.liberty import write_atomic
+                write_atomic(path, text)
+    except (ConfigError, NetlistError, AnalysisError, sweep.StepsError) as error:
+        print(f"pesad: {error}", file=sys.stderr)
+        return 2
+    for result in results:
+        print(f"pesad: {result.corner.name}: {len(result.families)} families swept, "
+              f"{len(result.rows)} step rows in build/steps/{result.corner.name}.csv")
+    return 1 if failures else 0
+
+
 def check_equivalence(arguments, command):
     from pesad import equivalence
     from pesad.netlist import NetlistError
@@ -120,6 +144,20 @@ def report(arguments, command):
         config = load_config(arguments.config)
         if arguments.kind == "arcs":
             reports.arcs_report(config, out, command)
+        elif arguments.kind == "kit":
+            from pathlib import Path
+
+            from pesad import kit_report
+            studies = [kit_report.Study(label, load_config(path), Path(folder))
+                       for label, path, folder in (
+                           ("the written corners", arguments.config, arguments.ci_signoff),
+                           ("the kit corners", arguments.study, arguments.study_signoff),
+                           ("the libs.tech/ngspice study", arguments.models_study,
+                            arguments.models_signoff))]
+            try:
+                kit_report.kit_report(*studies, out, command, config.root)
+            except kit_report.KitReportError as error:
+                raise reports.ReportError(str(error)) from None
         else:
             reports.cost_report(config, out, arguments.ci_log or [], arguments.survey,
                                 arguments.scaling_deck, arguments.before, command)
@@ -197,6 +235,19 @@ def command_parser():
                      help="pending list (signoff/pending in CI) that must name every fit that "
                      "misses, with its measured error; without it a miss fails the run")
 
+    sweep = commands.add_parser("steps", help="delay and power steps between drive strengths",
+                                description="Probe and sweep every member of the [steps] "
+                                "families at s_ref, write the steps of each pair of "
+                                "neighbouring sizes to BUILD/steps/CORNER.csv and, when asked, "
+                                "the steps and LP-fit reports. Needs pesad effort's result at "
+                                "each corner for tau and s_ref.")
+    common(sweep)
+    sweep.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    sweep.add_argument("--report", help="steps report to write (reports/steps.md for the "
+                       "committed one)")
+    sweep.add_argument("--lp-report", help="LP-fit report to write (reports/lp_fit.md for the "
+                       "committed one)")
+
     prove = commands.add_parser("check", help="compare functions, arcs and conditions with "
                                 "the kit's Liberty",
                                 description="Compare the functions, arc groups, senses and "
@@ -212,7 +263,8 @@ def command_parser():
 
     write = commands.add_parser("report", help="write a committed report",
                                 description="Write a committed report: cost from build/runs, "
-                                "or arcs from the netlists.")
+                                "arcs from the netlists, or the kit study from signoff's "
+                                "reports.")
     kinds = write.add_subparsers(dest="kind", required=True, metavar="KIND",
                                  help="report to write")
     cost = kinds.add_parser("cost", help="seconds per job, cell and corner from build/runs",
@@ -226,6 +278,23 @@ def command_parser():
                       help="earlier cost report whose survey table gives the seconds per cell "
                       "before")
     cost.add_argument("--out", help="report to write (default reports/cost.md)")
+    kit = kinds.add_parser("kit", help="medians against the kit and the refinement, from the "
+                           "signoff reports of CI's corners and of the kit study",
+                           description="Write the kit study from the signoff reports of the "
+                           "written corners and of the two kit-study runs, and the refinement "
+                           "records of their builds.")
+    common(kit, jobs=False)
+    kit.add_argument("--study", default="kit-study.toml",
+                     help="configuration of the kit corners (default %(default)s)")
+    kit.add_argument("--models-study", default="kit-study-ngspice.toml",
+                     help="the same with the libs.tech/ngspice models (default %(default)s)")
+    kit.add_argument("--ci-signoff", default="build/signoff/pesad",
+                     help="signoff folder of the written corners (default %(default)s)")
+    kit.add_argument("--study-signoff", default="build/signoff/kit-study",
+                     help="signoff folder of the kit corners (default %(default)s)")
+    kit.add_argument("--models-signoff", default="build/signoff/kit-study-ngspice",
+                     help="signoff folder of the libs.tech/ngspice study (default %(default)s)")
+    kit.add_argument("--out", help="report to write (default reports/kit.md)")
     arcs_report = kinds.add_parser("arcs", help="functions, stacks and arc groups, no simulation",
                                    description="Write the functions, stack counts and arc "
                                    "groups of every configured cell, with no simulation.")
@@ -327,6 +396,8 @@ def dispatch(arguments, argv):
         return effort(arguments, " ".join(["pesad"] + argv))
     if arguments.command == "check":
         return check_equivalence(arguments, " ".join(["pesad"] + argv))
+    if arguments.command == "steps":
+        return steps(arguments, " ".join(["pesad"] + argv))
     if arguments.command == "report":
         return report(arguments, " ".join(["pesad"] + argv))
     return 2

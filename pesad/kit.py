@@ -32,6 +32,11 @@ class Statement:
 
 KIT_MODELS = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
+# the kit's other model set, which only the kit study reads, each deck loading a whole
+# section of it (architecture, section 7)
+MODEL_SETS = {"combined": KIT_MODELS,
+              "ngspice": Path("sky130A", "libs.tech", "ngspice", "sky130.lib.spice")}
+
 _sections = {}
 
 

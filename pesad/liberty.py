@@ -165,8 +165,6 @@ PG_PINS = """\
 
 def cell_lines(cell, points):
     """cell is a dict: name, area, leakage, inputs, outputs (see characterise)."""
-    delay_template = f"pesad_delay_{points}x{points}"
-    energy_template = f"pesad_energy_{points}x{points}"
     lines = [f'    cell ("{cell["name"]}") {{']
     if cell.get("note"):
         lines.append(f'        /* {cell["note"]} */')
@@ -209,6 +207,9 @@ def cell_lines(cell, points):
         loads = output["loads"]
         slews = output["slews"]
         for group in output["groups"]:
+            group_slews = group.slews or slews
+            group_loads = group.loads or loads
+            template = f"pesad_delay_{len(group_slews)}x{len(group_loads)}"
             dropped = [edge for pin, name, edge in cell.get("left_out", ())
                        if pin == group.pin and name == output["name"]]
             lines += ["            timing () {",
@@ -223,8 +224,8 @@ def cell_lines(cell, points):
                                        ("cell_fall", group.delay, "fall"),
                                        ("fall_transition", group.transition, "fall")):
                 if edge not in dropped:
-                    lines += table_lines(name, delay_template, slews, loads, source[edge], 1e9,
-                                         16)
+                    lines += table_lines(name, template, group_slews, group_loads, source[edge],
+                                         1e9, 16)
             lines.append("            }")
 
         # One internal_power per related pin and sense. Each table is the mean over the states
@@ -234,12 +235,44 @@ def cell_lines(cell, points):
                       f'                related_pin : "{power["pin"]}";']
             if power["when"]:
                 lines.append(f'                when : "{power["when"]}";')
+            power_slews = power.get("slews") or slews
+            power_loads = power.get("loads") or loads
+            template = f"pesad_energy_{len(power_slews)}x{len(power_loads)}"
             for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-                lines += table_lines(name, energy_template, slews, loads, power["table"][edge],
-                                     1e12, 16)
+                lines += table_lines(name, template, power_slews, power_loads,
+                                     power["table"][edge], 1e12, 16)
             lines.append("            }")
         lines.append("        }")
     lines.append("    }")
+    return lines
+
+
+def refined_shapes(cells, points):
+    """(rows, columns) of every refined timing and energy table, beside the base grid's."""
+    shapes = set()
+    for cell in cells:
+        for output in cell["outputs"]:
+            for group in output["groups"]:
+                if group.slews or group.loads:
+                    shapes.add((len(group.slews or output["slews"]),
+                                len(group.loads or output["loads"])))
+    shapes.discard((points, points))
+    return sorted(shapes)
+
+
+def template_lines(rows, columns):
+    """Delay and energy templates of a refined shape; each table gives its own index."""
+    first = ", ".join(str(value) for value in range(1, rows + 1))
+    second = ", ".join(str(value) for value in range(1, columns + 1))
+    lines = []
+    for kind, group, variable in (("delay", "lu_table_template", "input_net_transition"),
+                                  ("energy", "power_lut_template", "input_transition_time")):
+        lines += [f'    {group} ("pesad_{kind}_{rows}x{columns}") {{',
+                  f"        variable_1 : {variable};",
+                  "        variable_2 : total_output_net_capacitance;",
+                  f'        index_1 ("{first}");',
+                  f'        index_2 ("{second}");',
+                  "    }"]
     return lines
 
 
@@ -250,6 +283,8 @@ def library_text(corner, cells, points, max_transition, version, note=""):
                          index=index, max_transition=number(max_transition * 1e9),
                          voltage=number(corner.vdd), temperature=number(corner.temp))
     lines = text.rstrip("\n").split("\n")
+    for rows, columns in refined_shapes(cells, points):
+        lines += template_lines(rows, columns)
     for cell in cells:
         lines += cell_lines(cell, points)
     lines.append("}")
@@ -267,14 +302,18 @@ def verilog_expression(function):
 
 
 def specify_delays(entry, points):
-    """Rise and fall delay per (pin, output) at the middle grid entry, worst group."""
+    """Rise and fall delay per (pin, output) at the middle entry of the base grid, worst
+    group; a refined group holds that entry too, at its own indices."""
     index = points // 2 - 1
     delays = {}
     for output in entry["outputs"]:
+        slew, load = output["slews"][index], output["loads"][index]
         for group in output["groups"]:
             key = (group.pin, output["name"])
-            rise = group.delay["rise"][index][index]
-            fall = group.delay["fall"][index][index]
+            i = (group.slews or output["slews"]).index(slew)
+            j = (group.loads or output["loads"]).index(load)
+            rise = group.delay["rise"][i][j]
+            fall = group.delay["fall"][i][j]
             old = delays.get(key, (rise, fall))
             delays[key] = (max(rise, old[0]), max(fall, old[1]))
     return delays

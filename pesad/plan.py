@@ -14,7 +14,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from pesad import kit, resize, spice
-from pesad.kit import KIT_MODELS
+from pesad.kit import MODEL_SETS
 from pesad.netlist import NetlistError, read_netlist
 
 
@@ -154,6 +154,8 @@ class Config:
     run_cells: list = field(default_factory=list)
     run_corners: list = field(default_factory=list)
     left_out: list = field(default_factory=list)
+    model_set: str = "combined"
+    steps: dict = field(default_factory=dict)
 
     def left_out_of(self, corner, cell):
         """(pin, output, edge) of every table group left out of one cell at one corner."""
@@ -294,11 +296,13 @@ def load_config(path, only_cells=None, only_corners=None):
         raise ConfigError(f"{path}: {error}") from error
 
     root = path.parent
-    tables = set(data) - {"run", "grid", "equivalence", "effort", "cell", "left_out"}
+    tables = set(data) - {"run", "grid", "equivalence", "effort", "cell", "left_out",
+                          "steps"}
     if tables:
         raise ConfigError(f"{path}: unknown tables {sorted(tables)}")
     run = data.get("run", {})
-    unknown = set(run) - {"cells", "corners", "corner_file", "netlists", "build", "kit"}
+    unknown = set(run) - {"cells", "corners", "corner_file", "netlists", "build", "kit",
+                          "models"}
     if unknown:
         raise ConfigError(f"{path}: unknown [run] keys {sorted(unknown)}")
 
@@ -306,7 +310,11 @@ def load_config(path, only_cells=None, only_corners=None):
     if kit != "sky130A":
         raise ConfigError(f"{path}: kit '{kit}' is not installed (only sky130A is supported)")
     kit_root = pdk_root() / kit
-    models = kit_root.parent / KIT_MODELS
+    model_set = run.get("models", "combined")
+    if model_set not in MODEL_SETS:
+        raise ConfigError(f"{path}: [run] models is {model_set!r}, not one of "
+                          f"{', '.join(MODEL_SETS)}")
+    models = kit_root.parent / MODEL_SETS[model_set]
     if not models.is_file():
         raise ConfigError(f"{models}: device models not found")
 
@@ -383,7 +391,7 @@ def load_config(path, only_cells=None, only_corners=None):
                   equivalence=equivalence_settings(path, data.get("equivalence", {}),
                                                    run_cells, kit_root),
                   effort_cells=effort_cells(path, data.get("effort", {}), run_cells),
-                  sizings=sizings,
+                  sizings=sizings, model_set=model_set, steps=data.get("steps", {}),
                   left_out=read_left_out(path, data.get("left_out", []), corners_all,
                                          run_cells))
 
@@ -626,8 +634,11 @@ def deck_context(config, corner, cell, logic, phase, grid=None):
             nodes.append(port)
     saves = ([f"v({pin})" for pin in logic.inputs] + [f"v({out})" for out in logic.outputs]
              + ["i(v_vpwr)"] + [f"i(v_{pin})" for pin in logic.inputs])
-    return dict(phase=phase, cell=cell, corner=corner,
-                includes=kit.includes(config.models, corner.process, cell),
+    if config.model_set == "combined":
+        includes = kit.includes(config.models, corner.process, cell)
+    else:
+        includes = [f'.lib "{config.models}" {corner.process}']
+    return dict(phase=phase, cell=cell, corner=corner, includes=includes,
                 inputs=logic.inputs, outputs=logic.outputs, nodes=nodes, saves=saves,
                 half=fmt(corner.vdd * 0.5), low=fmt(corner.vdd * 0.2), high=fmt(corner.vdd * 0.8),
                 vdd=fmt(corner.vdd), leakage=[], pincap=[], pinpower=[], maxcap=[], arcs=[],
@@ -826,6 +837,34 @@ def main_job(config, corner, cell, logic, probe, part, stop_scale=1.0, grid=None
     return Job(cell=cell.name, corner=corner, phase=phase, deck=deck, expected=expected,
                folder=run_folder(config, corner, cell.name, phase), models=config.models,
                layout=layout, slews=asked_slews(context["arcs"]))
+
+
+def refine_job(config, corner, cell, logic, probe, output, index, slews, loads, points,
+               stop_scale=1.0):
+    """Added points of one arc state on its group's refined axes, after the main phase.
+
+    points holds the (slew, load) indices of the refined axes that the main grid lacks.
+    """
+    phase = f"refine/{output}/s{index}"
+    context = deck_context(config, corner, cell, logic, phase)
+    state = all_states(logic, output)[index]
+    expected = []
+    layout = dict(points={}, loads={output: list(loads)}, slews=list(slews),
+                  inputs=list(logic.inputs))
+    for i, j in points:
+        key = f"{output.lower()}_r{index}_{i}_{j}"
+        window = 4 * probe.predict(output, slews[i], loads[j]) * stop_scale
+        pair = arc_point(logic, corner, config.grid, key, state, slews[i], loads[j], window)
+        context["arcs"] += pair
+        expected += arc_values(key)
+        layout["points"][key] = dict(output=output, state=index, slew=i, load=j,
+                                     windows=[span(point) for point in pair])
+    if not expected:
+        raise PlanError(f"{corner.name}/{cell.name}/{phase}: no added point")
+    context["parts"] = ["arcs.sp"]
+    return Job(cell=cell.name, corner=corner, phase=phase, deck=spice.render(**context),
+               expected=expected, folder=run_folder(config, corner, cell.name, phase),
+               models=config.models, layout=layout, slews=asked_slews(context["arcs"]))
 
 
 def merge_main(jobs_values, logic, grid):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import json
+import math
 import re
 from datetime import datetime, timezone
 from pathlib import Path
@@ -21,7 +22,7 @@ BUDGET_SECONDS = 900
 LARGEST_SHARE  = 0.02
 CORNER_COUNT   = 4
 WRITTEN_CELLS  = 9
-KIND_ORDER     = ("probe", "main", "sref", "effort", "domain")
+KIND_ORDER     = ("probe", "main", "refine", "sref", "effort", "domain")
 EFFORT_KINDS   = ("sref", "effort", "domain")
 
 CI_LINE       = re.compile(r"^ci: \.ci/run took (\d+) s with JOBS=(\d+)\s*$")
@@ -390,9 +391,10 @@ def kind_lines(jobs, number, source, note=""):
              "",
              f"The finished jobs of {source} are summed below by cell and job kind, in seconds "
              f"of one core.{note} The kind is the first part of the job's phase, less a run "
-             f"number: probe, main (the timing grid), sref (the reference slew runs of section "
-             f"10.1 of the architecture), effort (the effort points) and domain (the corner "
-             f"points of the written effort domains).",
+             f"number: probe, main (the timing grid), refine (the points that the curvature "
+             f"refinement adds), sref (the reference slew runs of section 10.1 of the "
+             f"architecture), effort (the effort points) and domain (the corner points of the "
+             f"written effort domains).",
              "",
              "| Corner | Cell | " + " | ".join(kinds) + " | Total |",
              "|---|---|" + "---|" * len(kinds) + "---|"]
@@ -505,8 +507,45 @@ def before_lines(before, cost, corner, number, runs):
     return lines
 
 
+def steps_lines(config, cost, steps_cost, number, source):
+    """Seconds of the steps sweep per family: its steps jobs and the probes of the sizes
+    that the characterise run does not hold."""
+    from pesad.steps import StepsError, read_families
+    try:
+        families = read_families(config.path, config.steps, config.run_cells)
+    except StepsError as error:
+        raise ReportError(str(error)) from None
+    held = {job["job"] for job in cost["jobs"]}
+    jobs = []
+    for job in steps_cost["jobs"]:
+        corner, cell, kind = split_label(job["job"], source)
+        if job["ok"] and (kind == "steps" or (kind == "probe" and job["job"] not in held)):
+            jobs.append(dict(job, corner=corner, cell=cell, kind=kind))
+    cached = sum(job["cached"] for job in jobs)
+    lines = [f"## {number} Steps sweep",
+             "",
+             f"The steps sweep of {source} is summed below per family and corner, in seconds of "
+             f"one core: the steps jobs of every member and the probes of the sizes outside the "
+             f"written library. {cached} of its {len(jobs)} jobs were served by the cache and "
+             f"carry the seconds of their first run.",
+             "",
+             "| Corner | Family | Members | Jobs | Seconds |",
+             "|---|---|---|---|---|"]
+    total = 0.0
+    for corner in sorted({job["corner"] for job in jobs}):
+        for family in families:
+            found = [job for job in jobs if job["corner"] == corner
+                     and job["cell"] in family.members]
+            seconds = math.fsum(job["seconds"] for job in found)
+            total += seconds
+            lines.append(f"| {corner} | {family.name} | {len(family.members)} | {len(found)} | "
+                         f"{seconds:.0f} |")
+    lines += ["", f"The sweep took {total:.0f} s of one core in all.", ""]
+    return lines
+
+
 def cost_text(config, cost, loads, walls, corner, survey=None, scaled=None, effort_cost=None,
-              before=None, command="pesad report cost", runs="build/runs"):
+              before=None, command="pesad report cost", runs="build/runs", steps_cost=None):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     jobs = [job for job in cost["jobs"] if job["ok"]]
     if not jobs:
@@ -563,6 +602,10 @@ def cost_text(config, cost, loads, walls, corner, survey=None, scaled=None, effo
         number += 1
         lines += before_lines(before, cost, corner, number, source)
 
+    if steps_cost is not None:
+        number += 1
+        lines += steps_lines(config, cost, steps_cost, number, f"{runs}/steps_cost.json")
+
     number += 1
     lines += [f"## {number} CI wall time", ""]
     if walls:
@@ -592,6 +635,8 @@ def cost_report(config, path, ci_logs, survey=None, scaling_deck=None, before=No
     cost = read_cost(runs / "cost.json")
     effort_path = runs / "effort_cost.json"
     effort_cost = read_cost(effort_path) if effort_path.exists() else None
+    steps_path = runs / "steps_cost.json"
+    steps_cost = read_cost(steps_path) if steps_path.exists() else None
     earlier = (f"`{shown(before, config.root)}`", read_before(before)) if before else None
     walls = ci_walls(ci_logs)
     corner = config.corners[0]
@@ -603,6 +648,6 @@ def cost_report(config, path, ci_logs, survey=None, scaling_deck=None, before=No
         scaled = (scaling(config, deck), deck.relative_to(config.root))
     text = cost_text(config, cost, load_seconds(config, corner), walls, corner,
                      read_cost(survey) if survey else None, scaled, effort_cost, earlier,
-                     command, shown(runs, config.root))
+                     command, shown(runs, config.root), steps_cost)
     liberty.write_atomic(path, text)
     return text

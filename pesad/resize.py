@@ -101,20 +101,43 @@ def net(name):
     return name.removesuffix("#")
 
 
-def merged(cell):
+INNER = "an inner net"
+
+
+def merged(cell, anonymous=False):
     """Width times fingers times m, and the lengths, of the devices of each kind, gate and
-    pair of channel nets."""
+    pair of channel nets; anonymous names every net that is not a port alike."""
+    def name(text):
+        text = net(text)
+        return INNER if anonymous and text not in cell.ports else text
+
     found = {}
     for device in cell.devices:
-        key = (device.kind, net(device.g), frozenset((net(device.d), net(device.s))))
+        key = (device.kind, name(device.g), frozenset((name(device.d), name(device.s))))
         width, lengths = found.get(key, (0.0, ()))
         found[key] = (width + device.w * device.nf * device.m, tuple(sorted(lengths + (device.l,))))
     return found
 
 
 def difference(cell, kit):
-    """Why a cell's devices differ from the kit cell of its name, or '' where they match."""
-    mine, theirs = merged(cell), merged(kit)
+    """Why a cell's devices differ from the kit cell of its name, or '' where they match.
+
+    Devices are compared by name first; where that fails, with the nets inside the cell
+    named alike, because an extraction names them by its own scheme (net_1_425_0_235 for
+    the kit's a_114_47 in a21oi_2).
+    """
+    by_name = compared(merged(cell), merged(kit))
+    if not by_name or inner_nets(cell) == inner_nets(kit):
+        return by_name
+    return compared(merged(cell, anonymous=True), merged(kit, anonymous=True))
+
+
+def inner_nets(cell):
+    return {net(name) for device in cell.devices for name in (device.g, device.d, device.s)
+            if net(name) not in cell.ports}
+
+
+def compared(mine, theirs):
     for key in sorted(set(mine) | set(theirs), key=str):
         kind, gate, channel = key
         where = f"{kind}fet gated by {gate} between {' and '.join(sorted(channel))}"

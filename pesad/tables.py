@@ -151,6 +151,9 @@ class StateTable:
     delay: dict
     transition: dict
     energy: dict
+    # axes of a state whose group the curvature refinement gave points, else the cell's
+    slews: list = None
+    loads: list = None
 
 
 def empty(size_rows, size_columns):
@@ -243,6 +246,8 @@ class GroupTable:
     delay: dict
     transition: dict
     chosen: dict
+    slews: list = None
+    loads: list = None
 
 
 def reduce_states(states):
@@ -250,9 +255,13 @@ def reduce_states(states):
     if not states:
         raise TableError("no state to reduce")
     first = states[0]
+    if any((state.slews, state.loads) != (first.slews, first.loads) for state in states):
+        raise TableError(f"{first.pin} to {first.output}: the states of one group lie on "
+                         f"different axes")
     rows, columns = len(first.delay["rise"]), len(first.delay["rise"][0])
     result = GroupTable(pin=first.pin, output=first.output, sense=first.sense,
-                        delay={}, transition={}, chosen={})
+                        delay={}, transition={}, chosen={}, slews=first.slews,
+                        loads=first.loads)
     for edge in ("rise", "fall"):
         result.delay[edge] = empty(rows, columns)
         result.transition[edge] = empty(rows, columns)

@@ -235,24 +235,43 @@ def test_missing_or_mismatched_values_fail():
 # Specify delays
 # ------------------------------------------------------------------
 
-def group(pin, rise, fall, points=8):
+AXIS = [float(n) for n in range(8)]
+
+
+def group(pin, rise, fall, points=8, slews=None, loads=None):
     def table(value):
-        return [[value + i * 1e-12 + j * 1e-13 for j in range(points)] for i in range(points)]
-    return SimpleNamespace(pin=pin, delay={"rise": table(rise), "fall": table(fall)})
+        return [[value + i * 1e-12 + j * 1e-13 for j in range(len(loads or AXIS))]
+                for i in range(len(slews or AXIS))]
+    return SimpleNamespace(pin=pin, delay={"rise": table(rise), "fall": table(fall)},
+                           slews=slews, loads=loads)
+
+
+def output(*groups):
+    return {"name": "Y", "groups": list(groups), "slews": AXIS, "loads": AXIS}
 
 
 def test_specify_takes_middle_entry():
-    entry = {"outputs": [{"name": "Y", "groups": [group("A", 100e-12, 50e-12)]}]}
+    entry = {"outputs": [output(group("A", 100e-12, 50e-12))]}
     delays = specify_delays(entry, 8)
     # entry (3, 3) of an 8 by 8 grid
     assert delays[("A", "Y")] == (pytest.approx(103.3e-12, rel=1e-9, abs=0), pytest.approx(53.3e-12, rel=1e-9, abs=0))
+
+
+def test_specify_finds_the_middle_entry_of_a_refined_group():
+    # two slews added below the base grid's fourth point move it to index 5, one load to 4
+    slews = sorted(AXIS + [0.5, 2.5])
+    loads = sorted(AXIS + [1.5])
+    entry = {"outputs": [output(group("A", 100e-12, 50e-12, slews=slews, loads=loads))]}
+    rise, fall = specify_delays(entry, 8)[("A", "Y")]
+    assert rise == pytest.approx(105.4e-12, rel=1e-9, abs=0)
+    assert fall == pytest.approx(55.4e-12, rel=1e-9, abs=0)
 
 
 def test_specify_worst_group_in_both_orders():
     slow = group("S", 200e-12, 40e-12)
     fast = group("S", 150e-12, 60e-12)
     for groups in ([slow, fast], [fast, slow]):
-        delays = specify_delays({"outputs": [{"name": "Y", "groups": groups}]}, 8)
+        delays = specify_delays({"outputs": [output(*groups)]}, 8)
         rise, fall = delays[("S", "Y")]
         assert rise == pytest.approx(203.3e-12, rel=1e-9, abs=0)
         assert fall == pytest.approx(63.3e-12, rel=1e-9, abs=0)

@@ -391,3 +391,25 @@ def test_model_load_deck_has_the_jobs_includes(write_config, extracted_netlist, 
     assert name == f"{LIBRARY}__inv_1" and 0 < low <= high
     assert "models_fet.spice" in deck and "parameters_fet_tt.spice" in deck
     assert "corners/" not in deck and not re.search(r"^\.lib\s+\S+\s+tt\s*$", deck, re.M)
+
+
+# ------------------------------------------------------------------
+# Steps sweep
+# ------------------------------------------------------------------
+
+def test_steps_seconds_per_family():
+    from types import SimpleNamespace
+    inv = [f"sky130_fd_sc_hd__inv_{size}" for size in (1, 2)]
+    buf = [f"sky130_fd_sc_hd__buf_{size}" for size in (1, 8)]
+    config = SimpleNamespace(path="pesad.toml", steps={"families": [inv, buf]},
+                             run_cells=[inv[0], buf[1]])
+    characterised = cost(job(f"tt/{inv[0]}/probe", 5.0), job(f"tt/{buf[1]}/probe", 7.0))
+    swept = cost(job(f"tt/{inv[0]}/probe", 5.0, cached=True), job(f"tt/{inv[1]}/probe", 3.0),
+                 job(f"tt/{inv[0]}/steps/Y/s0", 10.0), job(f"tt/{inv[1]}/steps/Y/s0", 12.0),
+                 job(f"tt/{buf[0]}/probe", 4.0), job(f"tt/{buf[1]}/steps/X/s0", 20.0),
+                 job(f"tt/{buf[0]}/steps/X/s0", 30.0, ok=False))
+    text = "\n".join(reports.steps_lines(config, characterised, swept, 6, "steps_cost.json"))
+    rows = table_rows(text, "## 6 Steps sweep")
+    assert rows == [["tt", "inv", "2", "3", "25"], ["tt", "buf", "2", "2", "24"]]
+    assert "The sweep took 49 s of one core in all." in text
+    assert "0 of its 5 jobs were served by the cache" in text

@@ -75,6 +75,22 @@ def test_changed_device_needs_an_area(tmp_path, kit_a21oi, old, new, reason):
     assert (sized.origin, sized.area, sized.reason) == (A21OI, 5.0, reason)
 
 
+def test_inner_nets_named_otherwise_are_not_resized(tmp_path, kit_a21oi):
+    # an extraction names inner nets by its own scheme (net_1_425_0_235 for a_114_47 in
+    # a21oi_2), so they are compared alike where the names differ
+    text = kit_a21oi.replace("a_199_47#", "net_0_57_0_235").replace("a_113_297#", "net_9_9")
+    assert text.count("net_0_57_0_235") == 2 and text.count("net_9_9") == 3
+    assert resolved(tmp_path, A21OI, text) is None
+
+    # and a width still tells, with the inner net named as such
+    wider = text.replace("X0 net_0_57_0_235 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u",
+                         "X0 net_0_57_0_235 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=700000u")
+    assert wider != text
+    with pytest.raises(ConfigError, match=re.escape(
+            "re-sized (its nfet gated by A2 between VGND and an inner net is 0.7 um wide")):
+        resolved(tmp_path, A21OI, wider)
+
+
 def test_name_one_character_off_needs_its_kit_cell(tmp_path, kit_a21oi):
     name = f"{LIBRARY}__a21oi_l"
     text = kit_a21oi.replace(A21OI, name)

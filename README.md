@@ -19,7 +19,7 @@ A fresh machine then needs two commands. Both create `.venv`, install pesad into
 
 | Command | Does |
 |---|---|
-| `make models` | runs `pesad check`, `pesad characterise` and then `pesad effort` on `pesad.toml` (the default run, also the CI build: the nine written cells at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95, with the effort model on all nine at each), and fails on a difference from the kit's Liberty that is not accepted, or when an effort fit misses the unseen-point bound and does not stand in signoff/pending with its measured error |
+| `make models` | runs `pesad check`, `pesad characterise`, `pesad effort` and then `pesad steps` at tt_025C_1v80 on `pesad.toml` (the default run, also the CI build: the nine written cells at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95, with the effort model on all nine at each), and fails on a difference from the kit's Liberty that is not accepted, or when an effort fit misses the unseen-point bound and does not stand in signoff/pending with its measured error |
 | `make test` | runs the tests with pytest |
 
 Every Python package is installed at the version pinned in `constraints.txt`, which the Makefile passes to pip for the packages and for the build backend, so Python 3.11 and Debian's Python 3.13 install the same versions and write the same decks. `make PYTHON=/usr/bin/python3 test` chooses the interpreter, and `.ci/run` uses Debian's own. To move a pin, change its line in `constraints.txt`, run `make clean-venv test` under both interpreters, and compare `.venv/bin/pip freeze` between them. A package that a new version adds gets its own pinned line.
@@ -36,6 +36,7 @@ The run configuration is a TOML file, `pesad.toml` by default, selected with `--
 | `[run] netlists` | "build/extracted/{cell}.spice" | netlist of each cell, `{cell}` standing for the cell's name |
 | `[run] build` | "build" | folder of every output and default report, which a command refuses with exit 2 before any simulation when it cannot write there |
 | `[run] cells` | none, required | cells to characterise and write, each named once; `--cell` must name one of them |
+| `[run] models` | "combined" | the kit's model set: "combined" (libs.tech/combined, with the reduced includes), or "ngspice" (libs.tech/ngspice, a whole section a deck), which only the kit study uses |
 | `[grid] points` | 8 | grid points per axis, 4 to 16 |
 | `[grid] slew_min_ns`, `slew_max_ns` | 0.01, 1.5 | input transition range |
 | `[grid] load_min_pf` | 0.0005 | smallest output load |
@@ -48,6 +49,8 @@ The run configuration is a TOML file, `pesad.toml` by default, selected with `--
 | `[equivalence] accepted` | [] | accepted differences, each a table of `cell`, `item` and `reason` |
 | `[effort] cells` | the run's cells | cells that `pesad effort` fits and checks, inv_1 among them |
 | `[cell.NAME]` | none | a re-sized cell's `from`, area, ports and netlist (section 8) |
+| `[steps] families` | none | lists of the sizes of one function, each with one `[run] cells` member, that `pesad steps` sweeps (section 9) |
+| `[[left_out]]` | none | an arc edge left out of one corner's Liberty after a miss, a table of `corner`, `cell`, `pin`, `output` and `edge` (section 7) |
 
 The `pesad` command has the subcommands below.
 
@@ -56,9 +59,11 @@ The `pesad` command has the subcommands below.
 | `pesad arcs NETLIST [--cell NAME] [--json PATH]` | prints the function, arc groups with states and senses, and the stack counts, with no simulation; exits 2 on a netlist fault or a device model that section tt of the kit's models does not define |
 | `pesad characterise [--config F] [-j N] [--cell C] [--corner K] [--no-cache]` | runs the probe and main phases and writes Liberty and Verilog (section 3 says what `--cell` and `--corner` narrow) |
 | `pesad effort [--config F] [-j N] [--cell C] [--corner K] [--report F] [--pending F]` | fits the logical-effort model of every arc state and edge and checks it at unseen points; exits 1 on a miss, or with `--pending` on a miss that the list does not name with its error and on a row that names no miss. `--cell` simulates and fits only the cells named, with inv_1, and keeps the other cells' rows of the earlier result where its tau, s_ref, p_inv and inv_1 mean g are the run's; a cell without such rows fails the run with the command that refits it |
+| `pesad steps [--config F] [-j N] [--corner K] [--report F] [--lp-report F]` | sweeps every member of the `[steps] families` at s_ref and writes the steps of each pair to build/steps/CORNER.csv, and the steps and LP-fit reports when asked (section 9) |
 | `pesad check [--config F] [--cell C] [--report F]` | compares functions, arc groups, senses and conditions with the kit's Liberty; exits 1 on a difference that is not accepted |
 | `pesad converge [--config F] [-j N] [--cell C] [--corner K] [--report F]` | reruns the timing grid with every time-step setting tightened and compares every delay, transition and energy |
 | `pesad report cost [--config F] [--out F] [--ci-log LOG ...] [--before REPORT] [--survey JSON] [--scaling-deck DECK]` | writes the cost report from build/runs, with CI wall times from .ci/run logs and the seconds per cell of an earlier report's survey table |
+| `pesad report kit [--config F] [--study F] [--models-study F] [--out F]` | writes reports/kit.md from the signoff reports of the written corners and of the kit study, and from the refinement records (section 7.1) |
 | `pesad report arcs [--config F] [--out F]` | writes reports/arcs.md, the functions, stack counts and arc groups (with their `when` and states) of every cell of `[run] cells` and `[equivalence] cells`, with no simulation; both kinds print one line naming the file written |
 | `pesad pending [FILE]` | prints the list of unmet figures and fails when an accuracy check stands on it (section 6) |
 
@@ -92,6 +97,8 @@ The tables JSON holds every figure in SI units (s, F, J and W), as its `units` e
 A cell at a corner runs in two phases. The probe phase measures leakage per input vector, pin capacitance per pin and sensitising state, the load limit of each output and the delay and transition of every arc state at the corners of the grid, which set the simulation windows. The main phase runs the 8 by 8 grid of every arc state, as one job per output and arc state (build/runs/CORNER/CELL/main/OUTPUT/sN/), so that a cell with many states spreads over the workers. A state of a finer grid is split further by slew rows, so that no main job holds more than 128 transients. Every transient makes one straight edge of the related pin and starts from the DC operating point of its arc state with the pin at its starting level, so each grid point is two transients, one per input edge, and no edge meets inner nodes that an earlier edge left behind. Each job runs on one thread (`OMP_NUM_THREADS=1`, and `set num_threads=1` in the run folder's `.spiceinit`, because ngspice otherwise starts a second OpenMP thread) in its own folder, and a finished job is cached under a hash of its deck (which carries the netlist), the model files that it loads, the start-up settings, the ngspice version and the pesad version. A job whose measures are incomplete is rerun once as a whole new job, with doubled stop times and the windows that go with them, and a second miss fails it. A measure is incomplete when it is missing, repeated or unreadable, when ngspice reports an aborted transient anywhere in the job (ngspice 45 still exits 0 and prints cut integrals), or when an integral's echoed window differs from the one asked for. A failed job is never given a value. Its cell loses that corner's Liberty entry and tables and is listed with its log in build/runs/failed.txt, and the run exits 1. The cell's Verilog, which serves every corner, is removed only when the cell is written at no corner, and a corner with no cell written loses its Liberty. The Liberty of each corner that a run simulates holds every cell of `[run] cells`. `--cell` and `--corner` narrow what is simulated, never what the library holds: a cell that `--cell` leaves out is written from its tables, when their stamp shows that they are current, and is otherwise left out of that corner's Liberty with a line that says why and names the command that simulates it, while its tables stay, and the run exits 1 after writing the rest, as for a failed cell. A corner that `--corner` leaves out keeps its files as they were. A run removes the tables of a simulated corner only for cells that `[run] cells` no longer names and for cells that failed there, and prints each file that it removes.
 
 The netlist is checked before any simulation, and each fault stops the run with the netlist's file and line. A misspelt device model, one that the corner's section of the combined models does not define, is refused, and `pesad arcs` checks the models against section tt in the same way. Model names match in any case, as in ngspice. A device parameter written without `=` (`l0.15`) is reported as such. A node other than a rail or port that only one device terminal touches (drain, gate or source, the bulk not counted) is named with that device as misspelt or misconnected. A special device of the kit's sequential cells, a resistor (conb_1) or another passive device is refused as out of scope, and so is an output that floats at some input vector (the three-state outputs of ebufn_1 and einvp_1). Every command that reads a configured netlist applies the same model check.
+
+After the main phase each timing group's four tables (delay and transition of both edges, the slowest state at each point) are read along both axes. The bilinear error at the middle of an interval is estimated as its width squared times the second derivative there over 8, the derivative being the mean of the point triples centred on the interval's ends, or the neighbouring triple for the first and last interval. An interval whose estimate exceeds 2.5 % of its value or 1 ps, half of signoff's between-point bound of 5 % or 2 ps, gets a point at its middle, at most two per axis of a group, the largest estimates first. A second main pass runs the added points of every state of the group (build/runs/CORNER/CELL/refine/OUTPUT/sN/), and the group's tables, and its internal power, are written on its own axes with a template of their size. The Verilog delays stay those of the base grid's middle entry. Every estimate goes to build/refine/CORNER.json, and reports/kit.md counts the added points and compares the estimates with signoff's between points.
 
 A transient may run at most 20000 step ceilings (`[grid] step_ceiling_ps`), counted as its stop time over the ceiling. The longest transient of the default grid at tt_025C_1v80 runs 859 (fa_1 SUM, in the run folders of the CI run of main at 769080a). A longer one, from a runaway slew or load range, is refused before its deck runs with the corner, cell, measure key and count, and exit 2: the probe's transients from the configured grid, the main and effort transients from the probe's predictions.
 
@@ -170,6 +177,10 @@ An arc edge whose table misses at one corner is left out of that corner's Libert
 
 A leakage operating point that ngspice does not find (it reports that gmin and source stepping failed and falls back to a transient op) fails its job, because ngspice prints a value all the same and keeps that solution for the analyses after it. The probe's rerun loosens the Newton tolerance of the leakage points alone, from the step control's reltol of 5e-5 to ngspice's default of 1e-3, and restores it after them; at the cold corners the tight tolerance finds no point for a few states (design review K2 in doc/design_review.rst).
 
+### 7.1 Kit study
+
+`make kit-study`, which CI does not run, builds the nine cells at the two kit corners, once with the combined models (`kit-study.toml`, build/kit-study) and once with the kit's libs.tech/ngspice models (`kit-study-ngspice.toml`, build/kit-study-ngspice, each deck loading a whole section of that set, so about 50 s a job). It runs signoff on each with a configuration of its own (`signoff/kit-study.toml` with `--only reference,arcs`, `signoff/kit-study-ngspice.toml` with `--only reference`), and then `pesad report kit` writes reports/kit.md from those reports, from the last `signoff run signoff/pesad.toml` for tt_025C_1v80 and tt_100C_1v80, and from the refinement records of the builds. A signoff verdict of FAIL there is the study's finding and does not stop the target; a report that is missing or unreadable stops `pesad report kit`. The study takes about an hour of one core per corner and model set.
+
 ## 8 Re-sized cells
 
 A re-sized cell is a copy of a kit cell's netlist with new widths or lengths, under the kit's name or a name of its own. pesad compares the merged devices of every netlist it reads with the kit's plain netlist of the same name, pairing devices by kind, gate and channel nets (the kit's `#` net suffix dropped) and comparing width times fingers times `m`, and length. A netlist that differs there, or whose name the kit lacks, is re-sized, and it needs a `[cell.NAME]` table with the keys below. Each command refuses a re-sized cell without an area, or with a `from` that the kit lacks, with exit 2 before any simulation, naming the cell and the key.
@@ -212,10 +223,18 @@ END
 
 The Liberty is then build_resize/lib/tt_025C_1v80/pesad_tt_025C_1v80.lib and the effort report build_resize/effort/effort.md. inv_1 stands in the cells because the effort model takes tau and s_ref from it. The netlist here keeps the kit's `.subckt` ports, and a copy whose ports are renamed (IN1, IN2, IN3 and OUT for A1, A2, B1 and Y) is matched by their position.
 
-## 9 Documents
+## 9 Drive-strength steps and the LP-paper fit
+
+`pesad steps` measures what an LP sizer trades when it swaps one size of a function for its neighbour (the LP-sizing paper, section 2.1). The families are the lists of `[steps] families` in `pesad.toml`: a21oi, o2bb2ai, mux2i, fa and xnor2 at sizes 1, 2 and 4, and buf and inv at 1, 2, 4, 6, 8, 12 and 16, each with its one member of the written library. The 22 sizes outside it are extracted by `make extract`, checked by `pesad check` against the kit's Liberty, and get the probe phase and the sweep only, no timing grid and no effort points. Every member must have the same outputs, arc states and senses, or the run stops naming the member and the arc, and a member whose netlist is missing stops it naming the file.
+
+The sweep runs every arc state and both output edges of every member at s_ref, one edge a transient from the operating point, as the main phase does (build/runs/CORNER/CELL/steps/OUTPUT/sN/). tau and s_ref come from `pesad effort`'s result at that corner, so the effort run comes first. Each pair of neighbouring sizes runs 1/8, 1/4, 1/2 and 1 times the smaller member's load limit, each load capped at both members' limits, and each family runs the same fractions of its smallest member's limit on every member, which the LP-paper fit needs; loads that two sets share run once. build/steps/CORNER.csv gives, per pair, arc state, edge and load, both delays and the delay step, the load at which that arc state and edge's delay step changes sign (interpolated between the pair's loads) or `keeps`, both internal energies per transition and their step, the step in mean leakage and the step in the related pin's C_in V squared. `--report` writes the steps report (reports/steps.md, one table a corner) and `--lp-report` the LP-fit report (reports/lp_fit.md): delay against the drive strength x fitted as a + b x by least squares at each family-set load, with the written member's full effort model scaled to each size by the effective width of its output stage in the state after the edge (conducting devices, series widths as conductances and parallel branches added), and a point outside the written member's domain counted as outside. The LP-fit report is a comparison and gates nothing.
+
+`make models` runs the sweep at tt_025C_1v80, as CI does. ss_125C_1v60 and ff_n55C_1v95 stay out of CI, because `.ci/run` with them would pass its 2-worker goal by more (reports/cost.md); reports/steps.md and reports/lp_fit.md give them from the `pesad steps` run that each report names. Every figure of ff_n55C_1v95 in those reports and in its CSV states that -55 C extrapolates the device models.
+
+## 10 Documents
 
 The design is described in `doc/`, whose `design_review.rst` lists each finding of the design review with its fix and the test or run that covers it. The references are the sizing thesis (CMOS delay-path transistor sizing by constant fanout, 1987) and the LP-sizing paper (Linear Programming for Sizing, Vth and Vdd Assignment, 2005).
 
-## 10 Licence
+## 11 Licence
 
 pesad is free software under the GNU General Public License, version 3 or any later version (GPL-3.0-or-later), whose text is in `COPYING`. It imports liberty-parser, which is under the same licence.
