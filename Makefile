@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 CONFIG  ?= pesad.toml
 PINS    := constraints.txt
 
-.PHONY: models test extract venv clean clean-venv samples kit-study
+.PHONY: models test extract venv clean clean-venv samples kit-study fault-report
 
 # environment, every package at its pinned version
 $(BIN)/pesad: pyproject.toml $(PINS)
@@ -62,3 +62,15 @@ kit-study: venv extract
 	-signoff run signoff/kit-study.toml --only reference,arcs
 	-signoff run signoff/kit-study-ngspice.toml --only reference
 	$(BIN)/pesad report kit --config $(CONFIG) --out reports/kit.md
+
+# the doubled-length stack fault, built as signoff's [[fault]] entry builds it, in a copy of
+# the project and its build under build/fault, and written up in reports/fault.md against
+# the last run of signoff/pesad.toml
+fault-report: venv
+	rm -rf build/fault
+	mkdir -p build/fault
+	rsync -a --exclude /build --exclude /.git ./ build/fault/
+	rsync -a --exclude /fault --exclude /runs --exclude '/kit-study*' --exclude /signoff build/ build/fault/build/
+	cd build/fault && python3 tests/faults/double_stack_length.py
+	$(BIN)/pesad report fault --config $(CONFIG) --out reports/fault.md \
+	    --fault-tables build/fault/build/tables/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1.json

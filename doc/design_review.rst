@@ -348,3 +348,9 @@ The review of the drive-strength steps and the LP-paper fit (architecture, secti
      - Every ff_n55C_1v95 steps and LP-fit report and each row of its CSV states it.
      - ``test_cold_corner_reports_say_they_extrapolate``.
 
+
+
+12 The stack-length fault
+=========================
+
+The specification names one fault: a21oi_1 with the A2 nfet of its A1 and A2 series stack, the one at VGND, doubled in length from 0.15 um to 0.30 um (architecture, section 11.5). It is the ``[[fault]]`` entry ``double_stack_length`` of ``signoff/pesad.toml``, so every CI run applies it in a copy of the project and its build and requires the arcs check to fail on a21oi_1's A2 to Y fall at tt_025C_1v80. Its build step, ``tests/faults/double_stack_length.py``, is a netlist edit and never a switch in pesad; ``tests/test_fault_stack.py`` runs its edit on a copy of each netlist form (the kit's and the extracted one) and refuses a netlist with the device missing, with two candidates, with the device off the stack, or already at 0.30 um. ``make fault-report`` builds the same fault under build/fault and writes reports/fault.md, which names its run and gives, at each point of a21oi_1 that signoff's arcs check samples, the clean and the faulty table beside signoff's ngspice figure.

@@ -144,6 +144,13 @@ def report(arguments, command):
         config = load_config(arguments.config)
         if arguments.kind == "arcs":
             reports.arcs_report(config, out, command)
+        elif arguments.kind == "fault":
+            from pesad import fault_report
+            try:
+                fault_report.fault_report(arguments.clean_report, arguments.fault_tables, out,
+                                          command)
+            except fault_report.FaultReportError as error:
+                raise reports.ReportError(str(error)) from None
         elif arguments.kind == "kit":
             from pathlib import Path
 
@@ -263,8 +270,8 @@ def command_parser():
 
     write = commands.add_parser("report", help="write a committed report",
                                 description="Write a committed report: cost from build/runs, "
-                                "arcs from the netlists, or the kit study from signoff's "
-                                "reports.")
+                                "arcs from the netlists, the kit study from signoff's reports, "
+                                "or what the stack-length fault moves.")
     kinds = write.add_subparsers(dest="kind", required=True, metavar="KIND",
                                  help="report to write")
     cost = kinds.add_parser("cost", help="seconds per job, cell and corner from build/runs",
@@ -295,6 +302,16 @@ def command_parser():
     kit.add_argument("--models-signoff", default="build/signoff/kit-study-ngspice",
                      help="signoff folder of the libs.tech/ngspice study (default %(default)s)")
     kit.add_argument("--out", help="report to write (default reports/kit.md)")
+    fault = kinds.add_parser("fault", help="what the doubled-length stack fault moves",
+                             description="Write the fault report from the tables that the "
+                             "fault's build wrote in a copy of the project and the clean run's "
+                             "signoff report.")
+    common(fault, jobs=False)
+    fault.add_argument("--fault-tables", required=True,
+                       help="a21oi_1's tables at tt_025C_1v80 from the fault's build")
+    fault.add_argument("--clean-report", default="build/signoff/pesad/report.json",
+                       help="signoff report of the clean run (default %(default)s)")
+    fault.add_argument("--out", help="report to write (default reports/fault.md)")
     arcs_report = kinds.add_parser("arcs", help="functions, stacks and arc groups, no simulation",
                                    description="Write the functions, stack counts and arc "
                                    "groups of every configured cell, with no simulation.")

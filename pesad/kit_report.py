@@ -110,26 +110,30 @@ def corner_medians(study):
 # Estimates against signoff's between points
 # ------------------------------------------------------------------
 
-def written_groups(config, corner, name, cache):
-    """Reduced tables of each timing group of a cell, on its written axes."""
-    key = (str(config.build), corner, name)
-    if key in cache:
-        return cache[key]
-    path = characterise.tables_path(config, SimpleCorner(corner), name)
+def file_groups(path, error=None):
+    """{(pin, output, sense): (slews, loads, reduced tables)} of a tables file, each group
+    on its written axes."""
+    path = Path(path)
     if not path.is_file():
-        raise KitReportError(f"{path}: tables not found")
+        raise (error or KitReportError)(f"{path}: tables not found")
     data = json.loads(path.read_text())
-    states = [tables.StateTable(**state) for state in data["states"]]
     groups = {}
-    for state in states:
+    for state in (tables.StateTable(**state) for state in data["states"]):
         groups.setdefault((state.pin, state.output, state.sense), []).append(state)
     found = {}
     for (pin, output, sense), members in groups.items():
         reduced = tables.reduce_states(members)
         found[(pin, output, sense)] = (reduced.slews or data["slews"],
                                        reduced.loads or data["loads"][output], reduced)
-    cache[key] = found
     return found
+
+
+def written_groups(config, corner, name, cache):
+    """Reduced tables of each timing group of a cell, on its written axes."""
+    key = (str(config.build), corner, name)
+    if key not in cache:
+        cache[key] = file_groups(characterise.tables_path(config, SimpleCorner(corner), name))
+    return cache[key]
 
 
 @dataclass(frozen=True)

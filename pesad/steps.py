@@ -530,6 +530,14 @@ EXTRAPOLATED = ("The device models are characterised down to -40 C, so every fig
                 "{corner} extrapolates them.")
 
 
+def corner_heading(number, corner):
+    """A corner's section heading, with the extrapolation statement below -40 C."""
+    lines = ["", f"## {number} {corner.name}", ""]
+    if corner.temp < -40:
+        lines += [EXTRAPOLATED.format(corner=corner.name), ""]
+    return lines
+
+
 def stamp():
     return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -548,13 +556,9 @@ def steps_text(results, command, costs=None):
              "transition, in mean leakage, and in the related pin's C_in V squared. The "
              "sign-change load is where the delay step crosses zero, interpolated between "
              "loads."]
-    number = 1
-    for result in results:
+    for number, result in enumerate(results, 1):
         corner = result.corner
-        lines += ["", f"## {number} {corner.name}", ""]
-        number += 1
-        if corner.temp < -40:
-            lines += [EXTRAPOLATED.format(corner=corner.name), ""]
+        lines += corner_heading(number, corner)
         lines += [f"tau is {result.tau:.4g} ps and s_ref {result.s_ref:.4g} ps at this corner. "
                   f"The table below gives, per pair, the largest delay step and energy step "
                   f"over its arc states, edges and loads (a negative delay step is the larger "
@@ -638,13 +642,9 @@ def lp_text(results, command):
              "(architecture, section 12); a point whose h' lies outside the written member's "
              "domain is counted as outside and not predicted. This is a comparison and gates "
              "nothing."]
-    number = 1
-    for result in results:
+    for number, result in enumerate(results, 1):
         corner = result.corner
-        lines += ["", f"## {number} {corner.name}", ""]
-        number += 1
-        if corner.temp < -40:
-            lines += [EXTRAPOLATED.format(corner=corner.name), ""]
+        lines += corner_heading(number, corner)
         lines += ["Each family's set of loads, run by every member, is given below in fF "
                   "per output.",
                   "",

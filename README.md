@@ -231,6 +231,10 @@ The sweep runs every arc state and both output edges of every member at s_ref, o
 
 `make models` runs the sweep at tt_025C_1v80, as CI does. ss_125C_1v60 and ff_n55C_1v95 stay out of CI, because `.ci/run` with them would pass its 2-worker goal by more (reports/cost.md); reports/steps.md and reports/lp_fit.md give them from the `pesad steps` run that each report names. Every figure of ff_n55C_1v95 in those reports and in its CSV states that -55 C extrapolates the device models.
 
+### 9.1 The stack-length fault
+
+The specification's one fault is a copy of a21oi_1 whose A2 nfet of the A1 and A2 series stack, the one at VGND, is twice as long. `signoff/pesad.toml` lists it as a `[[fault]]`, so every `signoff run` applies it in a copy of the project and its build: tests/faults/double_stack_length.py finds the device by its gate, its nets and its type in build/extracted (the kit netlist and the extraction number devices differently), refuses a netlist with no such device, two of them or a length other than 0.15 um, doubles the length, gives the re-sized cell the kit's area from the kit's LEF in the copy's `pesad.toml`, and reruns `pesad characterise --cell sky130_fd_sc_hd__a21oi_1 --corner tt_025C_1v80`. signoff then requires its arcs check to fail on a21oi_1's A2 to Y fall. `make fault-report` builds the same fault in build/fault and writes reports/fault.md, which sets the faulty tables beside signoff's ngspice figures of the last clean run.
+
 ## 10 Documents
 
 The design is described in `doc/`, whose `design_review.rst` lists each finding of the design review with its fix and the test or run that covers it. The references are the sizing thesis (CMOS delay-path transistor sizing by constant fanout, 1987) and the LP-sizing paper (Linear Programming for Sizing, Vth and Vdd Assignment, 2005).
