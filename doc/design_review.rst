@@ -285,7 +285,7 @@ A copy of o22ai_1 with every width doubled, saved under a name of its own, simul
 10 Corners in CI
 ================
 
-The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95 in every CI run, with the effort model at each, and signoff judges all four (architecture, sections 7 and 16). The two findings that this build answers are listed in the table below.
+The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95 in every CI run, with the effort model and the curvature refinement at each, and signoff judges all four (architecture, sections 7, 9.1 and 16); the two kit corners are built by the kit study outside CI. The four findings that this build answers are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +306,16 @@ The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and
      - high
      - The two kit corners whose median misses are not built in CI; they stand in signoff/pending with the median of the trial at 34dcd74. reports/cost.md gives the seconds per cell and corner and the wall time of ``.ci/run`` with 8 and with 2 workers, each run named, and the budget row of signoff/pending carries the figures where a line is missed. The 2-worker line is a goal, not the CI limit (architecture, section 16).
      - reports/cost.md, from the clean-clone CI runs that it names.
+   * - K1
+     - The plan took the kit's ss_100C_1v60 and ff_n40C_1v95 tables as anchors that a correct build meets within the 10 % median. The trial gave 14.59 % and 19.13 % while signoff's own direct runs agreed with the tables, and inv_1 at one kit grid point missed the kit by up to 29.6 % with either model set.
+     - high
+     - A kit corner whose median misses is left out of the written library and listed as not present with its measured median; ``make kit-study`` builds both kit corners outside CI, with the combined models and with libs.tech/ngspice, and reports/kit.md compares them per arc with tt_025C_1v80 and tt_100C_1v80 from CI's run (architecture, section 7).
+     - signoff's reference check at tt_025C_1v80 and tt_100C_1v80 in every CI run (6.43 % and 5.56 % at b4b200f); reports/kit.md from the study, whose builds were made with the code of 20bf6d9: at ss_100C_1v60 and ff_n40C_1v95 the combined models give medians of 14.51 % and 18.48 % (signed -13.8 % and +15.1 %), the libs.tech/ngspice models 6.69 % and 9.62 % (signed -3.2 % and -5.6 %), so the kit's ss and ff tables follow the other model set. A written corner may use only the combined set that signoff simulates with, so both stay out with those figures.
+   * - W4
+     - A kit corner left out of the written library has no ``lib``, so signoff's reference check never ran on it and the listed median stayed the trial's figure.
+     - medium
+     - ``make kit-study`` runs signoff with configurations of its own (``signoff/kit-study.toml`` with ``--only reference,arcs``, ``signoff/kit-study-ngspice.toml`` with ``--only reference``), and the pending rows of the two kit corners quote the median of the study that reports/kit.md names.
+     - reports/kit.md; the study's arcs check passed 632 of 632 items at the two kit corners, so the method holds there against signoff's own simulation while the kit's tables differ.
 
 
 11 Drive strengths and the LP-paper fit

@@ -167,7 +167,8 @@ def report(arguments, command):
                 raise reports.ReportError(str(error)) from None
         else:
             reports.cost_report(config, out, arguments.ci_log or [], arguments.survey,
-                                arguments.scaling_deck, arguments.before, command)
+                                arguments.scaling_deck, arguments.before, command,
+                                arguments.run)
     except (ConfigError, reports.ReportError) as error:
         print(f"pesad: {error}", file=sys.stderr)
         return 2
@@ -285,6 +286,8 @@ def command_parser():
                       help="earlier cost report whose survey table gives the seconds per cell "
                       "before")
     cost.add_argument("--out", help="report to write (default reports/cost.md)")
+    cost.add_argument("--run", help="the run whose build/runs the report reads, in words, "
+                      "for its first paragraph")
     kit = kinds.add_parser("kit", help="medians against the kit and the refinement, from the "
                            "signoff reports of CI's corners and of the kit study",
                            description="Write the kit study from the signoff reports of the "

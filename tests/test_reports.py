@@ -323,7 +323,7 @@ def test_failed_job_is_not_counted_as_finished():
     text = reports.cost_text(SimpleNamespace(path=Path("pesad.toml")), run,
                              ("sky130_fd_sc_hd__inv_1", 0.2, 0.3), [], CORNER)
     assert "(3 jobs, 100 s wall)" in text
-    assert [row[0] for row in table_rows(text, "## 2 Jobs")] == ["tt/a/probe", "tt/a/main",
+    assert [row[0] for row in table_rows(text, "## 2 Jobs")] == ["tt/a/main", "tt/a/probe",
                                                                 "tt/a/effort"]
     assert "The jobs took 12 s of CPU in all." in text
     assert table_rows(text, "## 3 Cost per cell and job kind") == [
@@ -413,3 +413,14 @@ def test_steps_seconds_per_family():
     assert rows == [["tt", "inv", "2", "3", "25"], ["tt", "buf", "2", "2", "24"]]
     assert "The sweep took 49 s of one core in all." in text
     assert "0 of its 5 jobs were served by the cache" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_jobs_table_lists_the_longest(order):
+    jobs = [job(f"tt/a/main/Y/s{n}", float(n + 1)) for n in range(reports.JOB_ROWS + 5)][::order]
+    text = reports.cost_text(SimpleNamespace(path=Path("pesad.toml")), cost(*jobs),
+                             ("sky130_fd_sc_hd__inv_1", 0.2, 0.3), [], CORNER)
+    rows = table_rows(text, "## 2 Jobs")
+    assert len(rows) == reports.JOB_ROWS
+    assert [float(row[2]) for row in rows] == [float(n) for n in range(25, 5, -1)]
+    assert f"The {reports.JOB_ROWS} longest of the 25 finished jobs" in text
