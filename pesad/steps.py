@@ -12,6 +12,7 @@ import io
 import math
 import re
 import sys
+import time
 from dataclasses import dataclass, field, replace
 from datetime import datetime, timezone
 
@@ -440,6 +441,7 @@ def run(config, workers, stream=None):
     """Probe and sweep every family member at each configured corner; returns the corner
     results and the failures, and writes build/steps/CORNER.csv."""
     stream = stream or sys.stderr
+    started = time.monotonic()
     families = read_families(config.path, config.steps, config.run_cells)
     names = list(dict.fromkeys(name for family in families for name in family.members))
     swept = replace(config, cells=names)
@@ -466,7 +468,7 @@ def run(config, workers, stream=None):
                 continue
             limits = {name: probes[(corner.name, name)].limits for name in family.members}
             runs, sets = family_loads(family, limits)
-            plans[(corner.name, family.name)] = sets
+            plans[(corner.name, family.name)] = runs, sets
             for name in family.members:
                 logic = cells[name][1]
                 for output in logic.outputs:
@@ -493,9 +495,8 @@ def run(config, workers, stream=None):
                 if failed:
                     continue
                 members = {}
+                runs, sets = plans[key]
                 try:
-                    runs, sets = family_loads(family, {name: probes[(corner.name, name)].limits
-                                                       for name in family.members})
                     for name in family.members:
                         member = Member(name, cells[name][1], probes[(corner.name, name)],
                                         runs[name])
@@ -515,7 +516,8 @@ def run(config, workers, stream=None):
                 path.unlink()
             results.append(CornerSteps(corner, done, rows, points, tau, s_ref, seconds,
                                        family_sets))
-        characterise.record_cost(config, ran, 0.0, workers, "steps_cost.json")
+        characterise.record_cost(config, ran, time.monotonic() - started, workers,
+                                 "steps_cost.json")
         for label, error, log in failures:
             shown = f" (log {log})" if log else ""
             stream.write(f"pesad: failed {label}: {error}{shown}\n")

@@ -57,7 +57,7 @@ def test_slew_against_the_nearest_state(tmp_path, order):
     write_report(report, [item("slew/B1-Y/rise", 170.0, [143.0, 170.4][::order]),
                           item("delay/B1-Y/rise", 300.0, [290.0, 310.0][::order])])
     slew, delay = fault_report.signoff_items(report)
-    assert slew[-1] == 170.4 and delay[-1] == 310.0
+    assert slew[-1] == pytest.approx(170.4) and delay[-1] == pytest.approx(310.0)
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):

@@ -162,9 +162,11 @@ def test_between_item_meets_its_group(tmp_path):
     # a delay against the slowest side state: 10 ps over an allowed 5 ps
     assert rows[0]["error_ps"] == pytest.approx(10.0) and rows[0]["measured"] == pytest.approx(2.0)
     # a slew against the nearest state's: 99 ps against 100 ps, and 2 ps allowed below 40 ps
-    assert rows[1]["error_ps"] == pytest.approx(-1.0) and rows[1]["allowed_ps"] == 5.0
+    assert rows[1]["error_ps"] == pytest.approx(-1.0)
+    assert rows[1]["allowed_ps"] == pytest.approx(5.0)
     assert rows[0]["estimated"] > 0
-    assert kit_report.allowed_ps(30.0) == 2.0 and kit_report.allowed_ps(-60.0) == 3.0
+    assert kit_report.allowed_ps(30.0) == pytest.approx(2.0)
+    assert kit_report.allowed_ps(-60.0) == pytest.approx(3.0)
 
     # B without a sense matches two groups, and a cell without tables fails
     write_report(folder, [], [between_item(f"{CELL}/tt/delay/B-Y/fall/between", 100.0, 2.5,

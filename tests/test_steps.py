@@ -103,7 +103,7 @@ def test_sign_change_between_two_loads():
     assert steps.sign_change(loads, [-3.0, -1.0, 1.0, 5.0]) == pytest.approx(3.0)
     # loads out of order are sorted first
     assert steps.sign_change(loads[::-1], [-5.0, -1.0, 1.0, 3.0]) == pytest.approx(3.0)
-    assert steps.sign_change(loads, [2.0, 0.0, -1.0, -2.0]) == 2.0
+    assert steps.sign_change(loads, [2.0, 0.0, -1.0, -2.0]) == pytest.approx(2.0)
     assert steps.sign_change(loads, [3.0, 2.0, 1.0, 0.5]) is None
     assert steps.sign_change(loads, [-3.0, -2.0, -1.0, -0.5]) is None
 
@@ -111,8 +111,8 @@ def test_sign_change_between_two_loads():
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_in_either_order(order):
     values = [2.0, -7.0, 5.0, 6.9][::order]
-    assert steps.largest(values, lambda value: value) == -7.0
-    assert steps.worst([1.0, -3.0, 2.0][::order]) == -3.0
+    assert steps.largest(values, lambda value: value) == pytest.approx(-7.0)
+    assert steps.worst([1.0, -3.0, 2.0][::order]) == pytest.approx(-3.0)
     fit, scaled, outside = steps.lp_errors([dict(sizes=[1, 2, 4], delays=[10.0, 8.0, 4.0],
                                                  a=11.0, b=-2.0, predicted=[11.0, None, 4.2])])
     assert fit == pytest.approx([-10.0, -12.5, -25.0])
