@@ -163,8 +163,8 @@ def refine_pass(config, cells, probes, mains, workers, cache, failures, stream):
     """Second main pass: the points that each timing group's curvature asks for.
 
     Returns the refined per-state tables {(corner, cell): {(output, index): StateTable}},
-    the results of the pass and the estimates of each corner. A cell whose added points fail is left out of its corner,
-    as a failed main job leaves it.
+    the results of the pass and the estimates of each corner. A cell whose added points
+    fail is left out of its corner, as a failed main job leaves it.
     """
     plans, jobs = {}, []
 
@@ -444,17 +444,12 @@ def cell_entry(config, name, logic, probe, per_state, loads, slews, areas, left_
     for output in logic.outputs:
         groups = []
         for group in (g for g in logic.groups if g.output == output):
-            members = [table for table in per_state
-                       if table.output == output and table.pin == group.pin
-                       and table.sense == group.sense]
-            groups.append(tables.reduce_states(members))
+            groups.append(tables.reduce_states(group_members(per_state, group)))
 
         # internal energy per arc group, because the share of a two-output cell differs by state
         energy = []
         for group in (g for g in logic.groups if g.output == output):
-            members = [table for table in per_state
-                       if table.output == output and table.pin == group.pin
-                       and table.sense == group.sense]
+            members = group_members(per_state, group)
             when = None if group.condition == "1" else group.condition
             energy.append(dict(pin=group.pin, when=when, table=tables.mean_energy(members),
                                slews=members[0].slews, loads=members[0].loads))

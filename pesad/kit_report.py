@@ -157,7 +157,8 @@ def between_items(study):
     _, checks = study.report()
     arcs = checks.get("arcs")
     if not isinstance(arcs, dict):
-        return []
+        raise KitReportError(f"{study.signoff}/report.json: no arcs check; run signoff with "
+                             f"the arcs check on {study.label}")
     found = []
     for item in arcs.get("items", []):
         match = BETWEEN.match(item.get("name", ""))

@@ -189,7 +189,7 @@ class Member:
         return math.fsum(self.probe.leakage.values()) / len(self.probe.leakage)
 
 
-def read_member(job_results, member, slew):
+def read_member(job_results, member):
     """The per-state tables of one member from its finished steps jobs."""
     states = characterise.states_by_output(member.logic)
     for result in job_results:
@@ -501,7 +501,7 @@ def run(config, workers, stream=None):
                         member = Member(name, cells[name][1], probes[(corner.name, name)],
                                         runs[name])
                         read_member([r for r in found if r.job.cell == name
-                                     and r.job.kind == "steps"], member, s_ref * 1e-12)
+                                     and r.job.kind == "steps"], member)
                         members[name] = member
                     rows += mark_sign_changes(step_rows(corner, family, members, sets))
                     points += lp_points(family, members, sets, fits, tau, s_ref * 1e-12)

@@ -231,3 +231,11 @@ def test_model_set_of_a_run(write_config, extracted_netlist):
     path.write_text(path.read_text().replace('models = "ngspice"', 'models = "nokit"'))
     with pytest.raises(plan.ConfigError, match="\\[run\\] models is 'nokit'"):
         plan.load_config(path)
+
+
+def test_report_without_arcs_check_fails(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "report.json").write_text(json.dumps(dict(checks=dict(reference=dict(items=[])))))
+    with pytest.raises(KitReportError, match="no arcs check"):
+        kit_report.compare_between(Study("run", SimpleNamespace(), folder), {})
