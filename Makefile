@@ -31,12 +31,13 @@ extract:
 	signoff extract signoff/pesad.toml $(FAMILY)
 
 # equivalence with the kit's Liberty, the default run, the effort model and its gate, then
-# the drive-strength steps at the reference corner
+# the drive-strength steps at the reference corner and the two mission corners
 models: venv extract
 	$(BIN)/pesad check --config $(CONFIG)
 	OMP_NUM_THREADS=1 $(BIN)/pesad characterise --config $(CONFIG) -j $(JOBS)
 	OMP_NUM_THREADS=1 $(BIN)/pesad effort --config $(CONFIG) -j $(JOBS) --pending signoff/pending
-	OMP_NUM_THREADS=1 $(BIN)/pesad steps --config $(CONFIG) -j $(JOBS) --corner tt_025C_1v80
+	OMP_NUM_THREADS=1 $(BIN)/pesad steps --config $(CONFIG) -j $(JOBS) --corner tt_025C_1v80 \
+	    --corner ss_125C_1v60 --corner ff_n55C_1v95
 
 test: venv extract
 	$(BIN)/python -m pytest -q

@@ -19,7 +19,7 @@ A fresh machine then needs two commands. Both create `.venv`, install pesad into
 
 | Command | Does |
 |---|---|
-| `make models` | runs `pesad check`, `pesad characterise`, `pesad effort` and then `pesad steps` at tt_025C_1v80 on `pesad.toml` (the default run, also the CI build: the nine written cells at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95, with the effort model on all nine at each), and fails on a difference from the kit's Liberty that is not accepted, or when an effort fit misses the unseen-point bound and does not stand in signoff/pending with its measured error |
+| `make models` | runs `pesad check`, `pesad characterise`, `pesad effort` and then `pesad steps` at tt_025C_1v80, ss_125C_1v60 and ff_n55C_1v95 on `pesad.toml` (the default run, also the CI build: the nine written cells at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95, with the effort model on all nine at each), and fails on a difference from the kit's Liberty that is not accepted, or when an effort fit misses the unseen-point bound and does not stand in signoff/pending with its measured error |
 | `make test` | runs the tests with pytest |
 
 Every Python package is installed at the version pinned in `constraints.txt`, which the Makefile passes to pip for the packages and for the build backend, so Python 3.11 and Debian's Python 3.13 install the same versions and write the same decks. `make PYTHON=/usr/bin/python3 test` chooses the interpreter, and `.ci/run` uses Debian's own. To move a pin, change its line in `constraints.txt`, run `make clean-venv test` under both interpreters, and compare `.venv/bin/pip freeze` between them. A package that a new version adds gets its own pinned line.
@@ -229,7 +229,7 @@ The Liberty is then build_resize/lib/tt_025C_1v80/pesad_tt_025C_1v80.lib and the
 
 The sweep runs every arc state and both output edges of every member at s_ref, one edge a transient from the operating point, as the main phase does (build/runs/CORNER/CELL/steps/OUTPUT/sN/). tau and s_ref come from `pesad effort`'s result at that corner, so the effort run comes first. Each pair of neighbouring sizes runs 1/8, 1/4, 1/2 and 1 times the smaller member's load limit, each load capped at both members' limits, and each family runs the same fractions of its smallest member's limit on every member, which the LP-paper fit needs; loads that two sets share run once. build/steps/CORNER.csv gives, per pair, arc state, edge and load, both delays and the delay step, the load at which that arc state and edge's delay step changes sign (interpolated between the pair's loads) or `keeps`, both internal energies per transition and their step, the step in mean leakage and the step in the related pin's C_in V squared. `--report` writes the steps report (reports/steps.md, one table a corner) and `--lp-report` the LP-fit report (reports/lp_fit.md): delay against the drive strength x fitted as a + b x by least squares at each family-set load, with the written member's full effort model scaled to each size by the effective width of its output stage in the state after the edge (conducting devices, series widths as conductances and parallel branches added), and a point outside the written member's domain counted as outside. The LP-fit report is a comparison and gates nothing.
 
-`make models` runs the sweep at tt_025C_1v80, as CI does. ss_125C_1v60 and ff_n55C_1v95 stay out of CI, because `.ci/run` with them would pass its 2-worker goal by more (reports/cost.md); reports/steps.md and reports/lp_fit.md give them from the `pesad steps` run that each report names. Every figure of ff_n55C_1v95 in those reports and in its CSV states that -55 C extrapolates the device models.
+`make models` runs the sweep at tt_025C_1v80 and at the two mission corners, ss_125C_1v60 and ff_n55C_1v95, as CI does: with them `.ci/run` stays within its 30-minute line with 8 workers and its 2-worker goal on the host of the clean-clone runs that reports/cost.md names. reports/steps.md and reports/lp_fit.md are written after such a build by `pesad steps` with `--report` and `--lp-report` on the same corners, which takes every job from the build's cache, and each names its command. Every figure of ff_n55C_1v95 in those reports and in its CSV states that -55 C extrapolates the device models.
 
 ### 9.1 The stack-length fault
 
