@@ -139,7 +139,7 @@ The changes made after the first build were read once more in an independent rea
      - The budget of 900 s per corner rested on no measurement. The old step was already 2 ps on six of the eight grid slews, and a ceiling of 5 ps alone gains at most about 3.7 times. That leaves 1460 to 1810 s per corner before effort points and refinement, and 61 to 75 minutes for five corners on 2 workers. The probe had no predicted transition for the new step rule, and a job bound of one eighth of the cell could not hold for cells with a single state.
      - high
      - The time step is set by truncation-error control with a charge tolerance scaled to the cell, which measured 8.5 times (a21oi_1) and 4.8 times (fa_1) fewer transient seconds on whole states within the convergence bound. With the reduced model includes and one job per output and arc state, the nine cells come near 900 s a corner. The probe uses the same settings, and effort points and refinement count in the budget. The largest job is bounded at 2 % of the five-corner total. A miss is recorded and the next design step is chosen from it (architecture, sections 8.3, 8.4 and 16).
-     - ``reports/convergence.md`` (``pesad converge`` on a21oi_1, fa_1 and buf_8) chose a step ceiling of 20 ps, reltol 5e-5, trtol 1 and chgtol 5e-19 C per um2 of gate area, with every change within its bound. ``reports/cost.md`` gives the nine cells at tt_025C_1v80 as 1076 s of one core with one worker: 772 s for the probe and grid (against 7189 s before) and 304 s for the effort model's s_ref runs, effort points and domain corner points, fa_1 593 s of the whole. The budget is missed by 176 s before the refinement pass, which is not built, so pending row ``spec:budget`` stays open with that figure. The largest job is fa_1's probe.
+     - ``reports/convergence.md`` (``pesad converge`` on a21oi_1, fa_1 and buf_8) chose a step ceiling of 20 ps, reltol 5e-5, trtol 1 and chgtol 5e-19 C per um2 of gate area, with every change within its bound. ``reports/cost.md``, from the clean-clone CI runs of 8a7e6f6, gives the nine cells as 442 to 454 s of one core a corner at the four CI corners, probe, grid, refinement and effort model included, and .ci/run as 579 s with 8 workers and 1594 s with 2 workers on two cores, every line met. The clean-clone CI runs of 20bf6d9 and b4b200f on an earlier host, whose jobs ran about 4 times slower, gave 1752 to 1901 s a corner, 2202 s and 5396 s, so pending row ``spec:budget`` stays open with both sets of figures. The largest job is fa_1's probe, about 1.1 % of the four-corner total.
    * - T2
      - A bound of 3 % on the mean fitted g of inv_1 fails a correct build. The domain drops the fall points of inv_1 at h = 1 and 2 at s_ref, and the inv_1 tables of the kit then give a mean g of 0.969 at tt and 0.964 at ff_n40C_1v95.
      - medium
