@@ -316,6 +316,11 @@ The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and
      - medium
      - ``make kit-study`` runs signoff with configurations of its own (``signoff/kit-study.toml`` with ``--only reference,arcs``, ``signoff/kit-study-ngspice.toml`` with ``--only reference``), and the pending rows of the two kit corners quote the median of the study that reports/kit.md names.
      - reports/kit.md; the study's arcs check passed 632 of 632 items at the two kit corners, so the method holds there against signoff's own simulation while the kit's tables differ.
+   * - R1
+     - Where two states tie in delay, the slowest state's transition jumps (fa_1 A to SUM rise, 7.5 % off between points).
+     - high
+     - The transition table takes the largest transition over the group's states.
+     - ``tests/test_between_points.py``.
 
 
 11 Drive strengths and the LP-paper fit

@@ -251,7 +251,8 @@ class GroupTable:
 
 
 def reduce_states(states):
-    """Slowest state of one sense at each point, with that state's transition."""
+    """At each point, the delay of the slowest state of one sense and the largest
+    transition over the same states, each table apart; chosen holds the slowest state."""
     if not states:
         raise TableError("no state to reduce")
     first = states[0]
@@ -270,7 +271,10 @@ def reduce_states(states):
             for j in range(columns):
                 index = max(range(len(states)), key=lambda k: states[k].delay[edge][i][j])
                 result.delay[edge][i][j] = states[index].delay[edge][i][j]
-                result.transition[edge][i][j] = states[index].transition[edge][i][j]
+                # largest over states: the slowest state's transition jumps where two
+                # delays tie and their transitions differ
+                result.transition[edge][i][j] = max(state.transition[edge][i][j]
+                                                    for state in states)
                 result.chosen[edge][i][j] = index
     return result
 

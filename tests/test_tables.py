@@ -252,6 +252,22 @@ def test_crossing_states():
     assert group.transition["fall"] == flat(0.6)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_transition_is_the_widest_state_apart_from_delay(swap):
+    # delays tie within 1 and cross between the points; the faster state's transitions are
+    # wider at three points, the slower one's at the last, and all eight values differ
+    slower = state(([[101.0, 202.0], [303.0, 400.0]], flat(5.0)),
+                   ([[11.0, 21.0], [31.0, 47.0]], flat(0.5)), {"B": 0, "CIN": 1})
+    faster = state(([[100.0, 201.0], [302.0, 401.0]], flat(6.0)),
+                   ([[13.0, 24.0], [35.0, 44.0]], flat(0.6)), {"B": 1, "CIN": 0})
+    group = reduce_states([faster, slower] if swap else [slower, faster])
+    assert group.delay["rise"] == [[101.0, 202.0], [303.0, 401.0]]
+    assert group.transition["rise"] == [[13.0, 24.0], [35.0, 47.0]]
+    first, second = (1, 0) if swap else (0, 1)
+    assert group.chosen["rise"] == [[first, first], [first, second]]
+    assert group.transition["fall"] == flat(0.6)
+
+
 def test_no_states():
     with pytest.raises(TableError):
         reduce_states([])

@@ -98,7 +98,7 @@ A cell at a corner runs in two phases. The probe phase measures leakage per inpu
 
 The netlist is checked before any simulation, and each fault stops the run with the netlist's file and line. A misspelt device model, one that the corner's section of the combined models does not define, is refused, and `pesad arcs` checks the models against section tt in the same way. Model names match in any case, as in ngspice. A device parameter written without `=` (`l0.15`) is reported as such. A node other than a rail or port that only one device terminal touches (drain, gate or source, the bulk not counted) is named with that device as misspelt or misconnected. A special device of the kit's sequential cells, a resistor (conb_1) or another passive device is refused as out of scope, and so is an output that floats at some input vector (the three-state outputs of ebufn_1 and einvp_1). Every command that reads a configured netlist applies the same model check.
 
-After the main phase each timing group's four tables (delay and transition of both edges, the slowest state at each point) are read along both axes. The bilinear error at the middle of an interval is estimated as its width squared times the second derivative there over 8, the derivative being the mean of the point triples centred on the interval's ends, or the neighbouring triple for the first and last interval. An interval whose estimate exceeds 2.5 % of its value or 1 ps, half of signoff's between-point bound of 5 % or 2 ps, gets a point at its middle, at most two per axis of a group, the largest estimates first. A second main pass runs the added points of every state of the group (build/runs/CORNER/CELL/refine/OUTPUT/sN/), and the group's tables, and its internal power, are written on its own axes with a template of their size. The Verilog delays stay those of the base grid's middle entry. Every estimate goes to build/refine/CORNER.json, and reports/kit.md counts the added points and compares the estimates with signoff's between points.
+After the main phase each timing group's four tables (delay and transition of both edges, reduced over its states as given below) are read along both axes. The bilinear error at the middle of an interval is estimated as its width squared times the second derivative there over 8, the derivative being the mean of the point triples centred on the interval's ends, or the neighbouring triple for the first and last interval. An interval whose estimate exceeds 2.5 % of its value or 1 ps, half of signoff's between-point bound of 5 % or 2 ps, gets a point at its middle, at most two per axis of a group, the largest estimates first. A second main pass runs the added points of every state of the group (build/runs/CORNER/CELL/refine/OUTPUT/sN/), and the group's tables, and its internal power, are written on its own axes with a template of their size. The Verilog delays stay those of the base grid's middle entry. Every estimate goes to build/refine/CORNER.json, and reports/kit.md counts the added points and compares the estimates with signoff's between points.
 
 A transient may run at most 20000 step ceilings (`[grid] step_ceiling_ps`), counted as its stop time over the ceiling. The longest transient of the default grid at tt_025C_1v80 runs 859 (fa_1 SUM, in the run folders of the CI run of main at 769080a). A longer one, from a runaway slew or load range, is refused before its deck runs with the corner, cell, measure key and count, and exit 2: the probe's transients from the configured grid, the main and effort transients from the probe's predictions.
 
@@ -116,7 +116,7 @@ The grid and thresholds are given below.
 | Load limit | load at which the slowest arc state reaches 1.5 ns at 0.01 ns input, confirmed within 5 % |
 | Delay | 50 % of the input to 50 % of the output |
 | Time step | ngspice's truncation-error control with trtol 1, reltol 5e-5 and chgtol 5e-19 C per um2 of the cell's gate area, written as the exact decimal product (3.7125e-19 C for a21oi_1), never more than 20 ps, chosen by `pesad converge` (reports/convergence.md) |
-| Worst-state reduction | slowest state of one sense at each grid point, with that state's transition |
+| Worst-state reduction | at each grid point, the delay of the slowest state of one sense and the largest transition over the same states |
 | Pin capacitance | input charge of one edge divided by VDD, per input edge, at 0.12 ns with 5 fF on the outputs, largest over states |
 | Internal energy | VPWR charge over each edge's window, less leakage, less C VDD squared for every output that rises (5 fF on an output that is not measured), shared equally between the outputs that switch, mean over the states of one arc group and written with that group's `when` |
 | Input pin energy | the same for input edges that switch no output, at the first, middle and last grid slew, mean over such states |
