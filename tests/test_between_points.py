@@ -19,9 +19,14 @@ from conftest import CORNER_FILE, LIBRARY, REPOSITORY
 from pesad import plan
 from pesad.spice import SPICEINIT
 from pesad.tables import bilinear
+from test_liberty import TABLE, numbers
 
 DECK = REPOSITORY / "tests" / "cases" / "between" / "arc.sp"
 SIDE_LOAD_FF = 5.0
+
+# the output edge of each table
+OUTPUT_RISES = {"cell_rise": True, "rise_transition": True,
+                "cell_fall": False, "fall_transition": False}
 
 # signoff's between-point bound
 FRACTION = 0.05
@@ -46,23 +51,22 @@ def library_table(corner, cell, pin, output, sense, table):
     start = text.index(f'cell ("{LIBRARY}__{cell}")')
     body = text[start:text.find("\n    cell (", start + 1)]
     pin_at = body.index(f'pin ("{output}")')
+    pin_end = body.find("\n        pin (", pin_at + 1)
+    pin_body = body[pin_at:] if pin_end < 0 else body[pin_at:pin_end]
     found = None
-    for group in re.finditer(r"timing \(\) \{(.*?)\n            \}", body[pin_at:], re.DOTALL):
+    for group in re.finditer(r"timing \(\) \{(.*?)\n            \}", pin_body, re.DOTALL):
         block = group.group(1)
         if (f'related_pin : "{pin}";' in block and f'timing_sense : "{sense}";' in block):
             assert found is None, f"two {pin} to {output} {sense} groups in {cell}"
             found = block
     assert found is not None, f"no {pin} to {output} {sense} group in {cell} at {corner}"
-    match = re.search(rf'{table} \("\w+"\) \{{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);'
-                      rf'\s*values\((.*?)\);', found, re.DOTALL)
-    assert match, f"no {table} in {cell} {pin} to {output}"
-
-    def numbers(text):
-        return [float(item) for item in re.findall(r"[-+0-9.eE]+", text)]
-    slews, loads = numbers(match.group(1)), numbers(match.group(2))
-    flat = numbers(match.group(3).replace("\\", " "))
-    assert len(flat) == len(slews) * len(loads)
-    rows = [flat[k * len(loads):(k + 1) * len(loads)] for k in range(len(slews))]
+    found_tables = [item for item in TABLE.findall(found) if item[0] == table]
+    assert len(found_tables) == 1, \
+        f"{len(found_tables)} {table} tables in {cell} {pin} to {output}"
+    _, _, index_1, index_2, body = found_tables[0]
+    slews, loads = numbers(index_1), numbers(index_2)
+    rows = [numbers(row) for row in re.findall(r'"([^"]*)"', body)]
+    assert len(rows) == len(slews) and all(len(row) == len(loads) for row in rows)
     return slews, loads, rows
 
 
@@ -77,7 +81,7 @@ def direct_run(folder, corner, cell, pin, output, sense, table, slew_ns, load_ff
     """Delay and 20-80 % transition (ps) of one edge of one side state."""
     config = plan.load_config(REPOSITORY / "pesad.toml")
     netlist = config.netlist(f"{LIBRARY}__{cell}")
-    output_rises = table.startswith("rise") or table == "cell_rise"
+    output_rises = OUTPUT_RISES[table]
     input_rises = output_rises == (sense == "positive_unate")
     vdd = corner.vdd
     nodes, sources, loads = [], [], []
