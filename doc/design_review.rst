@@ -9,7 +9,7 @@ pesad design review record
 1 Scope
 =======
 
-Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2), and the re-sized cells under names of their own to two more of its findings (W3 and W5). Building the mission corners and tt_100C_1v80 in CI took up two findings of the review of turn 4 and one of turn 5 (K2, W1), the kit study two more (K1, W4), and the drive-strength steps the five findings of that part's review (L1 to L5). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
+Two readings of the pesad plan came before the build. The first gave twelve findings (R1 to R12), and the second gave four more cases (S1 to S4). An independent later reading of the changes made after the first build gave five more findings (T1 to T5). A review of the change to one edge a transient gave two more (H1 and H2), and a random draw of effort points at a later review gave one more (D1). Fitting the effort model on all nine written cells gave two more (E1 and E2), and the inner-stage term that fixed E1 gave one more (E3). A third trial as a new user led to the step-count limit of the plan's review (W2), and the re-sized cells under names of their own to two more of its findings (W3 and W5). Building the mission corners and tt_100C_1v80 in CI took up two findings of the review of turn 4 and one of turn 5 (K2, W1), the kit study two more (K1, W4), the drive-strength steps the five findings of that part's review (L1 to L5), and the tables between grid points two more (B1 and B2). Each finding is listed below with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it, and the rule that the part must follow is written into that row.
 
 2 First reading
 ===============
@@ -285,7 +285,7 @@ A copy of o22ai_1 with every width doubled, saved under a name of its own, simul
 10 Corners in CI
 ================
 
-The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95 in every CI run, with the effort model and the curvature refinement at each, and signoff judges all four (architecture, sections 7, 9.1 and 16); the two kit corners are built by the kit study outside CI. The four findings that this build answers are listed in the table below.
+The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and ff_n55C_1v95 in every CI run, with the effort model and the curvature refinement at each, and signoff judges all four (architecture, sections 7, 9.1 and 16); the two kit corners are built by the kit study outside CI. The findings that this build answers are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -316,11 +316,16 @@ The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and
      - medium
      - ``make kit-study`` runs signoff with configurations of its own (``signoff/kit-study.toml`` with ``--only reference,arcs``, ``signoff/kit-study-ngspice.toml`` with ``--only reference``), and the pending rows of the two kit corners quote the median of the study that reports/kit.md names.
      - reports/kit.md; the study's arcs check passed 632 of 632 items at the two kit corners, so the method holds there against signoff's own simulation while the kit's tables differ.
-   * - R1
+   * - B1
      - Where two states tie in delay, the slowest state's transition jumps (fa_1 A to SUM rise, 7.5 % off between points).
      - high
      - The transition table takes the largest transition over the group's states.
      - ``tests/test_between_points.py``.
+   * - B2
+     - mux2i_4 A0 and A1 to Y fall at ff_n55C_1v95 missed between loads, -2.16 ps against 2 ps, beyond the two-point refinement cap.
+     - medium
+     - Grid cells whose summed estimate exceeds the bound get points beyond the cap.
+     - ``tests/test_between_points.py``, ``tests/test_refine.py``.
 
 
 11 Drive strengths and the LP-paper fit

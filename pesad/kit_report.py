@@ -347,7 +347,10 @@ def refinement_lines(ci, study, root):
              "times the second derivative there over 8, and an interval whose estimate exceeds "
              f"{refine.REFINE_FRACTION * 100:g} % of its value or {refine.REFINE_FLOOR * 1e12:g} "
              f"ps, half of signoff's between-point bound, gets a point at its middle, at most "
-             f"{refine.MAX_ADDED} an axis (architecture, section 9.1). The table below counts "
+             f"{refine.MAX_ADDED} an axis (architecture, section 9.1). A grid cell whose error "
+             "at its middle, both axes' estimates added on the chosen axes, would still exceed "
+             f"{refine.BOUND_FRACTION * 100:g} % or {refine.BOUND_FLOOR * 1e12:g} ps gets a "
+             "point beyond that count. The table below counts "
              "the groups and added points per corner; every estimate is kept in "
              "build/refine/CORNER.json of the run's build.",
              "",

@@ -38,6 +38,10 @@ CASES = {
     "fa_1_A_SUM_rise_transition": (
         "ss_125C_1v60", "fa_1", "A", "SUM", "negative_unate", "rise_transition",
         0.2668, 0.7876, ({"B": 0, "CIN": 1}, {"B": 1, "CIN": 0})),
+    # the output falls before a slow input reaches half, and the delay bends in load
+    "mux2i_4_A0_Y_cell_fall": (
+        "ff_n55C_1v95", "mux2i_4", "A0", "Y", "negative_unate", "cell_fall",
+        1.3083, 14.18, ({"A1": 0, "S": 0}, {"A1": 1, "S": 0})),
 }
 
 

@@ -184,6 +184,125 @@ def test_added_point_on_the_axis_is_refused():
 
 
 # ------------------------------------------------------------------
+# Grid cells past the bound itself
+# ------------------------------------------------------------------
+
+def quadratic_table(slews, loads, slew_bend, load_bend, base=100e-12):
+    """base + slew_bend s^2 + load_bend c^2 on unit-free axes, with straight and cross
+    terms that bilinear interpolation holds exactly."""
+    return [[base + slew_bend * s * s + load_bend * c * c + 1e-12 * s + 2e-12 * c
+             + 0.5e-12 * s * c for c in loads] for s in slews]
+
+
+def test_cell_error_of_a_quadratic_is_exact():
+    # bilinear misses a s^2 + b c^2 at a cell's middle by a hs^2 / 4 + b hc^2 / 4
+    slews, loads = [0.0, 1.0, 3.0, 3.5], [0.0, 2.0, 2.5, 6.0]
+    a, b = 3e-12, -1e-12
+    table = quadratic_table(slews, loads, a, b)
+    for split_slews, split_loads in (((), ()), ((1,), ()), ((), (2,)), ((1,), (2,))):
+        errors = refine.cell_errors("cell_rise", slews, loads, table, split_slews, split_loads)
+        assert len(errors) == 9
+        for error in errors:
+            width = slews[error.slew + 1] - slews[error.slew]
+            height = loads[error.load + 1] - loads[error.load]
+            if error.slew in split_slews:
+                width /= 2
+            if error.load in split_loads:
+                height /= 2
+            assert error.slew_share == pytest.approx(a * width * width / 4, rel=1e-9)
+            assert error.load_share == pytest.approx(b * height * height / 4, rel=1e-9)
+    # one cell by hand: slews 1 to 3, loads 2 to 2.5, the table at its middle
+    (cell,) = [e for e in refine.cell_errors("cell_rise", slews, loads, table)
+               if (e.slew, e.load) == (1, 1)]
+    middle = 100e-12 + a * 4 + b * 2.25 ** 2 + 1e-12 * 2 + 2e-12 * 2.25 + 0.5e-12 * 2 * 2.25
+    assert cell.bias == pytest.approx(3e-12 - 0.0625e-12, rel=1e-9)
+    assert cell.value == pytest.approx(middle + cell.bias, rel=1e-9)
+
+
+def worst_ratio(load_bend, loads):
+    table = quadratic_table([0.0, 1.0, 2.0], loads, 0.0, load_bend)
+    return max(e.ratio for e in refine.cell_errors("cell_fall", [0.0, 1.0, 2.0], loads, table))
+
+
+@pytest.mark.parametrize("loads, wide", [([0.0, 1.0, 1.5], 0), ([0.0, 0.5, 1.5], 1)])
+def test_cell_just_past_the_bound_adds_a_point_beyond_the_count(monkeypatch, loads, wide):
+    # no interval may take a point by its own estimate, so only the cells decide
+    monkeypatch.setattr(refine, "MAX_ADDED", 0)
+    low, high = 0.0, 1e-9
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        low, high = (low, middle) if worst_ratio(middle, loads) > 1.0 else (middle, high)
+    for scale, added in ((0.99, []), (1.01, [0.5 * (loads[wide] + loads[wide + 1])])):
+        table = quadratic_table([0.0, 1.0, 2.0], loads, 0.0, scale * low)
+        assert added_points({"cell_fall": table}, [0.0, 1.0, 2.0], loads)[:2] == ([], added)
+
+
+@pytest.mark.parametrize("loads, narrow", [([0.0, 1.3, 3.3, 6.3], 0), ([-6.3, -3.3, -1.3, 0.0], 2)])
+def test_interval_past_the_count_takes_a_point_when_its_cell_misses(loads, narrow):
+    # three load intervals pass half the bound and the two widest take the two points;
+    # the narrowest then takes a third exactly when its cells pass the bound itself
+    slews = [0.0, 1.0, 2.0]
+    wide = {0, 1, 2} - {narrow}
+
+    def narrow_ratio(bend):
+        table = quadratic_table(slews, loads, 0.0, bend)
+        return max(e.ratio for e in refine.cell_errors("cell_fall", slews, loads, table, (), wide)
+                   if e.load == narrow)
+
+    low, high = 0.0, 1e-9
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        low, high = (low, middle) if narrow_ratio(middle) > 1.0 else (middle, high)
+    middles = [0.5 * (loads[k] + loads[k + 1]) for k in range(3)]
+    for scale, count in ((0.99, 2), (1.01, 3)):
+        table = quadratic_table(slews, loads, 0.0, scale * low)
+        ratios = [e.ratio for e in table_estimates("cell_fall", slews, loads, table)
+                  if e.axis == "load"]
+        assert min(ratios) > 1.0
+        added = added_points({"cell_fall": table}, slews, loads)[1]
+        assert added == sorted(middles if count == 3 else [middles[k] for k in wide])
+
+
+@pytest.mark.parametrize("slew_bend, load_bend, axis", [(36e-12, 12e-12, "slew"),
+                                                        (12e-12, 36e-12, "load")])
+def test_cell_splits_the_axis_that_cuts_its_error_most(monkeypatch, slew_bend, load_bend,
+                                                      axis):
+    # shares of 9 and 3 ps near 100 ps: every cell misses, and splitting the larger share's
+    # axis alone brings every cell within the bound, so the other axis stays whole
+    monkeypatch.setattr(refine, "MAX_ADDED", 0)
+    points = [0.0, 1.0, 2.0]
+    table = quadratic_table(points, points, slew_bend, load_bend)
+    both = (0, 1)
+    assert min(e.ratio for e in refine.cell_errors("cell_rise", points, points, table)) > 1.0
+    split = (both, ()) if axis == "slew" else ((), both)
+    assert max(e.ratio for e in refine.cell_errors("cell_rise", points, points, table,
+                                                   *split)) <= 1.0
+    slews, loads, _ = added_points({"cell_rise": table}, points, points)
+    assert (slews, loads) == (([0.5, 1.5], []) if axis == "slew" else ([], [0.5, 1.5]))
+
+
+def test_cell_whose_shares_cancel_gains_no_point(monkeypatch):
+    # shares of +8 and -5.5 ps leave 2.5 ps, past the bound near 45 ps, and quartering
+    # either share only widens the error
+    monkeypatch.setattr(refine, "MAX_ADDED", 0)
+    points = [0.0, 1.0, 2.0]
+    table = quadratic_table(points, points, 32e-12, -22e-12, base=40e-12)
+    errors = refine.cell_errors("cell_rise", points, points, table)
+    assert errors[0].bias == pytest.approx(2.5e-12, rel=1e-9) and errors[0].ratio > 1.0
+    assert added_points({"cell_rise": table}, points, points)[:2] == ([], [])
+
+
+@pytest.mark.parametrize("table, message", [
+    ([[1.0, 2.0, 3.0], [1.0, 2.0, 3.0]], "does not match its axes"),
+    ([[1.0, 2.0, 3.0], [1.0, 2.0], [1.0, 2.0, 3.0]], "does not match its axes"),
+    ([[1.0, 2.0, 3.0], [1.0, float("nan"), 3.0], [1.0, 2.0, 3.0]], "nan is not a number"),
+])
+def test_garbled_table_has_no_cell_errors(table, message):
+    with pytest.raises(RefineError, match=message):
+        refine.cell_errors("cell_fall", [0.0, 1.0, 2.0], [0.0, 1.0, 2.0], table)
+
+
+# ------------------------------------------------------------------
 # Second main pass, with the stand-in
 # ------------------------------------------------------------------
 

@@ -98,7 +98,7 @@ A cell at a corner runs in two phases. The probe phase measures leakage per inpu
 
 The netlist is checked before any simulation, and each fault stops the run with the netlist's file and line. A misspelt device model, one that the corner's section of the combined models does not define, is refused, and `pesad arcs` checks the models against section tt in the same way. Model names match in any case, as in ngspice. A device parameter written without `=` (`l0.15`) is reported as such. A node other than a rail or port that only one device terminal touches (drain, gate or source, the bulk not counted) is named with that device as misspelt or misconnected. A special device of the kit's sequential cells, a resistor (conb_1) or another passive device is refused as out of scope, and so is an output that floats at some input vector (the three-state outputs of ebufn_1 and einvp_1). Every command that reads a configured netlist applies the same model check.
 
-After the main phase each timing group's four tables (delay and transition of both edges, reduced over its states as given below) are read along both axes. The bilinear error at the middle of an interval is estimated as its width squared times the second derivative there over 8, the derivative being the mean of the point triples centred on the interval's ends, or the neighbouring triple for the first and last interval. An interval whose estimate exceeds 2.5 % of its value or 1 ps, half of signoff's between-point bound of 5 % or 2 ps, gets a point at its middle, at most two per axis of a group, the largest estimates first. A second main pass runs the added points of every state of the group (build/runs/CORNER/CELL/refine/OUTPUT/sN/), and the group's tables, and its internal power, are written on its own axes with a template of their size. The Verilog delays stay those of the base grid's middle entry. Every estimate goes to build/refine/CORNER.json, and reports/kit.md counts the added points and compares the estimates with signoff's between points.
+After the main phase each timing group's four tables (delay and transition of both edges, reduced over its states as given below) are read along both axes. The bilinear error at the middle of an interval is estimated as its width squared times the second derivative there over 8, the derivative being the mean of the point triples centred on the interval's ends, or the neighbouring triple for the first and last interval. An interval whose estimate exceeds 2.5 % of its value or 1 ps, half of signoff's between-point bound of 5 % or 2 ps, gets a point at its middle, at most two per axis of a group, the largest estimates first. At the middle of a grid cell the errors of both axes add, each with its sign and taken as the mean over the cell's two lines, and splitting an interval quarters its axis's share. While a cell's sum on the chosen axes would still exceed the bound of 5 % or 2 ps itself, the worst such cell gets a point beyond that count, on the axis whose split cuts its error most, and a cell that no split helps gets none. A second main pass runs the added points of every state of the group (build/runs/CORNER/CELL/refine/OUTPUT/sN/), and the group's tables, and its internal power, are written on its own axes with a template of their size. The Verilog delays stay those of the base grid's middle entry. Every estimate goes to build/refine/CORNER.json, and reports/kit.md counts the added points and compares the estimates with signoff's between points.
 
 A transient may run at most 20000 step ceilings (`[grid] step_ceiling_ps`), counted as its stop time over the ceiling. The longest transient of the default grid at tt_025C_1v80 runs 859 (fa_1 SUM, in the run folders of the CI run of main at 769080a). A longer one, from a runaway slew or load range, is refused before its deck runs with the corner, cell, measure key and count, and exit 2: the probe's transients from the configured grid, the main and effort transients from the probe's predictions.
 
