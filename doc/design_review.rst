@@ -310,7 +310,7 @@ The nine written cells are built at tt_025C_1v80, tt_100C_1v80, ss_125C_1v60 and
      - The plan took the kit's ss_100C_1v60 and ff_n40C_1v95 tables as anchors that a correct build meets within the 10 % median. The trial gave 14.59 % and 19.13 % while signoff's own direct runs agreed with the tables, and inv_1 at one kit grid point missed the kit by up to 29.6 % with either model set.
      - high
      - A kit corner whose median misses is left out of the written library and listed as not present with its measured median; ``make kit-study`` builds both kit corners outside CI, with the combined models and with libs.tech/ngspice, and reports/kit.md compares them per arc with tt_025C_1v80 and tt_100C_1v80 from CI's run (architecture, section 7).
-     - signoff's reference check at tt_025C_1v80 and tt_100C_1v80 in every CI run (6.43 % and 5.56 % in the clean-clone CI run of 20bf6d9); reports/kit.md from the study, whose builds were made with the code of 20bf6d9: at ss_100C_1v60 and ff_n40C_1v95 the combined models give medians of 14.51 % and 18.48 % (signed -13.8 % and +15.1 %), the libs.tech/ngspice models 6.69 % and 9.62 % (signed -3.2 % and -5.6 %), so the kit's ss and ff tables follow the other model set. A written corner may use only the combined set that signoff simulates with, so both stay out with those figures.
+     - signoff's reference check at tt_025C_1v80 and tt_100C_1v80 in every CI run (6.43 % and 5.56 % in the clean-clone CI run of 20bf6d9); reports/kit.md from the study, whose builds were made with the code of 7dec274: at ss_100C_1v60 and ff_n40C_1v95 the combined models give medians of 14.08 % and 17.85 % (signed -13.0 % and +14.9 %), the libs.tech/ngspice models 6.62 % and 9.87 % (signed -2.6 % and -5.7 %), so the kit's ss and ff tables follow the other model set. A written corner may use only the combined set that signoff simulates with, so both stay out with those figures.
    * - W4
      - A kit corner left out of the written library has no ``lib``, so signoff's reference check never ran on it and the listed median stayed the trial's figure.
      - medium

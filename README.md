@@ -179,7 +179,7 @@ A leakage operating point that ngspice does not find (it reports that gmin and s
 
 ### 7.1 Kit study
 
-`make kit-study`, which CI does not run, builds the nine cells at the two kit corners, once with the combined models (`kit-study.toml`, build/kit-study) and once with the kit's libs.tech/ngspice models (`kit-study-ngspice.toml`, build/kit-study-ngspice, each deck loading a whole section of that set, so about 50 s a job). It runs signoff on each with a configuration of its own (`signoff/kit-study.toml` with `--only reference,arcs`, `signoff/kit-study-ngspice.toml` with `--only reference`), and then `pesad report kit` writes reports/kit.md from those reports, from the last `signoff run signoff/pesad.toml` for tt_025C_1v80 and tt_100C_1v80, and from the refinement records of the builds. A signoff verdict of FAIL there is the study's finding and does not stop the target; a report that is missing or unreadable stops `pesad report kit`. Its last run took 2995 s of one core for both corners with the combined models and 9652 s with libs.tech/ngspice, and found the kit's ss and ff tables within the 10 % median only with the libs.tech/ngspice models (reports/kit.md); a written corner uses the combined models that signoff simulates with, so the two kit corners stay out of the written library.
+`make kit-study`, which CI does not run, builds the nine cells at the two kit corners, once with the combined models (`kit-study.toml`, build/kit-study) and once with the kit's libs.tech/ngspice models (`kit-study-ngspice.toml`, build/kit-study-ngspice, each deck loading a whole section of that set, so a job takes about three times as long). It runs signoff on each with a configuration of its own (`signoff/kit-study.toml` with `--only reference,arcs`, `signoff/kit-study-ngspice.toml` with `--only reference`), and then `pesad report kit` writes reports/kit.md from those reports, from the last `signoff run signoff/pesad.toml` for tt_025C_1v80 and tt_100C_1v80, and from the refinement records of the builds. A signoff verdict of FAIL there is the study's finding and does not stop the target; a report that is missing or unreadable stops `pesad report kit`. Its last run, at the commit that reports/kit.md names, took 1386 s of one core for both corners with the combined models and 3968 s with libs.tech/ngspice (the jobs' seconds in runs/cost.json of the two builds), and found the kit's ss and ff tables within the 10 % median only with the libs.tech/ngspice models (reports/kit.md); a written corner uses the combined models that signoff simulates with, so the two kit corners stay out of the written library.
 
 ## 8 Re-sized cells
 
