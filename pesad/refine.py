@@ -74,7 +74,7 @@ def check_line(axis, values, where):
 def line_biases(axis, values, where="table"):
     """(bias, value) at the middle of each interval of one line of a table.
 
-    The bias, the straight line between the interval's ends less the table's function at
+    The bias, the straight line between the interval's ends less the sampled function at
     its middle, is the interval's width squared times the second derivative there, over 8.
     That derivative is the mean of the two point triples centred on the interval's ends;
     the first and the last interval have one such triple, the neighbouring interval's.
@@ -140,7 +140,7 @@ class CellError:
 
 
 def cell_errors(name, slews, loads, table, split_slews=(), split_loads=()):
-    """Worst predicted error of each grid cell of one table, indexed [slew][load].
+    """Worst predicted error of each grid cell of one table, by slew interval, then load.
 
     Bilinear interpolation misses at a cell's middle by the biases of both axes there
     added: along slew the mean of its two load lines, along load the mean of its two slew
