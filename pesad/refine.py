@@ -12,6 +12,8 @@
 import math
 from dataclasses import dataclass
 
+from pesad.tables import bilinear
+
 # signoff's between-point bound, and half of it for the estimates
 BOUND_FRACTION  = 0.05
 BOUND_FLOOR     = 2e-12
@@ -163,9 +165,9 @@ def cell_errors(name, slews, loads, table, split_slews=(), split_loads=()):
                                  + at_load * along_slew[j + 1][i][0])
                     load_bias = ((1 - at_slew) * along_load[i][j][0]
                                  + at_slew * along_load[i + 1][j][0])
-                    lower = (1 - at_load) * table[i][j] + at_load * table[i][j + 1]
-                    upper = (1 - at_load) * table[i + 1][j] + at_load * table[i + 1][j + 1]
-                    value = (1 - at_slew) * lower + at_slew * upper
+                    value = bilinear(slews, loads, table,
+                                     slews[i] + at_slew * (slews[i + 1] - slews[i]),
+                                     loads[j] + at_load * (loads[j + 1] - loads[j]))
                     error = CellError(name, i, j, slew_bias * (high - low) ** 2,
                                       load_bias * (far - near) ** 2, value)
                     if worst is None or error.ratio > worst.ratio:

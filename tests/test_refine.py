@@ -94,16 +94,21 @@ def last_ratio(bend, axis):
                                                                              else LOADS)[-1])
 
 
-def bend_at_bound(axis):
-    """The bend of the last point whose last interval's worst ratio is 1, by bisection."""
-    low, high = 0.0, 100e-12
+def at_bound(ratio, high):
+    """The argument between 0 and high at which a rising ratio reaches 1, by bisection."""
+    low = 0.0
     for _ in range(200):
         middle = 0.5 * (low + high)
-        if last_ratio(middle, axis) > 1.0:
+        if ratio(middle) > 1.0:
             high = middle
         else:
             low = middle
     return 0.5 * (low + high)
+
+
+def bend_at_bound(axis):
+    """The bend of the last point whose last interval's worst ratio is 1."""
+    return at_bound(lambda bend: last_ratio(bend, axis), 100e-12)
 
 
 @pytest.mark.parametrize("axis", ["slew", "load"])
@@ -228,16 +233,14 @@ def worst_ratio(load_bend, loads):
 def test_cell_just_past_the_bound_adds_a_point_beyond_the_count(monkeypatch, loads, wide):
     # no interval may take a point by its own estimate, so only the cells decide
     monkeypatch.setattr(refine, "MAX_ADDED", 0)
-    low, high = 0.0, 1e-9
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        low, high = (low, middle) if worst_ratio(middle, loads) > 1.0 else (middle, high)
+    bound = at_bound(lambda bend: worst_ratio(bend, loads), 1e-9)
     for scale, added in ((0.99, []), (1.01, [0.5 * (loads[wide] + loads[wide + 1])])):
-        table = quadratic_table([0.0, 1.0, 2.0], loads, 0.0, scale * low)
+        table = quadratic_table([0.0, 1.0, 2.0], loads, 0.0, scale * bound)
         assert added_points({"cell_fall": table}, [0.0, 1.0, 2.0], loads)[:2] == ([], added)
 
 
-@pytest.mark.parametrize("loads, narrow", [([0.0, 1.3, 3.3, 6.3], 0), ([-6.3, -3.3, -1.3, 0.0], 2)])
+@pytest.mark.parametrize("loads, narrow", [([0.0, 1.3, 3.3, 6.3], 0),
+                                           ([-6.3, -3.3, -1.3, 0.0], 2)])
 def test_interval_past_the_count_takes_a_point_when_its_cell_misses(loads, narrow):
     # three load intervals pass half the bound and the two widest take the two points;
     # the narrowest then takes a third exactly when its cells pass the bound itself
@@ -249,13 +252,10 @@ def test_interval_past_the_count_takes_a_point_when_its_cell_misses(loads, narro
         return max(e.ratio for e in refine.cell_errors("cell_fall", slews, loads, table, (), wide)
                    if e.load == narrow)
 
-    low, high = 0.0, 1e-9
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        low, high = (low, middle) if narrow_ratio(middle) > 1.0 else (middle, high)
+    bound = at_bound(narrow_ratio, 1e-9)
     middles = [0.5 * (loads[k] + loads[k + 1]) for k in range(3)]
     for scale, count in ((0.99, 2), (1.01, 3)):
-        table = quadratic_table(slews, loads, 0.0, scale * low)
+        table = quadratic_table(slews, loads, 0.0, scale * bound)
         ratios = [e.ratio for e in table_estimates("cell_fall", slews, loads, table)
                   if e.axis == "load"]
         assert min(ratios) > 1.0
